@@ -1,0 +1,62 @@
+"""Cell build"""
+
+from __future__ import annotations
+
+import os
+import tomllib
+from pathlib import Path
+
+from . import draw, fold, lef, netlist, order, place, route, verilog
+from .rules import DEFAULT_PATH, load_rules
+from .template import make_template
+
+
+def write_text(text: str, path: Path) -> None:
+    """Write through a temporary name, so a failed build leaves no partial file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def cell_kind(spice: Path) -> str:
+    """The kind named in the cell's TOML beside the schematic, if there is one."""
+    toml = spice.with_suffix(".toml")
+    if toml.exists():
+        with open(toml, "rb") as handle:
+            return tomllib.load(handle).get("kind", "logic")
+    return "logic"
+
+
+def build_cell(spice: str | Path, out: str | Path = "build", rules_path: str | Path = DEFAULT_PATH,
+               log=print) -> dict[str, Path]:
+    spice = Path(spice)
+    out = Path(out)
+    rules = load_rules(rules_path)
+    template = make_template(rules)
+    circuit = netlist.read_netlist(spice, rules)
+    log(f"{circuit.name}: {len(circuit.devices)} devices from {spice}")
+
+    if cell_kind(spice) == "tap":
+        placement = place.place_tap(circuit, template, rules)
+    else:
+        fingers = fold.fold(circuit, template)
+        log(f"  fold: {len(fingers)} fingers")
+        columns = order.order_columns(fingers, log=log)
+        placement = place.place(circuit, columns, template, rules)
+    log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
+    wires = route.route(placement, circuit, rules, log=log)
+
+    paths = {
+        "gds": out / "gds" / f"{circuit.name}.gds",
+        "lef": out / "lef" / f"{circuit.name}.lef",
+        "verilog": out / "verilog" / f"{circuit.name}.v",
+    }
+    cell = draw.layout(circuit, placement, wires)
+    lef_text = lef.write_lef(circuit, placement, wires, source=spice)
+    verilog_text = verilog.write_verilog(circuit, source=spice)
+    draw.write_gds(cell, paths["gds"])
+    write_text(lef_text, paths["lef"])
+    write_text(verilog_text, paths["verilog"])
+    log(f"  wrote {', '.join(str(path) for path in paths.values())}")
+    return paths

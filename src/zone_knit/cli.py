@@ -1,0 +1,90 @@
+"""zone-knit command line"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .cell import BuildError
+from .rules import DEFAULT_PATH, load_rules
+from .template import make_template
+
+
+def command_build(args) -> None:
+    from .build import build_cell
+
+    for netlist in args.netlists:
+        build_cell(netlist, args.out, args.rules)
+
+
+def command_template(args) -> None:
+    template = make_template(load_rules(args.rules))
+    print(f"Row template from {args.rules}")
+    for line in template.lines():
+        print("  " + line)
+
+
+def command_size(args) -> None:
+    from .sizing import size_cell
+
+    for toml in args.tomls:
+        toml = Path(toml)
+        out = toml.with_suffix(".spice")
+        size_cell(toml, out)
+        print(f"{toml} -> {out}")
+
+
+def command_ratio(args) -> None:
+    from .sizing import write_sizing
+
+    write_sizing(args.output)
+
+
+def command_site(args) -> None:
+    from .build import write_text
+    from .lef import site_lef
+
+    write_text(site_lef(), Path(args.output))
+    print(f"wrote {args.output}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="zone-knit",
+                                     description="SKY130 standard cells from transistor netlists")
+    parser.add_argument("--rules", default=DEFAULT_PATH, help="design-rule table")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="draw cells from sized netlists")
+    build.add_argument("netlists", nargs="+")
+    build.add_argument("--out", default="build", help="folder that receives gds/, lef/ "
+                       "and verilog/")
+    build.set_defaults(run=command_build)
+
+    template = commands.add_parser("template", help="print the row template and finger budgets")
+    template.set_defaults(run=command_template)
+
+    size = commands.add_parser("size", help="write cells/NAME.spice from cells/NAME.toml")
+    size.add_argument("tomls", nargs="+")
+    size.set_defaults(run=command_size)
+
+    ratio = commands.add_parser("ratio", help="measure the P/N ratio at tt and write "
+                                "cells/sizing.toml")
+    ratio.add_argument("--output", default="cells/sizing.toml")
+    ratio.set_defaults(run=command_ratio)
+
+    site = commands.add_parser("site", help="write the site LEF")
+    site.add_argument("--output", default="lef/zk_site.lef")
+    site.set_defaults(run=command_site)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except BuildError as error:
+        print(f"zone-knit: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

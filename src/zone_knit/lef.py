@@ -1,0 +1,100 @@
+"""LEF abstract"""
+
+from __future__ import annotations
+
+from collections import defaultdict
+
+from .cell import Circuit, Placement, Rect, Route
+from .template import HEIGHT, SITE_NAME, SITE_WIDTH, WELL_EDGE
+
+LEF_LAYERS = ("li1", "met1")
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "power": "INOUT", "ground": "INOUT",
+              "nwell": "INOUT", "pwell": "INOUT"}
+USES = {"input": "SIGNAL", "output": "SIGNAL", "power": "POWER", "ground": "GROUND",
+        "nwell": "POWER", "pwell": "GROUND"}
+
+
+def number(value: float) -> str:
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def rect_line(rect: Rect) -> str:
+    return (f"        RECT {number(rect.x0)} {number(rect.y0)} "
+            f"{number(rect.x1)} {number(rect.y1)} ;")
+
+
+def write_lef(circuit: Circuit, placement: Placement, route: Route, source="") -> str:
+    width, height = placement.width, placement.height
+    by_net: dict[str, dict[str, set]] = defaultdict(lambda: defaultdict(set))
+    for rect in placement.shapes + route.shapes:
+        if rect.layer in LEF_LAYERS and rect.net and "#" not in rect.net:
+            by_net[rect.net][rect.layer].add((rect.x0, rect.y0, rect.x1, rect.y1))
+
+    lines = [
+        f"# {circuit.name}, written by zone-knit build from {source or 'its schematic'}",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        f"MACRO {circuit.name}",
+        "  CLASS CORE ;",
+        f"  FOREIGN {circuit.name} ;",
+        "  ORIGIN 0 0 ;",
+        f"  SIZE {number(width)} BY {number(height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {SITE_NAME} ;",
+    ]
+    ports = set(circuit.port_names)
+    for port in circuit.ports:
+        lines += [f"  PIN {port.name}",
+                  f"    DIRECTION {DIRECTIONS[port.direction]} ;",
+                  f"    USE {USES[port.direction]} ;"]
+        if port.direction in ("power", "ground"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        if port.direction == "nwell":
+            lines += ["      LAYER nwell ;",
+                      rect_line(Rect("nwell", 0, WELL_EDGE, width, height))]
+        elif port.direction == "pwell":
+            lines += ["      LAYER pwell ;",
+                      rect_line(Rect("pwell", 0, 0, width, WELL_EDGE))]
+        for layer in LEF_LAYERS:
+            rects = sorted(by_net[port.name][layer])
+            if rects:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [rect_line(Rect(layer, *rect)) for rect in rects]
+        lines += ["    END", f"  END {port.name}"]
+
+    # every other li1 and met1 shape
+    obstruction = []
+    for net in sorted(by_net):
+        if net in ports:
+            continue
+        for layer in LEF_LAYERS:
+            for rect in sorted(by_net[net][layer]):
+                obstruction.append((layer, rect))
+    if obstruction:
+        lines.append("  OBS")
+        for layer in LEF_LAYERS:
+            rects = [rect for name, rect in obstruction if name == layer]
+            if rects:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [rect_line(Rect(layer, *rect)) for rect in rects]
+        lines.append("  END")
+    lines += [f"END {circuit.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def site_lef() -> str:
+    return "\n".join([
+        "# zk_site, written by zone-knit site",
+        "VERSION 5.8 ;",
+        f"SITE {SITE_NAME}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {number(SITE_WIDTH)} BY {number(HEIGHT)} ;",
+        f"END {SITE_NAME}",
+        "",
+        "END LIBRARY",
+        "",
+    ])

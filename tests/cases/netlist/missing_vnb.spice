@@ -1,0 +1,5 @@
+* Inverter without the port that its nfet body is on
+.subckt INV A Y VGND VPB VPWR $ refused
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
