@@ -1,6 +1,8 @@
 # zone-knit library build
 
 PYTHON ?= python3
+# the source of this tree, also in the copies that sign-off plants faults in
+ZK = PYTHONPATH=src $(PYTHON) -m zone_knit.cli
 CELLS := INV_X1 NAND2_X1 TAP
 SIZED := INV_X1 NAND2_X1 TAP
 
@@ -10,8 +12,8 @@ all: cells
 
 # draw every cell from its committed schematic
 cells:
-	$(PYTHON) -m zone_knit.cli site --output build/lef/zk_site.lef
-	$(PYTHON) -m zone_knit.cli build $(CELLS:%=cells/%.spice)
+	$(ZK) site --output build/lef/zk_site.lef
+	$(ZK) build $(CELLS:%=cells/%.spice)
 
 # copy the rebuilt LEF and Verilog over the committed views
 views: cells
@@ -20,11 +22,11 @@ views: cells
 
 # regenerate the schematics from cells/NAME.toml and the committed ratio
 schematics:
-	$(PYTHON) -m zone_knit.cli size $(SIZED:%=cells/%.toml)
+	$(ZK) size $(SIZED:%=cells/%.toml)
 
 # measure the P/N ratio again (ngspice, tt)
 ratio:
-	$(PYTHON) -m zone_knit.cli ratio
+	$(ZK) ratio
 
 test:
 	$(PYTHON) -m pytest -q

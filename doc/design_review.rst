@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+This table follows the findings of the design review of the plan, and the cases of its second review, through the project. Each row gives the failing case in short, its severity, what the project does about it, and the test or run that covers it. Where the part is not built yet, the row names the step of the work order that brings it and the row of ``signoff/pending`` that keeps it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gate-contact pads centred on contacted lines 0.42 um apart are 0.15 um apart, under poly.2.
+     - blocks the release
+     - ``place.place_pads`` pushes neighbouring pads apart until their gap is exactly poly.2; a pad pushed off its line or into another line stops the build.
+     - ``tests/test_build.py::test_poly_spacing_cut_moves_the_pads`` (clean gap 0.21 um); ``signoff run`` drc and abutment on NAND2_X1. The second pad level and a cut-column cell come with step 2.
+   * - 2
+     - A lowered poly.2 that moves no shape leaves the poly_spacing_cut fault inert.
+     - blocks the release
+     - The pad gap is poly.2 itself, so any lowered value moves the pads.
+     - The poly_spacing_cut fault in ``signoff/zone_knit.toml`` (fails drc) and ``test_poly_spacing_cut_moves_the_pads`` (planted gap 0.17 um, poly shapes differ).
+   * - 3
+     - A plain ring oscillator compares FO1 edges with the fit's FO4 edges and hides a swapped edge.
+     - blocks the release
+     - Planned: each ring stage drives three dummies; 4g + p within 15 %, rise and fall at ss each within 25 %.
+     - Step 6; ``plan:study:logical_effort``.
+   * - 4
+     - Lowering only the true inputs never weakens a complement-driven path of the DCVSL margin bench.
+     - wrong result
+     - Planned: every input that turns on along a path is lowered, true or complement.
+     - Step 3; ``plan:bench:dcvsl_margin``.
+   * - 5
+     - One unlisted failing case fails CI although 18 of 20 are clean.
+     - blocks the release
+     - Planned: a pending row for each miss, build failures recorded as misses.
+     - Step 8; ``plan:cases:aoi_oai``.
+   * - 6
+     - Rail contacts of flipped rows sit 0.08 um apart.
+     - blocks the release
+     - ``route.rail_shapes`` centres every rail mcon and its li1 on the row edge at x = 0.23 + 0.46 j.
+     - ``signoff run`` abutment (flipped rows sharing rails) on INV_X1, NAND2_X1 and TAP. The routed block comes with step 5.
+   * - 7
+     - With INV_X4 or BUF_X4 as the word-line driver, one of the two cells is never placed.
+     - blocks the release
+     - Planned: INV_X4 drives the word lines, BUF_X4 the block outputs.
+     - Steps 5 and 7; ``plan:block:decoder``.
+   * - 8
+     - Half of nwell.2a from each side leaves INV_X1 an n-well 0.11 um wide.
+     - blocks the release
+     - nwell, nsdm, psdm, the rails, areaid.standardc and the boundary run from edge to edge; the n-well also reaches 0.19 um past the sides, so that a lone cell encloses its p diffusion by difftap.8.
+     - ``signoff run`` drc and abutment on every cell.
+   * - 9
+     - An nfet_01v8 under 0.42 um passes the reader and cannot be simulated.
+     - wrong result
+     - ``netlist.py`` names the model by width in both directions.
+     - ``tests/test_netlist.py`` at 0.36, 0.415 and 0.42 um, from both names.
+   * - 10
+     - Five hundred print points give a 20 ps largest step and a 26 % error on the fastest transition.
+     - wrong result
+     - Planned: each transient sized to its table entry, with an explicit largest step.
+     - Step 4; ``plan:liberty:tt_025C_1v80``.
+   * - 11
+     - The brute-force oracle takes hours at 10 fingers.
+     - costly
+     - Planned: a dynamic program over gate columns, with brute force only on rows of up to 7 fingers. ``order.py`` now searches exactly up to 6 columns and stops with a message above that.
+     - Step 2; ``plan:test:diffusion_breaks``.
+   * - 12
+     - The kit's decks do not code licon.9.
+     - wrong result
+     - ``rules/sky130.rules`` holds licon.9, the template caps the pad licon at 2.04 - 0.11 um, and ``rules/extra.drc`` checks it on every cell.
+     - ``make drc-extra`` in CI; ``tests/test_extra_drc.py`` (0.11 um passes, 0.105 um and a licon inside psdm fail).
+   * - 13
+     - Two pad levels cut the n finger budget to 0.795 um and fold the DCVSL trees.
+     - costly
+     - Pads stay on one level; ``zone-knit template`` prints both budgets (1.335 um and 0.795 um). Column pairing by budget comes with the non-dual rows.
+     - ``tests/test_template.py``; steps 2 and 3.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One DCVSL switching event toggles Y and Y_N together, so a power tool adds the internal energy of both arcs and reports twice the supply energy.
+     - wrong result
+     - Rule for the characteriser: the internal energy of an event that switches both outputs is split between the Y and Y_N tables so that the two sum to the event's energy, and one event's summed Liberty energy plus load energy is compared with a separate supply-energy simulation. Not built yet.
+     - Step 4; ``plan:liberty:dcvsl_energy_split``.

@@ -1,0 +1,621 @@
+"""Size stage: cells/NAME.toml (name, drive, inputs latest-arriving first, outputs, [[stage]] with output, pulldown in & | ( ), optional pullup and drive; or kind = "tap") to cells/NAME.spice"""
+
+from __future__ import annotations
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from fractions import Fraction
+from itertools import product
+from pathlib import Path
+
+from .cell import SUPPLY_PORTS, BuildError
+from .rules import DEFAULT_PATH as RULES_PATH
+from .rules import load_rules
+from .spice import bench_deck, run_ngspice
+
+NFET = "sky130_fd_pr__nfet_01v8"
+SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+LENGTH = "0.15"
+GRID_NM = 5
+
+# ngspice has no nfet_01v8 bin below this width
+NFET_BIN_NM = 420
+
+BENCH = "benches/pn_ratio.sp"
+SIZING_PATH = "cells/sizing.toml"
+REPORT_PATH = "reports/pn_ratio.md"
+CORNER = "tt_025C_1v80"
+PROCESS = "tt"
+
+# ratio search
+SWEEP = (2.0, 2.4, 2.8, 3.2, 3.6)
+REFINE_STEPS = 6
+CONVERGED = 0.002
+
+CELL_KEYS = {"name", "kind", "drive", "inputs", "outputs", "stage"}
+TAP_KEYS = {"name", "kind"}
+STAGE_KEYS = {"output", "pulldown", "pullup", "drive"}
+SIZING_KEYS = {"pn_ratio", "unit_nfet_um", "unit_pfet_um", "corner"}
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(.))")
+
+
+# series-parallel expressions
+
+@dataclass(frozen=True)
+class Network:
+    """A leaf (op "") names one gate; "&" puts children in series, "|" in parallel."""
+
+    op: str
+    name: str = ""
+    children: tuple["Network", ...] = ()
+
+    def leaves(self) -> list[str]:
+        if not self.op:
+            return [self.name]
+        return [name for child in self.children for name in child.leaves()]
+
+    def conducts(self, values: dict[str, bool]) -> bool:
+        if not self.op:
+            return values[self.name]
+        if self.op == "&":
+            return all(child.conducts(values) for child in self.children)
+        return any(child.conducts(values) for child in self.children)
+
+    def depth(self) -> int:
+        """Devices in series on the longest path through the network."""
+        if not self.op:
+            return 1
+        if self.op == "&":
+            return sum(child.depth() for child in self.children)
+        return max(child.depth() for child in self.children)
+
+    def __str__(self) -> str:
+        if not self.op:
+            return self.name
+        parts = [f"({child})" if child.op else str(child) for child in self.children]
+        return f" {self.op} ".join(parts)
+
+
+def _joined(op: str, children: list[Network]) -> Network:
+    if len(children) == 1:
+        return children[0]
+    flat = []
+    for child in children:
+        flat.extend(child.children if child.op == op else (child,))
+    return Network(op, children=tuple(flat))
+
+
+def parse_network(text: str) -> Network:
+    """Parse an expression such as "(A1 & A2) | B"; & binds tighter than |."""
+    tokens = []
+    for match in TOKEN.finditer(text):
+        if match.group(1):
+            tokens.append(("name", match.group(1)))
+        elif match.group(2):
+            if match.group(2) not in "&|()":
+                raise BuildError(f"unexpected {match.group(2)!r} in {text!r}")
+            tokens.append((match.group(2), match.group(2)))
+    position = 0
+
+    def peek() -> str:
+        return tokens[position][0] if position < len(tokens) else "end"
+
+    def take(kind: str) -> str:
+        nonlocal position
+        if peek() != kind:
+            found = tokens[position][1] if position < len(tokens) else "the end"
+            raise BuildError(f"expected {'a name' if kind == 'name' else repr(kind)} "
+                             f"but found {found!r} in {text!r}")
+        position += 1
+        return tokens[position - 1][1]
+
+    def parallel() -> Network:
+        children = [series()]
+        while peek() == "|":
+            take("|")
+            children.append(series())
+        return _joined("|", children)
+
+    def series() -> Network:
+        children = [single()]
+        while peek() == "&":
+            take("&")
+            children.append(single())
+        return _joined("&", children)
+
+    def single() -> Network:
+        if peek() == "(":
+            take("(")
+            inner = parallel()
+            take(")")
+            return inner
+        return Network("", take("name"))
+
+    result = parallel()
+    if peek() != "end":
+        take("end")
+    return result
+
+
+def dual(network: Network) -> Network:
+    if not network.op:
+        return network
+    op = "|" if network.op == "&" else "&"
+    return Network(op, children=tuple(dual(child) for child in network.children))
+
+
+# cell description
+
+@dataclass
+class Stage:
+    output: str
+    pulldown: Network
+    pullup: Network
+    drive: int
+
+
+@dataclass
+class CellSpec:
+    name: str
+    kind: str
+    drive: int
+    inputs: list[str]
+    outputs: list[str]
+    stages: list[Stage] = field(default_factory=list)
+
+    @property
+    def ports(self) -> list[str]:
+        if self.kind == "tap":
+            return ["VPWR", "VGND"]
+        return [*self.inputs, *self.outputs, *SUPPLY_PORTS]
+
+
+def load_cell(path: str | Path) -> CellSpec:
+    path = Path(path)
+
+    def fail(reason: str) -> BuildError:
+        return BuildError(f"{path}: {reason}")
+
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise fail(f"cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise fail(f"not valid TOML ({error})") from None
+
+    # name and kind
+    kind = data.get("kind", "logic")
+    if kind not in ("logic", "tap"):
+        raise fail(f"kind must be \"logic\" or \"tap\", not {kind!r}")
+    allowed = TAP_KEYS if kind == "tap" else CELL_KEYS
+    for key in data:
+        if key not in allowed:
+            raise fail(f"unknown key {key!r}" + (" in a tap cell" if key in CELL_KEYS else ""))
+    name = data.get("name")
+    if not isinstance(name, str) or not IDENTIFIER.match(name):
+        raise fail("name must be a cell name such as \"NAND2_X1\"")
+    if name != path.stem:
+        raise fail(f"name {name!r} differs from the file name {path.name}")
+    if kind == "tap":
+        return CellSpec(name, kind, 0, [], [])
+
+    # drive and port lists
+    drive = _drive(data.get("drive", 1), "drive", fail)
+    inputs = _names(data, "inputs", fail)
+    outputs = _names(data, "outputs", fail)
+    for net in inputs:
+        if net in outputs:
+            raise fail(f"{net} is both an input and an output")
+
+    # stages in order
+    tables = data.get("stage")
+    if not isinstance(tables, list) or not tables:
+        raise fail("no [[stage]] table")
+    stages = []
+    known = set(inputs)
+    for number, table in enumerate(tables, 1):
+        where = f"stage {number}"
+        for key in table:
+            if key not in STAGE_KEYS:
+                raise fail(f"{where}: unknown key {key!r}")
+        output = table.get("output")
+        if output is None:
+            raise fail(f"{where} has no output")
+        if not isinstance(output, str) or not IDENTIFIER.match(output) or output in SUPPLY_PORTS:
+            raise fail(f"{where}: output {output!r} is not a signal name")
+        if output in known:
+            raise fail(f"{where}: {output} is already driven or is an input")
+        if "pulldown" not in table:
+            raise fail(f"{where} has no pulldown")
+        pulldown = _network(table["pulldown"], f"{where} pulldown", known, fail)
+        if "pullup" in table:
+            pullup = _network(table["pullup"], f"{where} pullup", known, fail)
+            _check_complement(pulldown, pullup, f"{where}", fail)
+        else:
+            pullup = dual(pulldown)
+        stage_drive = _drive(table.get("drive", drive), f"{where} drive", fail)
+        stages.append(Stage(output, pulldown, pullup, stage_drive))
+        known.add(output)
+
+    # every port and internal net is used
+    driven = [stage.output for stage in stages]
+    used = {name for stage in stages for name in stage.pulldown.leaves() + stage.pullup.leaves()}
+    for net in outputs:
+        if net not in driven:
+            raise fail(f"output {net} is driven by no stage")
+    for net in inputs:
+        if net not in used:
+            raise fail(f"input {net} is used in no network")
+    for net in driven:
+        if net not in outputs and net not in used:
+            raise fail(f"stage output {net} is neither an output nor used by a later stage")
+    return CellSpec(name, kind, drive, inputs, outputs, stages)
+
+
+def _drive(value, where: str, fail) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise fail(f"{where} must be a whole number from 1, not {value!r}")
+    return value
+
+
+def _names(data: dict, key: str, fail) -> list[str]:
+    names = data.get(key)
+    if not isinstance(names, list) or not names:
+        raise fail(f"{key} must be a list of signal names")
+    for name in names:
+        if not isinstance(name, str) or not IDENTIFIER.match(name) or name in SUPPLY_PORTS:
+            raise fail(f"{key}: {name!r} is not a signal name")
+        if names.count(name) > 1:
+            raise fail(f"{key}: {name} is listed twice")
+    return list(names)
+
+
+def _network(text, where: str, known: set[str], fail) -> Network:
+    if not isinstance(text, str):
+        raise fail(f"{where} must be a string")
+    try:
+        network = parse_network(text)
+    except BuildError as error:
+        raise fail(f"{where}: {error}") from None
+    for name in network.leaves():
+        if name not in known:
+            raise fail(f"{where}: {name} is not an input or the output of an earlier stage")
+    return network
+
+
+def _check_complement(pulldown: Network, pullup: Network, where: str, fail) -> None:
+    names = sorted(set(pulldown.leaves()) | set(pullup.leaves()))
+    for bits in product((False, True), repeat=len(names)):
+        values = dict(zip(names, bits))
+        if pulldown.conducts(values) == pullup.conducts(values):
+            state = ", ".join(f"{name}={int(value)}" for name, value in values.items())
+            raise fail(f"{where}: pullup and pulldown are not complementary at {state}")
+
+
+# sizing table
+
+@dataclass(frozen=True)
+class Sizing:
+    pn_ratio: float
+    unit_nfet_um: float
+    unit_pfet_um: float
+    corner: str
+
+
+def load_sizing(path: str | Path = SIZING_PATH) -> Sizing:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise BuildError(f"{path}: cannot read ({error.strerror}); run zone-knit ratio") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"{path}: not valid TOML ({error})") from None
+    if set(data) != SIZING_KEYS:
+        raise BuildError(f"{path}: keys must be exactly {', '.join(sorted(SIZING_KEYS))}")
+    for key in SIZING_KEYS - {"corner"}:
+        if isinstance(data[key], bool) or not isinstance(data[key], (int, float)) or data[key] <= 0:
+            raise BuildError(f"{path}: {key} must be a positive number")
+    return Sizing(float(data["pn_ratio"]), float(data["unit_nfet_um"]),
+                  float(data["unit_pfet_um"]), str(data["corner"]))
+
+
+def grid_nm(width_um: float) -> int:
+    """Width in nm, rounded to the nearest grid point."""
+    return int(round(Fraction(width_um).limit_denominator(10**6) * 1000 / GRID_NM)) * GRID_NM
+
+
+def format_um(nm: int) -> str:
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+# transistor networks
+
+@dataclass
+class SizedDevice:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width_nm: int
+
+    @property
+    def model(self) -> str:
+        if self.kind == "p":
+            return PFET
+        return SPECIAL_NFET if self.width_nm < NFET_BIN_NM else NFET
+
+    def line(self) -> str:
+        body = "VPB" if self.kind == "p" else "VNB"
+        return (f"{self.name} {self.drain} {self.gate} {self.source} {body} {self.model} "
+                f"w={format_um(self.width_nm)} l={LENGTH}")
+
+
+def size_devices(spec: CellSpec, sizing: Sizing) -> list[SizedDevice]:
+    """Every device of the cell, nfets first, each named in order from the output down."""
+    arrival = {name: index for index, name in enumerate(spec.inputs)}
+
+    # later stage outputs arrive after every input
+    for index, stage in enumerate(spec.stages):
+        arrival[stage.output] = -1 - index
+
+    taken = set(spec.ports) | {stage.output for stage in spec.stages}
+    counters = {"n": 0, "p": 0}
+    devices: dict[str, list[SizedDevice]] = {"n": [], "p": []}
+
+    def internal(prefix: str) -> str:
+        while f"{prefix}{counters[prefix]}" in taken:
+            counters[prefix] += 1
+        net = f"{prefix}{counters[prefix]}"
+        taken.add(net)
+        return net
+
+    def place(network: Network, top: str, bottom: str, kind: str, unit_nm: int, outer: int):
+        if not network.op:
+            width = grid_nm(unit_nm * (outer + 1) / 1000)
+            name = f"XM{kind.upper()}{len(devices[kind])}"
+            devices[kind].append(SizedDevice(name, kind, top, network.name, bottom, width))
+            return
+        if network.op == "|":
+            for child in network.children:
+                place(child, top, bottom, kind, unit_nm, outer)
+            return
+
+        # series: the latest-arriving child sits nearest the output
+        children = sorted(network.children,
+                          key=lambda child: min(arrival[name] for name in child.leaves()))
+        total = network.depth()
+        upper = top
+        for index, child in enumerate(children):
+            lower = bottom if index == len(children) - 1 else internal(kind)
+            place(child, upper, lower, kind, unit_nm, outer + total - child.depth())
+            upper = lower
+
+    for stage in spec.stages:
+        unit_n = grid_nm(sizing.unit_nfet_um * stage.drive)
+        unit_p = grid_nm(sizing.unit_pfet_um * stage.drive)
+        place(stage.pulldown, stage.output, "VGND", "n", unit_n, 0)
+        place(stage.pullup, stage.output, "VPWR", "p", unit_p, 0)
+    return devices["n"] + devices["p"]
+
+
+def cell_netlist(spec: CellSpec, sizing: Sizing) -> str:
+    lines = [f"* {spec.name}",
+             f"* Generated by `zone-knit size cells/{spec.name}.toml` with the P/N ratio "
+             f"{sizing.pn_ratio:.2f} of cells/sizing.toml ({sizing.corner}). Do not edit.",
+             "",
+             f".subckt {spec.name} {' '.join(spec.ports)}"]
+    if spec.kind != "tap":
+        lines += [device.line() for device in size_devices(spec, sizing)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def size_cell(toml_path: str | Path, out_path: str | Path,
+              sizing: Sizing | str | Path | None = None) -> str:
+    """Write the schematic of one cell; sizing defaults to sizing.toml beside the cell file."""
+    toml_path = Path(toml_path)
+    spec = load_cell(toml_path)
+    if sizing is None:
+        sizing = toml_path.parent / "sizing.toml"
+    if not isinstance(sizing, Sizing):
+        sizing = load_sizing(sizing)
+    text = cell_netlist(spec, sizing)
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return text
+
+
+# P/N ratio bench
+
+@dataclass
+class RatioPoint:
+    ratio: float
+    rise: float
+    fall: float
+    rise_transition: float
+    fall_transition: float
+    input_transition: float
+
+    @property
+    def imbalance(self) -> float:
+        """ln(rise / fall): positive while the pull-up is the slower."""
+        return math.log(self.rise / self.fall)
+
+
+@dataclass
+class RatioSweep:
+    ratio: float
+    points: list[RatioPoint]
+    final: RatioPoint
+    steps: int
+
+
+def run_ratio_bench(ratio: float, folder: str | Path, bench: str | Path = BENCH) -> RatioPoint:
+    deck = bench_deck(bench, PROCESS, {"ratio": ratio})
+    measures = run_ngspice(deck, Path(folder) / f"ratio_{ratio:.4f}")
+    point = RatioPoint(ratio, measures["rise"], measures["fall"],
+                       measures["rise_transition"], measures["fall_transition"],
+                       measures["input_transition"])
+    print(f"  ratio {ratio:.4f}: rise {point.rise * 1e12:.2f} ps, "
+          f"fall {point.fall * 1e12:.2f} ps", flush=True)
+    return point
+
+
+def _crossing(low: RatioPoint, high: RatioPoint) -> float:
+    """Ratio where ln(rise / fall) reaches zero, interpolated in ln(ratio)."""
+    share = low.imbalance / (low.imbalance - high.imbalance)
+    return math.exp(math.log(low.ratio) + share * (math.log(high.ratio) - math.log(low.ratio)))
+
+
+def sweep_pn_ratio(folder: str | Path, bench: str | Path = BENCH) -> RatioSweep:
+    """Sweep the bench, then refine the crossing of the rise and fall delays."""
+    print(f"P/N ratio from {bench} at {CORNER}", flush=True)
+    points = [run_ratio_bench(ratio, folder, bench) for ratio in SWEEP]
+
+    # bracket the crossing
+    bracket = None
+    for low, high in zip(points, points[1:]):
+        if low.imbalance > 0 >= high.imbalance:
+            bracket = [low, high]
+            break
+    if bracket is None:
+        raise BuildError(f"{bench}: rise and fall delays do not cross between "
+                         f"ratios {SWEEP[0]} and {SWEEP[-1]}")
+
+    # refine by interpolation for a fixed number of steps
+    estimate = _crossing(*bracket)
+    for step in range(1, REFINE_STEPS + 1):
+        point = run_ratio_bench(estimate, folder, bench)
+        points.append(point)
+        if point.imbalance > 0:
+            bracket[0] = point
+        else:
+            bracket[1] = point
+        if point.imbalance == 0:
+            following = estimate
+        else:
+            following = _crossing(*bracket)
+        if abs(following - estimate) < CONVERGED:
+            estimate = following
+            break
+        estimate = following
+    else:
+        raise BuildError(f"{bench}: the ratio did not settle within {CONVERGED} "
+                         f"in {REFINE_STEPS} steps")
+
+    # delays at the rounded ratio
+    ratio = round(estimate, 2)
+    final = run_ratio_bench(ratio, folder, bench)
+    return RatioSweep(ratio, points, final, step)
+
+
+def measure_pn_ratio(folder: str | Path, bench: str | Path = BENCH) -> float:
+    return sweep_pn_ratio(folder, bench).ratio
+
+
+def unit_pfet_nm(ratio: float, unit_nfet_um: float) -> int:
+    return grid_nm(float(Fraction(str(ratio)) * Fraction(str(unit_nfet_um))))
+
+
+def sizing_text(ratio: float, unit_nfet_um: float) -> str:
+    unit_n = grid_nm(unit_nfet_um)
+    return "\n".join([
+        "# Generated by `zone-knit ratio` from benches/pn_ratio.sp. Do not edit;",
+        "# rerun the command, then `zone-knit size` on every cell.",
+        f"pn_ratio = {ratio:.2f}",
+        f"unit_nfet_um = {format_um(unit_n)}",
+        f"unit_pfet_um = {format_um(unit_pfet_nm(ratio, unit_nfet_um))}",
+        f"corner = \"{CORNER}\"",
+    ]) + "\n"
+
+
+def report_text(sweep: RatioSweep, unit_nfet_um: float) -> str:
+    final = sweep.final
+    unit_p = format_um(unit_pfet_nm(sweep.ratio, unit_nfet_um))
+    rows = sorted({point.ratio: point for point in sweep.points + [final]}.values(),
+                  key=lambda point: point.ratio)
+    table = ["| Ratio | Rise delay (ps) | Fall delay (ps) | Rise / fall |",
+             "|---|---|---|---|"]
+    for point in rows:
+        if point.ratio in SWEEP or point is final:
+            table.append(f"| {point.ratio:.2f} | {point.rise * 1e12:.2f} | "
+                         f"{point.fall * 1e12:.2f} | {point.rise / point.fall:.3f} |")
+    lines = [
+        "<!-- Generated by `zone-knit ratio`, together with cells/sizing.toml. Do not edit. -->",
+        "",
+        "# P/N ratio",
+        "",
+        f"The P/N ratio at {CORNER} is **{sweep.ratio:.2f}**. It was measured by "
+        f"`zone-knit ratio`, which writes this page and cells/sizing.toml. The size stage "
+        f"makes a unit pfet_01v8 {unit_p} um wide against the "
+        f"{format_um(grid_nm(unit_nfet_um))} um unit nfet_01v8, so that a unit inverter has "
+        "equal rise and fall delays.",
+        "",
+        f"At the ratio {sweep.ratio:.2f} the rise delay is {final.rise * 1e12:.2f} ps and the "
+        f"fall delay is {final.fall * 1e12:.2f} ps. The output transitions (20 % to 80 %) "
+        f"are {final.rise_transition * 1e12:.1f} ps rising and "
+        f"{final.fall_transition * 1e12:.1f} ps falling.",
+        "",
+        "## Testbench",
+        "",
+        "benches/pn_ratio.sp holds an inverter with a 0.42 um sky130_fd_pr__nfet_01v8 and a "
+        "sky130_fd_pr__pfet_01v8 `ratio` times as wide, both 0.15 um long, at tt, 1.80 V and "
+        "25 C. The inverter drives four copies of itself, and each copy drives four more. "
+        "A fanout of four is used as the load because it is the load the library is sized "
+        "for, and four gates swamp the inverter's own drain capacitance, so the delay is set "
+        "by the output resistance. Because the load inverters carry the same ratio, the load "
+        "grows with the pfet exactly as it does in a real path, including the Miller charge "
+        "of the load gates that a fixed capacitor would leave out.",
+        "",
+        "The input is a straight ramp with a transition of "
+        f"{final.input_transition * 1e12:.1f} ps from 20 % to 80 %, close to the inverter's "
+        "own FO4 output transition. Delays are taken from 50 % of the input to 50 % of the "
+        "output, and the rise delay belongs to the rising output.",
+        "",
+        "## Search",
+        "",
+        f"The bench runs at the ratios {', '.join(f'{ratio:.1f}' for ratio in SWEEP)}. "
+        "Between the two neighbouring ratios where the rise delay stops being the slower, "
+        "ln(rise / fall) is interpolated linearly in ln(ratio), and the bench runs at each "
+        f"estimate for at most {REFINE_STEPS} steps until two estimates agree within "
+        f"{CONVERGED}. This measurement settled after {sweep.steps} "
+        f"step{'s' if sweep.steps > 1 else ''}. The ratio is rounded to 0.01 and the bench "
+        "runs once more at the rounded ratio for the delays above.",
+        "",
+        "Note that the ratio depends on the input ramp, and a faster ramp gives a lower ratio. "
+        "The zone-knit architecture (section First release) expected a ratio near 2.7, and "
+        f"this bench measures {sweep.ratio:.2f} with its FO4 load and ramp.",
+        "",
+        "## Results",
+        "",
+        *table,
+        "",
+        "You can rerun the measurement with `zone-knit ratio` from the repository root. "
+        "Afterwards run `zone-knit size` on every cells/NAME.toml so that the schematics "
+        "follow the new ratio.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_sizing(path: str | Path = SIZING_PATH, folder: str | Path = "build/ratio",
+                 report: str | Path | None = REPORT_PATH, bench: str | Path = BENCH,
+                 rules: str | Path = RULES_PATH) -> RatioSweep:
+    """Measure the ratio and write sizing.toml and the report."""
+    unit_nfet_um = load_rules(rules).rule("difftap.2", "all").value
+    sweep = sweep_pn_ratio(folder, bench)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(sizing_text(sweep.ratio, unit_nfet_um))
+    print(f"wrote {path}: pn_ratio = {sweep.ratio:.2f}")
+    if report is not None:
+        report = Path(report)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(report_text(sweep, unit_nfet_um))
+        print(f"wrote {report}")
+    return sweep

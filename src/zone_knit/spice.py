@@ -1,0 +1,161 @@
+"""ngspice decks and runs"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .cell import BuildError
+
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# The kit's ngspice start-up settings, and one thread for every run
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+MEASURE_LINE = re.compile(r"^\s*\.?meas(?:ure)?\s+(?:tran|ac|dc|op|sp|noise)\s+(\w+)", re.I)
+RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed!", re.I)
+ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|\bignored\b|not a valid|\bcannot\b|\bfatal\b", re.I)
+
+
+def library_path() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BuildError("PDK_ROOT is not set, so the SKY130 models cannot be found")
+    path = Path(root) / LIBRARY
+    if not path.is_file():
+        raise BuildError(f"{path}: model library not found")
+    return path
+
+
+def corner_lines(process: str) -> list[str]:
+    """Scale, parameter and include lines of one section of the combined library."""
+    path = library_path()
+    lines = path.read_text().splitlines()
+
+    # find the section
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1] == process:
+            start = index + 1
+            break
+    if start is None:
+        raise BuildError(f"{path}: no model section for process {process!r}")
+
+    # copy its lines with absolute include paths
+    result = [".option scale=1u"]
+    for number, line in enumerate(lines[start:], start + 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".endl":
+            return result
+        if keyword == ".param":
+            result.append(line.strip())
+        elif keyword == ".include" and len(words) == 2:
+            included = path.parent / words[1].strip("\"'")
+            if not included.is_file():
+                raise BuildError(f"{path}:{number}: {included} not found")
+            result.append(f'.include "{included}"')
+        else:
+            raise BuildError(f"{path}:{number}: unexpected line in section {process}: "
+                             f"{line.strip()}")
+    raise BuildError(f"{path}: section {process} has no .endl")
+
+
+def set_params(deck: str, values: dict[str, float], name: str = "deck") -> str:
+    """The deck with the named .param values replaced; each name must be set exactly once."""
+    found = {key: 0 for key in values}
+    lines = []
+    for line in deck.splitlines():
+        if line.lower().startswith(".param"):
+            def replace(match):
+                key = match.group(1)
+                if key not in values:
+                    return match.group(0)
+                found[key] += 1
+                return f"{key}={values[key]:.6g}"
+            line = re.sub(r"(\w+)\s*=\s*([^\s=]+)", replace, line)
+        lines.append(line)
+    for key, count in found.items():
+        if count != 1:
+            raise BuildError(f"{name}: .param {key} is set {count} times, expected once")
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(path: str | Path, process: str, values: dict[str, float] | None = None) -> str:
+    """A bench with the models of one process after its title line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{path}: bench not found")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BuildError(f"{path}:1: a deck must begin with its title line")
+    deck = "\n".join([lines[0], *corner_lines(process), *lines[1:]]) + "\n"
+    return set_params(deck, values or {}, str(path))
+
+
+def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
+    """Run one deck in batch mode in its own folder and return its measures."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise BuildError("ngspice is not on PATH")
+
+    # write the deck and start-up file
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    title = deck.splitlines()[0].lstrip("* ").strip() if deck.strip() else ""
+    label = f"{deck_path} ({title})" if title else str(deck_path)
+
+    # run without a time limit
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([executable, "-b", deck_path.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "deck.log").write_text(output)
+
+    # check the exit status and every line
+    for line in output.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed:
+            raise BuildError(f"{label}: measure {failed.group(1).lower()} failed")
+    for line in output.splitlines():
+        # skip the echoed title, which may hold any word
+        if line.startswith("Circuit:"):
+            continue
+        if ERROR_LINE.search(line):
+            raise BuildError(f"{label}: ngspice: {line.strip()}")
+    if result.returncode != 0:
+        raise BuildError(f"{label}: ngspice exited with status {result.returncode}")
+
+    # read every declared measure
+    declared = []
+    for line in deck.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match:
+            declared.append(match.group(1).lower())
+    printed = {}
+    for line in output.splitlines():
+        match = RESULT_LINE.match(line)
+        if match and match.group(1).lower() in declared:
+            printed[match.group(1).lower()] = match.group(2)
+    measures = {}
+    for name in declared:
+        if name not in printed:
+            raise BuildError(f"{label}: measure {name} printed no value")
+        try:
+            measures[name] = float(printed[name])
+        except ValueError:
+            raise BuildError(f"{label}: measure {name} = {printed[name]}") from None
+    return measures

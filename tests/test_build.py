@@ -1,0 +1,145 @@
+"""Cell builds: rebuilds, pins, the poly-spacing fault and bad input"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from zone_knit.build import build_cell
+from zone_knit.cell import BuildError
+from zone_knit.rules import load_rules
+from zone_knit.template import LAYERS, PIN_TRACKS, access_x, make_template, track_y
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "rules" / "sky130.rules"
+CELLS = ("INV_X1", "NAND2_X1", "TAP")
+
+
+def build(name, out, rules=TABLE):
+    return build_cell(ROOT / "cells" / f"{name}.spice", out, rules, log=lambda text: None)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("built")
+    print(f"building {', '.join(CELLS)} in {out}")
+    return {name: build(name, out) for name in CELLS}
+
+
+def read_lef(path):
+    """PIN and OBS rectangles of a LEF macro, by owner and layer."""
+    shapes, owner, layer = {}, None, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            owner = words[1]
+        elif words[0] == "OBS":
+            owner = "#obs"
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            rect = tuple(float(value) for value in words[1:5])
+            shapes.setdefault(owner, {}).setdefault(layer, []).append(rect)
+    return shapes
+
+
+def distance(a, b):
+    dx = max(b[0] - a[2], a[0] - b[2], 0.0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def inside(square, rects):
+    """A square is covered by the union of rectangles."""
+    polygon = gdstk.rectangle(square[:2], square[2:])
+    cover = [gdstk.rectangle(rect[:2], rect[2:]) for rect in rects]
+    return not gdstk.boolean(polygon, cover, "not", precision=1e-4)
+
+
+def test_rebuild_is_byte_identical(built, tmp_path):
+    for name, first in built.items():
+        second = build(name, tmp_path)
+        for view in ("gds", "lef", "verilog"):
+            print(f"comparing {first[view].name} with a rebuild")
+            assert first[view].read_bytes() == second[view].read_bytes()
+
+
+def test_every_signal_pin_covers_an_access_point(built):
+    rules = load_rules(TABLE)
+    contact = rules["ct.1"] / 2
+    landing = contact + rules["m1.5"]
+    access = {(access_x(j), track_y(k)) for j in range(20) for k in PIN_TRACKS}
+    for name, paths in built.items():
+        shapes = read_lef(paths["lef"])
+        library = gdstk.read_gds(str(paths["gds"]))
+        cell = library.top_level()[0]
+        width = cell.bounding_box()[1][0]
+        layer, texttype = LAYERS["li1.label"]
+        labels = {label.text: label.origin for label in cell.labels
+                  if (label.layer, label.texttype) == (layer, texttype)}
+        pins = [owner for owner in shapes if owner not in ("VPWR", "VGND", "VPB", "VNB", "#obs")]
+        assert set(pins) == set(labels), name
+        for pin in pins:
+            x, y = (round(value, 4) for value in labels[pin])
+            print(f"{name}/{pin}: access point ({x}, {y})")
+            assert (x, y) in access
+            mcon = (x - contact, y - contact, x + contact, y + contact)
+            assert inside(mcon, shapes[pin]["li1"])
+            pad = (x - landing, y - landing, x + landing, y + landing)
+            assert pad[0] >= rules["m1.2"] / 2 and pad[2] <= cell.bounding_box()[1][0]
+            for owner, layers in shapes.items():
+                if owner == pin:
+                    continue
+                for rect in layers.get("met1", []):
+                    assert distance(pad, rect) >= rules["m1.2"] - 1e-6, (owner, rect)
+                for rect in layers.get("li1", []):
+                    assert distance(mcon, rect) >= rules["li.3"] - 1e-6, (owner, rect)
+            assert pad[2] <= width - rules["m1.2"] / 2
+
+
+def pad_gaps(gds):
+    """Horizontal gaps between poly pieces in the gate-contact band."""
+    template = make_template(load_rules(TABLE))
+    cell = gdstk.read_gds(str(gds)).top_level()[0]
+    poly = [polygon for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == LAYERS["poly"]]
+    band = gdstk.rectangle((0, template.pad_bottom + 0.01), (10, template.pad_top - 0.01))
+    pieces = sorted(gdstk.boolean(poly, band, "and", precision=1e-4),
+                    key=lambda piece: piece.bounding_box()[0][0])
+    return [round(right.bounding_box()[0][0] - left.bounding_box()[1][0], 4)
+            for left, right in zip(pieces, pieces[1:])], poly
+
+
+def test_poly_spacing_cut_moves_the_pads(tmp_path):
+    rules = tmp_path / "rules"
+    rules.mkdir()
+    shutil.copy(TABLE, rules / "sky130.rules")
+    patch = ROOT / "tests" / "faults" / "poly_spacing_cut.patch"
+    print(f"planting {patch.name} in a copy of the rule table")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    assert load_rules(rules / "sky130.rules")["poly.2"] == 0.17
+
+    clean = build("NAND2_X1", tmp_path / "clean")
+    planted = build("NAND2_X1", tmp_path / "planted", rules / "sky130.rules")
+    clean_gaps, clean_poly = pad_gaps(clean["gds"])
+    planted_gaps, planted_poly = pad_gaps(planted["gds"])
+    assert clean_gaps == [0.21]
+    assert planted_gaps == [0.17]
+    assert ([polygon.points.tolist() for polygon in clean_poly]
+            != [polygon.points.tolist() for polygon in planted_poly])
+
+
+def test_bad_netlist_writes_nothing(tmp_path):
+    netlist = tmp_path / "FLOAT.spice"
+    netlist.write_text(".subckt FLOAT A Y VPWR VGND VPB VNB\n"
+                       "XMN0 Y n9 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                       "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.135 l=0.15\n"
+                       ".ends\n")
+    out = tmp_path / "out"
+    with pytest.raises(BuildError, match="FLOAT.spice:2"):
+        build_cell(netlist, out, TABLE, log=lambda text: None)
+    assert not out.exists() or not any(out.rglob("*"))

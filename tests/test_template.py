@@ -1,0 +1,66 @@
+"""Row template and finger budgets"""
+
+from pathlib import Path
+
+import pytest
+
+from zone_knit.cell import BuildError
+from zone_knit.cli import main
+from zone_knit.fold import split_width
+from zone_knit.rules import load_rules
+from zone_knit.template import make_template
+
+TABLE = Path(__file__).resolve().parents[1] / "rules" / "sky130.rules"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load_rules(TABLE)
+
+
+def test_budgets_match_the_design_review(rules):
+    template = make_template(rules)
+    assert template.n_budget == pytest.approx(1.335)
+    assert template.p_budget == pytest.approx(1.625)
+    assert template.n_budget_two_level == pytest.approx(0.795)
+    assert template.pad_licon_top == pytest.approx(2.04 - 0.11)
+    assert template.n_diff_bottom == pytest.approx(0.235)
+    assert template.p_diff_bottom == pytest.approx(2.22)
+
+
+@pytest.mark.parametrize("name, step, budget", [
+    ("licon.9", 0.005, "n_budget"),
+    ("licon.14", 0.005, "n_budget"),
+    ("npc.4", 0.1, "n_budget"),
+    ("poly.8", 0.005, "n_budget"),
+    ("poly.8", 0.005, "p_budget"),
+    ("difftap.8", 0.005, "p_budget"),
+    ("licon.8a", 0.005, "n_budget_two_level"),
+])
+def test_a_tighter_rule_shrinks_its_budget(rules, name, step, budget):
+    before = getattr(make_template(rules), budget)
+    after = getattr(make_template(rules.replaced(name, rules[name] + step)), budget)
+    assert after < before
+
+
+def test_finger_at_the_budget_and_just_past_it(rules):
+    template = make_template(rules)
+    assert split_width(template.n_budget, template.n_budget, template.nfet_min_w) == [1.335]
+    assert len(split_width(template.n_budget + 0.005, template.n_budget,
+                           template.nfet_min_w)) == 2
+    assert split_width(template.p_budget, template.p_budget, template.pfet_min_w) == [1.625]
+    assert len(split_width(template.p_budget + 0.005, template.p_budget,
+                           template.pfet_min_w)) == 2
+
+
+def test_budget_under_the_least_width_fails(rules):
+    # a licon.9 that leaves the n finger under 0.36 um
+    with pytest.raises(BuildError, match="n finger budget"):
+        make_template(rules.replaced("licon.9", 1.1))
+
+
+def test_template_command_prints_the_budgets(capsys):
+    assert main(["--rules", str(TABLE), "template"]) == 0
+    printed = capsys.readouterr().out
+    assert "n finger budget, one pad level" in printed
+    assert "1.335 um" in printed and "1.625 um" in printed

@@ -1,0 +1,48 @@
+# zone-knit
+
+zone-knit turns a sized transistor netlist into a finished SKY130 standard cell in a 12-track row of 4.08 um. It folds wide devices, orders the gate columns so that diffusion is shared, routes on li1 with met1 only where li1 cannot finish a net, and writes the GDS with gdstk, a LEF abstract and a Verilog model. Every geometric number comes from the design-rule table in `rules/sky130.rules` and the row template in `zone_knit.template`.
+
+The first cells are INV_X1, NAND2_X1 and TAP. The rest of the first release (INV_X4, BUF_X4, TIE, FILL, AOI21_X1, AOI22_X1 and the DCVSL cells), characterisation and the proving block are listed in `signoff/pending` until they are built.
+
+## Requirements
+
+You need Python 3.11 or later, with gdstk, networkx and numpy, plus ngspice, KLayout, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`. Sign-off needs the `signoff` command on your PATH. The project does not ship `signoff`; it is a tool that the machine must provide.
+
+Install the package with its test extra:
+
+```
+python3 -m pip install -e ".[test]"
+```
+
+## Commands
+
+Build the library (every cell from its committed schematic in `cells/`):
+
+```
+make cells
+```
+
+Run the tests:
+
+```
+make test
+```
+
+A single netlist can be built with `zone-knit build my_gate.spice`, which writes `build/gds/`, `build/lef/` and `build/verilog/`. `zone-knit template` prints the row template and the finger budgets derived from the rule table.
+
+| Target | What it does |
+|---|---|
+| `make cells` | draws every cell into `build/` |
+| `make views` | copies the rebuilt LEF and Verilog over the committed `lef/` and `verilog/` |
+| `make schematics` | rewrites `cells/NAME.spice` from `cells/NAME.toml` and the committed P/N ratio |
+| `make ratio` | measures the P/N ratio again in ngspice at tt and rewrites `cells/sizing.toml` |
+| `make drc-extra` | runs `rules/extra.drc`, the project's KLayout script for rules that the kit's decks do not code |
+| `make signoff` | runs `signoff run signoff/zone_knit.toml` |
+
+## Sign-off
+
+The library is judged by `signoff run signoff/zone_knit.toml`, run from the project's root. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, bench, fault and block of the first release that is not built yet.
+
+## Writing a netlist
+
+A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. A netlist that cannot be built stops with the file, line and reason, and nothing is written.
