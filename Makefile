@@ -31,7 +31,7 @@ ratio:
 test:
 	$(PYTHON) -m pytest -q
 
-drc-extra: cells
+drc-extra:
 	$(PYTHON) rules/run_extra_drc.py $(CELLS:%=build/gds/%.gds)
 
 signoff: cells

@@ -67,10 +67,10 @@ MACRO NAND2_X1
     PORT
       LAYER li1 ;
         RECT 0 3.995 1.38 4.165 ;
+        RECT 0.145 3.485 0.315 3.995 ;
+        RECT 0.145 3.825 0.315 4.165 ;
         RECT 0.185 2.74 0.355 3.75 ;
-        RECT 0.185 3.485 0.355 3.995 ;
-        RECT 0.185 3.75 0.355 3.825 ;
-        RECT 0.185 3.825 0.355 4.165 ;
+        RECT 0.185 3.75 0.315 3.825 ;
         RECT 1.025 2.74 1.195 3.75 ;
         RECT 1.025 3.485 1.195 3.995 ;
         RECT 1.025 3.75 1.195 3.825 ;
@@ -86,10 +86,10 @@ MACRO NAND2_X1
     PORT
       LAYER li1 ;
         RECT 0 -0.085 1.38 0.085 ;
+        RECT 1.025 -0.085 1.195 0.255 ;
+        RECT 1.025 0.085 1.195 0.595 ;
+        RECT 1.025 0.255 1.195 0.32 ;
         RECT 1.025 0.32 1.195 0.99 ;
-        RECT 1.065 -0.085 1.235 0.255 ;
-        RECT 1.065 0.085 1.235 0.595 ;
-        RECT 1.065 0.255 1.195 0.32 ;
       LAYER met1 ;
         RECT 0 -0.24 1.38 0.24 ;
     END

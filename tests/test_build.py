@@ -1,7 +1,9 @@
 """Cell builds: rebuilds, pins, the poly-spacing fault and bad input"""
 
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -61,11 +63,17 @@ def inside(square, rects):
 
 
 def test_rebuild_is_byte_identical(built, tmp_path):
+    # a fresh process with another string hash seed, so that set order cannot leak into a view
+    netlists = [str(ROOT / "cells" / f"{name}.spice") for name in built]
+    environment = dict(os.environ, PYTHONHASHSEED="12345")
+    subprocess.run([sys.executable, "-m", "zone_knit.cli", "--rules", str(TABLE), "build",
+                    *netlists, "--out", str(tmp_path)], check=True, env=environment,
+                   capture_output=True)
     for name, first in built.items():
-        second = build(name, tmp_path)
         for view in ("gds", "lef", "verilog"):
+            second = tmp_path / view / first[view].name
             print(f"comparing {first[view].name} with a rebuild")
-            assert first[view].read_bytes() == second[view].read_bytes()
+            assert first[view].read_bytes() == second.read_bytes()
 
 
 def test_every_signal_pin_covers_an_access_point(built):

@@ -133,8 +133,9 @@ class Router:
 
     def search(self, sources, targets, net: str, geometry: Geometry):
         """Cheapest path from any source node to any target node."""
+        # sorted, because set order follows the string hash seed and ties would differ per process
         order = itertools.count()
-        frontier = [(0.0, next(order), node) for node in sources]
+        frontier = [(0.0, next(order), node) for node in sorted(sources)]
         heapq.heapify(frontier)
         came = {node: (None, []) for node in sources}
         cost = {node: 0.0 for node in sources}
