@@ -15,7 +15,6 @@ MACRO INV_X1
     PORT
       LAYER li1 ;
         RECT 0.605 1.68 0.775 2.01 ;
-        RECT 0.605 1.785 0.775 1.955 ;
     END
   END A
   PIN Y
@@ -23,22 +22,7 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.815 0.275 0.985 0.615 ;
-        RECT 0.815 0.425 1.235 0.595 ;
-        RECT 0.815 2.465 0.985 2.975 ;
-        RECT 0.815 2.465 1.235 2.635 ;
-        RECT 0.815 2.635 0.985 2.74 ;
-        RECT 0.815 2.74 0.985 3.75 ;
-        RECT 0.985 0.425 1.065 0.615 ;
-        RECT 0.985 2.465 1.065 2.635 ;
-        RECT 0.985 2.635 1.065 2.74 ;
-        RECT 1.065 0.425 1.235 0.935 ;
-        RECT 1.065 0.765 1.235 0.935 ;
-        RECT 1.065 0.765 1.235 1.275 ;
-        RECT 1.065 1.105 1.235 1.615 ;
-        RECT 1.065 1.445 1.235 1.955 ;
-        RECT 1.065 1.785 1.235 2.295 ;
-        RECT 1.065 2.125 1.235 2.635 ;
+        POLYGON 0.815 0.275 0.985 0.275 0.985 0.425 1.235 0.425 1.235 2.635 1.065 2.635 1.065 2.74 0.985 2.74 0.985 3.75 0.815 3.75 0.815 2.465 1.065 2.465 1.065 0.615 0.815 0.615 ;
     END
   END Y
   PIN VPWR
@@ -47,11 +31,7 @@ MACRO INV_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0 3.995 1.38 4.165 ;
-        RECT 0.395 2.74 0.565 3.75 ;
-        RECT 0.395 3.485 0.565 3.995 ;
-        RECT 0.395 3.75 0.565 3.825 ;
-        RECT 0.395 3.825 0.565 4.165 ;
+        POLYGON 0 3.995 0.395 3.995 0.395 2.74 0.565 2.74 0.565 3.995 1.38 3.995 1.38 4.165 0 4.165 ;
       LAYER met1 ;
         RECT 0 3.84 1.38 4.32 ;
     END
@@ -62,11 +42,7 @@ MACRO INV_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0 -0.085 1.38 0.085 ;
-        RECT 0.395 -0.085 0.565 0.255 ;
-        RECT 0.395 0.085 0.565 0.595 ;
-        RECT 0.395 0.255 0.565 0.275 ;
-        RECT 0.395 0.275 0.565 0.615 ;
+        POLYGON 0 -0.085 1.38 -0.085 1.38 0.085 0.565 0.085 0.565 0.615 0.395 0.615 0.395 0.085 0 0.085 ;
       LAYER met1 ;
         RECT 0 -0.24 1.38 0.24 ;
     END

@@ -14,10 +14,7 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.785 0.355 1.955 ;
-        RECT 0.185 1.785 0.535 1.955 ;
-        RECT 0.355 1.785 0.365 1.955 ;
-        RECT 0.365 1.68 0.535 2.01 ;
+        POLYGON 0.145 1.785 0.365 1.785 0.365 1.68 0.535 1.68 0.535 2.01 0.365 2.01 0.365 1.955 0.145 1.955 ;
     END
   END A
   PIN B
@@ -25,10 +22,7 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.845 1.68 1.015 2.01 ;
-        RECT 0.845 1.785 1.195 1.955 ;
-        RECT 1.015 1.785 1.025 1.955 ;
-        RECT 1.025 1.785 1.235 1.955 ;
+        POLYGON 0.845 1.68 1.015 1.68 1.015 1.785 1.235 1.785 1.235 1.955 1.015 1.955 1.015 2.01 0.845 2.01 ;
     END
   END B
   PIN Y
@@ -36,28 +30,10 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.765 0.315 0.935 ;
-        RECT 0.185 0.32 0.355 0.99 ;
-        RECT 0.185 0.765 0.535 0.935 ;
-        RECT 0.315 0.765 0.365 0.935 ;
-        RECT 0.355 0.765 0.365 0.935 ;
-        RECT 0.365 0.765 0.775 0.935 ;
-        RECT 0.535 0.765 0.605 0.935 ;
-        RECT 0.605 0.765 0.775 1.275 ;
-        RECT 0.605 1.105 0.775 1.275 ;
-        RECT 0.605 2.465 0.775 2.635 ;
-        RECT 0.605 2.465 0.775 2.975 ;
-        RECT 0.605 2.635 0.775 2.74 ;
-        RECT 0.605 2.74 0.775 3.75 ;
+        POLYGON 0.145 0.765 0.185 0.765 0.185 0.32 0.355 0.32 0.355 0.765 0.775 0.765 0.775 1.275 0.605 1.275 0.605 0.935 0.355 0.935 0.355 0.99 0.185 0.99 0.185 0.935 0.145 0.935 ;
+        RECT 0.605 2.465 0.775 3.75 ;
       LAYER met1 ;
-        RECT 0.545 1.045 0.835 1.335 ;
-        RECT 0.545 2.405 0.835 2.695 ;
-        RECT 0.62 1.12 0.76 1.6 ;
-        RECT 0.62 1.335 0.76 1.46 ;
-        RECT 0.62 1.46 0.76 1.94 ;
-        RECT 0.62 1.8 0.76 2.28 ;
-        RECT 0.62 2.14 0.76 2.62 ;
-        RECT 0.62 2.28 0.76 2.405 ;
+        POLYGON 0.545 1.045 0.835 1.045 0.835 1.335 0.76 1.335 0.76 2.405 0.835 2.405 0.835 2.695 0.545 2.695 0.545 2.405 0.62 2.405 0.62 1.335 0.545 1.335 ;
     END
   END Y
   PIN VPWR
@@ -66,15 +42,7 @@ MACRO NAND2_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0 3.995 1.38 4.165 ;
-        RECT 0.145 3.485 0.315 3.995 ;
-        RECT 0.145 3.825 0.315 4.165 ;
-        RECT 0.185 2.74 0.355 3.75 ;
-        RECT 0.185 3.75 0.315 3.825 ;
-        RECT 1.025 2.74 1.195 3.75 ;
-        RECT 1.025 3.485 1.195 3.995 ;
-        RECT 1.025 3.75 1.195 3.825 ;
-        RECT 1.025 3.825 1.195 4.165 ;
+        POLYGON 0 3.995 0.145 3.995 0.145 3.485 0.185 3.485 0.185 2.74 0.355 2.74 0.355 3.75 0.315 3.75 0.315 3.995 1.025 3.995 1.025 2.74 1.195 2.74 1.195 3.995 1.38 3.995 1.38 4.165 0 4.165 ;
       LAYER met1 ;
         RECT 0 3.84 1.38 4.32 ;
     END
@@ -85,11 +53,7 @@ MACRO NAND2_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0 -0.085 1.38 0.085 ;
-        RECT 1.025 -0.085 1.195 0.255 ;
-        RECT 1.025 0.085 1.195 0.595 ;
-        RECT 1.025 0.255 1.195 0.32 ;
-        RECT 1.025 0.32 1.195 0.99 ;
+        POLYGON 0 -0.085 1.38 -0.085 1.38 0.085 1.195 0.085 1.195 0.99 1.025 0.99 1.025 0.085 0 0.085 ;
       LAYER met1 ;
         RECT 0 -0.24 1.38 0.24 ;
     END

@@ -15,11 +15,7 @@ MACRO TAP
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0 3.995 0.46 4.165 ;
-        RECT 0.145 3.145 0.315 3.655 ;
-        RECT 0.145 3.205 0.315 3.535 ;
-        RECT 0.145 3.485 0.315 3.995 ;
-        RECT 0.145 3.825 0.315 4.165 ;
+        POLYGON 0 3.995 0.145 3.995 0.145 3.145 0.315 3.145 0.315 3.995 0.46 3.995 0.46 4.165 0 4.165 ;
       LAYER met1 ;
         RECT 0 3.84 0.46 4.32 ;
     END
@@ -30,11 +26,7 @@ MACRO TAP
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0 -0.085 0.46 0.085 ;
-        RECT 0.145 -0.085 0.315 0.255 ;
-        RECT 0.145 0.085 0.315 0.595 ;
-        RECT 0.145 0.425 0.315 0.935 ;
-        RECT 0.145 0.545 0.315 0.875 ;
+        POLYGON 0 -0.085 0.46 -0.085 0.46 0.085 0.315 0.085 0.315 0.935 0.145 0.935 0.145 0.085 0 0.085 ;
       LAYER met1 ;
         RECT 0 -0.24 0.46 0.24 ;
     END

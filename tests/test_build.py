@@ -31,10 +31,10 @@ def built(tmp_path_factory):
 
 
 def read_lef(path):
-    """PIN and OBS rectangles of a LEF macro, by owner and layer."""
+    """PIN and OBS shapes of a LEF macro, as polygons by owner and layer."""
     shapes, owner, layer = {}, None, None
     for line in Path(path).read_text().splitlines():
-        words = line.split()
+        words = line.replace(";", " ").split()
         if not words:
             continue
         if words[0] == "PIN":
@@ -43,23 +43,28 @@ def read_lef(path):
             owner = "#obs"
         elif words[0] == "LAYER":
             layer = words[1]
-        elif words[0] == "RECT":
-            rect = tuple(float(value) for value in words[1:5])
-            shapes.setdefault(owner, {}).setdefault(layer, []).append(rect)
+        elif words[0] in ("RECT", "POLYGON"):
+            values = [float(value) for value in words[1:]]
+            points = list(zip(values[0::2], values[1::2]))
+            polygon = (gdstk.rectangle(*points) if words[0] == "RECT"
+                       else gdstk.Polygon(points))
+            shapes.setdefault(owner, {}).setdefault(layer, []).append(polygon)
     return shapes
 
 
-def distance(a, b):
-    dx = max(b[0] - a[2], a[0] - b[2], 0.0)
-    dy = max(b[1] - a[3], a[1] - b[3], 0.0)
-    return (dx * dx + dy * dy) ** 0.5
+def closer_than(square, polygon, spacing):
+    """Some part of a polygon lies within spacing of a square (Manhattan growth is exact
+    for the square's sides and errs towards a finding at its corners)."""
+    x0, y0, x1, y1 = square
+    grown = gdstk.rectangle((x0 - spacing + 1e-4, y0 - spacing + 1e-4),
+                            (x1 + spacing - 1e-4, y1 + spacing - 1e-4))
+    return bool(gdstk.boolean(grown, polygon, "and", precision=1e-4))
 
 
-def inside(square, rects):
-    """A square is covered by the union of rectangles."""
-    polygon = gdstk.rectangle(square[:2], square[2:])
-    cover = [gdstk.rectangle(rect[:2], rect[2:]) for rect in rects]
-    return not gdstk.boolean(polygon, cover, "not", precision=1e-4)
+def inside(square, polygons):
+    """A square is covered by the union of polygons."""
+    box = gdstk.rectangle(square[:2], square[2:])
+    return not gdstk.boolean(box, polygons, "not", precision=1e-4)
 
 
 def test_rebuild_is_byte_identical(built, tmp_path):
@@ -102,10 +107,10 @@ def test_every_signal_pin_covers_an_access_point(built):
             for owner, layers in shapes.items():
                 if owner == pin:
                     continue
-                for rect in layers.get("met1", []):
-                    assert distance(pad, rect) >= rules["m1.2"] - 1e-6, (owner, rect)
-                for rect in layers.get("li1", []):
-                    assert distance(mcon, rect) >= rules["li.3"] - 1e-6, (owner, rect)
+                for polygon in layers.get("met1", []):
+                    assert not closer_than(pad, polygon, rules["m1.2"]), (owner, polygon.points)
+                for polygon in layers.get("li1", []):
+                    assert not closer_than(mcon, polygon, rules["li.3"]), (owner, polygon.points)
             assert pad[2] <= width - rules["m1.2"] / 2
 
 
@@ -151,3 +156,21 @@ def test_bad_netlist_writes_nothing(tmp_path):
     with pytest.raises(BuildError, match="FLOAT.spice:2"):
         build_cell(netlist, out, TABLE, log=lambda text: None)
     assert not out.exists() or not any(out.rglob("*"))
+
+
+def test_a_hand_written_schematic_is_never_overwritten(tmp_path):
+    from zone_knit.sizing import size_cell
+
+    shutil.copy(ROOT / "cells" / "INV_X1.toml", tmp_path)
+    shutil.copy(ROOT / "cells" / "sizing.toml", tmp_path)
+    own = tmp_path / "INV_X1.spice"
+    own.write_text("* INV_X1 drawn by its owner\n.subckt INV_X1 A Y VPWR VGND VPB VNB\n.ends\n")
+    with pytest.raises(BuildError, match="not overwritten"):
+        size_cell(tmp_path / "INV_X1.toml", own)
+    assert own.read_text().startswith("* INV_X1 drawn by its owner")
+
+    # a generated schematic is rewritten in place
+    own.unlink()
+    size_cell(tmp_path / "INV_X1.toml", own)
+    size_cell(tmp_path / "INV_X1.toml", own)
+    assert own.read_text() == (ROOT / "cells" / "INV_X1.spice").read_text()

@@ -16,6 +16,6 @@ module NAND2_X1 (A, B, Y
   inout VPB;
   inout VNB;
 `endif
-  assign Y = ~((A & B));
+  assign Y = ~(A & B);
 endmodule
 `endcelldefine

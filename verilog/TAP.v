@@ -4,7 +4,7 @@
 `celldefine
 module TAP (
 `ifdef USE_POWER_PINS
-    , VPWR, VGND
+    VPWR, VGND
 `endif
 );
 `ifdef USE_POWER_PINS

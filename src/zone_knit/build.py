@@ -2,21 +2,13 @@
 
 from __future__ import annotations
 
-import os
 import tomllib
 from pathlib import Path
 
 from . import draw, fold, lef, netlist, order, place, route, verilog
+from .cell import write_file
 from .rules import DEFAULT_PATH, load_rules
 from .template import make_template
-
-
-def write_text(text: str, path: Path) -> None:
-    """Write through a temporary name, so a failed build leaves no partial file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def cell_kind(spice: Path) -> str:
@@ -56,7 +48,7 @@ def build_cell(spice: str | Path, out: str | Path = "build", rules_path: str | P
     lef_text = lef.write_lef(circuit, placement, wires, source=spice)
     verilog_text = verilog.write_verilog(circuit, source=spice)
     draw.write_gds(cell, paths["gds"])
-    write_text(lef_text, paths["lef"])
-    write_text(verilog_text, paths["verilog"])
+    write_file(paths["lef"], lef_text)
+    write_file(paths["verilog"], verilog_text)
     log(f"  wrote {', '.join(str(path) for path in paths.values())}")
     return paths

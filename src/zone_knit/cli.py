@@ -42,10 +42,10 @@ def command_ratio(args) -> None:
 
 
 def command_site(args) -> None:
-    from .build import write_text
+    from .cell import write_file
     from .lef import site_lef
 
-    write_text(site_lef(), Path(args.output))
+    write_file(args.output, site_lef())
     print(f"wrote {args.output}")
 
 

@@ -4,6 +4,8 @@ from __future__ import annotations
 
 from collections import defaultdict
 
+import gdstk
+
 from .cell import Circuit, Placement, Rect, Route
 from .template import HEIGHT, SITE_NAME, SITE_WIDTH, WELL_EDGE
 
@@ -22,6 +24,31 @@ def number(value: float) -> str:
 def rect_line(rect: Rect) -> str:
     return (f"        RECT {number(rect.x0)} {number(rect.y0)} "
             f"{number(rect.x1)} {number(rect.y1)} ;")
+
+
+def outlines(rects: list[tuple]) -> list[list[tuple[float, float]]]:
+    """Merged outlines of a net's rectangles on one layer, in a fixed order."""
+    polygons = [gdstk.rectangle(rect[:2], rect[2:]) for rect in rects]
+    merged = gdstk.boolean(polygons, [], "or", precision=1e-4)
+    result = []
+    for polygon in merged:
+        points = [(round(x, 3), round(y, 3)) for x, y in polygon.points]
+        start = points.index(min(points))
+        result.append(points[start:] + points[:start])
+    return sorted(result)
+
+
+def shape_lines(rects: list[tuple]) -> list[str]:
+    lines = []
+    for points in outlines(rects):
+        xs = sorted({x for x, _ in points})
+        ys = sorted({y for _, y in points})
+        if len(points) == 4 and len(xs) == 2 and len(ys) == 2:
+            lines.append(rect_line(Rect("", xs[0], ys[0], xs[1], ys[1])))
+        else:
+            coordinates = " ".join(f"{number(x)} {number(y)}" for x, y in points)
+            lines.append(f"        POLYGON {coordinates} ;")
+    return lines
 
 
 def write_lef(circuit: Circuit, placement: Placement, route: Route, source="") -> str:
@@ -62,24 +89,18 @@ def write_lef(circuit: Circuit, placement: Placement, route: Route, source="") -
             rects = sorted(by_net[port.name][layer])
             if rects:
                 lines.append(f"      LAYER {layer} ;")
-                lines += [rect_line(Rect(layer, *rect)) for rect in rects]
+                lines += shape_lines(rects)
         lines += ["    END", f"  END {port.name}"]
 
     # every other li1 and met1 shape
-    obstruction = []
-    for net in sorted(by_net):
-        if net in ports:
-            continue
-        for layer in LEF_LAYERS:
-            for rect in sorted(by_net[net][layer]):
-                obstruction.append((layer, rect))
-    if obstruction:
+    inner = [net for net in sorted(by_net) if net not in ports]
+    if inner:
         lines.append("  OBS")
         for layer in LEF_LAYERS:
-            rects = [rect for name, rect in obstruction if name == layer]
+            rects = sorted(rect for net in inner for rect in by_net[net][layer])
             if rects:
                 lines.append(f"      LAYER {layer} ;")
-                lines += [rect_line(Rect(layer, *rect)) for rect in rects]
+                lines += shape_lines(rects)
         lines.append("  END")
     lines += [f"END {circuit.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

@@ -10,7 +10,7 @@ from fractions import Fraction
 from itertools import product
 from pathlib import Path
 
-from .cell import SUPPLY_PORTS, BuildError
+from .cell import SUPPLY_PORTS, BuildError, write_file
 from .rules import DEFAULT_PATH as RULES_PATH
 from .rules import load_rules
 from .spice import bench_deck, run_ngspice
@@ -425,9 +425,7 @@ def size_cell(toml_path: str | Path, out_path: str | Path,
     if not isinstance(sizing, Sizing):
         sizing = load_sizing(sizing)
     text = cell_netlist(spec, sizing)
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
+    write_file(out_path, text, generated_by="zone-knit size")
     return text
 
 
@@ -611,11 +609,11 @@ def write_sizing(path: str | Path = SIZING_PATH, folder: str | Path = "build/rat
     sweep = sweep_pn_ratio(folder, bench)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(sizing_text(sweep.ratio, unit_nfet_um))
+    write_file(path, sizing_text(sweep.ratio, unit_nfet_um), generated_by="zone-knit ratio")
     print(f"wrote {path}: pn_ratio = {sweep.ratio:.2f}")
     if report is not None:
         report = Path(report)
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(report_text(sweep, unit_nfet_um))
+        write_file(report, report_text(sweep, unit_nfet_um), generated_by="zone-knit ratio")
         print(f"wrote {report}")
     return sweep

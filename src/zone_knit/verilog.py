@@ -39,8 +39,9 @@ def stage_functions(circuit: Circuit) -> dict[str, str]:
     for net in driven:
         down = conduction_paths(circuit, "n", net, "VGND")
         terms = [" & ".join(gates) for gates in down]
-        functions[net] = "~(" + " | ".join(f"({term})" if len(gates) > 1 else term
-                                           for term, gates in zip(terms, down)) + ")"
+        if len(terms) > 1:
+            terms = [f"({term})" if len(gates) > 1 else term for term, gates in zip(terms, down)]
+        functions[net] = "~(" + " | ".join(terms) + ")"
     return functions
 
 
@@ -58,7 +59,9 @@ def write_verilog(circuit: Circuit, source="") -> str:
              "`timescale 1ns / 1ps", "`celldefine"]
     ports = ", ".join(port.name for port in signals)
     if supplies:
-        ports += "\n`ifdef USE_POWER_PINS\n    , " + ", ".join(supplies) + "\n`endif\n"
+        separator = ", " if signals else ""
+        ports += (f"\n`ifdef USE_POWER_PINS\n    {separator}" + ", ".join(supplies)
+                  + "\n`endif\n")
     lines.append(f"module {circuit.name} ({ports});")
     lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {name};" for name in outputs]
