@@ -53,10 +53,12 @@ def test_finger_at_the_budget_and_just_past_it(rules):
                            template.pfet_min_w)) == 2
 
 
-def test_budget_under_the_least_width_fails(rules):
-    # a licon.9 that leaves the n finger under 0.36 um
-    with pytest.raises(BuildError, match="n finger budget"):
-        make_template(rules.replaced("licon.9", 1.1))
+def test_budget_at_and_just_under_the_least_width(rules):
+    # licon.9 at 1.085 um leaves the n finger exactly 0.36 um, and 5 nm more leaves 0.355 um
+    template = make_template(rules.replaced("licon.9", 1.085))
+    assert template.n_budget == pytest.approx(template.nfet_min_w)
+    with pytest.raises(BuildError, match="n finger budget 0.355 um"):
+        make_template(rules.replaced("licon.9", 1.09))
 
 
 def test_template_command_prints_the_budgets(capsys):
