@@ -168,9 +168,7 @@ def place(circuit: Circuit, columns: list[Column], template: Template,
                     shapes.append(Rect("diff", x0, span[0], x1, span[1], net))
                 if net not in contacts:
                     continue
-                if finger_left is not None and finger_right is not None:
-                    cx0 = snap(x0 + rules["licon.11"])
-                elif finger_left is not None:
+                if finger_left is not None:
                     cx0 = snap(x0 + rules["licon.11"])
                 else:
                     cx0 = snap(x1 - rules["licon.11"] - rules["licon.1"])
