@@ -8,6 +8,7 @@ import pytest
 from zone_knit.cell import BuildError
 from zone_knit.sizing import (Sizing, dual, load_cell, load_sizing, parse_network, size_cell,
                               size_devices, sizing_text)
+from zone_knit.rules import load_rules
 from zone_knit.spice import bench_deck, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,9 +79,11 @@ def test_latest_input_nearest_output():
 
 def test_special_nfet_below_bin():
     narrow = Sizing(2.5, 0.36, 0.9, "tt_025C_1v80")
+    rules = load_rules(ROOT / "rules" / "sky130.rules")
     inverter = devices_of(CELLS / "INV_X1.toml", narrow)
-    assert inverter["XMN0"].model == "sky130_fd_pr__special_nfet_01v8"
-    assert devices_of(CELLS / "NAND2_X1.toml", narrow)["XMN0"].model == "sky130_fd_pr__nfet_01v8"
+    assert " sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15" in inverter["XMN0"].line(rules)
+    nand = devices_of(CELLS / "NAND2_X1.toml", narrow)
+    assert " sky130_fd_pr__nfet_01v8 w=0.72 l=0.15" in nand["XMN0"].line(rules)
 
 
 # written schematics

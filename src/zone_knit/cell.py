@@ -7,10 +7,22 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
+RAILS = ("VPWR", "VGND")
+
+NFET = "sky130_fd_pr__nfet_01v8"
+SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 
 # models the reader accepts, by device kind
-NFET_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8")
-PFET_MODELS = ("sky130_fd_pr__pfet_01v8",)
+NFET_MODELS = (NFET, SPECIAL_NFET)
+PFET_MODELS = (PFET,)
+
+
+def device_model(kind: str, width: float, nfet_bin: float) -> str:
+    """ngspice has no nfet_01v8 bin under nfet_bin (difftap.2), so a narrower nfet is special_nfet_01v8."""
+    if kind == "p":
+        return PFET
+    return SPECIAL_NFET if width < nfet_bin - 1e-6 else NFET
 
 
 class BuildError(Exception):

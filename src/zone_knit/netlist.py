@@ -5,11 +5,9 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .cell import NFET_MODELS, PFET_MODELS, BuildError, Circuit, Device, Port
+from .cell import NFET_MODELS, PFET_MODELS, BuildError, Circuit, Device, Port, device_model
 from .rules import RuleTable
 
-NFET = "sky130_fd_pr__nfet_01v8"
-SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
 SUPPLY_DIRECTIONS = {"VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
 BODY_NETS = {"n": "VNB", "p": "VPB"}
 KIND_NAMES = {"n": "nfet", "p": "pfet"}
@@ -251,9 +249,8 @@ def _device(number: int, fields: list[str], rules: RuleTable, fail) -> Device:
         raise fail(number, f"{name}: the {kind_name} body is on {body}, but every "
                            f"{kind_name} body must be on {BODY_NETS[kind]}")
 
-    # name the nfet model by width, because ngspice has no nfet_01v8 bin under 0.42 um
-    if kind == "n":
-        model = SPECIAL_NFET if width < rules.rule("difftap.2", "all").value - TOLERANCE else NFET
+    # name the nfet model by width, whichever name it came with
+    model = device_model(kind, width, rules.rule("difftap.2", "all").value)
 
     return Device(name, kind, model, drain, gate, source, body, width, length, number)
 

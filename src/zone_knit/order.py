@@ -5,9 +5,8 @@ from __future__ import annotations
 import itertools
 from collections import defaultdict
 
-from .cell import BuildError, Column, Finger
+from .cell import RAILS, BuildError, Column, Finger
 
-SUPPLIES = ("VPWR", "VGND")
 EXACT_COLUMNS = 6
 
 
@@ -47,7 +46,7 @@ def routing_length(n_row: list[Finger | None], p_row: list[Finger | None]) -> in
     spans: dict[str, list[int]] = defaultdict(list)
     for row in (n_row, p_row):
         for net, places in contact_positions(row).items():
-            if net not in SUPPLIES:
+            if net not in RAILS:
                 spans[net].extend(places)
     return sum(max(places) - min(places) for places in spans.values())
 

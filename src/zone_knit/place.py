@@ -10,8 +10,6 @@ from .cell import BuildError, Circuit, Column, Finger, Placement, Rect
 from .rules import RuleTable
 from .template import HEIGHT, NWELL_OVERHANG, SITE_WIDTH, Template, access_x, snap, snap_up
 
-SUPPLIES = ("VPWR", "VGND")
-
 
 @dataclass
 class Boundary:

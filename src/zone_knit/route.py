@@ -5,12 +5,11 @@ from __future__ import annotations
 import heapq
 import itertools
 
-from .cell import BuildError, Circuit, Placement, Rect, Route
+from .cell import RAILS, BuildError, Circuit, Placement, Rect, Route
 from .rules import RuleTable
 from .template import HEIGHT, PIN_TRACKS, RAIL_WIDTH, SITE_WIDTH, access_x, track_y
 
 LI, MET1 = "li1", "met1"
-SUPPLIES = ("VPWR", "VGND")
 MET1_COST = 3.0
 VIA_COST = 1.0
 MAX_ORDERS = 24
@@ -234,7 +233,7 @@ class Router:
 
     def groups(self, net: str, rails: list[Rect]) -> list[list[Rect]]:
         rects = list(self.placement.terminals.get(net, []))
-        if net in SUPPLIES:
+        if net in RAILS:
             rects = [rect for rect in rails if rect.net == net and rect.layer == LI] + rects
         groups: list[list[Rect]] = []
         for rect in rects:
@@ -252,9 +251,9 @@ class Router:
 
     def run(self, log=print) -> Route:
         rails = rail_shapes(self.width, self.rules)
-        nets = [net for net in self.placement.terminals if net not in SUPPLIES]
+        nets = [net for net in self.placement.terminals if net not in RAILS]
         nets.sort(key=lambda net: -self.span(net))
-        orders = [[net for net in SUPPLIES if net in self.placement.terminals] + nets]
+        orders = [[net for net in RAILS if net in self.placement.terminals] + nets]
         tried = 0
         failed = None
         while orders and tried < MAX_ORDERS:

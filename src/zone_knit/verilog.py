@@ -4,9 +4,7 @@ from __future__ import annotations
 
 import networkx as nx
 
-from .cell import BuildError, Circuit
-
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+from .cell import SUPPLY_PORTS, BuildError, Circuit
 
 
 def conduction_paths(circuit: Circuit, kind: str, node: str, rail: str) -> list[list[str]]:
@@ -30,7 +28,7 @@ def stage_functions(circuit: Circuit) -> dict[str, str]:
     driven = []
     for device in circuit.devices:
         for net in (device.drain, device.source):
-            if net not in SUPPLIES and net not in driven:
+            if net not in SUPPLY_PORTS and net not in driven:
                 down = conduction_paths(circuit, "n", net, "VGND")
                 up = conduction_paths(circuit, "p", net, "VPWR")
                 if down and up:
@@ -53,7 +51,7 @@ def write_verilog(circuit: Circuit, source="") -> str:
     for name in outputs:
         if name not in functions:
             raise BuildError(f"{circuit.path}: output {name} has no static CMOS stage")
-    supplies = [name for name in circuit.port_names if name in SUPPLIES]
+    supplies = [name for name in circuit.port_names if name in SUPPLY_PORTS]
 
     lines = [f"// {circuit.name}, written by zone-knit build from {source or 'its schematic'}", "",
              "`timescale 1ns / 1ps", "`celldefine"]
