@@ -3,8 +3,8 @@
 PYTHON ?= python3
 # the source of this tree, also in the copies that sign-off plants faults in
 ZK = PYTHONPATH=src $(PYTHON) -m zone_knit.cli
-CELLS := INV_X1 NAND2_X1 TAP
-SIZED := INV_X1 NAND2_X1 TAP
+CELLS := INV_X1 NAND2_X1 AOI21_X1 TAP
+SIZED := INV_X1 NAND2_X1 AOI21_X1 TAP
 
 .PHONY: all cells views schematics ratio test drc-extra signoff clean
 

@@ -34,7 +34,8 @@ def build_cell(spice: str | Path, out: str | Path = "build", rules_path: str | P
     else:
         fingers = fold.fold(circuit, template)
         log(f"  fold: {len(fingers)} fingers")
-        columns = order.order_columns(fingers, log=log)
+        # the placer draws one pad level, so no column mixes an n and a p gate yet
+        columns = order.order_columns(fingers, split_width=None, log=log)
         placement = place.place(circuit, columns, template, rules)
     log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
     wires = route.route(placement, circuit, rules, log=log)

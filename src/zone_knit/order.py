@@ -2,87 +2,337 @@
 
 from __future__ import annotations
 
+import heapq
 import itertools
 from collections import defaultdict
+from dataclasses import dataclass
+from functools import lru_cache
+
+import networkx as nx
 
 from .cell import RAILS, BuildError, Column, Finger
 
-EXACT_COLUMNS = 6
+EXACT_FINGERS = 12
+SEARCH_NODES = 200_000
+ROUTING_CANDIDATES = 400
+ROWS = ("n", "p")
+TOLERANCE = 1e-6
 
 
-def pair_columns(fingers: list[Finger]) -> list[Column]:
-    """Pair n and p fingers that share a gate net into one column each."""
-    by_gate: dict[str, dict[str, list[Finger]]] = defaultdict(lambda: {"n": [], "p": []})
+@dataclass(frozen=True)
+class Kind:
+    """Fingers that can stand in for one another: one gate, one pair of nets."""
+
+    gate: str
+    nets: tuple[str, str]
+    fingers: tuple[Finger, ...]
+
+
+def make_kinds(fingers: list[Finger]) -> dict[str, list[Kind]]:
+    grouped: dict[tuple, list[Finger]] = defaultdict(list)
     for finger in fingers:
-        by_gate[finger.gate][finger.kind].append(finger)
-    columns = []
-    for gate in sorted(by_gate):
-        n_fingers, p_fingers = by_gate[gate]["n"], by_gate[gate]["p"]
-        for index in range(max(len(n_fingers), len(p_fingers))):
-            columns.append(Column(n_fingers[index] if index < len(n_fingers) else None,
-                                  p_fingers[index] if index < len(p_fingers) else None))
-    return columns
+        nets = tuple(sorted((finger.left, finger.right)))
+        grouped[(finger.kind, finger.gate, nets)].append(finger)
+    kinds: dict[str, list[Kind]] = {"n": [], "p": []}
+    for (row, gate, nets), members in sorted(grouped.items()):
+        members.sort(key=lambda finger: (finger.device, finger.index))
+        kinds[row].append(Kind(gate, nets, tuple(members)))
+    return kinds
 
 
 def row_breaks(row: list[Finger | None]) -> int:
-    breaks = 0
-    for left, right in zip(row, row[1:]):
-        if left is None or right is None or left.right != right.left:
-            breaks += 1
-    return breaks
-
-
-def contact_positions(row: list[Finger | None]) -> dict[str, list[int]]:
-    positions: dict[str, list[int]] = defaultdict(list)
-    for index, finger in enumerate(row):
+    """Diffusion pieces less one; an empty column between fingers of one net is bridged."""
+    pieces = 0
+    net = None
+    for finger in row:
         if finger is None:
             continue
-        positions[finger.left].append(index)
-        positions[finger.right].append(index + 1)
-    return positions
+        if net is None or finger.left != net:
+            pieces += 1
+        net = finger.right
+    return max(pieces - 1, 0)
 
 
-def routing_length(n_row: list[Finger | None], p_row: list[Finger | None]) -> int:
-    spans: dict[str, list[int]] = defaultdict(list)
-    for row in (n_row, p_row):
-        for net, places in contact_positions(row).items():
-            if net not in RAILS:
-                spans[net].extend(places)
-    return sum(max(places) - min(places) for places in spans.values())
+class RowPlan:
+    """Finger kinds of one row and the least breaks to finish it from any state."""
 
+    def __init__(self, kinds: list[Kind]):
+        self.kinds = kinds
+        self.counts = tuple(len(kind.fingers) for kind in kinds)
+        self.fingers = sum(self.counts)
+        self.least = lru_cache(maxsize=None)(self._least)
 
-def orientations(row: list[Finger | None]):
-    choices = [(finger,) if finger is None else (finger, finger.flipped()) for finger in row]
-    return itertools.product(*choices)
+    def done(self, used: tuple[int, ...]) -> bool:
+        return used == self.counts
 
+    def left_fingers(self, used: tuple[int, ...]) -> int:
+        return self.fingers - sum(used)
 
-def order_columns(fingers: list[Finger], log=print) -> list[Column]:
-    """Columns in the order with fewest breaks, then narrowest, then shortest routing."""
-    columns = pair_columns(fingers)
-    if not columns:
-        return []
-    if len(columns) > EXACT_COLUMNS:
-        raise BuildError(f"{len(columns)} gate columns: the exact order search stops at "
-                         f"{EXACT_COLUMNS}")
-    best = None
-    for permutation in itertools.permutations(columns):
-        n_base = [column.n for column in permutation]
-        p_base = [column.p for column in permutation]
-        n_rows = list(orientations(n_base))
-        p_rows = list(orientations(p_base))
-        n_best = min(row_breaks(list(row)) for row in n_rows)
-        p_best = min(row_breaks(list(row)) for row in p_rows)
-        for n_row in n_rows:
-            if row_breaks(list(n_row)) != n_best:
+    def _least(self, used: tuple[int, ...], net: str | None) -> int:
+        if used == self.counts:
+            return 0
+        best = None
+        for index, count in enumerate(used):
+            if count == self.counts[index]:
                 continue
-            for p_row in p_rows:
-                if row_breaks(list(p_row)) != p_best:
+            following = used[:index] + (count + 1,) + used[index + 1:]
+            first, second = self.kinds[index].nets
+            for left, right in ((first, second), (second, first)):
+                cost = int(net is not None and left != net) + self.least(following, right)
+                if best is None or cost < best:
+                    best = cost
+        return best
+
+
+class Search:
+    """Columns left to right: (breaks, width) first, then an estimate of the routing."""
+
+    def __init__(self, kinds: dict[str, list[Kind]], split_width: float | None):
+        self.plans = {row: RowPlan(kinds[row]) for row in ROWS}
+        self.split_width = split_width
+        self.expanded = 0
+
+    def start(self):
+        return tuple((tuple(0 for _ in self.plans[row].counts), None) for row in ROWS)
+
+    def heuristic(self, state) -> tuple[int, int]:
+        breaks = sum(self.plans[row].least(*part) for row, part in zip(ROWS, state))
+        width = max(self.plans[row].left_fingers(part[0]) for row, part in zip(ROWS, state))
+        return breaks, width
+
+    def options(self, row: str, part):
+        """What the next column can hold in one row: (finger, following part, broke)."""
+        plan = self.plans[row]
+        used, net = part
+        choices = [(None, part, False)]
+        for index, count in enumerate(used):
+            if count == plan.counts[index]:
+                continue
+            finger = plan.kinds[index].fingers[count]
+            taken = used[:index] + (count + 1,) + used[index + 1:]
+            for oriented in (finger, finger.flipped()):
+                if oriented is not finger and finger.left == finger.right:
                     continue
-                breaks = n_best + p_best
-                width = len(columns) + max(n_best, p_best)
-                cost = (breaks, width, routing_length(list(n_row), list(p_row)))
-                if best is None or cost < best[0]:
-                    best = (cost, n_row, p_row)
-    cost, n_row, p_row = best
-    log(f"  order: {len(columns)} columns, {cost[0]} breaks, routing estimate {cost[2]}")
-    return [Column(n, p) for n, p in zip(n_row, p_row)]
+                broke = net is not None and oriented.left != net
+                choices.append((oriented, (taken, oriented.right), broke))
+        return choices
+
+    def pairable(self, n: Finger | None, p: Finger | None) -> bool:
+        if n is None or p is None:
+            return n is not None or p is not None
+        if n.gate == p.gate:
+            return True
+        return self.split_width is not None and n.w <= self.split_width + TOLERANCE
+
+    def steps(self, state):
+        n_part, p_part = state
+        for n, n_next, n_broke in self.options("n", n_part):
+            for p, p_next, p_broke in self.options("p", p_part):
+                if not self.pairable(n, p):
+                    continue
+                breaks = int(n_broke) + int(p_broke)
+                width = 1 + int(n_broke or p_broke)
+                yield Column(n, p), (n_next, p_next), (breaks, width)
+
+    def finished(self, state) -> bool:
+        return all(self.plans[row].done(part[0]) for row, part in zip(ROWS, state))
+
+    def best_cost(self) -> tuple[int, int] | None:
+        """A* over column states, counted in expanded nodes."""
+        start = self.start()
+        order = itertools.count()
+        frontier = [(self.heuristic(start), (0, 0), next(order), start)]
+        seen = {start: (0, 0)}
+        while frontier:
+            estimate, spent, _, state = heapq.heappop(frontier)
+            if seen.get(state, spent) < spent:
+                continue
+            if self.finished(state):
+                return spent
+            self.expanded += 1
+            if self.expanded > SEARCH_NODES:
+                return None
+            for _, following, cost in self.steps(state):
+                total = (spent[0] + cost[0], spent[1] + cost[1])
+                if total < seen.get(following, (1 << 30, 0)):
+                    seen[following] = total
+                    guess = self.heuristic(following)
+                    heapq.heappush(frontier, ((total[0] + guess[0], total[1] + guess[1]),
+                                              total, next(order), following))
+        return None
+
+    def optimal_orders(self, target: tuple[int, int]) -> list[list[Column]]:
+        """Column sequences of exactly the target cost, depth first, up to a count."""
+        found: list[list[Column]] = []
+        dead: set = set()
+
+        def walk(state, spent, columns) -> bool:
+            if len(found) >= ROUTING_CANDIDATES or self.expanded > 2 * SEARCH_NODES:
+                return True
+            if self.finished(state):
+                if spent == target:
+                    found.append(list(columns))
+                    return True
+                return False
+            key = (state, spent)
+            if key in dead:
+                return False
+            self.expanded += 1
+            reached = False
+            for column, following, cost in self.steps(state):
+                total = (spent[0] + cost[0], spent[1] + cost[1])
+                guess = self.heuristic(following)
+                if total[0] + guess[0] > target[0] or total[1] + guess[1] > target[1]:
+                    continue
+                columns.append(column)
+                reached = walk(following, total, columns) or reached
+                columns.pop()
+            if not reached:
+                dead.add(key)
+            return reached
+
+        walk(self.start(), (0, 0), [])
+        return found
+
+
+def routing_length(columns: list[Column]) -> int:
+    """Column span of every signal net's contacts and gates, summed."""
+    places: dict[str, list[int]] = defaultdict(list)
+    for index, column in enumerate(columns):
+        for finger in (column.n, column.p):
+            if finger is None:
+                continue
+            places[finger.left].append(2 * index)
+            places[finger.right].append(2 * index + 2)
+            places[finger.gate].append(2 * index + 1)
+    return sum(max(spots) - min(spots) for net, spots in places.items() if net not in RAILS)
+
+
+def column_cost(columns: list[Column]) -> tuple[int, int, int]:
+    breaks = 0
+    width = len(columns)
+    for row in ROWS:
+        breaks += row_breaks([getattr(column, row) for column in columns])
+    boundaries = set()
+    for row in ROWS:
+        net = None
+        for index, column in enumerate(columns):
+            finger = getattr(column, row)
+            if finger is None:
+                continue
+            if net is not None and finger.left != net:
+                boundaries.add(index)
+            net = finger.right
+    return breaks, width + len(boundaries), routing_length(columns)
+
+
+# Euler heuristic for rows past the exact search
+
+def euler_row(fingers: list[Finger]) -> list[Finger]:
+    """Fingers in trail order: odd nets paired by extra edges, then one Eulerian circuit walk."""
+    graph = nx.MultiGraph()
+    for number, finger in enumerate(sorted(fingers, key=lambda f: (f.device, f.index))):
+        graph.add_edge(finger.left, finger.right, key=number, finger=finger)
+    row: list[Finger] = []
+    for component in sorted(nx.connected_components(graph), key=lambda nodes: sorted(nodes)):
+        sub = nx.MultiGraph(graph.subgraph(component))
+        odd = sorted(node for node, degree in sub.degree() if degree % 2)
+        for first, second in zip(odd[0::2], odd[1::2]):
+            sub.add_edge(first, second, key=f"#{first}-{second}", finger=None)
+        start = odd[0] if odd else sorted(component)[0]
+        for left, right, key in nx.eulerian_circuit(sub, source=start, keys=True):
+            finger = sub.edges[left, right, key]["finger"]
+            if finger is not None:
+                row.append(finger if finger.left == left else finger.flipped())
+    return row
+
+
+def follow_row(fingers: list[Finger], gates: list[str]) -> list[Finger]:
+    """Fingers walked trail by trail, taking the next gate of the other row where it can."""
+    left = sorted(fingers, key=lambda f: (f.device, f.index))
+    row: list[Finger] = []
+    net = None
+    wanted = 0
+    while left:
+        def rank(finger):
+            continues = net is not None and finger.left == net
+            position = gates.index(finger.gate, wanted) if finger.gate in gates[wanted:] else None
+            return (not continues, position is None, position or 0)
+
+        choices = [oriented for finger in left for oriented in (finger, finger.flipped())]
+        chosen = min(choices, key=rank)
+        left = [finger for finger in left
+                if (finger.device, finger.index) != (chosen.device, chosen.index)]
+        row.append(chosen)
+        net = chosen.right
+        if chosen.gate in gates[wanted:]:
+            wanted = gates.index(chosen.gate, wanted) + 1
+    return row
+
+
+def align(n_row: list[Finger], p_row: list[Finger], split_width: float | None) -> list[Column]:
+    """Fewest columns for two fixed row orders."""
+    search = Search({"n": [], "p": []}, split_width)
+    size_n, size_p = len(n_row), len(p_row)
+    best = {(size_n, size_p): (0, None)}
+    for i in range(size_n, -1, -1):
+        for j in range(size_p, -1, -1):
+            if (i, j) == (size_n, size_p):
+                continue
+            choices = []
+            if i < size_n and j < size_p and search.pairable(n_row[i], p_row[j]):
+                choices.append((i + 1, j + 1))
+            if i < size_n:
+                choices.append((i + 1, j))
+            if j < size_p:
+                choices.append((i, j + 1))
+            best[(i, j)] = min((best[step][0] + 1, step) for step in choices)
+    columns, here = [], (0, 0)
+    while here != (size_n, size_p):
+        following = best[here][1]
+        n = n_row[here[0]] if following[0] > here[0] else None
+        p = p_row[here[1]] if following[1] > here[1] else None
+        columns.append(Column(n, p))
+        here = following
+    return columns
+
+
+def order_columns(fingers: list[Finger], split_width: float | None = None,
+                  log=print) -> list[Column]:
+    """Columns with the fewest breaks, then the narrowest, then the shortest routing.
+
+    split_width is the widest n finger that may share a column with a p finger of another
+    gate (two pad levels); None allows no such column.
+    """
+    if not fingers:
+        return []
+    kinds = make_kinds(fingers)
+    largest = max(sum(1 for finger in fingers if finger.kind == row) for row in ROWS)
+    search = Search(kinds, split_width)
+    target = search.best_cost() if largest <= EXACT_FINGERS else None
+    candidates = search.optimal_orders(target) if target is not None else []
+    if candidates:
+        method = "exact"
+        scored = [(column_cost(columns), number, columns)
+                  for number, columns in enumerate(candidates)]
+        cost, _, columns = min(scored)
+        if len(candidates) >= ROUTING_CANDIDATES:
+            method += f", routing compared over the first {ROUTING_CANDIDATES} orders"
+    else:
+        reason = (f"{largest} fingers in a row" if largest > EXACT_FINGERS
+                  else f"the exact search passed {SEARCH_NODES} nodes")
+        log(f"  order: note: Euler heuristic, not the exact search ({reason})")
+        method = "Euler heuristic"
+        rows = {row: [finger for finger in fingers if finger.kind == row] for row in ROWS}
+        n_trail, p_trail = euler_row(rows["n"]), euler_row(rows["p"])
+        tries = [(n_trail, p_trail),
+                 (n_trail, follow_row(rows["p"], [finger.gate for finger in n_trail])),
+                 (follow_row(rows["n"], [finger.gate for finger in p_trail]), p_trail)]
+        scored = []
+        for number, (n_row, p_row) in enumerate(tries):
+            aligned = align(n_row, p_row, split_width)
+            scored.append((column_cost(aligned), number, aligned))
+        cost, _, columns = min(scored)
+    log(f"  order: {len(columns)} columns, {cost[0]} breaks, routing estimate {cost[2]} "
+        f"({method})")
+    return columns

@@ -12,66 +12,40 @@ from .template import HEIGHT, NWELL_OVERHANG, SITE_WIDTH, Template, access_x, sn
 
 
 @dataclass
-class Boundary:
-    """What one row has between two gate columns (or at a row end)."""
+class Region:
+    """Diffusion beside one or two fingers of a row: shared between them, or a row end."""
 
-    left: Finger | None
-    right: Finger | None
-
-    @property
-    def shared(self) -> bool:
-        return (self.left is not None and self.right is not None
-                and self.left.right == self.right.left)
-
-    @property
-    def nets(self) -> list[str]:
-        nets = []
-        if self.left is not None:
-            nets.append(self.left.right)
-        if self.right is not None and not self.shared:
-            nets.append(self.right.left)
-        return nets
+    net: str
+    left: int | None  # column of the finger on its left
+    right: int | None  # column of the finger on its right
 
 
-def contacted_nets(circuit: Circuit, columns: list[Column]) -> set[str]:
-    """Diffusion nets that need a contact: all but a plain series node between two fingers."""
-    ends = Counter()
-    for column in columns:
-        for finger in (column.n, column.p):
-            if finger is not None:
-                ends[finger.left] += 1
-                ends[finger.right] += 1
+def row_regions(fingers: list[Finger | None]) -> list[Region]:
+    """Regions of one row; an empty column between two ends of one net is bridged."""
+    regions = []
+    previous = None
+    for column, finger in enumerate(fingers):
+        if finger is None:
+            continue
+        if previous is None:
+            regions.append(Region(finger.left, None, column))
+        elif fingers[previous].right == finger.left:
+            regions.append(Region(finger.left, previous, column))
+        else:
+            regions.append(Region(fingers[previous].right, previous, None))
+            regions.append(Region(finger.left, None, column))
+        previous = column
+    if previous is not None:
+        regions.append(Region(fingers[previous].right, previous, None))
+    return regions
+
+
+def contacted_nets(circuit: Circuit, regions: list[Region]) -> set[str]:
+    """Diffusion nets that need a contact: all but a series node in one shared region."""
+    count = Counter(region.net for region in regions)
     gates = {device.gate for device in circuit.devices}
     ports = set(circuit.port_names)
-    needed = set()
-    for net, count in ends.items():
-        if net in ports or net in gates or count != 2:
-            needed.add(net)
-    # a two-ended node still needs a contact unless its two ends meet
-    for row in ("n", "p"):
-        fingers = [getattr(column, row) for column in columns]
-        for left, right in zip([None] + fingers, fingers + [None]):
-            boundary = Boundary(left, right)
-            if not boundary.shared:
-                needed.update(boundary.nets)
-    return needed
-
-
-def gate_gap(boundaries: list[Boundary], contacts: set[str], rules: RuleTable) -> float:
-    """Least poly-to-poly gap between two neighbouring columns."""
-    contacted = rules["licon.11"] * 2 + rules["licon.1"]
-    end = max(rules["licon.11"] + rules["licon.1"] + rules["licon.5a"], rules["poly.7"])
-    gap = rules["poly.2"]
-    for boundary in boundaries:
-        if boundary.left is None and boundary.right is None:
-            continue
-        if boundary.shared:
-            if boundary.left.right in contacts:
-                gap = max(gap, contacted)
-        else:
-            sides = (boundary.left is not None) + (boundary.right is not None)
-            gap = max(gap, sides * end + rules["difftap.3"])
-    return gap
+    return {net for net in count if net in ports or net in gates or count[net] > 1}
 
 
 def row_end(rules: RuleTable, contact: bool) -> float:
@@ -79,6 +53,18 @@ def row_end(rules: RuleTable, contact: bool) -> float:
     if contact:
         return max(rules["licon.11"] + rules["licon.1"] + rules["licon.5a"], rules["poly.7"])
     return rules["poly.7"]
+
+
+def region_span(region: Region, fingers: list[Finger | None], contacts: set[str],
+                rules: RuleTable) -> float:
+    """Least diffusion between the two gates of a shared region."""
+    span = rules["poly.2"]
+    if region.net in contacts:
+        span = rules["licon.11"] * 2 + rules["licon.1"]
+    if abs(fingers[region.left].w - fingers[region.right].w) > 1e-6:
+        # room for the step between the two widths
+        span = max(span, rules["difftap.1"] + rules["poly.4"])
+    return span
 
 
 def licon_rows(y0: float, y1: float, rules: RuleTable) -> list[float]:
@@ -93,39 +79,107 @@ def licon_rows(y0: float, y1: float, rules: RuleTable) -> list[float]:
     return [round(first + index * (size + space), 4) for index in range(count)]
 
 
+def column_gate(column: Column) -> str:
+    if column.n is not None and column.p is not None and not column.shared_gate:
+        raise BuildError(f"column with gates {column.n.gate} and {column.p.gate} needs a "
+                         f"second pad level, which the placer does not draw yet")
+    return (column.n or column.p).gate
+
+
+def gate_lines(columns: list[Column], rows: dict[str, list[Finger | None]],
+               contacts: set[str], template: Template, rules: RuleTable
+               ) -> tuple[list[float], list[float]]:
+    """Gate lines left to right from the diffusion rules, widened where pads cannot fit.
+
+    Returns the left edge of every gate line and the centre of every gate pad, relative to
+    the first line. A pad may slide off its line's centre by half the width it adds, and
+    neighbouring pads of different nets end exactly poly.2 apart where they crowd.
+    """
+    length = rules["poly.1a"]
+    pad = template.pad_width
+    slack = (pad - length) / 2
+    spacing = rules["poly.2"]
+    gates = [column_gate(column) for column in columns]
+
+    # least distance from each line to the lines before it
+    needs: list[dict[int, float]] = [dict() for _ in columns]
+    for index in range(1, len(columns)):
+        needs[index][index - 1] = length + spacing
+    for fingers in rows.values():
+        regions = row_regions(fingers)
+        for first, second in zip(regions, regions[1:]):
+            if first.left is not None and first.right is None and second.left is None:
+                span = (row_end(rules, first.net in contacts) + rules["difftap.3"]
+                        + row_end(rules, second.net in contacts))
+                pair = (second.right, first.left)
+            elif first.left is not None and first.right is not None:
+                span = region_span(first, fingers, contacts, rules)
+                pair = (first.right, first.left)
+            else:
+                continue
+            later, earlier = pair
+            needs[later][earlier] = max(needs[later].get(earlier, 0.0), length + span)
+
+    # place lines, pushing the pads as far left as they go
+    lines: list[float] = []
+    leftmost: list[float] = []
+    for index in range(len(columns)):
+        line = max([0.0] + [lines[earlier] + distance
+                            for earlier, distance in needs[index].items()])
+        centre = line + length / 2
+        if index > 0 and gates[index] != gates[index - 1]:
+            crowded = leftmost[-1] + pad + spacing
+            if crowded > centre + slack + 1e-9:
+                line = snap_up(crowded - slack - length / 2)
+                centre = line + length / 2
+            leftmost.append(max(centre - slack, crowded))
+        else:
+            leftmost.append(centre - slack)
+        lines.append(snap(line))
+
+    # push them as far right as they go, then take the middle of the two
+    rightmost = [0.0] * len(columns)
+    for index in range(len(columns) - 1, -1, -1):
+        centre = lines[index] + length / 2
+        rightmost[index] = centre + slack
+        if index + 1 < len(columns) and gates[index] != gates[index + 1]:
+            rightmost[index] = min(rightmost[index], rightmost[index + 1] - pad - spacing)
+    centres = []
+    for index, (low, high) in enumerate(zip(leftmost, rightmost)):
+        centre = snap((low + high) / 2)
+        # keep a crowded gap whole after rounding
+        if index > 0 and gates[index] != gates[index - 1]:
+            centre = max(centre, round(centres[-1] + pad + spacing, 4))
+        centres.append(centre)
+    return lines, centres
+
+
 def place(circuit: Circuit, columns: list[Column], template: Template,
           rules: RuleTable) -> Placement:
     length = rules["poly.1a"]
-    contacts = contacted_nets(circuit, columns)
-    for column in columns:
-        if column.n is not None and column.p is not None and not column.shared_gate:
-            raise BuildError(f"{circuit.path}: column with gates {column.n.gate} and "
-                             f"{column.p.gate} needs a split pad, which is not built yet")
-
     rows = {"n": [column.n for column in columns], "p": [column.p for column in columns]}
-    count = len(columns)
+    regions = {kind: row_regions(fingers) for kind, fingers in rows.items()}
+    contacts = contacted_nets(circuit, regions["n"] + regions["p"])
+    lines, centres = gate_lines(columns, rows, contacts, template, rules)
 
-    def boundaries(index: int) -> list[Boundary]:
-        result = []
-        for fingers in rows.values():
-            left = fingers[index - 1] if index > 0 else None
-            right = fingers[index] if index < count else None
-            result.append(Boundary(left, right))
-        return result
-
-    # gate positions, relative to the first gate
+    # cell outline around the diffusion ends and the pads
     edge = rules["difftap.3"] / 2
-    first_end = max(row_end(rules, net in contacts)
-                    for boundary in boundaries(0) for net in boundary.nets)
-    last_end = max(row_end(rules, net in contacts)
-                   for boundary in boundaries(count) for net in boundary.nets)
-    gates = [0.0]
-    for index in range(1, count):
-        gates.append(snap(gates[-1] + length + gate_gap(boundaries(index), contacts, rules)))
-    content = edge + first_end + gates[-1] + length + last_end + edge
-    width = round(math.ceil(snap(content) / SITE_WIDTH - 1e-6) * SITE_WIDTH, 4)
-    origin = snap_up(edge + first_end + (width - content) / 2)
-    gates = [round(origin + gate, 4) for gate in gates]
+    low, high = [], []
+    for kind, kind_regions in regions.items():
+        for region in kind_regions:
+            extent = row_end(rules, region.net in contacts) + edge
+            if region.right is None and region.left is not None:
+                high.append(lines[region.left] + length + extent)
+            if region.left is None and region.right is not None:
+                low.append(lines[region.right] - extent)
+    half_pad = template.pad_width / 2 + rules["poly.2"] / 2
+    low.extend(centre - half_pad for centre in centres)
+    high.extend(centre + half_pad for centre in centres)
+    content = snap_up(max(high) - min(low))
+    width = round(math.ceil(content / SITE_WIDTH - 1e-6) * SITE_WIDTH, 4)
+    shift = snap_up((width - content) / 2 - min(low))
+    gates = [round(line + shift, 4) for line in lines]
+    centres = [round(centre + shift, 4) for centre in centres]
 
     placement = Placement(circuit.name, width, HEIGHT, columns=columns)
     shapes = placement.shapes
@@ -139,49 +193,53 @@ def place(circuit: Circuit, columns: list[Column], template: Template,
             return template.n_diff_bottom, snap(template.n_diff_bottom + finger.w)
         return snap(template.p_diff_top - finger.w), template.p_diff_top
 
-    # diffusion, contacts and li1 strips, row by row
+    # diffusion, contacts and li1 strips, region by region
     li_extra = rules["li.5"]
     for kind, fingers in rows.items():
-        for index in range(count + 1):
-            left = fingers[index - 1] if index > 0 else None
-            right = fingers[index] if index < count else None
-            boundary = Boundary(left, right)
-            left_edge = gates[index - 1] + length if index > 0 else None
-            right_edge = gates[index] if index < count else None
-            sides = []
-            if boundary.shared:
-                sides.append((left, right, left_edge, right_edge, boundary.left.right))
+        for region in regions[kind]:
+            beside = [fingers[column] for column in (region.left, region.right)
+                      if column is not None]
+            if region.left is not None:
+                x0 = round(gates[region.left] + length, 4)
+            if region.right is not None:
+                x1 = gates[region.right]
+            extent = row_end(rules, region.net in contacts)
+            if region.left is None:
+                x0 = snap(x1 - extent)
+            if region.right is None:
+                x1 = snap(x0 + extent)
+            spans = [diffusion_span(finger) for finger in beside]
+            narrow = min(span[1] - span[0] for span in spans)
+            for finger, span in zip(beside, spans):
+                # a wider strip stops short of the narrower gate
+                left, right = x0, x1
+                if span[1] - span[0] > narrow + 1e-6:
+                    if finger is fingers[region.left]:
+                        right = round(x1 - rules["poly.4"], 4)
+                    else:
+                        left = round(x0 + rules["poly.4"], 4)
+                shapes.append(Rect("diff", left, span[0], right, span[1], region.net))
+            if region.net not in contacts:
+                continue
+            y0 = max(span[0] for span in spans)
+            y1 = min(span[1] for span in spans)
+            if region.left is not None:
+                cx0 = snap(x0 + rules["licon.11"])
             else:
-                if left is not None:
-                    extent = row_end(rules, left.right in contacts)
-                    sides.append((left, None, left_edge, snap(left_edge + extent), left.right))
-                if right is not None:
-                    extent = row_end(rules, right.left in contacts)
-                    sides.append((None, right, snap(right_edge - extent), right_edge, right.left))
-            for finger_left, finger_right, x0, x1, net in sides:
-                spans = [diffusion_span(f) for f in (finger_left, finger_right) if f is not None]
-                y0 = max(span[0] for span in spans)
-                y1 = min(span[1] for span in spans)
-                for finger, span in zip([f for f in (finger_left, finger_right) if f], spans):
-                    shapes.append(Rect("diff", x0, span[0], x1, span[1], net))
-                if net not in contacts:
-                    continue
-                if finger_left is not None:
-                    cx0 = snap(x0 + rules["licon.11"])
-                else:
-                    cx0 = snap(x1 - rules["licon.11"] - rules["licon.1"])
-                cx1 = round(cx0 + rules["licon.1"], 4)
-                bottoms = licon_rows(y0, y1, rules)
-                for bottom in bottoms:
-                    shapes.append(Rect("licon", cx0, bottom, cx1, bottom + rules["licon.1"], net))
-                top = bottoms[-1] + rules["licon.1"] + li_extra
-                bottom = bottoms[0] - li_extra
-                # keep the strip above the li1 area rule
-                shortfall = rules["li.6"] / rules["li.1"] - (top - bottom)
-                if shortfall > -1e-6:
-                    grow = snap_up(shortfall / 2 + 0.0025)
-                    top, bottom = top + grow, bottom - grow
-                terminal(Rect("li1", cx0, snap(bottom), cx1, snap(top), net))
+                cx0 = snap(x1 - rules["licon.11"] - rules["licon.1"])
+            cx1 = round(cx0 + rules["licon.1"], 4)
+            bottoms = licon_rows(y0, y1, rules)
+            for bottom in bottoms:
+                shapes.append(Rect("licon", cx0, bottom, cx1, bottom + rules["licon.1"],
+                                   region.net))
+            top = bottoms[-1] + rules["licon.1"] + li_extra
+            bottom = bottoms[0] - li_extra
+            # keep the strip above the li1 area rule
+            shortfall = rules["li.6"] / rules["li.1"] - (top - bottom)
+            if shortfall > -1e-6:
+                grow = snap_up(shortfall / 2 + 0.0025)
+                top, bottom = top + grow, bottom - grow
+            terminal(Rect("li1", cx0, snap(bottom), cx1, snap(top), region.net))
 
     # gates
     for index, column in enumerate(columns):
@@ -191,14 +249,13 @@ def place(circuit: Circuit, columns: list[Column], template: Template,
               else template.pad_bottom)
         y1 = (diffusion_span(column.p)[1] + rules["poly.8"] if column.p is not None
               else template.pad_top)
-        gate = (column.n or column.p).gate
-        shapes.append(Rect("poly", x0, snap(y0), x1, snap(y1), gate))
+        shapes.append(Rect("poly", x0, snap(y0), x1, snap(y1), column_gate(column)))
         for finger in (column.n, column.p):
             if finger is not None:
                 span = diffusion_span(finger)
                 shapes.append(Rect("diff", x0, span[0], x1, span[1]))
 
-    place_pads(placement, columns, gates, length, template, rules)
+    place_pads(placement, columns, gates, centres, template, rules)
     add_wells(placement, template, rules)
     return placement
 
@@ -262,37 +319,33 @@ def place_tap(circuit: Circuit, template: Template, rules: RuleTable) -> Placeme
 
 
 def place_pads(placement: Placement, columns: list[Column], gates: list[float],
-               length: float, template: Template, rules: RuleTable) -> None:
-    """Gate-contact pads on one level, pushed apart to exactly poly.2 where they crowd."""
+               centres: list[float], template: Template, rules: RuleTable) -> None:
+    """Gate-contact pads on one level; neighbouring pads of one net are joined in poly."""
     pad = template.pad_width
     spacing = rules["poly.2"]
-    centres = [round(gate + length / 2, 4) for gate in gates]
-    shifts = [0.0] * len(centres)
-    for index in range(1, len(centres)):
-        gap = (centres[index] - pad / 2) - (centres[index - 1] + pad / 2)
-        deficit = round(spacing - gap, 4)
-        if deficit > 0:
-            left_share = snap_up(deficit / 2)
-            shifts[index - 1] -= left_share
-            shifts[index] += round(deficit - left_share, 4)
-
+    length = rules["poly.1a"]
     slack = (pad - length) / 2
-    edge = spacing / 2
     width = placement.width
-    for index, column in enumerate(columns):
-        gate = (column.n or column.p).gate
-        centre = round(centres[index] + shifts[index], 4)
+    names = [column_gate(column) for column in columns]
+    for index, gate in enumerate(names):
+        centre = centres[index]
         x0, x1 = round(centre - pad / 2, 4), round(centre + pad / 2, 4)
-        if abs(shifts[index]) > slack + 1e-6:
+        if abs(centre - (gates[index] + length / 2)) > slack + 1e-6:
             raise BuildError(f"{placement.name}: the gate pad of {gate} is pushed off its "
-                             f"poly line; a second pad level is not built yet")
-        if x0 < edge - 1e-6 or x1 > width - edge + 1e-6:
+                             f"poly line")
+        if x0 < spacing / 2 - 1e-6 or x1 > width - spacing / 2 + 1e-6:
             raise BuildError(f"{placement.name}: the gate pad of {gate} crosses the cell edge")
         for other, line in enumerate(gates):
-            if other != index and min(abs(x0 - (line + length)), abs(line - x1)) < spacing - 1e-6:
+            if names[other] == gate or other == index:
+                continue
+            if min(abs(x0 - (line + length)), abs(line - x1)) < spacing - 1e-6 or (
+                    x0 < line + length and line < x1):
                 raise BuildError(f"{placement.name}: the gate pad of {gate} is too close to "
-                                 f"another poly line")
+                                 f"the poly line of {names[other]}")
         placement.shapes.append(Rect("poly", x0, template.pad_bottom, x1, template.pad_top, gate))
+        if index > 0 and names[index - 1] == gate:
+            placement.shapes.append(Rect("poly", round(centres[index - 1] + pad / 2, 4),
+                                         template.pad_bottom, x0, template.pad_top, gate))
         lx0 = round(centre - rules["licon.1"] / 2, 4)
         lx1 = round(lx0 + rules["licon.1"], 4)
         placement.shapes.append(Rect("licon", lx0, template.pad_licon_bottom, lx1,
