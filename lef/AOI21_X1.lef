@@ -38,11 +38,10 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.685 2.465 0.855 3.75 ;
-        POLYGON 1.065 1.105 1.525 1.105 1.525 0.275 1.695 0.275 1.695 1.275 1.065 1.275 ;
-        RECT 1.525 2.465 1.695 3.75 ;
+        POLYGON 0.145 1.105 1.525 1.105 1.525 0.3 1.695 0.3 1.695 1.275 0.315 1.275 0.315 1.615 0.145 1.615 ;
+        POLYGON 0.145 2.125 0.315 2.125 0.315 2.465 1.695 2.465 1.695 3.82 1.525 3.82 1.525 2.635 0.775 2.635 0.775 2.81 0.855 2.81 0.855 3.82 0.685 3.82 0.685 2.975 0.605 2.975 0.605 2.635 0.145 2.635 ;
       LAYER met1 ;
-        POLYGON 0.625 2.405 0.915 2.405 0.915 2.48 1.08 2.48 1.08 1.335 1.005 1.335 1.005 1.045 1.295 1.045 1.295 1.335 1.22 1.335 1.22 2.48 1.465 2.48 1.465 2.405 1.755 2.405 1.755 2.695 1.465 2.695 1.465 2.62 0.915 2.62 0.915 2.695 0.625 2.695 ;
+        POLYGON 0.115 1.385 0.345 1.385 0.345 1.675 0.3 1.675 0.3 2.065 0.345 2.065 0.345 2.355 0.115 2.355 0.115 2.065 0.16 2.065 0.16 1.675 0.115 1.675 ;
     END
   END Y
   PIN VPWR
@@ -51,7 +50,7 @@ MACRO AOI21_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        POLYGON 0 3.995 2.365 3.995 2.365 2.74 2.535 2.74 2.535 3.995 3.22 3.995 3.22 4.165 0 4.165 ;
+        POLYGON 0 3.995 2.365 3.995 2.365 2.83 2.535 2.83 2.535 3.995 3.22 3.995 3.22 4.165 0 4.165 ;
       LAYER met1 ;
         RECT 0 3.84 3.22 4.32 ;
     END
@@ -62,7 +61,7 @@ MACRO AOI21_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        POLYGON 0 -0.085 3.22 -0.085 3.22 0.085 2.535 0.085 2.535 0.615 2.365 0.615 2.365 0.085 0.775 0.085 0.775 0.32 0.855 0.32 0.855 0.99 0.685 0.99 0.685 0.595 0.605 0.595 0.605 0.085 0 0.085 ;
+        POLYGON 0 -0.085 3.22 -0.085 3.22 0.085 2.535 0.085 2.535 0.61 2.365 0.61 2.365 0.085 0.855 0.085 0.855 0.91 0.685 0.91 0.685 0.595 0.605 0.595 0.605 0.085 0 0.085 ;
       LAYER met1 ;
         RECT 0 -0.24 3.22 0.24 ;
     END
@@ -85,12 +84,11 @@ MACRO AOI21_X1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.265 2.74 0.435 3.75 ;
-        POLYGON 1.065 3.145 1.105 3.145 1.105 2.74 1.275 2.74 1.275 3.75 1.105 3.75 1.105 3.315 1.065 3.315 ;
-        RECT 1.945 2.74 2.115 3.75 ;
-        RECT 2.785 2.74 2.955 3.75 ;
+        RECT 0.265 2.805 0.435 3.82 ;
+        POLYGON 1.065 2.805 1.235 2.805 1.235 2.81 1.275 2.81 1.275 3.82 1.105 3.82 1.105 2.975 1.065 2.975 ;
+        POLYGON 1.945 2.805 1.985 2.805 1.985 2.465 2.955 2.465 2.955 3.82 2.785 3.82 2.785 2.635 2.155 2.635 2.155 2.975 2.115 2.975 2.115 3.82 1.945 3.82 ;
       LAYER met1 ;
-        POLYGON 0.205 3.085 0.495 3.085 0.495 3.16 1.005 3.16 1.005 3.085 1.295 3.085 1.295 3.16 1.885 3.16 1.885 3.085 2.175 3.085 2.175 3.16 2.725 3.16 2.725 3.085 3.015 3.085 3.015 3.375 2.725 3.375 2.725 3.3 2.175 3.3 2.175 3.375 1.885 3.375 1.885 3.3 1.295 3.3 1.295 3.375 1.005 3.375 1.005 3.3 0.495 3.3 0.495 3.375 0.205 3.375 ;
+        POLYGON 0.235 2.745 0.465 2.745 0.465 2.82 1.035 2.82 1.035 2.745 1.265 2.745 1.265 2.82 1.915 2.82 1.915 2.745 2.145 2.745 2.145 3.035 1.915 3.035 1.915 2.96 1.265 2.96 1.265 3.035 1.035 3.035 1.035 2.96 0.465 2.96 0.465 3.035 0.235 3.035 ;
   END
 END AOI21_X1
 

@@ -22,7 +22,7 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.815 0.275 0.985 0.275 0.985 0.425 1.235 0.425 1.235 2.635 1.065 2.635 1.065 2.74 0.985 2.74 0.985 3.75 0.815 3.75 0.815 2.465 1.065 2.465 1.065 0.615 0.815 0.615 ;
+        POLYGON 0.815 0.3 0.985 0.3 0.985 0.425 1.235 0.425 1.235 2.635 0.985 2.635 0.985 3.82 0.815 3.82 0.815 2.465 1.065 2.465 1.065 0.765 0.985 0.765 0.985 0.63 0.815 0.63 ;
     END
   END Y
   PIN VPWR
@@ -31,7 +31,7 @@ MACRO INV_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        POLYGON 0 3.995 0.395 3.995 0.395 2.74 0.565 2.74 0.565 3.995 1.38 3.995 1.38 4.165 0 4.165 ;
+        POLYGON 0 3.995 0.395 3.995 0.395 2.83 0.565 2.83 0.565 3.995 1.38 3.995 1.38 4.165 0 4.165 ;
       LAYER met1 ;
         RECT 0 3.84 1.38 4.32 ;
     END
@@ -42,7 +42,7 @@ MACRO INV_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        POLYGON 0 -0.085 1.38 -0.085 1.38 0.085 0.565 0.085 0.565 0.615 0.395 0.615 0.395 0.085 0 0.085 ;
+        POLYGON 0 -0.085 1.38 -0.085 1.38 0.085 0.565 0.085 0.565 0.61 0.395 0.61 0.395 0.085 0 0.085 ;
       LAYER met1 ;
         RECT 0 -0.24 1.38 0.24 ;
     END

@@ -14,7 +14,7 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.145 1.785 0.365 1.785 0.365 1.68 0.535 1.68 0.535 2.01 0.365 2.01 0.365 1.955 0.145 1.955 ;
+        POLYGON 0.845 1.68 1.015 1.68 1.015 1.785 1.235 1.785 1.235 1.955 1.015 1.955 1.015 2.01 0.845 2.01 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.845 1.68 1.015 1.68 1.015 1.785 1.235 1.785 1.235 1.955 1.015 1.955 1.015 2.01 0.845 2.01 ;
+        POLYGON 0.145 1.785 0.365 1.785 0.365 1.68 0.535 1.68 0.535 2.01 0.365 2.01 0.365 1.955 0.145 1.955 ;
     END
   END B
   PIN Y
@@ -30,10 +30,10 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.145 0.765 0.185 0.765 0.185 0.32 0.355 0.32 0.355 0.765 0.775 0.765 0.775 1.275 0.605 1.275 0.605 0.935 0.355 0.935 0.355 0.99 0.185 0.99 0.185 0.935 0.145 0.935 ;
-        RECT 0.605 2.465 0.775 3.75 ;
+        POLYGON 0.605 1.105 1.025 1.105 1.025 0.26 1.195 0.26 1.195 0.765 1.235 0.765 1.235 0.935 1.195 0.935 1.195 1.275 0.605 1.275 ;
+        RECT 0.605 2.465 0.775 3.82 ;
       LAYER met1 ;
-        POLYGON 0.545 1.045 0.835 1.045 0.835 1.335 0.76 1.335 0.76 2.405 0.835 2.405 0.835 2.695 0.545 2.695 0.545 2.405 0.62 2.405 0.62 1.335 0.545 1.335 ;
+        POLYGON 0.575 1.045 0.805 1.045 0.805 1.335 0.76 1.335 0.76 2.405 0.805 2.405 0.805 2.695 0.575 2.695 0.575 2.405 0.62 2.405 0.62 1.335 0.575 1.335 ;
     END
   END Y
   PIN VPWR
@@ -42,7 +42,7 @@ MACRO NAND2_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        POLYGON 0 3.995 0.145 3.995 0.145 3.485 0.185 3.485 0.185 2.74 0.355 2.74 0.355 3.75 0.315 3.75 0.315 3.995 1.025 3.995 1.025 2.74 1.195 2.74 1.195 3.995 1.38 3.995 1.38 4.165 0 4.165 ;
+        POLYGON 0 3.995 0.145 3.995 0.145 3.485 0.185 3.485 0.185 2.83 0.355 2.83 0.355 3.995 1.025 3.995 1.025 2.83 1.195 2.83 1.195 3.995 1.38 3.995 1.38 4.165 0 4.165 ;
       LAYER met1 ;
         RECT 0 3.84 1.38 4.32 ;
     END
@@ -53,7 +53,7 @@ MACRO NAND2_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        POLYGON 0 -0.085 1.38 -0.085 1.38 0.085 1.195 0.085 1.195 0.99 1.025 0.99 1.025 0.085 0 0.085 ;
+        POLYGON 0 -0.085 1.38 -0.085 1.38 0.085 0.355 0.085 0.355 0.91 0.185 0.91 0.185 0.595 0.145 0.595 0.145 0.085 0 0.085 ;
       LAYER met1 ;
         RECT 0 -0.24 1.38 0.24 ;
     END

@@ -8,7 +8,7 @@ from zone_knit.cell import BuildError
 from zone_knit.cli import main
 from zone_knit.fold import split_width
 from zone_knit.rules import load_rules
-from zone_knit.template import make_template
+from zone_knit.template import make_template, track_y
 
 TABLE = Path(__file__).resolve().parents[1] / "rules" / "sky130.rules"
 
@@ -66,3 +66,21 @@ def test_template_command_prints_the_budgets(capsys):
     printed = capsys.readouterr().out
     assert "n finger budget, one pad level" in printed
     assert "1.335 um" in printed and "1.625 um" in printed
+
+
+def test_one_li1_track_over_each_row_is_kept_clear_of_the_pads(rules):
+    template = make_template(rules)
+    li_half = rules["li.1"] / 2
+    pad_li_bottom = template.pad_licon_bottom - rules["li.5"]
+    pad_li_top = template.pad_licon_top + rules["li.5"]
+    print(f"kept tracks: {template.n_wire_track} over n, {template.p_wire_track} over p")
+    assert (template.n_wire_track, template.p_wire_track) == (3, 7)
+    assert track_y(3) + li_half + rules["li.3"] <= pad_li_bottom
+    assert track_y(4) + li_half + rules["li.3"] > pad_li_bottom
+    assert track_y(7) - li_half - rules["li.3"] >= pad_li_top
+    assert track_y(6) - li_half - rules["li.3"] < pad_li_top
+    assert template.n_contact_li_top == pytest.approx(track_y(3) - li_half - rules["li.3"])
+
+    # a wider li.3 moves the kept tracks away from the pads
+    wider = make_template(rules.replaced("li.3", 0.3))
+    assert (wider.n_wire_track, wider.p_wire_track) == (2, 8)

@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from . import draw, fold, lef, netlist, order, place, route, verilog
-from .cell import write_file
+from .cell import BuildError, write_file
 from .rules import DEFAULT_PATH, load_rules
 from .template import make_template
 
@@ -20,6 +20,26 @@ def cell_kind(spice: Path) -> str:
     return "logic"
 
 
+# orders tried in turn while routing fails: fewest breaks first, then routing weighed in
+ORDER_WEIGHTS = (None, (3, 2, 1), (1, 1, 1))
+
+
+def place_and_route(circuit, fingers, template, rules, log):
+    """The first gate order, from the fewest breaks on, that the router can finish."""
+    failures = []
+    for weights in ORDER_WEIGHTS:
+        # the placer draws one pad level, so no column mixes an n and a p gate yet
+        columns = order.order_columns(fingers, split_width=None, weights=weights, log=log)
+        placement = place.place(circuit, columns, template, rules)
+        log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
+        try:
+            return placement, route.route(placement, circuit, rules, log=log)
+        except route.RouteError as error:
+            log(f"  route: {error}; trying an order that weighs routing against breaks")
+            failures.append(str(error))
+    raise BuildError(f"{circuit.path}: {failures[-1]}, and no other order routes")
+
+
 def build_cell(spice: str | Path, out: str | Path = "build", rules_path: str | Path = DEFAULT_PATH,
                log=print) -> dict[str, Path]:
     spice = Path(spice)
@@ -31,14 +51,12 @@ def build_cell(spice: str | Path, out: str | Path = "build", rules_path: str | P
 
     if cell_kind(spice) == "tap":
         placement = place.place_tap(circuit, template, rules)
+        log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
+        wires = route.route(placement, circuit, rules, log=log)
     else:
         fingers = fold.fold(circuit, template)
         log(f"  fold: {len(fingers)} fingers")
-        # the placer draws one pad level, so no column mixes an n and a p gate yet
-        columns = order.order_columns(fingers, split_width=None, log=log)
-        placement = place.place(circuit, columns, template, rules)
-    log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
-    wires = route.route(placement, circuit, rules, log=log)
+        placement, wires = place_and_route(circuit, fingers, template, rules, log)
 
     paths = {
         "gds": out / "gds" / f"{circuit.name}.gds",

@@ -14,7 +14,6 @@ from .cell import RAILS, BuildError, Column, Finger
 
 EXACT_FINGERS = 12
 SEARCH_NODES = 200_000
-ROUTING_CANDIDATES = 400
 ROWS = ("n", "p")
 TOLERANCE = 1e-6
 
@@ -68,6 +67,11 @@ class RowPlan:
     def left_fingers(self, used: tuple[int, ...]) -> int:
         return self.fingers - sum(used)
 
+    def least_regions(self, used: tuple[int, ...]) -> int:
+        """Fingers still to come whose two nets are both signals: each opens a region."""
+        return sum(count - done for kind, count, done in zip(self.kinds, self.counts, used)
+                   if not set(kind.nets) & set(RAILS))
+
     def _least(self, used: tuple[int, ...], net: str | None) -> int:
         if used == self.counts:
             return 0
@@ -87,24 +91,53 @@ class RowPlan:
 class Search:
     """Columns left to right: (breaks, width) first, then an estimate of the routing."""
 
-    def __init__(self, kinds: dict[str, list[Kind]], split_width: float | None):
+    def __init__(self, kinds: dict[str, list[Kind]], split_width: float | None,
+                 weights: tuple[int, int, int] | None = None):
         self.plans = {row: RowPlan(kinds[row]) for row in ROWS}
         self.split_width = split_width
+        self.weights = weights
         self.expanded = 0
+
+        # the kinds that touch each signal net, by row
+        touching: dict[str, list[tuple[int, int]]] = defaultdict(list)
+        for number, row in enumerate(ROWS):
+            for index, kind in enumerate(kinds[row]):
+                for net in {kind.gate, *kind.nets} - set(RAILS):
+                    touching[net].append((number, index))
+        self.touching = [touching[net] for net in sorted(touching)]
+        self.heuristic = lru_cache(maxsize=None)(self._heuristic)
+        self.open_nets = lru_cache(maxsize=None)(self._open_nets)
+        self.options = lru_cache(maxsize=None)(self._options)
 
     def start(self):
         return tuple((tuple(0 for _ in self.plans[row].counts), None) for row in ROWS)
 
-    def heuristic(self, state) -> tuple[int, int]:
+    def _heuristic(self, state) -> tuple:
+        """A lower bound on the cost still to come, as a key."""
         breaks = sum(self.plans[row].least(*part) for row, part in zip(ROWS, state))
         width = max(self.plans[row].left_fingers(part[0]) for row, part in zip(ROWS, state))
-        return breaks, width
+        regions = sum(self.plans[row].least_regions(part[0]) for row, part in zip(ROWS, state))
+        return self.key((breaks, width, regions))
 
-    def options(self, row: str, part):
-        """What the next column can hold in one row: (finger, following part, broke)."""
+    def _open_nets(self, used) -> int:
+        """Signal nets begun and not yet finished: the nets that cross the next boundary."""
+        counts = (self.plans["n"].counts, self.plans["p"].counts)
+        crossing = 0
+        for members in self.touching:
+            begun = any(used[row][index] for row, index in members)
+            ended = all(used[row][index] == counts[row][index] for row, index in members)
+            crossing += begun and not ended
+        return crossing
+
+    def _options(self, row: str, part):
+        """What the next column can hold in one row: (finger, following part, broke, regions).
+
+        regions counts the signal-net diffusion regions that the finger opens, each of which
+        costs a contact and a wire.
+        """
         plan = self.plans[row]
         used, net = part
-        choices = [(None, part, False)]
+        choices = [(None, part, False, 0)]
         for index, count in enumerate(used):
             if count == plan.counts[index]:
                 continue
@@ -114,7 +147,9 @@ class Search:
                 if oriented is not finger and finger.left == finger.right:
                     continue
                 broke = net is not None and oriented.left != net
-                choices.append((oriented, (taken, oriented.right), broke))
+                regions = ((net is None or broke) and oriented.left not in RAILS) + (
+                    oriented.right not in RAILS)
+                choices.append((oriented, (taken, oriented.right), broke, regions))
         return choices
 
     def pairable(self, n: Finger | None, p: Finger | None) -> bool:
@@ -124,95 +159,76 @@ class Search:
             return True
         return self.split_width is not None and n.w <= self.split_width + TOLERANCE
 
-    def steps(self, state):
-        n_part, p_part = state
-        for n, n_next, n_broke in self.options("n", n_part):
-            for p, p_next, p_broke in self.options("p", p_part):
-                if not self.pairable(n, p):
-                    continue
-                breaks = int(n_broke) + int(p_broke)
-                width = 1 + int(n_broke or p_broke)
-                yield Column(n, p), (n_next, p_next), (breaks, width)
-
     def finished(self, state) -> bool:
         return all(self.plans[row].done(part[0]) for row, part in zip(ROWS, state))
 
-    def best_cost(self) -> tuple[int, int] | None:
-        """A* over column states, counted in expanded nodes."""
+    def key(self, cost: tuple[int, int, int]) -> tuple:
+        """Breaks, width and routing in that order, or their weighted sum first."""
+        if self.weights is None:
+            return tuple(cost)
+        return (sum(weight * part for weight, part in zip(self.weights, cost)),) + tuple(cost)
+
+    def best(self) -> list[Column] | None:
+        """A* over column states, counted in expanded nodes; None past the count.
+
+        Keys are linear in the cost, so a step's key adds to the key spent so far.
+        """
         start = self.start()
         order = itertools.count()
-        frontier = [(self.heuristic(start), (0, 0), next(order), start)]
-        seen = {start: (0, 0)}
+        zero = self.key((0, 0, 0))
+        frontier = [(self.heuristic(start), zero, next(order), start)]
+        seen = {start: (zero, None, None)}
         while frontier:
-            estimate, spent, _, state = heapq.heappop(frontier)
-            if seen.get(state, spent) < spent:
+            _, spent, _, state = heapq.heappop(frontier)
+            if seen[state][0] < spent:
                 continue
             if self.finished(state):
-                return spent
+                columns = []
+                while seen[state][1] is not None:
+                    _, previous, pair = seen[state]
+                    columns.append(Column(*pair))
+                    state = previous
+                return columns[::-1]
             self.expanded += 1
             if self.expanded > SEARCH_NODES:
                 return None
-            for _, following, cost in self.steps(state):
-                total = (spent[0] + cost[0], spent[1] + cost[1])
-                if total < seen.get(following, (1 << 30, 0)):
-                    seen[following] = total
-                    guess = self.heuristic(following)
-                    heapq.heappush(frontier, ((total[0] + guess[0], total[1] + guess[1]),
-                                              total, next(order), following))
+            n_part, p_part = state
+            for n, n_next, n_broke, n_regions in self.options("n", n_part):
+                for p, p_next, p_broke, p_regions in self.options("p", p_part):
+                    if not self.pairable(n, p):
+                        continue
+                    routing = self.open_nets((n_next[0], p_next[0])) + n_regions + p_regions
+                    step = self.key((n_broke + p_broke, 1 + (n_broke or p_broke), routing))
+                    total = tuple(a + b for a, b in zip(spent, step))
+                    following = (n_next, p_next)
+                    known = seen.get(following)
+                    if known is None or total < known[0]:
+                        seen[following] = (total, state, (n, p))
+                        guess = self.heuristic(following)
+                        heapq.heappush(frontier, (tuple(a + b for a, b in zip(total, guess)),
+                                                  total, next(order), following))
         return None
-
-    def optimal_orders(self, target: tuple[int, int]) -> list[list[Column]]:
-        """Column sequences of exactly the target cost, depth first, up to a count."""
-        found: list[list[Column]] = []
-        dead: set = set()
-
-        def walk(state, spent, columns) -> bool:
-            if len(found) >= ROUTING_CANDIDATES or self.expanded > 2 * SEARCH_NODES:
-                return True
-            if self.finished(state):
-                if spent == target:
-                    found.append(list(columns))
-                    return True
-                return False
-            key = (state, spent)
-            if key in dead:
-                return False
-            self.expanded += 1
-            reached = False
-            for column, following, cost in self.steps(state):
-                total = (spent[0] + cost[0], spent[1] + cost[1])
-                guess = self.heuristic(following)
-                if total[0] + guess[0] > target[0] or total[1] + guess[1] > target[1]:
-                    continue
-                columns.append(column)
-                reached = walk(following, total, columns) or reached
-                columns.pop()
-            if not reached:
-                dead.add(key)
-            return reached
-
-        walk(self.start(), (0, 0), [])
-        return found
 
 
 def routing_length(columns: list[Column]) -> int:
-    """Column span of every signal net's contacts and gates, summed."""
+    """Column boundaries that each signal net crosses, summed over the nets."""
     places: dict[str, list[int]] = defaultdict(list)
     for index, column in enumerate(columns):
         for finger in (column.n, column.p):
-            if finger is None:
-                continue
-            places[finger.left].append(2 * index)
-            places[finger.right].append(2 * index + 2)
-            places[finger.gate].append(2 * index + 1)
+            if finger is not None:
+                for net in (finger.left, finger.right, finger.gate):
+                    places[net].append(index)
     return sum(max(spots) - min(spots) for net, spots in places.items() if net not in RAILS)
 
 
 def column_cost(columns: list[Column]) -> tuple[int, int, int]:
+    """Breaks, width in columns with one more for each boundary a break widens, and routing.
+
+    Routing is the column boundaries that the signal nets cross plus their diffusion regions,
+    the same sum that the search adds up column by column.
+    """
     breaks = 0
-    width = len(columns)
-    for row in ROWS:
-        breaks += row_breaks([getattr(column, row) for column in columns])
+    regions = 0
     boundaries = set()
     for row in ROWS:
         net = None
@@ -220,10 +236,15 @@ def column_cost(columns: list[Column]) -> tuple[int, int, int]:
             finger = getattr(column, row)
             if finger is None:
                 continue
-            if net is not None and finger.left != net:
+            broke = net is not None and finger.left != net
+            if broke:
+                breaks += 1
                 boundaries.add(index)
+            if (net is None or broke) and finger.left not in RAILS:
+                regions += 1
+            regions += finger.right not in RAILS
             net = finger.right
-    return breaks, width + len(boundaries), routing_length(columns)
+    return breaks, len(columns) + len(boundaries), routing_length(columns) + regions
 
 
 # Euler heuristic for rows past the exact search
@@ -298,26 +319,22 @@ def align(n_row: list[Finger], p_row: list[Finger], split_width: float | None) -
 
 
 def order_columns(fingers: list[Finger], split_width: float | None = None,
-                  log=print) -> list[Column]:
+                  weights: tuple[int, int, int] | None = None, log=print) -> list[Column]:
     """Columns with the fewest breaks, then the narrowest, then the shortest routing.
 
     split_width is the widest n finger that may share a column with a p finger of another
-    gate (two pad levels); None allows no such column.
+    gate (two pad levels); None allows no such column. weights, where given, rank orders by
+    the weighted sum of breaks, width and routing instead.
     """
     if not fingers:
         return []
     kinds = make_kinds(fingers)
     largest = max(sum(1 for finger in fingers if finger.kind == row) for row in ROWS)
-    search = Search(kinds, split_width)
-    target = search.best_cost() if largest <= EXACT_FINGERS else None
-    candidates = search.optimal_orders(target) if target is not None else []
-    if candidates:
-        method = "exact"
-        scored = [(column_cost(columns), number, columns)
-                  for number, columns in enumerate(candidates)]
-        cost, _, columns = min(scored)
-        if len(candidates) >= ROUTING_CANDIDATES:
-            method += f", routing compared over the first {ROUTING_CANDIDATES} orders"
+    search = Search(kinds, split_width, weights)
+    columns = search.best() if largest <= EXACT_FINGERS else None
+    if columns is not None:
+        method = "exact" if weights is None else f"exact, weighted {weights}"
+        cost = column_cost(columns)
     else:
         reason = (f"{largest} fingers in a row" if largest > EXACT_FINGERS
                   else f"the exact search passed {SEARCH_NODES} nodes")

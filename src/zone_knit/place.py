@@ -62,21 +62,60 @@ def region_span(region: Region, fingers: list[Finger | None], contacts: set[str]
     if region.net in contacts:
         span = rules["licon.11"] * 2 + rules["licon.1"]
     if abs(fingers[region.left].w - fingers[region.right].w) > 1e-6:
-        # room for the step between the two widths
-        span = max(span, rules["difftap.1"] + rules["poly.4"])
+        # the wider strip runs poly.7 past its gate and stops poly.4 short of the other
+        span = max(span, rules["poly.7"] + rules["poly.4"], rules["difftap.1"] + rules["poly.4"])
     return span
 
 
 def licon_rows(y0: float, y1: float, rules: RuleTable) -> list[float]:
-    """Bottom edges of the licons that fit in a diffusion span."""
+    """Bottom edges of the licons that fit between two licon edges, centred."""
     size, space = rules["licon.1"], rules["licon.2"]
-    inner = (y1 - y0) - 2 * rules["licon.5c"]
-    count = math.floor((inner + space) / (size + space) + 1e-6)
+    count = math.floor((y1 - y0 + space) / (size + space) + 1e-6)
     if count < 1:
-        raise BuildError(f"a diffusion of {y1 - y0:.3f} um has no room for a contact")
+        return []
     stack = count * size + (count - 1) * space
     first = snap(y0 + (y1 - y0 - stack) / 2)
     return [round(first + index * (size + space), 4) for index in range(count)]
+
+
+def contact_stack(kind: str, net: str, y0: float, y1: float, template: Template,
+                  rules: RuleTable) -> tuple[list[float], float, float]:
+    """Licons of a diffusion contact and the li1 strip over them.
+
+    The strip keeps li.3 from a rail of another net and stays off the li1 track kept free
+    over its row; where no licon fits under that track, the track gives way.
+    """
+    enclosure, cover = rules["licon.5c"], rules["li.5"]
+    rail = "VGND" if kind == "n" else "VPWR"
+    li_low, li_high = 0.0, template.height
+    if net != rail and kind == "n":
+        li_low = template.rail_li_clearance
+    if net != rail and kind == "p":
+        li_high = round(template.height - template.rail_li_clearance, 4)
+    low = max(y0 + enclosure, li_low + cover)
+    high = min(y1 - enclosure, li_high - cover)
+    if kind == "n":
+        bottoms = licon_rows(low, min(high, template.n_contact_li_top - cover), rules)
+    else:
+        bottoms = licon_rows(max(low, template.p_contact_li_bottom + cover), high, rules)
+    if not bottoms:
+        bottoms = licon_rows(low, high, rules)
+    if not bottoms:
+        raise BuildError(f"the {kind} diffusion of {net} from {y0:.3f} to {y1:.3f} um has no "
+                         f"room for a contact")
+
+    # keep the strip above the li1 area rule, growing it towards the rail first
+    top = round(bottoms[-1] + rules["licon.1"] + cover, 4)
+    bottom = round(bottoms[0] - cover, 4)
+    shortfall = snap_up(rules["li.6"] / rules["li.1"] - (top - bottom))
+    if shortfall > 0:
+        if kind == "n":
+            moved = min(shortfall, max(bottom - li_low, 0.0))
+            bottom, top = round(bottom - moved, 4), round(top + shortfall - moved, 4)
+        else:
+            moved = min(shortfall, max(li_high - top, 0.0))
+            top, bottom = round(top + moved, 4), round(bottom - (shortfall - moved), 4)
+    return bottoms, bottom, top
 
 
 def column_gate(column: Column) -> str:
@@ -194,7 +233,6 @@ def place(circuit: Circuit, columns: list[Column], template: Template,
         return snap(template.p_diff_top - finger.w), template.p_diff_top
 
     # diffusion, contacts and li1 strips, region by region
-    li_extra = rules["li.5"]
     for kind, fingers in rows.items():
         for region in regions[kind]:
             beside = [fingers[column] for column in (region.left, region.right)
@@ -228,18 +266,11 @@ def place(circuit: Circuit, columns: list[Column], template: Template,
             else:
                 cx0 = snap(x1 - rules["licon.11"] - rules["licon.1"])
             cx1 = round(cx0 + rules["licon.1"], 4)
-            bottoms = licon_rows(y0, y1, rules)
-            for bottom in bottoms:
-                shapes.append(Rect("licon", cx0, bottom, cx1, bottom + rules["licon.1"],
-                                   region.net))
-            top = bottoms[-1] + rules["licon.1"] + li_extra
-            bottom = bottoms[0] - li_extra
-            # keep the strip above the li1 area rule
-            shortfall = rules["li.6"] / rules["li.1"] - (top - bottom)
-            if shortfall > -1e-6:
-                grow = snap_up(shortfall / 2 + 0.0025)
-                top, bottom = top + grow, bottom - grow
-            terminal(Rect("li1", cx0, snap(bottom), cx1, snap(top), region.net))
+            bottoms, bottom, top = contact_stack(kind, region.net, y0, y1, template, rules)
+            for licon_bottom in bottoms:
+                shapes.append(Rect("licon", cx0, licon_bottom, cx1,
+                                   licon_bottom + rules["licon.1"], region.net))
+            terminal(Rect("li1", cx0, bottom, cx1, top, region.net))
 
     # gates
     for index, column in enumerate(columns):
@@ -348,6 +379,11 @@ def place_pads(placement: Placement, columns: list[Column], gates: list[float],
                                          template.pad_bottom, x0, template.pad_top, gate))
         lx0 = round(centre - rules["licon.1"] / 2, 4)
         lx1 = round(lx0 + rules["licon.1"], 4)
+
+        # a joined pad whose licon would crowd its neighbour's is contacted there
+        if (index > 0 and names[index - 1] == gate
+                and lx0 - (centres[index - 1] + rules["licon.1"] / 2) < rules["licon.2"] - 1e-6):
+            continue
         placement.shapes.append(Rect("licon", lx0, template.pad_licon_bottom, lx1,
                                      template.pad_licon_top, gate))
         li = Rect("li1", lx0, round(template.pad_licon_bottom - rules["li.5"], 4), lx1,

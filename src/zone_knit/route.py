@@ -4,61 +4,135 @@ from __future__ import annotations
 
 import heapq
 import itertools
+from collections import defaultdict
+
+import gdstk
 
 from .cell import RAILS, BuildError, Circuit, Placement, Rect, Route
 from .rules import RuleTable
-from .template import HEIGHT, PIN_TRACKS, RAIL_WIDTH, SITE_WIDTH, access_x, track_y
+from .template import (HEIGHT, PIN_TRACKS, RAIL_WIDTH, SITE_WIDTH, access_x, snap_up,
+                       track_y)
 
-LI, MET1 = "li1", "met1"
+LI, MET1, MCON = "li1", "met1", "mcon"
 MET1_COST = 3.0
 VIA_COST = 1.0
-MAX_ORDERS = 24
+PASSES = 40
+STALLED_PASSES = 8
+PRESENT_GROWTH = 1.6
+HISTORY_STEP = 1.0
+BUCKET = 0.5
+EPSILON = 1e-6
 
 
 class Geometry:
-    """Drawn shapes by layer, with the spacing each layer keeps."""
+    """Shapes by layer in buckets: fixed ones block other nets, routed ones cost."""
 
     def __init__(self, width: float, rules: RuleTable):
         self.width = width
-        self.spacing = {LI: rules["li.3"], MET1: rules["m1.2"], "mcon": rules["ct.2"]}
-        self.shapes: dict[str, list[Rect]] = {LI: [], MET1: [], "mcon": []}
+        self.spacing = {LI: rules["li.3"], MET1: rules["m1.2"], MCON: rules["ct.2"]}
+        self.buckets: dict[tuple[str, int, int], list[tuple[Rect, bool]]] = defaultdict(list)
+        self.routed: dict[str, list[Rect]] = defaultdict(list)
 
-    def add(self, rect: Rect) -> None:
-        self.shapes[rect.layer].append(rect)
+    def keys(self, rect: Rect, margin: float):
+        for i in range(int((rect.x0 - margin) // BUCKET), int((rect.x1 + margin) // BUCKET) + 1):
+            for j in range(int((rect.y0 - margin) // BUCKET),
+                           int((rect.y1 + margin) // BUCKET) + 1):
+                yield (rect.layer, i, j)
 
-    def legal(self, rect: Rect) -> bool:
-        """Inside the cell's half spacing, and clear of other nets."""
+    def add(self, rect: Rect, fixed: bool) -> None:
+        for key in self.keys(rect, 0.0):
+            self.buckets[key].append((rect, fixed))
+        if not fixed:
+            self.routed[owner(rect.net)].append(rect)
+
+    def remove_net(self, net: str) -> None:
+        shapes = self.routed.pop(net, [])
+        doomed = {id(rect) for rect in shapes}
+        for rect in shapes:
+            for key in self.keys(rect, 0.0):
+                self.buckets[key] = [item for item in self.buckets[key]
+                                     if id(item[0]) not in doomed]
+
+    def near(self, rect: Rect):
+        """Shapes of the layer within spacing of a rectangle, each once."""
         spacing = self.spacing[rect.layer]
-        if rect.x0 < spacing / 2 - 1e-6 or rect.x1 > self.width - spacing / 2 + 1e-6:
-            return False
-        for other in self.shapes[rect.layer]:
-            if other.net != rect.net and rect.distance(other) < spacing - 1e-6:
-                return False
-        return True
+        seen = set()
+        for key in self.keys(rect, spacing):
+            for item in self.buckets.get(key, ()):
+                if id(item[0]) in seen:
+                    continue
+                seen.add(id(item[0]))
+                if rect.distance(item[0]) < spacing - EPSILON:
+                    yield item
 
-    def bridges(self) -> list[Rect]:
-        """Fill the gap between same-net shapes that are closer than their spacing."""
-        added = []
-        for layer, shapes in self.shapes.items():
-            if layer == "mcon":
+    def check(self, rect: Rect) -> tuple[bool, set[str]]:
+        """Whether a rectangle may be drawn, and the other nets' routed shapes it crowds."""
+        spacing = self.spacing[rect.layer]
+        if rect.x0 < spacing / 2 - EPSILON or rect.x1 > self.width - spacing / 2 + EPSILON:
+            return False, set()
+        crowded = set()
+        for other, fixed in self.near(rect):
+            if owner(other.net) == owner(rect.net):
+                # contacts of one net coincide or keep their spacing, as the decks see no nets
+                same = (other.x0, other.y0, other.x1, other.y1) == (rect.x0, rect.y0,
+                                                                   rect.x1, rect.y1)
+                if rect.layer == MCON and not same:
+                    return False, set()
                 continue
+            if fixed:
+                return False, set()
+            crowded.add(owner(other.net))
+        return True, crowded
+
+    def conflicts(self) -> list[tuple[str, str, Rect]]:
+        """Routed shapes of one net too close to a routed shape of another."""
+        found = []
+        for net in sorted(self.routed):
+            for rect in self.routed[net]:
+                for other, fixed in self.near(rect):
+                    if not fixed and owner(other.net) != net:
+                        found.append((net, owner(other.net), rect))
+        return found
+
+    def bridges(self, shapes: list[Rect]) -> list[Rect]:
+        """Fill the gaps between same-net shapes that are closer than their spacing."""
+        added = []
+        for layer in (LI, MET1):
             spacing = self.spacing[layer]
-            for index, first in enumerate(shapes):
-                for second in shapes[index + 1:]:
+            layer_shapes = [rect for rect in shapes if rect.layer == layer]
+            layer_added = []
+            for index, first in enumerate(layer_shapes):
+                for second in layer_shapes[index + 1:]:
                     if first.net != second.net or "#" in (first.net or ""):
                         continue
                     distance = first.distance(second)
-                    if not 1e-6 < distance < spacing - 1e-6:
+                    if not EPSILON < distance < spacing - EPSILON:
                         continue
                     bridge = Rect(layer, max(min(first.x1, second.x1), min(first.x0, second.x0)),
                                   max(min(first.y1, second.y1), min(first.y0, second.y0)),
                                   min(max(first.x0, second.x0), max(first.x1, second.x1)),
                                   min(max(first.y0, second.y0), max(first.y1, second.y1)),
                                   first.net)
-                    if self.legal(bridge):
-                        added.append(bridge)
-            shapes.extend(added)
+                    legal, crowded = self.check(bridge)
+                    if legal and not crowded:
+                        layer_added.append(bridge)
+                        self.add(bridge, fixed=True)
+            added.extend(layer_added)
         return added
+
+
+class RouteError(BuildError):
+    """Nets that the router could not finish; another gate order may route."""
+
+
+def merged_area(rects: list[Rect]) -> float:
+    polygons = [gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1)) for rect in rects]
+    return sum(polygon.area() for polygon in gdstk.boolean(polygons, [], "or", precision=1e-4))
+
+
+def owner(net: str | None) -> str:
+    """The net that a keep-out such as 'A#pin' belongs to."""
+    return (net or "").split("#", 1)[0]
 
 
 def rail_shapes(width: float, rules: RuleTable) -> list[Rect]:
@@ -73,7 +147,7 @@ def rail_shapes(width: float, rules: RuleTable) -> list[Rect]:
         shapes.append(Rect(MET1, 0.0, round(y - met_half, 4), width, round(y + met_half, 4), net))
         for j in range(columns):
             x = access_x(j)
-            shapes.append(Rect("mcon", round(x - contact_half, 4), round(y - contact_half, 4),
+            shapes.append(Rect(MCON, round(x - contact_half, 4), round(y - contact_half, 4),
                                round(x + contact_half, 4), round(y + contact_half, 4), net))
     return shapes
 
@@ -88,6 +162,7 @@ class Router:
         self.met_half = rules["m1.1"] / 2
         self.contact_half = rules["ct.1"] / 2
         self.pad_half = rules["ct.1"] / 2 + rules["m1.5"]
+        self.side_half = rules["ct.1"] / 2 + rules["m1.4"]
 
         xs = {access_x(j) for j in range(int(round(self.width / SITE_WIDTH)))}
         for rects in placement.terminals.values():
@@ -95,6 +170,8 @@ class Router:
                 xs.add(round((rect.x0 + rect.x1) / 2, 4))
         self.xs = sorted(xs)
         self.ys = sorted({0.0, HEIGHT} | {track_y(k) for k in range(12)})
+        self.history: dict[tuple, float] = defaultdict(float)
+        self.present = 1.0
 
     # geometry of one step
     def segment(self, layer: str, a, b, net: str) -> Rect:
@@ -103,17 +180,31 @@ class Router:
         return Rect(layer, round(min(x0, x1) - half, 4), round(min(y0, y1) - half, 4),
                     round(max(x0, x1) + half, 4), round(max(y0, y1) + half, 4), net)
 
-    def via(self, point, net: str) -> list[Rect]:
+    def via(self, point, net: str, landing: float | None = None) -> list[Rect]:
+        """An mcon with its li1 and met1 landings; met1 is narrower across than along y."""
         x, y = point
-        contact, pad, li = self.contact_half, self.pad_half, self.li_half
-        return [Rect("mcon", x - contact, y - contact, x + contact, y + contact, net),
-                Rect(MET1, x - pad, y - pad, x + pad, y + pad, net),
+        contact, li = self.contact_half, self.li_half
+        side = self.side_half if landing is None else landing
+        pad = self.pad_half if landing is None else landing
+        return [Rect(MCON, x - contact, y - contact, x + contact, y + contact, net),
+                Rect(MET1, x - side, y - pad, x + side, y + pad, net),
                 Rect(LI, x - li, y - li, x + li, y + li, net)]
 
     def point(self, node):
         return (self.xs[node[0]], self.ys[node[1]])
 
-    def neighbours(self, node, net: str, geometry: Geometry):
+    def price(self, rects: list[Rect], node, geometry: Geometry) -> float | None:
+        """Cost of drawing a step's shapes: None where a fixed shape forbids it."""
+        crowded = set()
+        for rect in rects:
+            legal, nets = geometry.check(rect)
+            if not legal:
+                return None
+            crowded |= nets
+        return self.history[node] + self.present * len(crowded) * 4.0
+
+    def neighbours(self, node, net: str, geometry: Geometry, earlier=lambda: ()):
+        """Steps from a node; earlier() gives the mcons already on the path to it."""
         i, j, layer = node
         here = self.point(node)
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
@@ -121,14 +212,20 @@ class Router:
             if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)):
                 continue
             there = (self.xs[ni], self.ys[nj])
-            rect = self.segment(layer, here, there, net)
-            if geometry.legal(rect):
+            step = (ni, nj, layer)
+            rects = [self.segment(layer, here, there, net)]
+            extra = self.price(rects, step, geometry)
+            if extra is not None:
                 length = abs(there[0] - here[0]) + abs(there[1] - here[1])
-                yield (ni, nj, layer), length * (1.0 if layer == LI else MET1_COST), [rect]
+                yield step, length * (1.0 if layer == LI else MET1_COST) + extra, rects
         other = MET1 if layer == LI else LI
         rects = self.via(here, net)
-        if all(geometry.legal(rect) for rect in rects):
-            yield (i, j, other), VIA_COST, rects
+        step = (i, j, other)
+        extra = self.price(rects, step, geometry)
+        spacing = geometry.spacing[MCON]
+        if extra is not None and all(rects[0].distance(mcon) >= spacing - EPSILON
+                                     for mcon in earlier()):
+            yield step, VIA_COST + extra, rects
 
     def search(self, sources, targets, net: str, geometry: Geometry):
         """Cheapest path from any source node to any target node."""
@@ -149,7 +246,15 @@ class Router:
                     path.append((node, rects))
                     node = previous
                 return path[::-1]
-            for step, price, rects in self.neighbours(node, net, geometry):
+            def earlier(node=node):
+                found = []
+                while node is not None:
+                    previous, rects = came[node]
+                    found.extend(rect for rect in rects if rect.layer == MCON)
+                    node = previous
+                return found
+
+            for step, price, rects in self.neighbours(node, net, geometry, earlier):
                 total = spent + price
                 if total < cost.get(step, float("inf")) - 1e-9:
                     cost[step] = total
@@ -163,28 +268,34 @@ class Router:
             if rect.layer != LI:
                 continue
             for i, x in enumerate(self.xs):
-                if not rect.x0 - 1e-6 <= x <= rect.x1 + 1e-6:
+                if not rect.x0 - EPSILON <= x <= rect.x1 + EPSILON:
                     continue
                 for j, y in enumerate(self.ys):
-                    if rect.y0 - 1e-6 <= y <= rect.y1 + 1e-6:
+                    if rect.y0 - EPSILON <= y <= rect.y1 + EPSILON:
                         found.add((i, j, LI))
         return found
 
+    def landing(self, point, net: str) -> list[Rect]:
+        """The square mcon landing that a block router needs at a pin's access point."""
+        return self.via(point, net, landing=self.pad_half)
+
     def access_nodes(self, net: str, geometry: Geometry):
-        """Access points where an mcon and its met1 landing still fit."""
+        """Access points where an mcon and its met1 landing may go, with their cost."""
         found = {}
         for j in range(int(round(self.width / SITE_WIDTH))):
             x = access_x(j)
             i = self.xs.index(x)
             for k in PIN_TRACKS:
-                y = track_y(k)
-                rects = self.via((x, y), net)
-                if all(geometry.legal(rect) for rect in rects):
-                    found[(i, self.ys.index(y), LI)] = rects
+                node = (i, self.ys.index(track_y(k)), LI)
+                rects = self.landing((x, track_y(k)), net)
+                extra = self.price(rects, node, geometry)
+                if extra is not None:
+                    found[node] = (rects, extra)
         return found
 
-    def route_net(self, net: str, groups: list[list[Rect]], geometry: Geometry,
-                  pin: bool, wires: list[Rect]):
+    def route_net(self, net: str, groups: list[list[Rect]], geometry: Geometry, pin: bool):
+        """Shapes that join a net's terminal groups, and its pin access point if it has one."""
+        shapes: list[Rect] = []
         tree = set(self.nodes_in(groups[0]))
         if not tree:
             raise BuildError(f"{self.placement.name}: net {net} has no routing node on "
@@ -203,18 +314,17 @@ class Router:
             for node, rects in path:
                 tree.add(node)
                 for rect in rects:
-                    geometry.add(rect)
-                    wires.append(rect)
+                    geometry.add(rect, fixed=False)
+                    shapes.append(rect)
             tree |= targets
         if not pin:
-            return []
+            return self.grown(net, shapes, geometry), None
+
+        # land the pin where it costs least, reaching for one if none lies on the net
         landings = self.access_nodes(net, geometry)
         reachable = [node for node in tree if node in landings]
         if reachable:
-            chosen = min(reachable, key=lambda node: (node[1], node[0]))
-            square = landings[chosen][2]
-            geometry.add(square)
-            wires.append(square)
+            chosen = min(reachable, key=lambda node: (landings[node][1], node[1], node[0]))
         else:
             path = self.search({node for node in tree if node[2] == LI}, set(landings),
                                net, geometry)
@@ -222,14 +332,63 @@ class Router:
                 return None
             for node, rects in path:
                 for rect in rects:
-                    geometry.add(rect)
-                    wires.append(rect)
+                    geometry.add(rect, fixed=False)
+                    shapes.append(rect)
             chosen = path[-1][0]
+        square = landings[chosen][0][2]
+        geometry.add(square, fixed=False)
+        shapes.append(square)
+
         # keep the landing clear for the block router
-        landing = landings[chosen]
-        for rect in landing[:2]:
-            geometry.add(Rect(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, net + "#pin"))
-        return [self.point(chosen)]
+        for rect in landings[chosen][0][:2]:
+            keep = Rect(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, net + "#pin")
+            geometry.add(keep, fixed=False)
+            shapes.append(keep)
+        return self.grown(net, shapes, geometry), self.point(chosen)
+
+    def grown(self, net: str, shapes: list[Rect], geometry: Geometry) -> list[Rect] | None:
+        """Lengthen every li1 island of a net that touches no terminal up to the li.6 area."""
+        terminals = self.placement.terminals.get(net, [])
+        pieces = [rect for rect in shapes if rect.layer == LI and "#" not in rect.net]
+        islands: list[list[Rect]] = []
+        for rect in pieces:
+            joined = [group for group in islands
+                      if any(rect.distance(other) < EPSILON for other in group)]
+            merged = [rect]
+            for group in joined:
+                merged.extend(group)
+                islands.remove(group)
+            islands.append(merged)
+        least = self.rules["li.6"]
+        for island in islands:
+            if any(rect.distance(other) < EPSILON for rect in island for other in terminals):
+                continue
+            area = merged_area(island)
+            if area >= least - EPSILON:
+                continue
+            extra = snap_up((least - area) / (2 * self.li_half))
+            x0 = min(rect.x0 for rect in island)
+            y0 = min(rect.y0 for rect in island)
+            x1 = max(rect.x1 for rect in island)
+            y1 = max(rect.y1 for rect in island)
+            for rect in island:
+                # reach past the island's own edge, so that all of the extra is new
+                for bounds in ((x0 - extra, rect.y0, rect.x1, rect.y1),
+                               (rect.x0, rect.y0, x1 + extra, rect.y1),
+                               (rect.x0, y0 - extra, rect.x1, rect.y1),
+                               (rect.x0, rect.y0, rect.x1, y1 + extra)):
+                    longer = Rect(LI, *(round(value, 4) for value in bounds), net)
+                    legal, crowded = geometry.check(longer)
+                    if legal and not crowded:
+                        geometry.add(longer, fixed=False)
+                        shapes.append(longer)
+                        break
+                else:
+                    continue
+                break
+            else:
+                return None
+        return shapes
 
     def groups(self, net: str, rails: list[Rect]) -> list[list[Rect]]:
         rects = list(self.placement.terminals.get(net, []))
@@ -238,7 +397,7 @@ class Router:
         groups: list[list[Rect]] = []
         for rect in rects:
             joined = [group for group in groups
-                      if any(rect.distance(other) < 1e-6 for other in group)]
+                      if any(rect.distance(other) < EPSILON for other in group)]
             merged = [rect]
             for group in joined:
                 merged.extend(group)
@@ -251,42 +410,65 @@ class Router:
 
     def run(self, log=print) -> Route:
         rails = rail_shapes(self.width, self.rules)
+        geometry = Geometry(self.width, self.rules)
+        for rect in rails + self.placement.shapes:
+            if rect.layer in (LI, MET1, MCON):
+                geometry.add(rect, fixed=True)
+        signals = {port.name for port in self.circuit.signal_ports}
         nets = [net for net in self.placement.terminals if net not in RAILS]
-        nets.sort(key=lambda net: -self.span(net))
-        orders = [[net for net in RAILS if net in self.placement.terminals] + nets]
-        tried = 0
-        failed = None
-        while orders and tried < MAX_ORDERS:
-            order = orders.pop(0)
-            tried += 1
-            geometry = Geometry(self.width, self.rules)
-            for rect in rails:
-                geometry.add(rect)
-            for rect in self.placement.shapes:
-                if rect.layer in (LI, MET1, "mcon"):
-                    geometry.add(rect)
-            wires: list[Rect] = []
-            access = {}
-            failed = None
-            for net in order:
-                pin = net in {port.name for port in self.circuit.signal_ports}
-                result = self.route_net(net, self.groups(net, rails), geometry, pin, wires)
+        nets.sort(key=lambda net: (-self.span(net), net))
+        order = [net for net in RAILS if net in self.placement.terminals] + nets
+        groups = {net: self.groups(net, rails) for net in order}
+
+        # negotiate: reroute the nets in conflict, with the cost of crowding growing each pass
+        shapes: dict[str, list[Rect]] = {}
+        access: dict[str, tuple[float, float]] = {}
+        pending = list(order)
+        fewest, stalled = None, 0
+        for number in range(1, PASSES + 1):
+            for net in pending:
+                geometry.remove_net(net)
+                result = self.route_net(net, groups[net], geometry, net in signals)
                 if result is None:
-                    failed = net
-                    break
-                if pin:
-                    access[net] = result[0]
-            if failed is None:
-                wires.extend(geometry.bridges())
-                log(f"  route: {len(order)} nets after {tried} order(s), "
+                    geometry.remove_net(net)
+                    raise RouteError(f"{self.placement.name}: cannot route net {net}: "
+                                     f"every path is blocked by fixed shapes")
+                shapes[net], point = result
+                if point is not None:
+                    access[net] = point
+            conflicts = geometry.conflicts()
+            if not conflicts:
+                wires = [rect for net in order for rect in shapes[net] if "#" not in rect.net]
+                drawn = rails + self.placement.shapes
+                wires.extend(geometry.bridges(wires + [rect for rect in drawn
+                                                       if rect.layer in (LI, MET1)]))
+                log(f"  route: {len(order)} nets in {number} pass(es), "
                     f"{sum(1 for rect in wires if rect.layer == MET1)} met1 shapes")
                 return self.finish(rails, wires, access)
-            # retry with the failed net routed first
-            candidate = [failed] + [net for net in order if net != failed]
-            if candidate not in orders:
-                orders.append(candidate)
-        raise BuildError(f"{self.placement.name}: cannot route net {failed} "
-                         f"after {tried} net orders")
+            crowded = sorted({net for net, _, _ in conflicts} | {net for _, net, _ in conflicts})
+
+            # stop once the conflicts have not shrunk for a while
+            if fewest is None or len(conflicts) < fewest:
+                fewest, stalled = len(conflicts), 0
+            else:
+                stalled += 1
+                if stalled >= STALLED_PASSES:
+                    break
+            for _, _, rect in conflicts:
+                for node in self.nodes_under(rect):
+                    self.history[node] += HISTORY_STEP
+            self.present *= PRESENT_GROWTH
+            pending = [net for net in order if net in crowded]
+        raise RouteError(f"{self.placement.name}: cannot route nets {', '.join(crowded)} "
+                         f"apart after {number} passes")
+
+    def nodes_under(self, rect: Rect):
+        layer = LI if rect.layer == LI else MET1
+        for i, x in enumerate(self.xs):
+            if rect.x0 - EPSILON <= x <= rect.x1 + EPSILON:
+                for j, y in enumerate(self.ys):
+                    if rect.y0 - EPSILON <= y <= rect.y1 + EPSILON:
+                        yield (i, j, layer)
 
     def span(self, net: str) -> float:
         rects = self.placement.terminals[net]

@@ -89,6 +89,11 @@ class Template:
     n_budget_two_level: float
     nfet_min_w: float
     pfet_min_w: float
+    n_wire_track: int | None
+    p_wire_track: int | None
+    n_contact_li_top: float
+    p_contact_li_bottom: float
+    rail_li_clearance: float
 
     def lines(self) -> list[str]:
         rows = [
@@ -110,8 +115,14 @@ class Template:
             ("n finger budget, one pad level", self.n_budget),
             ("n finger budget, two pad levels", self.n_budget_two_level),
             ("p finger budget", self.p_budget),
+            ("n contact li1, top", self.n_contact_li_top),
+            ("p contact li1, bottom", self.p_contact_li_bottom),
         ]
-        return [f"{name:36s} {value:7.3f} um" for name, value in rows]
+        lines = [f"{name:36s} {value:7.3f} um" for name, value in rows]
+        for row, track in (("n", self.n_wire_track), ("p", self.p_wire_track)):
+            kept = "none" if track is None else str(track)
+            lines.append(f"{'li1 track kept over the ' + row + ' row':36s} {kept:>7s}")
+        return lines
 
 
 def make_template(rules: RuleTable) -> Template:
@@ -142,6 +153,17 @@ def make_template(rules: RuleTable) -> Template:
     pad_pitch_two_level = snap((pad_top - pad_bottom) + rules["poly.2"])
     n_diff_top_two_level = snap(n_diff_top - pad_pitch_two_level)
 
+    # one li1 track over each row stays free of contacts, as near the pads as li.3 allows
+    li_half = rules["li.1"] / 2
+    pad_li_bottom = pad_licon_bottom - rules["li.5"]
+    pad_li_top = pad_licon_top + rules["li.5"]
+    n_wire_track = max((k for k in PIN_TRACKS
+                        if track_y(k) + li_half + rules["li.3"] <= pad_li_bottom + 1e-6),
+                       default=None)
+    p_wire_track = min((k for k in PIN_TRACKS
+                        if track_y(k) - li_half - rules["li.3"] >= pad_li_top - 1e-6),
+                       default=None)
+
     if pad_licon_bottom - rules["licon.14"] < 0:
         raise BuildError(f"{rules.path}: the gate-contact band does not fit the row")
     template = Template(
@@ -168,6 +190,13 @@ def make_template(rules: RuleTable) -> Template:
         n_budget_two_level=snap(n_diff_top_two_level - n_diff_bottom),
         nfet_min_w=rules.rule("difftap.2", "sc").value,
         pfet_min_w=rules.rule("difftap.2", "all").value,
+        n_wire_track=n_wire_track,
+        p_wire_track=p_wire_track,
+        n_contact_li_top=(HEIGHT if n_wire_track is None
+                          else snap(track_y(n_wire_track) - li_half - rules["li.3"])),
+        p_contact_li_bottom=(0.0 if p_wire_track is None
+                             else snap(track_y(p_wire_track) + li_half + rules["li.3"])),
+        rail_li_clearance=snap(li_half + rules["li.3"]),
     )
     for name, budget, least in (("n", template.n_budget, template.nfet_min_w),
                                 ("p", template.p_budget, template.pfet_min_w)):
