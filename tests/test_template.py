@@ -82,5 +82,5 @@ def test_one_li1_track_over_each_row_is_kept_clear_of_the_pads(rules):
     assert template.n_contact_li_top == pytest.approx(track_y(3) - li_half - rules["li.3"])
 
     # a wider li.3 moves the kept tracks away from the pads
-    wider = make_template(rules.replaced("li.3", 0.3))
+    wider = make_template(rules.replaced("li.3", 0.5))
     assert (wider.n_wire_track, wider.p_wire_track) == (2, 8)
