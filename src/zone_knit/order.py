@@ -14,6 +14,7 @@ from .cell import RAILS, BuildError, Column, Finger
 
 EXACT_FINGERS = 12
 SEARCH_NODES = 200_000
+INFLATION = 2
 ROWS = ("n", "p")
 TOLERANCE = 1e-6
 
@@ -60,6 +61,7 @@ class RowPlan:
         self.counts = tuple(len(kind.fingers) for kind in kinds)
         self.fingers = sum(self.counts)
         self.least = lru_cache(maxsize=None)(self._least)
+        self.least_regions = lru_cache(maxsize=None)(self._least_regions)
 
     def done(self, used: tuple[int, ...]) -> bool:
         return used == self.counts
@@ -67,7 +69,7 @@ class RowPlan:
     def left_fingers(self, used: tuple[int, ...]) -> int:
         return self.fingers - sum(used)
 
-    def least_regions(self, used: tuple[int, ...]) -> int:
+    def _least_regions(self, used: tuple[int, ...]) -> int:
         """Fingers still to come whose two nets are both signals: each opens a region."""
         return sum(count - done for kind, count, done in zip(self.kinds, self.counts, used)
                    if not set(kind.nets) & set(RAILS))
@@ -107,7 +109,9 @@ class Search:
         self.touching = [touching[net] for net in sorted(touching)]
         self.heuristic = lru_cache(maxsize=None)(self._heuristic)
         self.open_nets = lru_cache(maxsize=None)(self._open_nets)
+        self.least_open = lru_cache(maxsize=None)(self._least_open)
         self.options = lru_cache(maxsize=None)(self._options)
+        self.by_gate = lru_cache(maxsize=None)(self._by_gate)
 
     def start(self):
         return tuple((tuple(0 for _ in self.plans[row].counts), None) for row in ROWS)
@@ -117,7 +121,21 @@ class Search:
         breaks = sum(self.plans[row].least(*part) for row, part in zip(ROWS, state))
         width = max(self.plans[row].left_fingers(part[0]) for row, part in zip(ROWS, state))
         regions = sum(self.plans[row].least_regions(part[0]) for row, part in zip(ROWS, state))
-        return self.key((breaks, width, regions))
+        key = self.key((breaks, width, regions + self.least_open((state[0][0], state[1][0]))))
+        if self.weights is None:
+            return key
+        # an inflated bound: the weighted order costs at most INFLATION times the least
+        return (key[0] * INFLATION,) + key[1:]
+
+    def _least_open(self, used) -> int:
+        """A net with r fingers to come needs ceil(r / 2) more columns and is open after all
+        but the last of them."""
+        counts = (self.plans["n"].counts, self.plans["p"].counts)
+        total = 0
+        for members in self.touching:
+            left = sum(counts[row][index] - used[row][index] for row, index in members)
+            total += max(0, (left + 1) // 2 - 1)
+        return total
 
     def _open_nets(self, used) -> int:
         """Signal nets begun and not yet finished: the nets that cross the next boundary."""
@@ -151,6 +169,14 @@ class Search:
                     oriented.right not in RAILS)
                 choices.append((oriented, (taken, oriented.right), broke, regions))
         return choices
+
+    def _by_gate(self, part) -> dict:
+        """The p row's options by gate net, the empty column under None."""
+        grouped: dict = defaultdict(tuple)
+        for option in self.options("p", part):
+            gate = None if option[0] is None else option[0].gate
+            grouped[gate] += (option,)
+        return dict(grouped)
 
     def pairable(self, n: Finger | None, p: Finger | None) -> bool:
         if n is None or p is None:
@@ -193,8 +219,14 @@ class Search:
             if self.expanded > SEARCH_NODES:
                 return None
             n_part, p_part = state
+            p_options = self.options("p", p_part)
+            by_gate = self.by_gate(p_part)
             for n, n_next, n_broke, n_regions in self.options("n", n_part):
-                for p, p_next, p_broke, p_regions in self.options("p", p_part):
+                if n is None or self.split_width is not None:
+                    partners = p_options
+                else:
+                    partners = by_gate.get(n.gate, ()) + by_gate[None]
+                for p, p_next, p_broke, p_regions in partners:
                     if not self.pairable(n, p):
                         continue
                     routing = self.open_nets((n_next[0], p_next[0])) + n_regions + p_regions
@@ -333,7 +365,8 @@ def order_columns(fingers: list[Finger], split_width: float | None = None,
     search = Search(kinds, split_width, weights)
     columns = search.best() if largest <= EXACT_FINGERS else None
     if columns is not None:
-        method = "exact" if weights is None else f"exact, weighted {weights}"
+        method = ("exact" if weights is None
+                  else f"weighted {weights}, at most {INFLATION} times the least")
         cost = column_cost(columns)
     else:
         reason = (f"{largest} fingers in a row" if largest > EXACT_FINGERS

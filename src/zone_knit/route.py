@@ -17,7 +17,7 @@ LI, MET1, MCON = "li1", "met1", "mcon"
 MET1_COST = 3.0
 VIA_COST = 1.0
 PASSES = 40
-STALLED_PASSES = 8
+STALLED_PASSES = 4
 PRESENT_GROWTH = 1.6
 HISTORY_STEP = 1.0
 BUCKET = 0.5
@@ -30,8 +30,10 @@ class Geometry:
     def __init__(self, width: float, rules: RuleTable):
         self.width = width
         self.spacing = {LI: rules["li.3"], MET1: rules["m1.2"], MCON: rules["ct.2"]}
-        self.buckets: dict[tuple[str, int, int], list[tuple[Rect, bool]]] = defaultdict(list)
+        self.buckets: dict[bool, dict[tuple[str, int, int], list[Rect]]] = {
+            True: defaultdict(list), False: defaultdict(list)}
         self.routed: dict[str, list[Rect]] = defaultdict(list)
+        self.fixed_verdicts: dict[tuple, bool] = {}
 
     def keys(self, rect: Rect, margin: float):
         for i in range(int((rect.x0 - margin) // BUCKET), int((rect.x1 + margin) // BUCKET) + 1):
@@ -41,46 +43,59 @@ class Geometry:
 
     def add(self, rect: Rect, fixed: bool) -> None:
         for key in self.keys(rect, 0.0):
-            self.buckets[key].append((rect, fixed))
-        if not fixed:
+            self.buckets[fixed][key].append(rect)
+        if fixed:
+            self.fixed_verdicts.clear()
+        else:
             self.routed[owner(rect.net)].append(rect)
 
     def remove_net(self, net: str) -> None:
         shapes = self.routed.pop(net, [])
         doomed = {id(rect) for rect in shapes}
+        buckets = self.buckets[False]
         for rect in shapes:
             for key in self.keys(rect, 0.0):
-                self.buckets[key] = [item for item in self.buckets[key]
-                                     if id(item[0]) not in doomed]
+                buckets[key] = [item for item in buckets[key] if id(item) not in doomed]
 
-    def near(self, rect: Rect):
-        """Shapes of the layer within spacing of a rectangle, each once."""
+    def near(self, rect: Rect, fixed: bool):
+        """Fixed or routed shapes of the layer within spacing of a rectangle, each once."""
         spacing = self.spacing[rect.layer]
+        buckets = self.buckets[fixed]
         seen = set()
         for key in self.keys(rect, spacing):
-            for item in self.buckets.get(key, ()):
-                if id(item[0]) in seen:
+            for other in buckets.get(key, ()):
+                if id(other) in seen:
                     continue
-                seen.add(id(item[0]))
-                if rect.distance(item[0]) < spacing - EPSILON:
-                    yield item
+                seen.add(id(other))
+                if rect.distance(other) < spacing - EPSILON:
+                    yield other
+
+    def clash(self, rect: Rect, other: Rect) -> bool:
+        """Two shapes too close: of different nets, or two unequal contacts of one net."""
+        if owner(other.net) != owner(rect.net):
+            return True
+        # contacts of one net coincide or keep their spacing, as the decks see no nets
+        return rect.layer == MCON and (other.x0, other.y0, other.x1, other.y1) != (
+            rect.x0, rect.y0, rect.x1, rect.y1)
 
     def check(self, rect: Rect) -> tuple[bool, set[str]]:
         """Whether a rectangle may be drawn, and the other nets' routed shapes it crowds."""
-        spacing = self.spacing[rect.layer]
-        if rect.x0 < spacing / 2 - EPSILON or rect.x1 > self.width - spacing / 2 + EPSILON:
+        key = (rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, owner(rect.net))
+        legal = self.fixed_verdicts.get(key)
+        if legal is None:
+            spacing = self.spacing[rect.layer]
+            legal = (spacing / 2 - EPSILON <= rect.x0 and
+                     rect.x1 <= self.width - spacing / 2 + EPSILON and
+                     not any(self.clash(rect, other) for other in self.near(rect, True)))
+            self.fixed_verdicts[key] = legal
+        if not legal:
             return False, set()
         crowded = set()
-        for other, fixed in self.near(rect):
+        for other in self.near(rect, False):
             if owner(other.net) == owner(rect.net):
-                # contacts of one net coincide or keep their spacing, as the decks see no nets
-                same = (other.x0, other.y0, other.x1, other.y1) == (rect.x0, rect.y0,
-                                                                   rect.x1, rect.y1)
-                if rect.layer == MCON and not same:
+                if self.clash(rect, other):
                     return False, set()
                 continue
-            if fixed:
-                return False, set()
             crowded.add(owner(other.net))
         return True, crowded
 
@@ -89,8 +104,8 @@ class Geometry:
         found = []
         for net in sorted(self.routed):
             for rect in self.routed[net]:
-                for other, fixed in self.near(rect):
-                    if not fixed and owner(other.net) != net:
+                for other in self.near(rect, False):
+                    if owner(other.net) != net:
                         found.append((net, owner(other.net), rect))
         return found
 
