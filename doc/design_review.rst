@@ -18,8 +18,8 @@ First review
    * - 1
      - Gate-contact pads centred on contacted lines 0.42 um apart are 0.15 um apart, under poly.2.
      - blocks the release
-     - ``place.place_pads`` pushes neighbouring pads apart until their gap is exactly poly.2; a pad pushed off its line or into another line stops the build.
-     - ``tests/test_build.py::test_poly_spacing_cut_moves_the_pads`` (clean gap 0.21 um); ``signoff run`` drc and abutment on NAND2_X1. The second pad level and a cut-column cell come with step 2.
+     - ``place.gate_lines`` lets every pad slide by up to half the width it adds to its line, takes the middle of the leftmost and rightmost packings so that crowded pads end exactly poly.2 apart, and widens a gap only where sliding cannot make room. Neighbouring pads of one gate are joined in poly.
+     - ``tests/test_build.py::test_poly_spacing_cut_moves_the_pads`` (clean gap 0.21 um); ``signoff run`` drc and abutment on NAND2_X1 and AOI21_X1 (six pad columns in a row). The second pad level comes with DCVSL_XOR2 (step 3).
    * - 2
      - A lowered poly.2 that moves no shape leaves the poly_spacing_cut fault inert.
      - blocks the release
@@ -68,8 +68,8 @@ First review
    * - 11
      - The brute-force oracle takes hours at 10 fingers.
      - costly
-     - Planned: a dynamic program over gate columns, with brute force only on rows of up to 7 fingers. ``order.py`` now searches exactly up to 6 columns and stops with a message above that.
-     - Step 2; ``plan:test:diffusion_breaks``.
+     - ``tests/oracle.py`` is a dynamic program over the fingers used of each device and the net at the right end, apart from ``order.py``; brute force checks it on rows of up to 7 fingers and the closed form from the networkx multigraph on rows of up to 12. ``order.py`` itself runs an A* search over both rows at once, exact up to 12 fingers a row, and an Euler heuristic above that which says so.
+     - ``tests/test_oracle.py`` (12 fingers in about 0.15 s); ``tests/test_breaks.py`` compares the breaks drawn in every library cell and every netlist in ``tests/cases/order`` with the oracle. NAND5 is the one miss, listed as ``plan:breaks:NAND5``.
    * - 12
      - The kit's decks do not code licon.9.
      - wrong result
@@ -78,8 +78,8 @@ First review
    * - 13
      - Two pad levels cut the n finger budget to 0.795 um and fold the DCVSL trees.
      - costly
-     - Pads stay on one level; ``zone-knit template`` prints both budgets (1.335 um and 0.795 um). Column pairing by budget comes with the non-dual rows.
-     - ``tests/test_template.py``; steps 2 and 3.
+     - Pads stay on one level. ``order.py`` puts an n finger and a p finger of different gates in one column only when the n finger fits the two-level budget, and ``zone-knit template`` prints both budgets (1.335 um and 0.795 um). The build allows no such column until the placer draws the second pad level with DCVSL_XOR2.
+     - ``tests/test_template.py``; ``tests/test_order.py::test_a_second_pad_level_pairs_unlike_gates_only_when_allowed`` (five columns become three) and ``::test_a_second_pad_level_refuses_an_n_finger_over_its_budget`` (0.8 um against 0.795 um). The drawn checks come with step 3.
 
 Second review
 -------------

@@ -2,7 +2,13 @@
 
 zone-knit turns a sized transistor netlist into a finished SKY130 standard cell in a 12-track row of 4.08 um. It folds wide devices, orders the gate columns so that diffusion is shared, routes on li1 with met1 only where li1 cannot finish a net, and writes the GDS with gdstk, a LEF abstract and a Verilog model. Every geometric number comes from the design-rule table in `rules/sky130.rules` and the row template in `zone_knit.template`.
 
-The first cells are INV_X1, NAND2_X1 and TAP. The rest of the first release (INV_X4, BUF_X4, TIE, FILL, AOI21_X1, AOI22_X1 and the DCVSL cells), characterisation and the proving block are listed in `signoff/pending` until they are built.
+The first cells are INV_X1, NAND2_X1, AOI21_X1 and TAP. The rest of the first release (INV_X4, BUF_X4, TIE, FILL, AOI22_X1 and the DCVSL cells), characterisation and the proving block are listed in `signoff/pending` until they are built.
+
+## How a cell is laid out
+
+A device wider than its row's finger budget (1.335 um for an nfet, 1.625 um for a pfet, printed by `zone-knit template`) is folded into the fewest fingers that fit, each on the 5 nm grid and the widths summing exactly to W. The gate columns are then ordered by an A* search over both rows at once: the fewest diffusion breaks first, then the narrowest cell, then the least routing. An empty column between two fingers of one net is bridged by diffusion, so a folded pull-up does not break the pull-down row. The search is exact up to 12 fingers a row; above that an Euler heuristic orders each row and the build log says so.
+
+The router joins each net on li1 and met1, negotiating between nets that compete for the same space, and keeps one li1 track over each row (track 3 over the n row, track 7 over the p row) free of diffusion contacts for wires that run along the row. If the order with the fewest breaks cannot be routed, the build tries orders that weigh routing against breaks, and logs the breaks it pays. The test `tests/test_breaks.py` compares the breaks drawn in every cell with an exhaustive search, and lists each case that pays more in `signoff/pending`.
 
 ## Requirements
 
@@ -46,3 +52,7 @@ The library is judged by `signoff run signoff/zone_knit.toml`, run from the proj
 ## Writing a netlist
 
 A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. A netlist that cannot be built stops with the file, line and reason, and nothing is written.
+
+## Benchmarks
+
+`python benchmarks/order_speed.py` prints the processor time of `zone-knit build` on AOI21_X1 and on the 10-column test netlist NAND5, and of the exhaustive break search on the largest row, against the goal of 1 s a cell on one core.
