@@ -145,6 +145,20 @@ def merged_area(rects: list[Rect]) -> float:
     return sum(polygon.area() for polygon in gdstk.boolean(polygons, [], "or", precision=1e-4))
 
 
+def touching_groups(rects: list[Rect]) -> list[list[Rect]]:
+    """Rectangles gathered into groups that touch or overlap, in first-seen order."""
+    groups: list[list[Rect]] = []
+    for rect in rects:
+        joined = [group for group in groups
+                  if any(rect.distance(other) < EPSILON for other in group)]
+        merged = [rect]
+        for group in joined:
+            merged.extend(group)
+            groups.remove(group)
+        groups.append(merged)
+    return groups
+
+
 def owner(net: str | None) -> str:
     """The net that a keep-out such as 'A#pin' belongs to."""
     return (net or "").split("#", 1)[0]
@@ -364,16 +378,8 @@ class Router:
     def grown(self, net: str, shapes: list[Rect], geometry: Geometry) -> list[Rect] | None:
         """Lengthen every li1 island of a net that touches no terminal up to the li.6 area."""
         terminals = self.placement.terminals.get(net, [])
-        pieces = [rect for rect in shapes if rect.layer == LI and "#" not in rect.net]
-        islands: list[list[Rect]] = []
-        for rect in pieces:
-            joined = [group for group in islands
-                      if any(rect.distance(other) < EPSILON for other in group)]
-            merged = [rect]
-            for group in joined:
-                merged.extend(group)
-                islands.remove(group)
-            islands.append(merged)
+        islands = touching_groups([rect for rect in shapes
+                                   if rect.layer == LI and "#" not in rect.net])
         least = self.rules["li.6"]
         for island in islands:
             if any(rect.distance(other) < EPSILON for rect in island for other in terminals):
@@ -409,15 +415,7 @@ class Router:
         rects = list(self.placement.terminals.get(net, []))
         if net in RAILS:
             rects = [rect for rect in rails if rect.net == net and rect.layer == LI] + rects
-        groups: list[list[Rect]] = []
-        for rect in rects:
-            joined = [group for group in groups
-                      if any(rect.distance(other) < EPSILON for other in group)]
-            merged = [rect]
-            for group in joined:
-                merged.extend(group)
-                groups.remove(group)
-            groups.append(merged)
+        groups = touching_groups(rects)
         # the rail first, then left to right
         groups.sort(key=lambda group: (0 if group[0] in rails else 1,
                                        min(rect.x0 for rect in group)))
