@@ -5,6 +5,7 @@ import time
 import pytest
 
 from zone_knit.cell import Finger
+from zone_knit import order
 from zone_knit.order import EXACT_FINGERS, column_cost, order_columns, row_breaks
 
 from oracle import least_breaks
@@ -135,14 +136,28 @@ def test_ten_columns_are_searched_exactly_and_quickly():
     assert seconds < 5
 
 
-def test_past_the_exact_limit_the_euler_heuristic_says_so():
+def test_past_the_exact_limit_the_search_says_so_and_keeps_the_fewest_breaks():
     fingers = chain(EXACT_FINGERS + 1)
     notes = []
     columns = order_columns(fingers, log=notes.append)
     print("\n".join(notes))
     check_columns(columns, fingers)
-    assert any("note: Euler heuristic" in note for note in notes)
+    assert any(f"past the exact search's {EXACT_FINGERS}" in note for note in notes)
+    n_row, p_row = rows(columns)
+    assert row_breaks(n_row) == least_breaks([f for f in fingers if f.kind == "n"])
+    assert row_breaks(p_row) == least_breaks([f for f in fingers if f.kind == "p"])
     assert len(columns) == EXACT_FINGERS + 1
+
+
+def test_the_euler_heuristic_takes_over_past_the_node_count(monkeypatch):
+    monkeypatch.setattr(order, "SEARCH_NODES", 3)
+    fingers = aoi21_fingers()
+    notes = []
+    columns = order_columns(fingers, log=notes.append)
+    print("\n".join(notes))
+    check_columns(columns, fingers)
+    assert any("note: Euler heuristic" in note for note in notes)
+    assert sum(row_breaks(row) for row in rows(columns)) == 0
 
 
 def non_dual_fingers():

@@ -13,8 +13,9 @@ import networkx as nx
 from .cell import RAILS, BuildError, Column, Finger
 
 EXACT_FINGERS = 12
-SEARCH_NODES = 200_000
+SEARCH_NODES = 50_000
 INFLATION = 2
+FIELD = 24
 ROWS = ("n", "p")
 TOLERANCE = 1e-6
 
@@ -94,10 +95,11 @@ class Search:
     """Columns left to right: (breaks, width) first, then an estimate of the routing."""
 
     def __init__(self, kinds: dict[str, list[Kind]], split_width: float | None,
-                 weights: tuple[int, int, int] | None = None):
+                 weights: tuple[int, int, int] | None = None, routing_inflation: int = 1):
         self.plans = {row: RowPlan(kinds[row]) for row in ROWS}
         self.split_width = split_width
         self.weights = weights
+        self.routing_inflation = routing_inflation
         self.expanded = 0
 
         # the kinds that touch each signal net, by row
@@ -106,7 +108,9 @@ class Search:
             for index, kind in enumerate(kinds[row]):
                 for net in {kind.gate, *kind.nets} - set(RAILS):
                     touching[net].append((number, index))
-        self.touching = [touching[net] for net in sorted(touching)]
+        counts = (self.plans["n"].counts, self.plans["p"].counts)
+        self.touching = [[(row, index, counts[row][index]) for row, index in touching[net]]
+                         for net in sorted(touching)]
         self.heuristic = lru_cache(maxsize=None)(self._heuristic)
         self.open_nets = lru_cache(maxsize=None)(self._open_nets)
         self.least_open = lru_cache(maxsize=None)(self._least_open)
@@ -116,35 +120,44 @@ class Search:
     def start(self):
         return tuple((tuple(0 for _ in self.plans[row].counts), None) for row in ROWS)
 
-    def _heuristic(self, state) -> tuple:
+    def _heuristic(self, state) -> int:
         """A lower bound on the cost still to come, as a key."""
-        breaks = sum(self.plans[row].least(*part) for row, part in zip(ROWS, state))
-        width = max(self.plans[row].left_fingers(part[0]) for row, part in zip(ROWS, state))
-        regions = sum(self.plans[row].least_regions(part[0]) for row, part in zip(ROWS, state))
-        key = self.key((breaks, width, regions + self.least_open((state[0][0], state[1][0]))))
+        (n_used, n_net), (p_used, p_net) = state
+        n_plan, p_plan = self.plans["n"], self.plans["p"]
+        breaks = n_plan.least(n_used, n_net) + p_plan.least(p_used, p_net)
+        width = max(n_plan.fingers - sum(n_used), p_plan.fingers - sum(p_used))
+        routing = (n_plan.least_regions(n_used) + p_plan.least_regions(p_used)
+                   + self.least_open((n_used, p_used)))
         if self.weights is None:
-            return key
+            # breaks and width stay exact; an inflated routing bound only steers ties
+            return self.key((breaks, width, routing * self.routing_inflation))
         # an inflated bound: the weighted order costs at most INFLATION times the least
-        return (key[0] * INFLATION,) + key[1:]
+        return self.key((breaks, width, routing)) + (
+            (INFLATION - 1) * self.weighted(breaks, width, routing) << 3 * FIELD)
 
     def _least_open(self, used) -> int:
         """A net with r fingers to come needs ceil(r / 2) more columns and is open after all
         but the last of them."""
-        counts = (self.plans["n"].counts, self.plans["p"].counts)
         total = 0
         for members in self.touching:
-            left = sum(counts[row][index] - used[row][index] for row, index in members)
-            total += max(0, (left + 1) // 2 - 1)
+            left = 0
+            for row, index, count in members:
+                left += count - used[row][index]
+            if left > 2:
+                total += (left + 1) // 2 - 1
         return total
 
     def _open_nets(self, used) -> int:
         """Signal nets begun and not yet finished: the nets that cross the next boundary."""
-        counts = (self.plans["n"].counts, self.plans["p"].counts)
         crossing = 0
         for members in self.touching:
-            begun = any(used[row][index] for row, index in members)
-            ended = all(used[row][index] == counts[row][index] for row, index in members)
-            crossing += begun and not ended
+            begun = False
+            left = 0
+            for row, index, count in members:
+                done = used[row][index]
+                begun = begun or done > 0
+                left += count - done
+            crossing += begun and left > 0
         return crossing
 
     def _options(self, row: str, part):
@@ -188,11 +201,20 @@ class Search:
     def finished(self, state) -> bool:
         return all(self.plans[row].done(part[0]) for row, part in zip(ROWS, state))
 
-    def key(self, cost: tuple[int, int, int]) -> tuple:
-        """Breaks, width and routing in that order, or their weighted sum first."""
-        if self.weights is None:
-            return tuple(cost)
-        return (sum(weight * part for weight, part in zip(self.weights, cost)),) + tuple(cost)
+    def weighted(self, breaks: int, width: int, routing: int) -> int:
+        first, second, third = self.weights
+        return first * breaks + second * width + third * routing
+
+    def key(self, cost: tuple[int, int, int]) -> int:
+        """Breaks, width and routing packed in that order, under their weighted sum if any.
+
+        Keys are sums of fields, so the key of a path is the sum of its steps' keys.
+        """
+        breaks, width, routing = cost
+        packed = (breaks << 2 * FIELD) + (width << FIELD) + routing
+        if self.weights is not None:
+            packed += self.weighted(breaks, width, routing) << 3 * FIELD
+        return packed
 
     def best(self) -> list[Column] | None:
         """A* over column states, counted in expanded nodes; None past the count.
@@ -201,7 +223,7 @@ class Search:
         """
         start = self.start()
         order = itertools.count()
-        zero = self.key((0, 0, 0))
+        zero = 0
         frontier = [(self.heuristic(start), zero, next(order), start)]
         seen = {start: (zero, None, None)}
         while frontier:
@@ -230,15 +252,14 @@ class Search:
                     if not self.pairable(n, p):
                         continue
                     routing = self.open_nets((n_next[0], p_next[0])) + n_regions + p_regions
-                    step = self.key((n_broke + p_broke, 1 + (n_broke or p_broke), routing))
-                    total = tuple(a + b for a, b in zip(spent, step))
+                    total = spent + self.key((n_broke + p_broke, 1 + (n_broke or p_broke),
+                                              routing))
                     following = (n_next, p_next)
                     known = seen.get(following)
                     if known is None or total < known[0]:
                         seen[following] = (total, state, (n, p))
                         guess = self.heuristic(following)
-                        heapq.heappush(frontier, (tuple(a + b for a, b in zip(total, guess)),
-                                                  total, next(order), following))
+                        heapq.heappush(frontier, (total + guess, total, next(order), following))
         return None
 
 
@@ -362,16 +383,21 @@ def order_columns(fingers: list[Finger], split_width: float | None = None,
         return []
     kinds = make_kinds(fingers)
     largest = max(sum(1 for finger in fingers if finger.kind == row) for row in ROWS)
-    search = Search(kinds, split_width, weights)
-    columns = search.best() if largest <= EXACT_FINGERS else None
+    inflation = 1 if largest <= EXACT_FINGERS else INFLATION
+    if inflation > 1 and weights is None:
+        log(f"  order: note: {largest} fingers in a row, past the exact search's "
+            f"{EXACT_FINGERS}: fewest breaks and width, routing within {INFLATION} times the "
+            f"least")
+    search = Search(kinds, split_width, weights, inflation)
+    columns = search.best()
     if columns is not None:
-        method = ("exact" if weights is None
-                  else f"weighted {weights}, at most {INFLATION} times the least")
+        method = "exact" if inflation == 1 else f"routing bound inflated {INFLATION} times"
+        if weights is not None:
+            method = f"weighted {weights}, at most {INFLATION} times the least"
         cost = column_cost(columns)
     else:
-        reason = (f"{largest} fingers in a row" if largest > EXACT_FINGERS
-                  else f"the exact search passed {SEARCH_NODES} nodes")
-        log(f"  order: note: Euler heuristic, not the exact search ({reason})")
+        log(f"  order: note: Euler heuristic, not the A* search, which passed {SEARCH_NODES} "
+            f"nodes")
         method = "Euler heuristic"
         rows = {row: [finger for finger in fingers if finger.kind == row] for row in ROWS}
         n_trail, p_trail = euler_row(rows["n"]), euler_row(rows["p"])

@@ -17,7 +17,7 @@ LI, MET1, MCON = "li1", "met1", "mcon"
 MET1_COST = 3.0
 VIA_COST = 1.0
 PASSES = 40
-STALLED_PASSES = 4
+STALLED_PASSES = 6
 PRESENT_GROWTH = 1.6
 HISTORY_STEP = 1.0
 BUCKET = 0.5
@@ -209,14 +209,21 @@ class Router:
         return Rect(layer, round(min(x0, x1) - half, 4), round(min(y0, y1) - half, 4),
                     round(max(x0, x1) + half, 4), round(max(y0, y1) + half, 4), net)
 
-    def via(self, point, net: str, landing: float | None = None) -> list[Rect]:
-        """An mcon with its li1 and met1 landings; met1 is narrower across than along y."""
+    def via(self, point, net: str, landing: float | None = None,
+            wide: bool = False) -> list[Rect]:
+        """An mcon with its li1 and met1 landings.
+
+        The met1 landing keeps m1.5 on two opposite sides and m1.4 on the other two: tall
+        by default, wide where asked, square with the given half size for a pin.
+        """
         x, y = point
         contact, li = self.contact_half, self.li_half
-        side = self.side_half if landing is None else landing
-        pad = self.pad_half if landing is None else landing
+        across, along = (self.pad_half, self.side_half) if wide else (self.side_half,
+                                                                      self.pad_half)
+        if landing is not None:
+            across = along = landing
         return [Rect(MCON, x - contact, y - contact, x + contact, y + contact, net),
-                Rect(MET1, x - side, y - pad, x + side, y + pad, net),
+                Rect(MET1, x - across, y - along, x + across, y + along, net),
                 Rect(LI, x - li, y - li, x + li, y + li, net)]
 
     def point(self, node):
@@ -248,13 +255,18 @@ class Router:
                 length = abs(there[0] - here[0]) + abs(there[1] - here[1])
                 yield step, length * (1.0 if layer == LI else MET1_COST) + extra, rects
         other = MET1 if layer == LI else LI
-        rects = self.via(here, net)
         step = (i, j, other)
-        extra = self.price(rects, step, geometry)
-        spacing = geometry.spacing[MCON]
-        if extra is not None and all(rects[0].distance(mcon) >= spacing - EPSILON
-                                     for mcon in earlier()):
-            yield step, VIA_COST + extra, rects
+        choices = []
+        for wide in (False, True):
+            rects = self.via(here, net, wide=wide)
+            extra = self.price(rects, step, geometry)
+            if extra is not None:
+                choices.append((extra, wide, rects))
+        if choices:
+            extra, _, rects = min(choices, key=lambda choice: choice[:2])
+            spacing = geometry.spacing[MCON]
+            if all(rects[0].distance(mcon) >= spacing - EPSILON for mcon in earlier()):
+                yield step, VIA_COST + extra, rects
 
     def search(self, sources, targets, net: str, geometry: Geometry):
         """Cheapest path from any source node to any target node."""
