@@ -6,7 +6,9 @@ ZK = PYTHONPATH=src $(PYTHON) -m zone_knit.cli
 CELLS := INV_X1 NAND2_X1 AOI21_X1 TAP
 SIZED := INV_X1 NAND2_X1 AOI21_X1 TAP
 
-.PHONY: all cells views schematics ratio test drc-extra signoff clean
+GATES := $(wildcard tests/cases/gates/*.spice)
+
+.PHONY: all cells gates views schematics ratio test drc-extra signoff signoff-gates clean
 
 all: cells
 
@@ -14,6 +16,10 @@ all: cells
 cells:
 	$(ZK) site --output build/lef/zk_site.lef
 	$(ZK) build $(CELLS:%=cells/%.spice)
+
+# draw the unseen-gate set; a gate that fails leaves no views, which sign-off then reports
+gates:
+	-$(ZK) build $(GATES) --out build/gates
 
 # copy the rebuilt LEF and Verilog over the committed views
 views: cells
@@ -36,6 +42,9 @@ drc-extra:
 
 signoff: cells
 	signoff run signoff/zone_knit.toml
+
+signoff-gates: cells gates
+	signoff run signoff/gates.toml --only drc,lvs,lef,abutment
 
 clean:
 	rm -rf build

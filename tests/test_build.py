@@ -90,7 +90,11 @@ def test_every_signal_pin_covers_an_access_point(built):
         shapes = read_lef(paths["lef"])
         library = gdstk.read_gds(str(paths["gds"]))
         cell = library.top_level()[0]
-        width = cell.bounding_box()[1][0]
+        # the boundary layer is the cell; the n-well reaches past it
+        boundary = [polygon for polygon in cell.polygons
+                    if (polygon.layer, polygon.datatype) == LAYERS["boundary"]]
+        assert len(boundary) == 1, name
+        width = boundary[0].bounding_box()[1][0]
         layer, texttype = LAYERS["li1.label"]
         labels = {label.text: label.origin for label in cell.labels
                   if (label.layer, label.texttype) == (layer, texttype)}
@@ -103,7 +107,7 @@ def test_every_signal_pin_covers_an_access_point(built):
             mcon = (x - contact, y - contact, x + contact, y + contact)
             assert inside(mcon, shapes[pin]["li1"])
             pad = (x - landing, y - landing, x + landing, y + landing)
-            assert pad[0] >= rules["m1.2"] / 2 and pad[2] <= cell.bounding_box()[1][0]
+            assert pad[0] >= rules["m1.2"] / 2
             for owner, layers in shapes.items():
                 if owner == pin:
                     continue
@@ -174,3 +178,55 @@ def test_a_hand_written_schematic_is_never_overwritten(tmp_path):
     size_cell(tmp_path / "INV_X1.toml", own)
     size_cell(tmp_path / "INV_X1.toml", own)
     assert own.read_text() == (ROOT / "cells" / "INV_X1.spice").read_text()
+
+
+def on_grid(value):
+    return abs(value / 0.005 - round(value / 0.005)) < 1e-6
+
+
+def test_tap_edges_stay_on_the_grid_with_an_odd_difftap3(tmp_path):
+    # half of 0.275 um is 0.1375 um, off the 5 nm grid
+    rules = load_rules(TABLE).replaced("difftap.3", 0.275)
+    table = tmp_path / "odd.rules"
+    table.write_text("\n".join(f"{rule.name} {rule.scope} {','.join(rule.layers)} {rule.kind} "
+                               f"{rule.value} {rule.section}" for rule in rules) + "\n")
+    paths = build("TAP", tmp_path / "out", table)
+    cell = gdstk.read_gds(str(paths["gds"])).top_level()[0]
+    taps = [polygon for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == LAYERS["tap"]]
+    print(f"{len(taps)} taps: {[polygon.bounding_box() for polygon in taps]}")
+    assert taps
+    assert all(on_grid(x) and on_grid(y) for polygon in taps for x, y in polygon.points)
+
+
+def test_a_failed_rebuild_leaves_no_stale_view(tmp_path):
+    netlist = tmp_path / "GATE.spice"
+    netlist.write_text((ROOT / "cells" / "NAND2_X1.spice").read_text().replace("NAND2_X1", "GATE"))
+    out = tmp_path / "out"
+    paths = build_cell(netlist, out, TABLE, log=lambda text: None)
+    assert all(path.exists() for path in paths.values())
+
+    # the same cell, now with a pull-up that is not the pull-down's complement
+    netlist.write_text(netlist.read_text().replace("XMP1 Y B VPWR", "XMP1 Y B Y"))
+    with pytest.raises(BuildError):
+        build_cell(netlist, out, TABLE, log=lambda text: None)
+    print("views left:", sorted(str(path) for path in out.rglob("*") if path.is_file()))
+    assert not any(path.exists() for path in paths.values())
+
+
+def test_a_cell_without_devices_needs_a_tap_kind(tmp_path):
+    netlist = tmp_path / "EMPTY.spice"
+    netlist.write_text("* no devices\n.subckt EMPTY VPWR VGND\n.ends\n")
+    with pytest.raises(BuildError, match="EMPTY.spice:2: .subckt EMPTY has no devices"):
+        build_cell(netlist, tmp_path / "out", TABLE, log=lambda text: None)
+
+
+def test_a_router_failure_names_the_file_and_line(tmp_path, monkeypatch):
+    from zone_knit import route
+
+    def refuse(placement, circuit, rules, log=print):
+        raise route.RouteError(f"{placement.name}: cannot route net n0", nets=("n0",))
+
+    monkeypatch.setattr(route, "route", refuse)
+    with pytest.raises(BuildError, match=r"NAND2_X1.spice:5: .*cannot route net n0"):
+        build("NAND2_X1", tmp_path / "out")

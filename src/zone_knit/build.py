@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import draw, fold, lef, netlist, order, place, route, verilog
 from .cell import BuildError, write_file
-from .rules import DEFAULT_PATH, load_rules
+from .rules import load_rules
 from .template import make_template
 
 
@@ -36,20 +36,77 @@ def place_and_route(circuit, fingers, template, rules, log):
             return placement, route.route(placement, circuit, rules, log=log)
         except route.RouteError as error:
             log(f"  route: {error}; trying an order that weighs routing against breaks")
-            failures.append(str(error))
-    raise BuildError(f"{circuit.path}: {failures[-1]}, and no other order routes")
+            failures.append(error)
+    raise BuildError(f"{failures[-1]}, and no other order routes", failures[-1].nets)
 
 
-def build_cell(spice: str | Path, out: str | Path = "build", rules_path: str | Path = DEFAULT_PATH,
-               log=print) -> dict[str, Path]:
+def first_line(circuit, nets: tuple[str, ...]) -> int | None:
+    """The first netlist line that names one of the nets."""
+    lines = [device.line for device in circuit.devices
+             if {device.drain, device.gate, device.source} & set(nets)]
+    return min(lines) if lines else None
+
+
+def subckt_line(spice: Path) -> int:
+    for number, line in enumerate(spice.read_text().splitlines(), 1):
+        if line.strip().lower().startswith(".subckt"):
+            return number
+    return 1
+
+
+def view_paths(out: Path, name: str) -> dict[str, Path]:
+    return {"gds": out / "gds" / f"{name}.gds",
+            "lef": out / "lef" / f"{name}.lef",
+            "verilog": out / "verilog" / f"{name}.v"}
+
+
+def remove_views(spice: Path, out: Path) -> None:
+    """Delete the views a netlist's cell had, named by its .subckt line or else its file."""
+    names = {spice.stem}
+    try:
+        for line in spice.read_text(errors="replace").splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                names.add(words[1])
+    except OSError:
+        pass
+    for name in names:
+        for path in view_paths(out, name).values():
+            path.unlink(missing_ok=True)
+
+
+def build_cell(spice: str | Path, out: str | Path = "build",
+               rules_path: str | Path | None = None, log=print) -> dict[str, Path]:
+    """Draw one cell and write its views; a cell that fails leaves none of its views behind."""
     spice = Path(spice)
     out = Path(out)
     rules = load_rules(rules_path)
     template = make_template(rules)
+    remove_views(spice, out)
     circuit = netlist.read_netlist(spice, rules)
     log(f"{circuit.name}: {len(circuit.devices)} devices from {spice}")
+    paths = view_paths(out, circuit.name)
+    try:
+        return draw_views(spice, circuit, rules, template, paths, log)
+    except BuildError as error:
+        for path in paths.values():
+            path.unlink(missing_ok=True)
+        message = str(error)
+        if not message.startswith(str(spice)):
+            line = first_line(circuit, error.nets)
+            message = f"{spice}:{line}: {message}" if line else f"{spice}: {message}"
+        raise BuildError(message, error.nets) from None
 
-    if cell_kind(spice) == "tap":
+
+def draw_views(spice: Path, circuit, rules, template, paths, log) -> dict[str, Path]:
+    kind = cell_kind(spice)
+    if not circuit.devices and kind != "tap":
+        raise BuildError(f"{spice}:{subckt_line(spice)}: .subckt {circuit.name} has no devices; "
+                         f"only a cell whose {spice.with_suffix('.toml').name} names kind = "
+                         f"\"tap\" may have none")
+    verilog_text = verilog.write_verilog(circuit, source=spice)
+
+    if kind == "tap":
         placement = place.place_tap(circuit, template, rules)
         log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
         wires = route.route(placement, circuit, rules, log=log)
@@ -58,14 +115,8 @@ def build_cell(spice: str | Path, out: str | Path = "build", rules_path: str | P
         log(f"  fold: {len(fingers)} fingers")
         placement, wires = place_and_route(circuit, fingers, template, rules, log)
 
-    paths = {
-        "gds": out / "gds" / f"{circuit.name}.gds",
-        "lef": out / "lef" / f"{circuit.name}.lef",
-        "verilog": out / "verilog" / f"{circuit.name}.v",
-    }
     cell = draw.layout(circuit, placement, wires)
     lef_text = lef.write_lef(circuit, placement, wires, source=spice)
-    verilog_text = verilog.write_verilog(circuit, source=spice)
     draw.write_gds(cell, paths["gds"])
     write_file(paths["lef"], lef_text)
     write_file(paths["verilog"], verilog_text)

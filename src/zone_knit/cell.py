@@ -26,7 +26,15 @@ def device_model(kind: str, width: float, nfet_bin: float) -> str:
 
 
 class BuildError(Exception):
-    """A cell that cannot be built; the message names the file, line and reason."""
+    """A cell that cannot be built; the message names the file, line and reason.
+
+    A stage that finds a net at fault names it in nets, so that the build can point at the
+    netlist line where the net first appears.
+    """
+
+    def __init__(self, message: str, nets: tuple[str, ...] = ()):
+        super().__init__(message)
+        self.nets = tuple(nets)
 
 
 def write_file(path: str | Path, text: str, generated_by: str | None = None) -> None:

@@ -7,20 +7,30 @@ import sys
 from pathlib import Path
 
 from .cell import BuildError
-from .rules import DEFAULT_PATH, load_rules
+from .rules import default_table, load_rules
 from .template import make_template
 
 
 def command_build(args) -> None:
     from .build import build_cell
 
+    # try every netlist, then report the ones that failed
+    failed = []
     for netlist in args.netlists:
-        build_cell(netlist, args.out, args.rules)
+        try:
+            build_cell(netlist, args.out, args.rules)
+        except BuildError as error:
+            print(f"zone-knit: error: {error}", file=sys.stderr)
+            failed.append(netlist)
+    if failed:
+        raise BuildError(f"{len(failed)} of {len(args.netlists)} netlists failed: "
+                         f"{', '.join(failed)}")
 
 
 def command_template(args) -> None:
-    template = make_template(load_rules(args.rules))
-    print(f"Row template from {args.rules}")
+    table = args.rules or default_table()
+    template = make_template(load_rules(table))
+    print(f"Row template from {table}")
     for line in template.lines():
         print("  " + line)
 
@@ -31,14 +41,14 @@ def command_size(args) -> None:
     for toml in args.tomls:
         toml = Path(toml)
         out = toml.with_suffix(".spice")
-        size_cell(toml, out)
+        size_cell(toml, out, rules=args.rules)
         print(f"{toml} -> {out}")
 
 
 def command_ratio(args) -> None:
     from .sizing import write_sizing
 
-    write_sizing(args.output)
+    write_sizing(args.output, rules=args.rules)
 
 
 def command_site(args) -> None:
@@ -52,7 +62,9 @@ def command_site(args) -> None:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="zone-knit",
                                      description="SKY130 standard cells from transistor netlists")
-    parser.add_argument("--rules", default=DEFAULT_PATH, help="design-rule table")
+    parser.add_argument("--rules", default=None,
+                        help="design-rule table (default: rules/sky130.rules here, else the "
+                             "one beside the package)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     build = commands.add_parser("build", help="draw cells from sized netlists")

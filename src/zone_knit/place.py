@@ -102,7 +102,7 @@ def contact_stack(kind: str, net: str, y0: float, y1: float, template: Template,
         bottoms = licon_rows(low, high, rules)
     if not bottoms:
         raise BuildError(f"the {kind} diffusion of {net} from {y0:.3f} to {y1:.3f} um has no "
-                         f"room for a contact")
+                         f"room for a contact", nets=(net,))
 
     # keep the strip above the li1 area rule, growing it towards the rail first
     top = round(bottoms[-1] + rules["licon.1"] + cover, 4)
@@ -121,7 +121,8 @@ def contact_stack(kind: str, net: str, y0: float, y1: float, template: Template,
 def column_gate(column: Column) -> str:
     if column.n is not None and column.p is not None and not column.shared_gate:
         raise BuildError(f"column with gates {column.n.gate} and {column.p.gate} needs a "
-                         f"second pad level, which the placer does not draw yet")
+                         f"second pad level, which the placer does not draw yet",
+                         nets=(column.n.gate, column.p.gate))
     return (column.n or column.p).gate
 
 
@@ -321,7 +322,7 @@ def place_tap(circuit: Circuit, template: Template, rules: RuleTable) -> Placeme
     band = template.rail_band
     licon = rules["licon.1"]
     height = snap(licon + 2 * rules["licon.7"])
-    x0 = rules["difftap.3"] / 2
+    x0 = snap_up(rules["difftap.3"] / 2)
     x1 = round(width - x0, 4)
     if x1 - x0 < licon - 1e-6:
         raise BuildError(f"{circuit.name}: a tap does not fit one site")
@@ -363,16 +364,17 @@ def place_pads(placement: Placement, columns: list[Column], gates: list[float],
         x0, x1 = round(centre - pad / 2, 4), round(centre + pad / 2, 4)
         if abs(centre - (gates[index] + length / 2)) > slack + 1e-6:
             raise BuildError(f"{placement.name}: the gate pad of {gate} is pushed off its "
-                             f"poly line")
+                             f"poly line", nets=(gate,))
         if x0 < spacing / 2 - 1e-6 or x1 > width - spacing / 2 + 1e-6:
-            raise BuildError(f"{placement.name}: the gate pad of {gate} crosses the cell edge")
+            raise BuildError(f"{placement.name}: the gate pad of {gate} crosses the cell edge",
+                             nets=(gate,))
         for other, line in enumerate(gates):
             if names[other] == gate or other == index:
                 continue
             if min(abs(x0 - (line + length)), abs(line - x1)) < spacing - 1e-6 or (
                     x0 < line + length and line < x1):
                 raise BuildError(f"{placement.name}: the gate pad of {gate} is too close to "
-                                 f"the poly line of {names[other]}")
+                                 f"the poly line of {names[other]}", nets=(gate,))
         placement.shapes.append(Rect("poly", x0, template.pad_bottom, x1, template.pad_top, gate))
         if index > 0 and names[index - 1] == gate:
             placement.shapes.append(Rect("poly", round(centres[index - 1] + pad / 2, 4),

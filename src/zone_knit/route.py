@@ -457,7 +457,7 @@ class Router:
                 if result is None:
                     geometry.remove_net(net)
                     raise RouteError(f"{self.placement.name}: cannot route net {net}: "
-                                     f"every path is blocked by fixed shapes")
+                                     f"every path is blocked by fixed shapes", nets=(net,))
                 shapes[net], point = result
                 if point is not None:
                     access[net] = point
@@ -485,7 +485,7 @@ class Router:
             self.present *= PRESENT_GROWTH
             pending = [net for net in order if net in crowded]
         raise RouteError(f"{self.placement.name}: cannot route nets {', '.join(crowded)} "
-                         f"apart after {number} passes")
+                         f"apart after {number} passes", nets=tuple(crowded))
 
     def nodes_under(self, rect: Rect):
         layer = LI if rect.layer == LI else MET1

@@ -103,8 +103,20 @@ def parse_rules(text: str, path: str = "<text>") -> RuleTable:
     return RuleTable(rules, path)
 
 
-def load_rules(path: str | Path = DEFAULT_PATH) -> RuleTable:
-    path = Path(path)
+def default_table() -> Path:
+    """The rule table in the working folder, else the one beside the package's source."""
+    local = Path(DEFAULT_PATH)
+    if local.is_file():
+        return local
+    shipped = Path(__file__).resolve().parents[2] / DEFAULT_PATH
+    if shipped.is_file():
+        return shipped
+    raise RuleError(f"no {DEFAULT_PATH} in {Path.cwd()} or beside the zone_knit package; "
+                    f"name the table with --rules")
+
+
+def load_rules(path: str | Path | None = None) -> RuleTable:
+    path = default_table() if path is None else Path(path)
     try:
         text = path.read_text()
     except OSError as error:

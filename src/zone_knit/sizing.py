@@ -11,7 +11,6 @@ from itertools import product
 from pathlib import Path
 
 from .cell import SUPPLY_PORTS, BuildError, device_model, write_file
-from .rules import DEFAULT_PATH as RULES_PATH
 from .rules import RuleTable, load_rules
 from .spice import bench_deck, run_ngspice
 
@@ -404,7 +403,7 @@ def cell_netlist(spec: CellSpec, sizing: Sizing, rules: RuleTable) -> str:
 
 
 def size_cell(toml_path: str | Path, out_path: str | Path,
-              sizing: Sizing | str | Path | None = None, rules: str | Path = RULES_PATH) -> str:
+              sizing: Sizing | str | Path | None = None, rules: str | Path | None = None) -> str:
     """Write the schematic of one cell; sizing defaults to sizing.toml beside the cell file."""
     toml_path = Path(toml_path)
     spec = load_cell(toml_path)
@@ -591,7 +590,7 @@ def report_text(sweep: RatioSweep, unit_nfet_um: float) -> str:
 
 def write_sizing(path: str | Path = SIZING_PATH, folder: str | Path = "build/ratio",
                  report: str | Path | None = REPORT_PATH, bench: str | Path = BENCH,
-                 rules: str | Path = RULES_PATH) -> RatioSweep:
+                 rules: str | Path | None = None) -> RatioSweep:
     """Measure the ratio and write sizing.toml and the report."""
     unit_nfet_um = load_rules(rules).rule("difftap.2", "all").value
     sweep = sweep_pn_ratio(folder, bench)
