@@ -215,10 +215,23 @@ def test_a_failed_rebuild_leaves_no_stale_view(tmp_path):
 
 
 def test_a_cell_without_devices_needs_a_tap_kind(tmp_path):
-    netlist = tmp_path / "EMPTY.spice"
-    netlist.write_text("* no devices\n.subckt EMPTY VPWR VGND\n.ends\n")
-    with pytest.raises(BuildError, match="EMPTY.spice:2: .subckt EMPTY has no devices"):
+    netlist = ROOT / "tests" / "cases" / "netlist" / "rails_only.spice"
+    with pytest.raises(BuildError, match="rails_only.spice:2: .subckt RAILS_ONLY has no devices"):
         build_cell(netlist, tmp_path / "out", TABLE, log=lambda text: None)
+    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").rglob("*.gds"))
+
+
+@pytest.mark.parametrize("netlist", sorted((ROOT / "tests" / "cases" / "netlist").glob("*.spice")),
+                         ids=lambda path: path.name)
+def test_no_case_ends_in_a_traceback(netlist, tmp_path, capsys):
+    from zone_knit.cli import main
+
+    status = main(["--rules", str(TABLE), "build", str(netlist), "--out", str(tmp_path)])
+    printed = capsys.readouterr()
+    print(printed.err.strip() or "built")
+    assert status in (0, 1)
+    if status == 1:
+        assert printed.err.startswith(f"zone-knit: error: {netlist}:")
 
 
 def test_a_router_failure_names_the_file_and_line(tmp_path, monkeypatch):
@@ -230,3 +243,13 @@ def test_a_router_failure_names_the_file_and_line(tmp_path, monkeypatch):
     monkeypatch.setattr(route, "route", refuse)
     with pytest.raises(BuildError, match=r"NAND2_X1.spice:5: .*cannot route net n0"):
         build("NAND2_X1", tmp_path / "out")
+
+
+def test_build_finds_the_rule_table_from_another_folder(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    done = subprocess.run([sys.executable, "-m", "zone_knit.cli", "build",
+                           str(ROOT / "cells" / "INV_X1.spice"), "--out", str(tmp_path / "out")],
+                          cwd=tmp_path, env=environment, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    assert (tmp_path / "out" / "gds" / "INV_X1.gds").is_file()

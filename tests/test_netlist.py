@@ -1,12 +1,17 @@
 """Netlist reader tests"""
 
+import time
 from pathlib import Path
 
+import networkx as nx
 import pytest
 
-from zone_knit.cell import BuildError
-from zone_knit.netlist import parse_netlist, read_netlist
+from zone_knit.cell import BuildError, Device
+from zone_knit.fold import fold
+from zone_knit.netlist import (MAX_ROW_FINGERS, MAX_STACK, VERILOG_KEYWORDS, deep_stack,
+                               finger_count, parse_netlist, read_netlist, spice_number)
 from zone_knit.rules import load_rules
+from zone_knit.template import make_template
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
@@ -62,7 +67,7 @@ def refused_text(text: str, line: int, *words: str) -> str:
 # good netlist
 
 def test_nand2_ports_and_devices():
-    path = CASES / "nand2.spice"
+    path = CASES / "nand2_um.spice"
     circuit = read_netlist(path, RULES)
     print(circuit)
     assert circuit.name == "NAND2_X1"
@@ -79,6 +84,17 @@ def test_nand2_ports_and_devices():
         ("XP1", "p", PFET, "Y", "B", "VPWR", "VPB", 0.42, 0.15, 8),
         ("XN0", "n", NFET, "Y", "A", "net1", "VNB", 0.84, 0.15, 11),
         ("MN1", "n", NFET, "net1", "B", "VGND", "VNB", 0.84, 0.15, 13)]
+
+
+def test_nand2_in_metres_is_refused_now_that_numbers_are_in_um():
+    # nand2.spice gives L=0.15u, which reads as 1.5e-07 um
+    path = CASES / "nand2.spice"
+    with pytest.raises(BuildError) as caught:
+        read_netlist(path, RULES)
+    message = str(caught.value)
+    print(message)
+    assert message.startswith(f"{path}:8: XP1: L = 1.5e-07 um")
+    assert "read in um" in message
 
 
 def test_nfet_at_the_minimum_is_accepted():
@@ -108,6 +124,291 @@ def test_nfet_named_by_width(given, width, expected):
     print(f"{given} w={width} -> {nfet.model}")
     assert nfet.kind == "n"
     assert nfet.model == expected
+
+
+# SPICE numbers in um
+
+@pytest.mark.parametrize("text, value", [
+    ("0.42", 0.42), ("4.2e-1", 0.42), ("1.5e-1", 0.15), ("4.2e0", 4.2), ("1e+06u", 1.0),
+    (".5", 0.5), ("5.", 5.0), ("-2", -2.0), ("1t", 1e12), ("1G", 1e9), ("2meg", 2e6),
+    ("2MEG", 2e6), ("3k", 3e3), ("1mil", 25.4e-6), ("840m", 0.84), ("0.42u", 4.2e-7),
+    ("0.42um", 4.2e-7), ("1megohm", 1e6), ("7n", 7e-9), ("7p", 7e-12), ("7F", 7e-15)])
+def test_spice_number(text, value):
+    found = spice_number(text)
+    print(f"{text} -> {found}")
+    assert found == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["wn", "1x", "1e", "1.2.3", "", "u1", "1e400", "nan", "inf"])
+def test_spice_number_refused(text):
+    with pytest.raises(ValueError) as caught:
+        spice_number(text)
+    print(f"{text!r}: {caught.value}")
+
+
+def test_numbers_case_widths():
+    circuit = read_netlist(CASES / "numbers.spice", RULES)
+    found = [(device.name, device.w, device.l) for device in circuit.devices]
+    print(found)
+    assert found == [("XP0", 4.2, 0.15), ("XN0", 0.42, 0.15), ("XP1", 1.0, 0.15),
+                     ("XN1", 0.84, 0.15)]
+
+
+@pytest.mark.parametrize("width, expected", [("4.2e-1", 0.42), ("4.2e0", 4.2), ("1e+06u", 1.0),
+                                             ("420e-3", 0.42), ("0.42", 0.42)])
+def test_width_forms(width, expected):
+    circuit = parse_netlist(inverter(nw=width), "inline.spice", RULES)
+    print(f"w={width} -> {circuit.devices[1].w} um")
+    assert circuit.devices[1].w == expected
+
+
+def test_width_with_u_suffix_is_read_in_um():
+    refused_file("width_u_suffix.spice", "XN0", "4.2e-07 um", "under the minimum",
+                 "read in um", "w=0.42u")
+
+
+def test_width_with_unknown_suffix():
+    refused_text(inverter(nw="0.42x"), 4, "XN0", "'0.42x'", "not a SPICE suffix")
+
+
+def test_width_out_of_range():
+    refused_text(inverter(nw="1e400"), 4, "XN0", "'1e400'", "out of range")
+
+
+def test_width_off_grid_with_exponent():
+    refused_text(inverter(nw="4.23e-1"), 4, "XN0", "0.423", "grid")
+
+
+# file contents
+
+def test_binary_file():
+    path = CASES / "binary.spice"
+    with pytest.raises(BuildError) as caught:
+        read_netlist(path, RULES)
+    message = str(caught.value)
+    print(message)
+    assert message.startswith(f"{path}:1: not a text file")
+
+
+def test_nul_in_text(tmp_path):
+    path = tmp_path / "nul.spice"
+    path.write_bytes(b"* inverter\n.subckt INV\x00 A Y VGND VNB VPB VPWR\n.ends\n")
+    with pytest.raises(BuildError) as caught:
+        read_netlist(path, RULES)
+    message = str(caught.value)
+    print(message)
+    assert message.startswith(f"{path}:2: not a text file")
+
+
+def test_missing_file():
+    path = CASES / "no_such_netlist.spice"
+    with pytest.raises(BuildError) as caught:
+        read_netlist(path, RULES)
+    message = str(caught.value)
+    print(message)
+    assert message.startswith(f"{path}: cannot read the netlist")
+
+
+# names
+
+def test_device_names_ignore_case():
+    refused_file("device_case.spice", "xn0", "repeats line 5", "SPICE names ignore case")
+
+
+def test_device_name_repeated():
+    refused_text(inverter(card="XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"), 5,
+                 "XN0", "repeats line 4")
+
+
+def test_net_names_ignore_case():
+    refused_file("net_case.spice", "XN0", "net y", "net Y", "only in case")
+
+
+def test_internal_net_names_ignore_case():
+    text = inverter().replace("XN0 Y A VGND", "XN0 Y A net1")
+    text = text.replace(".ends", "XN1 NET1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                                 "XN2 net1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                                 ".ends")
+    print(text)
+    refused_text(text, 6, "XN1", "NET1", "net1", "(line 4)", "only in case")
+
+
+def test_ports_that_differ_only_in_case():
+    refused_text(inverter(ports="A Y y VGND VNB VPB VPWR"), 2, "Y", "y", "only in case")
+
+
+def test_cell_name_outside_ascii():
+    refused_file("cell_name_accent.spice", "INV\u00e9", "identifier")
+
+
+def test_port_name_outside_ascii():
+    refused_file("port_greek.spice", "A\u03b1", "identifier")
+
+
+def test_port_name_with_leading_digit():
+    refused_file("port_digit.spice", "'1A'", "identifier")
+
+
+def test_port_named_after_a_keyword():
+    refused_file("port_wire.spice", "'wire'", "Verilog reserved word")
+
+
+@pytest.mark.parametrize("name", ["module", "endmodule", "uwire", "and", "1INV", "INV-1"])
+def test_cell_name_refused(name):
+    refused_text(inverter().replace(".subckt INV", f".subckt {name}"), 2, name, "cell name")
+
+
+def test_keyword_list_is_complete():
+    print(f"{len(VERILOG_KEYWORDS)} Verilog keywords")
+    assert len(VERILOG_KEYWORDS) == 124
+    assert {"module", "wire", "uwire", "pulsestyle_onevent", "noshowcancelled"} <= VERILOG_KEYWORDS
+
+
+def test_internal_net_characters():
+    refused_file("net_characters.spice", "XN0", "'net.1'", "[A-Za-z0-9_]")
+
+
+def test_internal_net_named_zero():
+    # SPICE takes a net named 0 as ground, and Verilog cannot name a wire 0
+    refused_file("net_zero.spice", "XN0", "'0'", "identifier")
+
+
+def test_a_scale_other_than_micrometres_is_refused():
+    refused_file("option_scale.spice", "scale=1e-9", "read in um")
+
+
+@pytest.mark.parametrize("scale", ["1e-6", "1u", "1e-06"])
+def test_a_scale_of_micrometres_is_read(scale):
+    text = inverter().replace(".subckt INV", f".option scale={scale}\n.subckt INV")
+    circuit = parse_netlist(text, "scaled.spice", RULES)
+    print(f"scale={scale}: {[device.w for device in circuit.devices]}")
+    assert [device.w for device in circuit.devices]
+
+
+# shorted channels
+
+def test_drain_is_source():
+    refused_file("drain_is_source.spice", "XN1", "net1", "drain and source")
+
+
+def test_pfet_from_vgnd_to_vpwr():
+    refused_file("vpwr_to_vgnd.spice", "XP1", "connects VPWR to VGND")
+
+
+@pytest.mark.parametrize("model, body", [(NFET, "VNB"), (PFET, "VPB")])
+@pytest.mark.parametrize("drain, source", [("VPWR", "VGND"), ("VGND", "VPWR")])
+def test_channel_from_vpwr_to_vgnd(model, body, drain, source):
+    card = f"XS {drain} A {source} {body} {model} w=0.42 l=0.15"
+    refused_text(inverter(card=card), 5, "XS", "connects VPWR to VGND")
+
+
+# row limit
+
+def test_row_at_the_limit():
+    circuit = read_netlist(CASES / "row_20.spice", RULES)
+    fingers = fold(circuit, make_template(RULES))
+    counts = {kind: sum(1 for finger in fingers if finger.kind == kind) for kind in "np"}
+    print(f"fingers by row: {counts}")
+    assert counts["n"] == MAX_ROW_FINGERS
+
+
+def test_row_past_the_limit():
+    refused_file("row_21.spice", "XN1", "nfet row", "21 fingers", "limit of 20")
+
+
+def test_row_pushed_over_by_one_finger():
+    card = f"XN9 Y A VGND VNB {NFET} w=0.42 l=0.15"
+    text = inverter(nw="26.7", card=card)
+    refused_text(text, 5, "XN9", "its 1 finger brings", "21 fingers")
+
+
+def test_pfet_row_at_and_past_the_limit():
+    parse_netlist(inverter(pw="32.5"), "inline.spice", RULES)
+    refused_text(inverter(pw="32.505"), 3, "XP0", "pfet row", "21 fingers", "limit of 20")
+
+
+@pytest.mark.parametrize("width, budget, count", [
+    (1.335, 1.335, 1), (1.34, 1.335, 2), (13.35, 1.335, 10), (13.355, 1.335, 11),
+    (1.625, 1.625, 1), (32.5, 1.625, 20), (0.36, 1.335, 1)])
+def test_finger_count(width, budget, count):
+    print(f"W = {width} um, budget {budget} um -> {finger_count(width, budget)} fingers")
+    assert finger_count(width, budget) == count
+
+
+# stack limit
+
+def test_stack_at_the_limit():
+    circuit = read_netlist(CASES / "stack_6.spice", RULES)
+    print(f"{circuit.name}: {len(circuit.devices)} devices")
+    assert len(circuit.devices) == 2 * MAX_STACK
+
+
+def test_stack_past_the_limit():
+    refused_file("stack_7.spice", "XN0", "7 nfets in series", "from VGND to Y", "limit of 6")
+
+
+def nor(count: int, reverse: bool = False) -> str:
+    """A NOR whose pfets are in series from VPWR to Y."""
+    gates = [f"A{index}" for index in range(count)]
+    lines = [f"XN{index} Y {gate} VGND VNB {NFET} w=0.42 l=0.15"
+             for index, gate in enumerate(gates)]
+    chain = []
+    for index, gate in enumerate(gates):
+        top = "VPWR" if index == 0 else f"net{index}"
+        bottom = "Y" if index == count - 1 else f"net{index + 1}"
+        chain.append(f"XP{index} {top} {gate} {bottom} VPB {PFET} w=0.42 l=0.15")
+    if reverse:
+        chain.reverse()
+    return "\n".join([f".subckt NOR{count} {' '.join(gates)} Y VGND VNB VPB VPWR"] + lines
+                     + chain + [".ends"]) + "\n"
+
+
+def test_pfet_stack():
+    parse_netlist(nor(6), "inline.spice", RULES)
+    refused_text(nor(7), 15, "XP6", "7 pfets in series", "from VPWR to Y")
+
+
+def test_stack_refused_at_its_far_device_in_any_file_order():
+    # the refused device is the one seven steps from the rail, here the first pfet line
+    refused_text(nor(7, reverse=True), 9, "XP6", "7 pfets in series")
+
+
+def test_stack_stops_at_the_other_rail():
+    lines = [".subckt PASS A Y VGND VNB VPB VPWR"]
+    nets = ["VGND", "n1", "n2", "VPWR", "m1", "m2", "m3", "Y"]
+    for index, (top, bottom) in enumerate(zip(nets, nets[1:])):
+        lines.append(f"XN{index} {top} A {bottom} VNB {NFET} w=0.42 l=0.15")
+    text = "\n".join(lines + [".ends"]) + "\n"
+    print(text)
+    circuit = parse_netlist(text, "inline.spice", RULES)
+    assert len(circuit.devices) == 7
+
+
+def dense_graph(nets: int, devices: int) -> nx.MultiGraph:
+    """Every pair of nets joined once, then parallel devices, up to the given count."""
+    names = ["VGND"] + [f"n{index}" for index in range(1, nets)]
+    pairs = [(names[first], names[second])
+             for first in range(nets) for second in range(first + 1, nets)]
+    graph = nx.MultiGraph()
+    for index in range(devices):
+        drain, source = pairs[index % len(pairs)]
+        device = Device(f"XN{index}", "n", NFET, drain, "A", source, "VNB", 0.42, 0.15,
+                        index + 1)
+        graph.add_edge(drain, source, device=device)
+    return graph
+
+
+@pytest.mark.parametrize("nets, deep", [(MAX_STACK + 1, False), (MAX_STACK + 3, True)])
+def test_stack_search_is_fast_on_40_devices(nets, deep):
+    graph = dense_graph(nets, 40)
+    start = time.perf_counter()
+    chain = deep_stack(graph, "VGND")
+    seconds = time.perf_counter() - start
+    print(f"{nets} nets, 40 devices: chain of {len(chain)} in {seconds:.3f} s")
+    assert bool(chain) == deep
+    if deep:
+        assert len(chain) == MAX_STACK + 1
+    assert seconds < 2
 
 
 # refusals from case files

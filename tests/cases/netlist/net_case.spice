@@ -1,0 +1,5 @@
+* Inverter whose output is spelled y and Y
+.subckt INV A Y VGND VNB VPB VPWR
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN0 y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ refused
+.ends

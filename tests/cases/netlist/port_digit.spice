@@ -1,0 +1,5 @@
+* Inverter with an input name that starts with a digit
+.subckt INV 1A Y VGND VNB VPB VPWR $ refused
+XP0 Y 1A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN0 Y 1A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends

@@ -34,7 +34,7 @@ Run the tests:
 make test
 ```
 
-A single netlist can be built with `zone-knit build my_gate.spice`, which writes `build/gds/`, `build/lef/` and `build/verilog/`. `zone-knit template` prints the row template and the finger budgets derived from the rule table.
+A single netlist can be built with `zone-knit build my_gate.spice`, which writes `build/gds/`, `build/lef/` and `build/verilog/`. `--out DIR` writes them under another folder, and `--rules FILE` names another rule table (by default `rules/sky130.rules` in the working folder, else the one beside the package). Every netlist named is tried; the command exits with status 1 if any failed, and a cell that fails leaves none of its views behind. `zone-knit template` prints the row template and the finger budgets derived from the rule table.
 
 | Target | What it does |
 |---|---|
@@ -44,6 +44,8 @@ A single netlist can be built with `zone-knit build my_gate.spice`, which writes
 | `make ratio` | measures the P/N ratio again in ngspice at tt and rewrites `cells/sizing.toml` |
 | `make drc-extra` | runs `rules/extra.drc`, the project's KLayout script for rules that the kit's decks do not code |
 | `make signoff` | runs `signoff run signoff/zone_knit.toml` |
+| `make gates` | draws the unseen-gate set of `tests/cases/gates` into `build/gates/` |
+| `make signoff-gates` | runs drc, lvs, lef and abutment of `signoff/gates.toml` on that set |
 
 ## Sign-off
 
@@ -51,7 +53,19 @@ The library is judged by `signoff run signoff/zone_knit.toml`, run from the proj
 
 ## Writing a netlist
 
-A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. A netlist that cannot be built stops with the file, line and reason, and nothing is written.
+A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Cell, port and net names are plain identifiers (letters, digits and underscores, not starting with a digit, and no Verilog keyword), and since SPICE ignores case, two names that differ only in case are refused. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. W and L are SPICE numbers in micrometres, as in the kit's netlists, so `w=4.2e-1` and `w=0.42` are both 0.42 um, and a scale suffix multiplies (`w=1e+06u` is 1 um). Every stage output must have a pull-up that conducts exactly when its pull-down does not, unless it sits in a feedback loop such as a cross-coupled load, where the Verilog model gives each output the level of every stable state and X where the states disagree. A device whose drain and source are one net, or whose drain and source are VPWR and VGND, is refused.
+
+A netlist that cannot be built stops with the file, line and reason, and nothing is written.
+
+### Limits
+
+| Limit | Value | Reason |
+|---|---|---|
+| Fingers in each row, after folding | 20 | the largest row built clean in the unseen-gate set (INV_P32) |
+| Devices in series between a net and its rail | 6 | the deepest stack built clean in the set (NAND6) |
+| Gate nets of one stage, and inputs of a cell whose Verilog needs a truth table | 10 | each is checked over all 2^N states |
+
+A netlist past a limit is refused when it is read, with the limit and the line of the device that passes it. Folding follows from the first limit, so a device can have at most 20 fingers.
 
 ## Benchmarks
 
