@@ -6,7 +6,8 @@ import pytest
 
 from zone_knit.rules import REQUIRED, RuleError, load_rules, parse_rules
 
-TABLE = Path(__file__).resolve().parents[1] / "rules" / "sky130.rules"
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "rules" / "sky130.rules"
 
 
 def table_text():
@@ -63,3 +64,23 @@ def test_replaced_value_is_a_copy():
     lowered = rules.replaced("poly.2", 0.17)
     assert lowered["poly.2"] == 0.17
     assert rules["poly.2"] == 0.21
+
+
+def test_the_table_holds_exactly_the_rules_the_code_reads():
+    table = load_rules(TABLE)
+    names = {rule.name for rule in table}
+    print(f"{len(names)} rules in the table, {len(REQUIRED)} required")
+    assert names == set(REQUIRED)
+
+    # each required rule is named in the code outside the table reader
+    sources = "".join(path.read_text() for path in (ROOT / "src" / "zone_knit").glob("*.py")
+                      if path.name != "rules.py")
+    unread = [name for name in REQUIRED if f'"{name}"' not in sources]
+    assert not unread, f"rules that no stage reads: {unread}"
+
+
+def test_a_rule_missing_from_the_table_stops_the_reader():
+    text = TABLE.read_text()
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("licon.13 "))
+    with pytest.raises(RuleError, match="rule licon.13 is missing"):
+        parse_rules(cut, "cut.rules")

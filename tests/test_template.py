@@ -84,3 +84,46 @@ def test_one_li1_track_over_each_row_is_kept_clear_of_the_pads(rules):
     # a wider li.3 moves the kept tracks away from the pads
     wider = make_template(rules.replaced("li.3", 0.5))
     assert (wider.n_wire_track, wider.p_wire_track) == (2, 8)
+
+
+def drawn_nwell(gds):
+    import gdstk
+
+    from zone_knit.template import LAYERS
+
+    cell = gdstk.read_gds(str(gds)).top_level()[0]
+    wells = [polygon for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == LAYERS["nwell"]]
+    assert len(wells) == 1
+    return wells[0].bounding_box()
+
+
+def test_the_nwell_overhang_follows_nwell1_on_the_drawn_tap(rules, tmp_path):
+    from zone_knit.build import build_cell
+
+    root = TABLE.parents[1]
+    template = make_template(rules)
+    print(f"overhang {template.nwell_overhang} um")
+    assert template.nwell_overhang == pytest.approx((rules["nwell.1"] - 0.46) / 2)
+    (x0, _), (x1, _) = drawn_nwell(build_cell(root / "cells" / "TAP.spice", tmp_path,
+                                              TABLE, log=lambda text: None)["gds"])
+    print(f"TAP n-well from {x0} to {x1} um")
+    assert x1 - x0 == pytest.approx(rules["nwell.1"])
+
+    # a wider nwell.1 widens the drawn n-well with it
+    wider = rules.replaced("nwell.1", 1.0)
+    table = tmp_path / "wider.rules"
+    table.write_text("\n".join(f"{rule.name} {rule.scope} {','.join(rule.layers)} {rule.kind} "
+                               f"{rule.value} {rule.section}" for rule in wider) + "\n")
+    (x0, _), (x1, _) = drawn_nwell(build_cell(root / "cells" / "TAP.spice", tmp_path / "wider",
+                                              table, log=lambda text: None)["gds"])
+    assert x1 - x0 == pytest.approx(1.0)
+
+
+def test_diffusion_keeps_its_implant_enclosure(rules):
+    template = make_template(rules)
+    assert template.side_margin >= rules["nsd.5a"] and template.side_margin >= rules["psd.5a"]
+    assert template.n_diff_top <= template.well_edge - rules["nsd.5a"]
+    assert template.p_diff_bottom >= template.well_edge + rules["psd.5a"]
+    # a larger psd.5a moves the p diffusion up
+    assert make_template(rules.replaced("psd.5a", 0.25)).p_diff_bottom == pytest.approx(2.29)

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from .cell import BuildError, Circuit, Column, Finger, Placement, Rect
 from .rules import RuleTable
-from .template import HEIGHT, NWELL_OVERHANG, SITE_WIDTH, Template, access_x, snap, snap_up
+from .template import HEIGHT, SITE_WIDTH, Template, access_x, snap, snap_up
 
 
 @dataclass
@@ -94,6 +94,9 @@ def contact_stack(kind: str, net: str, y0: float, y1: float, template: Template,
         li_high = round(template.height - template.rail_li_clearance, 4)
     low = max(y0 + enclosure, li_low + cover)
     high = min(y1 - enclosure, li_high - cover)
+    # diffusion licons keep licon.13 from the npc over the gate pads
+    high = min(high, template.npc_bottom - rules["licon.13"]) if kind == "n" else high
+    low = max(low, template.npc_top + rules["licon.13"]) if kind == "p" else low
     if kind == "n":
         bottoms = licon_rows(low, min(high, template.n_contact_li_top - cover), rules)
     else:
@@ -203,7 +206,7 @@ def place(circuit: Circuit, columns: list[Column], template: Template,
     lines, centres = gate_lines(columns, rows, contacts, template, rules)
 
     # cell outline around the diffusion ends and the pads
-    edge = rules["difftap.3"] / 2
+    edge = template.side_margin
     low, high = [], []
     for kind, kind_regions in regions.items():
         for region in kind_regions:
@@ -298,7 +301,7 @@ def add_wells(placement: Placement, template: Template, rules: RuleTable,
     width, height, edge = placement.width, placement.height, template.well_edge
     shapes = placement.shapes
     # the n-well reaches past the sides so that a lone cell encloses its p diffusion
-    overhang = NWELL_OVERHANG
+    overhang = template.nwell_overhang
     shapes.append(Rect("nwell", -overhang, edge, width + overhang, height + overhang))
     if tap is not None:
         # the p tap's psdm stops below the well edge, so that no implant corner meets
@@ -322,7 +325,7 @@ def place_tap(circuit: Circuit, template: Template, rules: RuleTable) -> Placeme
     band = template.rail_band
     licon = rules["licon.1"]
     height = snap(licon + 2 * rules["licon.7"])
-    x0 = snap_up(rules["difftap.3"] / 2)
+    x0 = template.side_margin
     x1 = round(width - x0, 4)
     if x1 - x0 < licon - 1e-6:
         raise BuildError(f"{circuit.name}: a tap does not fit one site")
@@ -346,6 +349,14 @@ def place_tap(circuit: Circuit, template: Template, rules: RuleTable) -> Placeme
     psdm_top = snap_up(bottom + height + rules["psd.5b"])
     if psdm_top > template.well_edge - rules["psd.1"] + 1e-6:
         raise BuildError(f"{circuit.name}: the p tap's implant reaches the well edge")
+
+    # the implant stack alternates, so each piece keeps the other kind's spacing
+    if psdm_top - band < rules["nsd.2"] - 1e-6:
+        raise BuildError(f"{circuit.name}: the p tap's psdm leaves the two nsdm pieces closer "
+                         f"than nsd.2")
+    if HEIGHT - band - psdm_top < rules["psd.2"] - 1e-6:
+        raise BuildError(f"{circuit.name}: the n tap's nsdm leaves the two psdm pieces closer "
+                         f"than psd.2")
     add_wells(placement, template, rules, tap=psdm_top)
     return placement
 
@@ -400,5 +411,8 @@ def place_pads(placement: Placement, columns: list[Column], gates: list[float],
         x0 = max(min(shape.x0 for shape in licons) - rules["licon.15"], rules["npc.2"] / 2)
         x1 = min(max(shape.x1 for shape in licons) + rules["licon.15"],
                  width - rules["npc.2"] / 2)
+        if x1 - x0 < rules["npc.1"] - 1e-6:
+            raise BuildError(f"{placement.name}: the npc strip is {x1 - x0:.3f} um wide, "
+                             f"under npc.1")
         placement.shapes.append(Rect("npc", snap(x0), template.npc_bottom, snap(x1),
                                      template.npc_top))

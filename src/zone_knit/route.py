@@ -192,6 +192,7 @@ class Router:
         self.contact_half = rules["ct.1"] / 2
         self.pad_half = rules["ct.1"] / 2 + rules["m1.5"]
         self.side_half = rules["ct.1"] / 2 + rules["m1.4"]
+        self.cover_half = max(self.li_half, rules["ct.1"] / 2 + rules["ct.4"])
 
         xs = {access_x(j) for j in range(int(round(self.width / SITE_WIDTH)))}
         for rects in placement.terminals.values():
@@ -201,6 +202,7 @@ class Router:
         self.ys = sorted({0.0, HEIGHT} | {track_y(k) for k in range(12)})
         self.history: dict[tuple, float] = defaultdict(float)
         self.present = 1.0
+        self.rails = rail_shapes(self.width, rules)
 
     # geometry of one step
     def segment(self, layer: str, a, b, net: str) -> Rect:
@@ -217,7 +219,7 @@ class Router:
         by default, wide where asked, square with the given half size for a pin.
         """
         x, y = point
-        contact, li = self.contact_half, self.li_half
+        contact, li = self.contact_half, self.cover_half
         across, along = (self.pad_half, self.side_half) if wide else (self.side_half,
                                                                       self.pad_half)
         if landing is not None:
@@ -388,40 +390,50 @@ class Router:
         return self.grown(net, shapes, geometry), self.point(chosen)
 
     def grown(self, net: str, shapes: list[Rect], geometry: Geometry) -> list[Rect] | None:
-        """Lengthen every li1 island of a net that touches no terminal up to the li.6 area."""
-        terminals = self.placement.terminals.get(net, [])
-        islands = touching_groups([rect for rect in shapes
-                                   if rect.layer == LI and "#" not in rect.net])
-        least = self.rules["li.6"]
-        for island in islands:
-            if any(rect.distance(other) < EPSILON for rect in island for other in terminals):
-                continue
-            area = merged_area(island)
-            if area >= least - EPSILON:
-                continue
-            extra = snap_up((least - area) / (2 * self.li_half))
-            x0 = min(rect.x0 for rect in island)
-            y0 = min(rect.y0 for rect in island)
-            x1 = max(rect.x1 for rect in island)
-            y1 = max(rect.y1 for rect in island)
-            for rect in island:
-                # reach past the island's own edge, so that all of the extra is new
-                for bounds in ((x0 - extra, rect.y0, rect.x1, rect.y1),
-                               (rect.x0, rect.y0, x1 + extra, rect.y1),
-                               (rect.x0, y0 - extra, rect.x1, rect.y1),
-                               (rect.x0, rect.y0, rect.x1, y1 + extra)):
-                    longer = Rect(LI, *(round(value, 4) for value in bounds), net)
-                    legal, crowded = geometry.check(longer)
-                    if legal and not crowded:
-                        geometry.add(longer, fixed=False)
-                        shapes.append(longer)
-                        break
-                else:
+        """Lengthen every li1 and met1 island of a net that touches no terminal or rail of
+        its own up to the layer's least area (li.6, m1.6); None where one cannot grow."""
+        anchors = {LI: list(self.placement.terminals.get(net, [])), MET1: []}
+        if net in RAILS:
+            anchors[LI] += [rect for rect in self.rails if rect.net == net and rect.layer == LI]
+            anchors[MET1] += [rect for rect in self.rails if rect.net == net
+                              and rect.layer == MET1]
+        for layer, rule, half in ((LI, "li.6", self.li_half), (MET1, "m1.6", self.met_half)):
+            islands = touching_groups([rect for rect in shapes
+                                       if rect.layer == layer and "#" not in rect.net])
+            for island in islands:
+                if any(rect.distance(other) < EPSILON
+                       for rect in island for other in anchors[layer]):
                     continue
-                break
-            else:
-                return None
+                extra = merged_area(island)
+                if extra >= self.rules[rule] - EPSILON:
+                    continue
+                longer = self.lengthened(island, self.rules[rule] - extra, 2 * half, net,
+                                         geometry)
+                if longer is None:
+                    return None
+                geometry.add(longer, fixed=False)
+                shapes.append(longer)
         return shapes
+
+    def lengthened(self, island: list[Rect], short: float, thickness: float, net: str,
+                   geometry: Geometry) -> Rect | None:
+        """One rectangle that reaches past an island's edge by enough to add an area."""
+        extra = snap_up(short / thickness)
+        x0 = min(rect.x0 for rect in island)
+        y0 = min(rect.y0 for rect in island)
+        x1 = max(rect.x1 for rect in island)
+        y1 = max(rect.y1 for rect in island)
+        for rect in island:
+            # reach past the island's own edge, so that all of the extra is new
+            for bounds in ((x0 - extra, rect.y0, rect.x1, rect.y1),
+                           (rect.x0, rect.y0, x1 + extra, rect.y1),
+                           (rect.x0, y0 - extra, rect.x1, rect.y1),
+                           (rect.x0, rect.y0, rect.x1, y1 + extra)):
+                longer = Rect(island[0].layer, *(round(value, 4) for value in bounds), net)
+                legal, crowded = geometry.check(longer)
+                if legal and not crowded:
+                    return longer
+        return None
 
     def groups(self, net: str, rails: list[Rect]) -> list[list[Rect]]:
         rects = list(self.placement.terminals.get(net, []))
@@ -434,7 +446,7 @@ class Router:
         return groups
 
     def run(self, log=print) -> Route:
-        rails = rail_shapes(self.width, self.rules)
+        rails = self.rails
         geometry = Geometry(self.width, self.rules)
         for rect in rails + self.placement.shapes:
             if rect.layer in (LI, MET1, MCON):

@@ -19,7 +19,6 @@ PIN_TRACKS = range(1, 11)
 ACCESS_OFFSET = 0.23
 RAIL_WIDTH = 0.48
 WELL_EDGE = 2.04
-NWELL_OVERHANG = 0.19
 GRID = 0.005
 
 # GDS layers of the kit
@@ -94,6 +93,8 @@ class Template:
     n_contact_li_top: float
     p_contact_li_bottom: float
     rail_li_clearance: float
+    side_margin: float
+    nwell_overhang: float
 
     def lines(self) -> list[str]:
         rows = [
@@ -117,6 +118,8 @@ class Template:
             ("p finger budget", self.p_budget),
             ("n contact li1, top", self.n_contact_li_top),
             ("p contact li1, bottom", self.p_contact_li_bottom),
+            ("diffusion from the cell sides", self.side_margin),
+            ("n-well past the cell sides", self.nwell_overhang),
         ]
         lines = [f"{name:36s} {value:7.3f} um" for name, value in rows]
         for row, track in (("n", self.n_wire_track), ("p", self.p_wire_track)):
@@ -132,7 +135,16 @@ def make_template(rules: RuleTable) -> Template:
     poly_end_margin = rules["poly.2"] / 2
     n_diff_bottom = snap_up(poly_end_margin + rules["poly.8"])
     p_diff_top = snap(HEIGHT - n_diff_bottom)
-    p_diff_bottom = snap_up(WELL_EDGE + rules["difftap.8"])
+    p_diff_bottom = snap_up(WELL_EDGE + max(rules["difftap.8"], rules["psd.5a"]))
+
+    # diffusion keeps half its spacing and its implant enclosure from the cell's sides
+    side_margin = snap_up(max(rules["difftap.3"] / 2, rules["nsd.5a"], rules["psd.5a"]))
+
+    # the n-well reaches past the sides so that a one-site cell's n-well is wide enough and
+    # encloses its p diffusion and n tap
+    nwell_overhang = snap_up(max((rules["nwell.1"] - SITE_WIDTH) / 2,
+                                 rules["difftap.8"] - side_margin,
+                                 rules["difftap.10"] - side_margin, 0.0))
 
     # gate-contact band: licon.9 caps the licon below psdm
     pad_licon_top = snap(WELL_EDGE - rules["licon.9"])
@@ -147,7 +159,8 @@ def make_template(rules: RuleTable) -> Template:
     n_diff_top = snap(min(pad_licon_bottom - rules["licon.14"],
                           npc_bottom - rules["npc.4"],
                           pad_bottom - rules["poly.4"],
-                          WELL_EDGE - rules["difftap.9"]))
+                          WELL_EDGE - rules["difftap.9"],
+                          WELL_EDGE - rules["nsd.5a"]))
 
     # a second pad level sits one pad height plus poly.2 lower
     pad_pitch_two_level = snap((pad_top - pad_bottom) + rules["poly.2"])
@@ -164,6 +177,9 @@ def make_template(rules: RuleTable) -> Template:
                         if track_y(k) - li_half - rules["li.3"] >= pad_li_top - 1e-6),
                        default=None)
 
+    if npc_top - npc_bottom < rules["npc.1"] - 1e-6:
+        raise BuildError(f"{rules.path}: the npc strip is {npc_top - npc_bottom:.3f} um tall, "
+                         f"under npc.1")
     if pad_licon_bottom - rules["licon.14"] < 0:
         raise BuildError(f"{rules.path}: the gate-contact band does not fit the row")
     template = Template(
@@ -197,6 +213,8 @@ def make_template(rules: RuleTable) -> Template:
         p_contact_li_bottom=(0.0 if p_wire_track is None
                              else snap(track_y(p_wire_track) + li_half + rules["li.3"])),
         rail_li_clearance=snap(li_half + rules["li.3"]),
+        side_margin=side_margin,
+        nwell_overhang=nwell_overhang,
     )
     for name, budget, least in (("n", template.n_budget, template.nfet_min_w),
                                 ("p", template.p_budget, template.pfet_min_w)):
