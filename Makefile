@@ -3,8 +3,8 @@
 PYTHON ?= python3
 # the source of this tree, also in the copies that sign-off plants faults in
 ZK = PYTHONPATH=src $(PYTHON) -m zone_knit.cli
-CELLS := INV_X1 NAND2_X1 AOI21_X1 TAP
-SIZED := INV_X1 NAND2_X1 AOI21_X1 TAP
+# the cell list of signoff/cells.toml, which the tests and the sign-off read too
+CELLS := $(shell $(PYTHON) -c "import tomllib; print(*tomllib.load(open('signoff/cells.toml', 'rb'))['library']['cells'])")
 
 GATES := $(wildcard tests/cases/gates/*.spice)
 
@@ -28,7 +28,7 @@ views: cells
 
 # regenerate the schematics from cells/NAME.toml and the committed ratio
 schematics:
-	$(ZK) size $(SIZED:%=cells/%.toml)
+	$(ZK) size $(CELLS:%=cells/%.toml)
 
 # measure the P/N ratio again (ngspice, tt)
 ratio:

@@ -3,7 +3,7 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 MACRO TAP
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   FOREIGN TAP ;
   ORIGIN 0 0 ;
   SIZE 0.46 BY 4.08 ;

@@ -1,6 +1,5 @@
 """Diffusion breaks and finger widths in the drawn cells"""
 
-import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from zone_knit.netlist import read_netlist
 from zone_knit.rules import load_rules
 from zone_knit.template import make_template
 
+from library import library_cells
 from layout_probe import diffusion_pieces, transistors, width_signature
 from oracle import least_breaks
 
@@ -22,13 +22,8 @@ PENDING = ROOT / "signoff" / "pending"
 MISS_KEY = "plan:breaks:"
 
 
-def library_cells():
-    with open(ROOT / "signoff" / "zone_knit.toml", "rb") as handle:
-        names = tomllib.load(handle)["library"]["cells"]
-    return [ROOT / "cells" / f"{name}.spice" for name in names]
-
-
-NETLISTS = library_cells() + sorted((ROOT / "tests" / "cases" / "order").glob("*.spice"))
+NETLISTS = ([ROOT / "cells" / f"{name}.spice" for name in library_cells()]
+            + sorted((ROOT / "tests" / "cases" / "order").glob("*.spice")))
 
 
 def listed_misses(text):

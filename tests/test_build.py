@@ -14,9 +14,11 @@ from zone_knit.cell import BuildError
 from zone_knit.rules import load_rules
 from zone_knit.template import LAYERS, PIN_TRACKS, access_x, make_template, track_y
 
+from library import library_cells
+
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "rules" / "sky130.rules"
-CELLS = ("INV_X1", "NAND2_X1", "TAP")
+CELLS = tuple(library_cells())
 
 
 def build(name, out, rules=TABLE):
@@ -253,3 +255,13 @@ def test_build_finds_the_rule_table_from_another_folder(tmp_path):
     print(done.stdout, done.stderr)
     assert done.returncode == 0
     assert (tmp_path / "out" / "gds" / "INV_X1.gds").is_file()
+
+
+def test_lef_classes_follow_the_cell_kind(built):
+    classes = {name: next(line.split("CLASS", 1)[1].strip(" ;")
+                          for line in paths["lef"].read_text().splitlines()
+                          if line.strip().startswith("CLASS"))
+               for name, paths in built.items()}
+    print(classes)
+    assert classes["TAP"] == "CORE WELLTAP"
+    assert all(value == "CORE" for name, value in classes.items() if name != "TAP")

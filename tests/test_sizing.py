@@ -11,6 +11,8 @@ from zone_knit.sizing import (Sizing, dual, load_cell, load_sizing, parse_networ
 from zone_knit.rules import load_rules
 from zone_knit.spice import bench_deck, run_ngspice
 
+from library import library_cells
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
 CELLS = ROOT / "cells"
@@ -95,7 +97,7 @@ def test_tap_has_no_devices(tmp_path):
 
 
 def test_rerun_is_identical(tmp_path):
-    for name in ("INV_X1", "NAND2_X1", "TAP"):
+    for name in library_cells():
         print(f"sizing {name} twice")
         first = tmp_path / "first.spice"
         second = tmp_path / "second.spice"

@@ -116,7 +116,7 @@ def draw_views(spice: Path, circuit, rules, template, paths, log) -> dict[str, P
         placement, wires = place_and_route(circuit, fingers, template, rules, log)
 
     cell = draw.layout(circuit, placement, wires)
-    lef_text = lef.write_lef(circuit, placement, wires, source=spice)
+    lef_text = lef.write_lef(circuit, placement, wires, source=spice, kind=kind)
     draw.write_gds(cell, paths["gds"])
     write_file(paths["lef"], lef_text)
     write_file(paths["verilog"], verilog_text)

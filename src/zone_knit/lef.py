@@ -51,7 +51,12 @@ def shape_lines(rects: list[tuple]) -> list[str]:
     return lines
 
 
-def write_lef(circuit: Circuit, placement: Placement, route: Route, source="") -> str:
+# LEF classes of the cell kinds; OpenROAD's tapcell and filler placement look for these
+CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP"}
+
+
+def write_lef(circuit: Circuit, placement: Placement, route: Route, source="",
+              kind: str = "logic") -> str:
     width, height = placement.width, placement.height
     by_net: dict[str, dict[str, set]] = defaultdict(lambda: defaultdict(set))
     for rect in placement.shapes + route.shapes:
@@ -64,7 +69,7 @@ def write_lef(circuit: Circuit, placement: Placement, route: Route, source="") -
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         f"MACRO {circuit.name}",
-        "  CLASS CORE ;",
+        f"  CLASS {CLASSES[kind]} ;",
         f"  FOREIGN {circuit.name} ;",
         "  ORIGIN 0 0 ;",
         f"  SIZE {number(width)} BY {number(height)} ;",
