@@ -1,24 +1,34 @@
 # zone-knit library build
 
-PYTHON ?= python3
+# the project venv, outside build/ so that make clean keeps it
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 # the source of this tree, also in the copies that sign-off plants faults in
 ZK = PYTHONPATH=src $(PYTHON) -m zone_knit.cli
 # the cell list of signoff/cells.toml, which the tests and the sign-off read too
-CELLS := $(shell $(PYTHON) -c "import tomllib; print(*tomllib.load(open('signoff/cells.toml', 'rb'))['library']['cells'])")
+CELLS := $(shell python3 -c "import tomllib; print(*tomllib.load(open('signoff/cells.toml', 'rb'))['library']['cells'])")
 
 GATES := $(wildcard tests/cases/gates/*.spice)
 
-.PHONY: all cells gates views schematics ratio test drc-extra signoff signoff-gates clean
+.PHONY: all cells gates views schematics ratio test test-tools drc-extra signoff signoff-gates clean
 
 all: cells
 
+# create the venv, or bring it up to date with pyproject.toml
+$(INSTALLED): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
 # draw every cell from its committed schematic
-cells:
+cells: $(INSTALLED)
 	$(ZK) site --output build/lef/zk_site.lef
 	$(ZK) build $(CELLS:%=cells/%.spice)
 
 # draw the unseen-gate set; a gate that fails leaves no views, which sign-off then reports
-gates:
+gates: $(INSTALLED)
 	-$(ZK) build $(GATES) --out build/gates
 
 # copy the rebuilt LEF and Verilog over the committed views
@@ -27,17 +37,21 @@ views: cells
 	cp build/verilog/*.v verilog/
 
 # regenerate the schematics from cells/NAME.toml and the committed ratio
-schematics:
+schematics: $(INSTALLED)
 	$(ZK) size $(CELLS:%=cells/%.toml)
 
 # measure the P/N ratio again (ngspice, tt)
-ratio:
+ratio: $(INSTALLED)
 	$(ZK) ratio
 
-test:
-	$(PYTHON) -m pytest -q
+# the tests that need only Python, then those that run ngspice or KLayout
+test: $(INSTALLED)
+	$(PYTHON) -m pytest -q -m "not tools"
 
-drc-extra:
+test-tools: $(INSTALLED)
+	$(PYTHON) -m pytest -q -m tools
+
+drc-extra: $(INSTALLED)
 	$(PYTHON) rules/run_extra_drc.py $(CELLS:%=build/gds/%.gds)
 
 signoff: cells

@@ -144,6 +144,7 @@ def test_sizing_file_follows_ratio():
     assert "`zone-knit ratio`" in report.splitlines()[0]
 
 
+@pytest.mark.tools
 def test_ratio_balances_fo4_chain(tmp_path):
     ratio = load_sizing(CELLS / "sizing.toml").pn_ratio
     delays = {}

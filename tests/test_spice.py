@@ -26,6 +26,7 @@ def test_unknown_process_raises(process):
         corner_lines(process)
 
 
+@pytest.mark.tools
 def test_failing_measure_raises(tmp_path):
     deck = (CASES / "spice_failing_measure.sp").read_text()
     with pytest.raises(BuildError) as error:
@@ -34,6 +35,7 @@ def test_failing_measure_raises(tmp_path):
     assert "deck.sp" in str(error.value)
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("case", ["spice_syntax_error", "spice_unknown_subckt"])
 def test_syntax_error_raises(tmp_path, case):
     deck = (CASES / f"{case}.sp").read_text()
@@ -41,6 +43,7 @@ def test_syntax_error_raises(tmp_path, case):
         run_ngspice(deck, tmp_path)
 
 
+@pytest.mark.tools
 def test_measures_are_returned(tmp_path):
     deck = (CASES / "spice_failing_measure.sp").read_text()
     deck = "\n".join(line for line in deck.splitlines() if "late" not in line) + "\n"

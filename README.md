@@ -4,41 +4,75 @@ zone-knit turns a sized transistor netlist into a finished SKY130 standard cell 
 
 The first cells are INV_X1, NAND2_X1, AOI21_X1 and TAP. The rest of the first release (INV_X4, BUF_X4, TIE, FILL, AOI22_X1 and the DCVSL cells), characterisation and the proving block are listed in `signoff/pending` until they are built.
 
+## Getting started
+
+On a fresh machine with Python 3.11 or later (and its `venv` module), two commands build the library and run the tests:
+
+```
+make
+make test
+```
+
+Each of them creates the project venv in `.venv/` on its first run, installs the package and its test extra from `pyproject.toml` into it, and reuses it afterwards. `make clean` removes `build/` and keeps the venv. Building and these tests need nothing but Python and the packages that the venv installs.
+
+The other commands need the tools of the flow:
+
+| Command | Needs |
+|---|---|
+| `make`, `make test`, `zone-knit build`, `zone-knit template` | Python only |
+| `make test-tools` (the tests that run ngspice or KLayout) | ngspice and KLayout |
+| `make ratio` | ngspice and the SKY130 PDK under `$PDK_ROOT` |
+| `make drc-extra` | KLayout |
+| `make signoff`, `make signoff-gates` | ngspice, KLayout, Magic, Netgen, the PDK and the `signoff` command |
+
+The project does not ship `signoff`; it is a tool that the machine must provide.
+
+## Signing off a cell of your own
+
+Build your netlist into a folder of its own, then point a sign-off configuration at it, as `signoff/gates.toml` does for the project's own test gates:
+
+```
+zone-knit build my_gate.spice --out build/mine
+```
+
+```
+# signoff/mine.toml
+include = "signoff/zone_knit.limits.toml"
+name = "mine"
+
+[library]
+cells = ["MY_GATE", "TAP"]
+layout = "build/mine/gds/{cell}.gds"
+schematic = "{cell}.spice"
+lef = ["build/mine/lef/{cell}.lef", "lef/zk_site.lef"]
+verilog = "build/mine/verilog/{cell}.v"
+tap = "TAP"
+
+[[cell]]
+name = "TAP"
+layout = "build/gds/TAP.gds"
+schematic = "cells/TAP.spice"
+lef = ["lef/TAP.lef", "lef/zk_site.lef"]
+verilog = "verilog/TAP.v"
+```
+
+`make cells` draws TAP, and `signoff run signoff/mine.toml --only drc,lvs,lef,abutment` then checks your cell beside it. The `schematic` path names your netlist, which LVS compares with the layout.
+
 ## How a cell is laid out
 
-A device wider than its row's finger budget (1.335 um for an nfet, 1.625 um for a pfet, printed by `zone-knit template`) is folded into the fewest fingers that fit, each on the 5 nm grid and the widths summing exactly to W. The gate columns are then ordered by an A* search over both rows at once: the fewest diffusion breaks first, then the narrowest cell, then the least routing. An empty column between two fingers of one net is bridged by diffusion, so a folded pull-up does not break the pull-down row. The search is exact up to 12 fingers a row; above that an Euler heuristic orders each row and the build log says so.
+A device wider than its row's finger budget (1.335 um for an nfet, 1.625 um for a pfet, printed by `zone-knit template`) is folded into the fewest fingers that fit, each on the 5 nm grid and the widths summing exactly to W. The gate columns are then ordered by an A* search over both rows at once: the fewest diffusion breaks first, then the narrowest cell, then the least routing. An empty column between two fingers of one net is bridged by diffusion, so a folded pull-up does not break the pull-down row. The search is exact up to 12 fingers a row. Above that it still finds the fewest breaks and the narrowest cell, but takes a routing estimate within twice the least, and the build log says so; if it runs past its count of search nodes, an Euler heuristic orders each row instead.
 
 The router joins each net on li1 and met1, negotiating between nets that compete for the same space, and keeps one li1 track over each row (track 3 over the n row, track 7 over the p row) free of diffusion contacts for wires that run along the row. If the order with the fewest breaks cannot be routed, the build tries orders that weigh routing against breaks, and logs the breaks it pays. The test `tests/test_breaks.py` compares the breaks drawn in every cell with an exhaustive search, and lists each case that pays more in `signoff/pending`.
 
-## Requirements
-
-You need Python 3.11 or later, with gdstk, networkx and numpy, plus ngspice, KLayout, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`. Sign-off needs the `signoff` command on your PATH. The project does not ship `signoff`; it is a tool that the machine must provide.
-
-Install the package with its test extra:
-
-```
-python3 -m pip install -e ".[test]"
-```
-
 ## Commands
-
-Build the library (every cell from its committed schematic in `cells/`):
-
-```
-make cells
-```
-
-Run the tests:
-
-```
-make test
-```
 
 A single netlist can be built with `zone-knit build my_gate.spice`, which writes `build/gds/`, `build/lef/` and `build/verilog/`. `--out DIR` writes them under another folder, and `--rules FILE` names another rule table (by default `rules/sky130.rules` in the working folder, else the one beside the package). Every netlist named is tried; the command exits with status 1 if any failed, and a cell that fails leaves none of its views behind. `zone-knit template` prints the row template and the finger budgets derived from the rule table.
 
 | Target | What it does |
 |---|---|
-| `make cells` | draws every cell into `build/` |
+| `make` or `make cells` | draws every cell of `signoff/cells.toml` into `build/` |
+| `make test` | runs the tests that need only Python |
+| `make test-tools` | runs the tests that run ngspice or KLayout |
 | `make views` | copies the rebuilt LEF and Verilog over the committed `lef/` and `verilog/` |
 | `make schematics` | rewrites `cells/NAME.spice` from `cells/NAME.toml` and the committed P/N ratio |
 | `make ratio` | measures the P/N ratio again in ngspice at tt and rewrites `cells/sizing.toml` |
@@ -69,4 +103,4 @@ A netlist past a limit is refused when it is read, with the limit and the line o
 
 ## Benchmarks
 
-`python benchmarks/order_speed.py` prints the processor time of `zone-knit build` on AOI21_X1 and on the 10-column test netlist NAND5, and of the exhaustive break search on the largest row, against the goal of 1 s a cell on one core.
+`.venv/bin/python benchmarks/order_speed.py` prints the processor time of `zone-knit build` on AOI21_X1 and on the 10-column test netlist NAND5, and of the exhaustive break search on the largest row, against the goal of 1 s a cell on one core.
