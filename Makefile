@@ -11,24 +11,24 @@ CELLS := $(shell python3 -c "import tomllib; print(*tomllib.load(open('signoff/c
 
 GATES := $(wildcard tests/cases/gates/*.spice)
 
-.PHONY: all cells gates views schematics ratio test test-tools drc-extra signoff signoff-gates clean
+.PHONY: all cells gates views schematics ratio test test-tools drc-extra drc-extra-gates signoff signoff-gates clean
 
 all: cells
 
-# create the venv, or bring it up to date with pyproject.toml
-$(INSTALLED): pyproject.toml
+# create the venv where it is missing; after a change to pyproject.toml, remove it
+$(INSTALLED):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
 # draw every cell from its committed schematic
-cells: $(INSTALLED)
+cells: | $(INSTALLED)
 	$(ZK) site --output build/lef/zk_site.lef
 	$(ZK) build $(CELLS:%=cells/%.spice)
 
 # draw the unseen-gate set; a gate that fails leaves no views, which sign-off then reports
-gates: $(INSTALLED)
+gates: | $(INSTALLED)
 	-$(ZK) build $(GATES) --out build/gates
 
 # copy the rebuilt LEF and Verilog over the committed views
@@ -37,22 +37,25 @@ views: cells
 	cp build/verilog/*.v verilog/
 
 # regenerate the schematics from cells/NAME.toml and the committed ratio
-schematics: $(INSTALLED)
+schematics: | $(INSTALLED)
 	$(ZK) size $(CELLS:%=cells/%.toml)
 
 # measure the P/N ratio again (ngspice, tt)
-ratio: $(INSTALLED)
+ratio: | $(INSTALLED)
 	$(ZK) ratio
 
 # the tests that need only Python, then those that run ngspice or KLayout
-test: $(INSTALLED)
+test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q -m "not tools"
 
-test-tools: $(INSTALLED)
+test-tools: | $(INSTALLED)
 	$(PYTHON) -m pytest -q -m tools
 
-drc-extra: $(INSTALLED)
+drc-extra: | $(INSTALLED)
 	$(PYTHON) rules/run_extra_drc.py $(CELLS:%=build/gds/%.gds)
+
+drc-extra-gates: | $(INSTALLED)
+	$(PYTHON) rules/run_extra_drc.py build/gates/gds/*.gds --out build/drc_extra_gates
 
 signoff: cells
 	signoff run signoff/zone_knit.toml

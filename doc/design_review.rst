@@ -73,8 +73,8 @@ First review
    * - 12
      - The kit's decks do not code licon.9.
      - wrong result
-     - ``rules/sky130.rules`` holds licon.9, the template caps the pad licon at 2.04 - 0.11 um, and ``rules/extra.drc`` checks it on every cell.
-     - ``make drc-extra`` in CI; ``tests/test_extra_drc.py`` (0.11 um passes, 0.105 um and a licon inside psdm fail).
+     - ``rules/sky130.rules`` holds licon.9 and the template caps the pad licon at 2.04 - 0.11 um. ``rules/extra.drc`` checks licon.9 on every cell with its own value from the rule manual, not the table's.
+     - ``make drc-extra`` in CI; ``tests/test_extra_drc.py`` (0.11 um passes, 0.105 um and a licon inside psdm fail); the licon9_table_cut fault.
    * - 13
      - Two pad levels cut the n finger budget to 0.795 um and fold the DCVSL trees.
      - costly
@@ -98,3 +98,8 @@ Second review
      - wrong result
      - Rule for the characteriser: the internal energy of an event that switches both outputs is split between the Y and Y_N tables so that the two sum to the event's energy, and one event's summed Liberty energy plus load energy is compared with a separate supply-energy simulation. Not built yet.
      - Step 4; ``plan:liberty:dcvsl_energy_split``.
+   * - 17
+     - A draw that lowered licon.9 in the table to 0.09 um moved the pad licon under psdm, and ``make drc-extra`` passed because it read its limit from the same table. nsd.5b cut to 0.10 um moved TAP's n tap, and no deck fired.
+     - wrong result
+     - ``rules/extra.drc`` states every value itself, from the rule manual, and never opens the table. It checks licon.9, licon.14, licon.15, npc.4, the implant enclosures nsd.5a, nsd.5b, psd.5a and psd.5b, the opposite-implant spacings nsd.7 and psd.7, and diffusion without implant (nsd.9, psd.9). nsd.7 and psd.7 found TAP's taps 0.125 um from the other implant; TAP now keeps the larger of each tap's enclosure and the other implant's spacing, so an nsd.5b cut alone no longer moves a shape.
+     - The faults licon9_table_cut and nsd5b_table_cut (which also lowers psd.7, the rule that now governs that edge) fail ``make drc-extra`` in the ``signoff run`` faults check; ``tests/test_extra_drc.py`` runs the script on the cut geometry with a cut copy of the table beside it. Every table entry is read by the code (``tests/test_rules.py``), and ``make drc-extra`` also runs on the unseen-gate set in CI.

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -77,8 +78,16 @@ def parse_report(path: str | Path) -> dict[str, dict[str, int]]:
     return counts
 
 
-def check(layout: Path, report: Path, klayout: str, rules: Path | None) -> int | None:
-    """Violation count of one layout, or None when the check could not run."""
+def script_rules(script: Path = SCRIPT) -> list[str]:
+    """Rules that the script writes to its report, in order of first output."""
+    names = re.findall(r'\.output\("([^"]+)"', script.read_text())
+    if not names:
+        raise ReportError(f"{script}: no rule output found")
+    return list(dict.fromkeys(names))
+
+
+def check(layout: Path, report: Path, klayout: str, expected: list[str]) -> dict | None:
+    """Violation counts of one layout by cell and rule, or None when the check could not run."""
     if not layout.is_file():
         print(f"  error: {layout} does not exist", flush=True)
         return None
@@ -87,8 +96,6 @@ def check(layout: Path, report: Path, klayout: str, rules: Path | None) -> int |
     # Run klayout, with absolute paths because it takes a relative report path from the layout's folder
     command = [klayout, "-b", "-r", str(SCRIPT), "-rd", f"input={layout.resolve()}",
                "-rd", f"report={report.resolve()}"]
-    if rules is not None:
-        command += ["-rd", f"rules={rules.resolve()}"]
     result = subprocess.run(command, capture_output=True, text=True)
 
     # Drop the report of a failed run, because klayout writes one even when the script stops
@@ -105,19 +112,23 @@ def check(layout: Path, report: Path, klayout: str, rules: Path | None) -> int |
     except ReportError as error:
         print(f"  error: {error}", flush=True)
         return None
-    total = 0
+
+    # Require every rule of the script, so that a rule that never ran cannot pass
+    for cell, by_rule in counts.items():
+        missing = [rule for rule in expected if rule not in by_rule]
+        if missing:
+            print(f"  error: {report}: {cell} has no result for {', '.join(missing)}", flush=True)
+            return None
     for cell, by_rule in counts.items():
         summary = " ".join(f"{rule}={count}" for rule, count in by_rule.items())
         print(f"  {cell}: {summary}", flush=True)
-        total += sum(by_rule.values())
-    return total
+    return counts
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Run rules/extra.drc on GDS files.")
     parser.add_argument("layouts", nargs="*", type=Path, metavar="FILE.gds")
     parser.add_argument("--out", type=Path, default=REPORT_DIR, help="report folder")
-    parser.add_argument("--rules", type=Path, help="rule table (default: rules/sky130.rules)")
     arguments = parser.parse_args(argv)
 
     # Check the inputs
@@ -133,23 +144,35 @@ def main(argv: list[str] | None = None) -> int:
     if repeated:
         print(f"extra drc: reports would collide for {', '.join(repeated)}", file=sys.stderr)
         return 2
+    try:
+        expected = script_rules()
+    except (OSError, ReportError) as error:
+        print(f"extra drc: {error}", file=sys.stderr)
+        return 1
     arguments.out.mkdir(parents=True, exist_ok=True)
 
     # Check each layout
     violations = 0
+    failing: dict[str, list[str]] = {}
     failed = []
     for layout in arguments.layouts:
         report = arguments.out / f"{layout.stem}.lyrdb"
         print(f"extra drc: {layout} -> {report}", flush=True)
-        count = check(layout, report, klayout, arguments.rules)
-        if count is None:
+        counts = check(layout, report, klayout, expected)
+        if counts is None:
             failed.append(str(layout))
-        else:
-            violations += count
+            continue
+        for cell, by_rule in counts.items():
+            for rule, count in by_rule.items():
+                violations += count
+                if count:
+                    failing.setdefault(rule, []).append(cell)
 
-    # Summarise
+    # Summarise, a line for each rule that fails
     print(f"extra drc: {len(arguments.layouts)} files, {violations} violations, "
           f"{len(failed)} could not be checked", flush=True)
+    for rule, cells in failing.items():
+        print(f"extra drc: {rule} fails in {', '.join(cells)}", flush=True)
     for layout in failed:
         print(f"  not checked: {layout}", flush=True)
     return 1 if violations or failed else 0

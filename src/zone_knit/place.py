@@ -331,8 +331,11 @@ def place_tap(circuit: Circuit, template: Template, rules: RuleTable) -> Placeme
         raise BuildError(f"{circuit.name}: a tap does not fit one site")
     centre = access_x(0)
     lx0, lx1 = round(centre - licon / 2, 4), round(centre + licon / 2, 4)
-    bottom = snap_up(band + rules["psd.5b"])
-    top = snap(HEIGHT - band - rules["nsd.5b"])
+    # each tap keeps its own implant's enclosure and the other implant's spacing
+    p_clear = max(rules["psd.5b"], rules["nsd.7"])
+    n_clear = max(rules["nsd.5b"], rules["psd.7"])
+    bottom = snap_up(band + p_clear)
+    top = snap(HEIGHT - band - n_clear)
     for net, y0, y1 in (("VGND", bottom, round(bottom + height, 4)),
                         ("VPWR", round(top - height, 4), top)):
         placement.shapes.append(Rect("tap", x0, y0, x1, y1, net))
@@ -346,9 +349,12 @@ def place_tap(circuit: Circuit, template: Template, rules: RuleTable) -> Placeme
         raise BuildError(f"{circuit.name}: the p tap reaches the n-well")
     if top - height < template.well_edge + rules["difftap.10"] - 1e-6:
         raise BuildError(f"{circuit.name}: the n tap leaves the n-well")
-    psdm_top = snap_up(bottom + height + rules["psd.5b"])
+    psdm_top = snap_up(bottom + height + p_clear)
     if psdm_top > template.well_edge - rules["psd.1"] + 1e-6:
         raise BuildError(f"{circuit.name}: the p tap's implant reaches the well edge")
+    if top - height - psdm_top < n_clear - 1e-6:
+        raise BuildError(f"{circuit.name}: the n tap comes closer to the p tap's psdm than "
+                         f"nsd.5b and psd.7 allow")
 
     # the implant stack alternates, so each piece keeps the other kind's spacing
     if psdm_top - band < rules["nsd.2"] - 1e-6:

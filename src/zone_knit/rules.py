@@ -15,7 +15,8 @@ KINDS = ("width", "spacing", "enclosure", "extension", "area")
 REQUIRED = (
     "nwell.1", "difftap.1", "difftap.2", "difftap.3", "difftap.8", "difftap.9", "difftap.10",
     "difftap.11", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "npc.1", "npc.2", "npc.4",
-    "nsd.1", "nsd.2", "nsd.5a", "nsd.5b", "psd.1", "psd.2", "psd.5a", "psd.5b",
+    "nsd.1", "nsd.2", "nsd.5a", "nsd.5b", "nsd.7", "psd.1", "psd.2", "psd.5a", "psd.5b",
+    "psd.7",
     "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9",
     "licon.11", "licon.13", "licon.14", "licon.15", "li.1", "li.3", "li.5", "li.6",
     "ct.1", "ct.2", "ct.4", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",

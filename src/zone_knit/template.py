@@ -135,10 +135,13 @@ def make_template(rules: RuleTable) -> Template:
     poly_end_margin = rules["poly.2"] / 2
     n_diff_bottom = snap_up(poly_end_margin + rules["poly.8"])
     p_diff_top = snap(HEIGHT - n_diff_bottom)
-    p_diff_bottom = snap_up(WELL_EDGE + max(rules["difftap.8"], rules["psd.5a"]))
+    p_diff_bottom = snap_up(WELL_EDGE + max(rules["difftap.8"], rules["psd.5a"],
+                                            rules["nsd.7"]))
 
-    # diffusion keeps half its spacing and its implant enclosure from the cell's sides
-    side_margin = snap_up(max(rules["difftap.3"] / 2, rules["nsd.5a"], rules["psd.5a"]))
+    # diffusion keeps half its spacing, its implant enclosure and the other implant's
+    # spacing from the cell's sides, where a tap's implant may stand beside it
+    side_margin = snap_up(max(rules["difftap.3"] / 2, rules["nsd.5a"], rules["psd.5a"],
+                              rules["nsd.7"], rules["psd.7"]))
 
     # the n-well reaches past the sides so that a one-site cell's n-well is wide enough and
     # encloses its p diffusion and n tap
@@ -160,7 +163,8 @@ def make_template(rules: RuleTable) -> Template:
                           npc_bottom - rules["npc.4"],
                           pad_bottom - rules["poly.4"],
                           WELL_EDGE - rules["difftap.9"],
-                          WELL_EDGE - rules["nsd.5a"]))
+                          WELL_EDGE - rules["nsd.5a"],
+                          WELL_EDGE - rules["psd.7"]))
 
     # a second pad level sits one pad height plus poly.2 lower
     pad_pitch_two_level = snap((pad_top - pad_bottom) + rules["poly.2"])

@@ -22,7 +22,7 @@ The other commands need the tools of the flow:
 | `make`, `make test`, `zone-knit build`, `zone-knit template` | Python only |
 | `make test-tools` (the tests that run ngspice or KLayout) | ngspice and KLayout |
 | `make ratio` | ngspice and the SKY130 PDK under `$PDK_ROOT` |
-| `make drc-extra` | KLayout |
+| `make drc-extra`, `make drc-extra-gates` | KLayout |
 | `make signoff`, `make signoff-gates` | ngspice, KLayout, Magic, Netgen, the PDK and the `signoff` command |
 
 The project does not ship `signoff`; it is a tool that the machine must provide.
@@ -77,6 +77,7 @@ A single netlist can be built with `zone-knit build my_gate.spice`, which writes
 | `make schematics` | rewrites `cells/NAME.spice` from `cells/NAME.toml` and the committed P/N ratio |
 | `make ratio` | measures the P/N ratio again in ngspice at tt and rewrites `cells/sizing.toml` |
 | `make drc-extra` | runs `rules/extra.drc`, the project's KLayout script for rules that the kit's decks do not code |
+| `make drc-extra-gates` | runs the same script on the unseen-gate set in `build/gates/` |
 | `make signoff` | runs `signoff run signoff/zone_knit.toml` |
 | `make gates` | draws the unseen-gate set of `tests/cases/gates` into `build/gates/` |
 | `make signoff-gates` | runs drc, lvs, lef and abutment of `signoff/gates.toml` on that set |
