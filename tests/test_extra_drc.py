@@ -377,7 +377,7 @@ def test_report_without_a_rule_fails(tmp_path):
     report = tmp_path / "clean.lyrdb"
     print("checking with a report that holds licon.9 only", flush=True)
     assert runner.check(layout, report, str(fake), runner.script_rules()) is None
-    assert runner.check(layout, report, str(fake), ["licon.9"]) == 1
+    assert runner.check(layout, report, str(fake), ["licon.9"]) == {"TEST": {"licon.9": 1}}
 
 
 # layer header
@@ -469,3 +469,24 @@ def test_parser_rejects_garbled_report(tmp_path, name, text):
 def test_parser_rejects_missing_report(tmp_path):
     with pytest.raises(runner.ReportError):
         runner.parse_report(tmp_path / "absent.lyrdb")
+
+
+def test_the_summary_names_each_failing_rule(tmp_path, capsys, monkeypatch):
+    # the faults' says text depends on these lines
+    layouts = []
+    for name in ("A", "B"):
+        layouts.append(tmp_path / f"{name}.gds")
+        layouts[-1].write_bytes(b"")
+
+    def counts(layout, report, klayout, expected):
+        return {layout.stem: {"licon.9": int(layout.stem == "A"), "nsd.5b": 2, "psd.7": 0}}
+
+    monkeypatch.setattr(runner, "check", counts)
+    monkeypatch.setattr(runner.shutil, "which", lambda name: "/bin/true")
+    status = runner.main([*map(str, layouts), "--out", str(tmp_path / "out")])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1
+    assert "extra drc: licon.9 fails in A\n" in printed
+    assert "extra drc: nsd.5b fails in A, B\n" in printed
+    assert "psd.7 fails" not in printed
