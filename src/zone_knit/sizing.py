@@ -29,6 +29,10 @@ CONVERGED = 0.002
 
 CELL_KEYS = {"name", "kind", "drive", "inputs", "outputs", "stage"}
 TAP_KEYS = {"name", "kind"}
+DCVSL_KEYS = {"name", "kind", "drive", "inputs", "outputs", "true", "false", "load_um"}
+# the two internal nodes of a DCVSL cell: pulled down when the function is true, or false
+DCVSL_NODES = ("nt", "nf")
+PFET_LEAST_UM = 0.42
 STAGE_KEYS = {"output", "pulldown", "pullup", "drive"}
 SIZING_KEYS = {"pn_ratio", "unit_nfet_um", "unit_pfet_um", "corner"}
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
@@ -144,10 +148,13 @@ def dual(network: Network) -> Network:
 
 @dataclass
 class Stage:
+    """One stage: a pull-down network and either its pull-up or a single pfet load."""
+
     output: str
     pulldown: Network
-    pullup: Network
+    pullup: Network | None
     drive: int
+    load: tuple[str, int] | None = None  # the load's gate net and its width in nm
 
 
 @dataclass
@@ -181,12 +188,12 @@ def load_cell(path: str | Path) -> CellSpec:
 
     # name and kind
     kind = data.get("kind", "logic")
-    if kind not in ("logic", "tap"):
-        raise fail(f"kind must be \"logic\" or \"tap\", not {kind!r}")
-    allowed = TAP_KEYS if kind == "tap" else CELL_KEYS
+    if kind not in ("logic", "tap", "dcvsl"):
+        raise fail(f"kind must be \"logic\", \"dcvsl\" or \"tap\", not {kind!r}")
+    allowed = {"tap": TAP_KEYS, "dcvsl": DCVSL_KEYS}.get(kind, CELL_KEYS)
     for key in data:
         if key not in allowed:
-            raise fail(f"unknown key {key!r}" + (" in a tap cell" if key in CELL_KEYS else ""))
+            raise fail(f"unknown key {key!r} in a {kind} cell")
     name = data.get("name")
     if not isinstance(name, str) or not IDENTIFIER.match(name):
         raise fail("name must be a cell name such as \"NAND2_X1\"")
@@ -202,6 +209,8 @@ def load_cell(path: str | Path) -> CellSpec:
     for net in inputs:
         if net in outputs:
             raise fail(f"{net} is both an input and an output")
+    if kind == "dcvsl":
+        return _dcvsl(data, name, drive, inputs, outputs, fail)
 
     # stages in order
     tables = data.get("stage")
@@ -246,6 +255,59 @@ def load_cell(path: str | Path) -> CellSpec:
         if net not in outputs and net not in used:
             raise fail(f"stage output {net} is neither an output nor used by a later stage")
     return CellSpec(name, kind, drive, inputs, outputs, stages)
+
+
+def complement_pairs(inputs: list[str]) -> list[tuple[str, str]]:
+    """Inputs paired with their complements, written X and X_N."""
+    return [(name, f"{name}_N") for name in inputs if f"{name}_N" in inputs]
+
+
+def legal_states(inputs: list[str]):
+    """Every input state in which each pair X, X_N differs."""
+    pairs = complement_pairs(inputs)
+    for bits in product((False, True), repeat=len(pairs)):
+        values = {}
+        for (true, false), bit in zip(pairs, bits):
+            values[true], values[false] = bit, not bit
+        yield values
+
+
+def _dcvsl(data: dict, name: str, drive: int, inputs: list[str], outputs: list[str],
+           fail) -> CellSpec:
+    """Two complementary nmos trees under a cross-coupled pfet load, with an output inverter
+    on each side: outputs[0] is the function and outputs[1] its complement."""
+    paired = {net for pair in complement_pairs(inputs) for net in pair}
+    if set(inputs) != paired:
+        lonely = ", ".join(net for net in inputs if net not in paired)
+        raise fail(f"every input of a dcvsl cell comes with its complement X_N: {lonely}")
+    if len(outputs) != 2:
+        raise fail("a dcvsl cell has two outputs, the function and its complement")
+    for node in DCVSL_NODES:
+        if node.lower() in {net.lower() for net in inputs + outputs}:
+            raise fail(f"{node} names an internal node of a dcvsl cell")
+    true = _network(data.get("true"), "true", set(inputs), fail)
+    false = _network(data.get("false"), "false", set(inputs), fail)
+
+    # the trees must not conduct together, nor both stay off, for legal inputs
+    for values in legal_states(inputs):
+        if true.conducts(values) == false.conducts(values):
+            state = ", ".join(f"{net}={int(value)}" for net, value in values.items())
+            raise fail(f"the true and false trees are not complementary at {state}")
+
+    load = data.get("load_um")
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or load < PFET_LEAST_UM:
+        raise fail(f"load_um must be a pfet width of at least {PFET_LEAST_UM} um")
+    load_nm = grid_nm(load)
+    if abs(load_nm - load * 1000) > 1e-6:
+        raise fail(f"load_um = {load} is off the {GRID_NM} nm grid")
+
+    # the node pulled down by the true tree drives the function's inverter
+    true_node, false_node = DCVSL_NODES
+    stages = [Stage(true_node, true, None, drive, (false_node, load_nm)),
+              Stage(false_node, false, None, drive, (true_node, load_nm)),
+              Stage(outputs[0], Network("", true_node), Network("", true_node), drive),
+              Stage(outputs[1], Network("", false_node), Network("", false_node), drive)]
+    return CellSpec(name, "dcvsl", drive, inputs, outputs, stages)
 
 
 def _drive(value, where: str, fail) -> int:
@@ -386,7 +448,12 @@ def size_devices(spec: CellSpec, sizing: Sizing) -> list[SizedDevice]:
         unit_n = grid_nm(sizing.unit_nfet_um * stage.drive)
         unit_p = grid_nm(sizing.unit_pfet_um * stage.drive)
         place(stage.pulldown, stage.output, "VGND", "n", unit_n, 0)
-        place(stage.pullup, stage.output, "VPWR", "p", unit_p, 0)
+        if stage.load is not None:
+            gate, width = stage.load
+            name = f"XMP{len(devices['p'])}"
+            devices["p"].append(SizedDevice(name, "p", stage.output, gate, "VPWR", width))
+        else:
+            place(stage.pullup, stage.output, "VPWR", "p", unit_p, 0)
     return devices["n"] + devices["p"]
 
 
