@@ -11,7 +11,7 @@ CELLS := $(shell python3 -c "import tomllib; print(*tomllib.load(open('signoff/c
 
 GATES := $(wildcard tests/cases/gates/*.spice)
 
-.PHONY: all cells gates views schematics ratio test test-tools drc-extra drc-extra-gates signoff signoff-gates clean
+.PHONY: all cells gates views schematics ratio bench test test-tools drc-extra drc-extra-gates signoff signoff-gates clean
 
 all: cells
 
@@ -65,3 +65,7 @@ signoff-gates: cells gates
 
 clean:
 	rm -rf build
+
+# rewrite the DCVSL margin bench from the DCVSL cells' descriptions
+bench: | $(INSTALLED)
+	$(ZK) margin-bench cells/DCVSL_XOR2.toml

@@ -51,6 +51,12 @@ def command_ratio(args) -> None:
     write_sizing(args.output, rules=args.rules)
 
 
+def command_margin(args) -> None:
+    from .margin import write_margin_bench
+
+    write_margin_bench(args.tomls, args.output)
+
+
 def command_site(args) -> None:
     from .cell import write_file
     from .lef import site_lef
@@ -84,6 +90,12 @@ def main(argv: list[str] | None = None) -> int:
                                 "cells/sizing.toml")
     ratio.add_argument("--output", default="cells/sizing.toml")
     ratio.set_defaults(run=command_ratio)
+
+    margin = commands.add_parser("margin-bench", help="write the DCVSL margin bench from "
+                                 "the DCVSL cells' descriptions")
+    margin.add_argument("tomls", nargs="+")
+    margin.add_argument("--output", default="benches/dcvsl_margin.sp")
+    margin.set_defaults(run=command_margin)
 
     site = commands.add_parser("site", help="write the site LEF")
     site.add_argument("--output", default="lef/zk_site.lef")
