@@ -33,8 +33,8 @@ First review
    * - 4
      - Lowering only the true inputs never weakens a complement-driven path of the DCVSL margin bench.
      - wrong result
-     - Planned: every input that turns on along a path is lowered, true or complement.
-     - Step 3; ``plan:bench:dcvsl_margin``.
+     - ``benches/dcvsl_margin.sp`` is written by ``zone-knit margin-bench`` from the DCVSL cells' descriptions. For every path of either tree, from every legal state in which the other tree conducts, it lowers the high level of every input on the path, true or complement, and bisects that level; the figure is the highest level over all cases.
+     - ``signoff run`` spec row dcvsl_xor2_overturn on the RC-extracted DCVSL_XOR2: 0.677 of vdd at ss_100C_1v60 and 0.621 at tt_025C_1v80, against 0.75. ``tests/test_margin.py`` widens the complement-side load in a patched copy and requires the figure to rise through the false tree's cases, and compares one case with a DC sweep.
    * - 5
      - One unlisted failing case fails CI although 18 of 20 are clean.
      - blocks the release
@@ -79,7 +79,7 @@ First review
      - Two pad levels cut the n finger budget to 0.795 um and fold the DCVSL trees.
      - costly
      - Pads stay on one level. ``order.py`` puts an n finger and a p finger of different gates in one column only when the n finger fits the two-level budget, and ``zone-knit template`` prints both budgets (1.335 um and 0.795 um). The build allows no such column until the placer draws the second pad level with DCVSL_XOR2.
-     - ``tests/test_template.py``; ``tests/test_order.py::test_a_second_pad_level_pairs_unlike_gates_only_when_allowed`` (five columns become three) and ``::test_a_second_pad_level_refuses_an_n_finger_over_its_budget`` (0.8 um against 0.795 um). The drawn checks come with step 3.
+     - ``tests/test_template.py``; ``tests/test_order.py::test_a_second_pad_level_pairs_unlike_gates_only_when_allowed`` (five columns become three) and ``::test_a_second_pad_level_refuses_an_n_finger_over_its_budget`` (0.8 um against 0.795 um). DCVSL_XOR2's tree fingers are 0.84 um, over the two-level budget, so its trees share no column with the loads: the build prints 12 columns and 1 break, the oracle's least, and ``signoff run`` drc, lvs and abutment pass on it. Its trees do not fold.
 
 Second review
 -------------

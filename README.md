@@ -2,7 +2,7 @@
 
 zone-knit turns a sized transistor netlist into a finished SKY130 standard cell in a 12-track row of 4.08 um. It folds wide devices, orders the gate columns so that diffusion is shared, routes on li1 with met1 only where li1 cannot finish a net, and writes the GDS with gdstk, a LEF abstract and a Verilog model. Every geometric number comes from the design-rule table in `rules/sky130.rules` and the row template in `zone_knit.template`.
 
-The first cells are INV_X1, NAND2_X1, AOI21_X1 and TAP. The rest of the first release (INV_X4, BUF_X4, TIE, FILL, AOI22_X1 and the DCVSL cells), characterisation and the proving block are listed in `signoff/pending` until they are built.
+The first cells are INV_X1, NAND2_X1, AOI21_X1, DCVSL_XOR2 and TAP. The rest of the first release (INV_X4, BUF_X4, TIE, FILL, AOI22_X1 and DCVSL_AOI21), characterisation and the proving block are listed in `signoff/pending` until they are built.
 
 ## Getting started
 
@@ -64,6 +64,24 @@ A device wider than its row's finger budget (1.335 um for an nfet, 1.625 um for 
 
 The router joins each net on li1 and met1, negotiating between nets that compete for the same space, and keeps one li1 track over each row (track 3 over the n row, track 7 over the p row) free of diffusion contacts for wires that run along the row. If the order with the fewest breaks cannot be routed, the build tries orders that weigh routing against breaks, and logs the breaks it pays. The test `tests/test_breaks.py` compares the breaks drawn in every cell with an exhaustive search, and lists each case that pays more in `signoff/pending`.
 
+## DCVSL cells
+
+A DCVSL cell is described in `cells/NAME.toml` by its two nmos trees, and the size stage adds the cross-coupled pfet load and an inverter on each side:
+
+```
+name = "DCVSL_XOR2"
+kind = "dcvsl"
+inputs = ["A", "A_N", "B", "B_N"]
+outputs = ["Y", "Y_N"]
+true = "(A & B_N) | (A_N & B)"
+false = "(A & B) | (A_N & B_N)"
+load_um = 0.42
+```
+
+Every input comes with its complement, written X_N. The `true` tree pulls the internal node `nt` down when the first output is 1, and the `false` tree pulls `nf` down when it is 0; the size stage refuses trees that conduct together, or both stay off, for an input state in which every pair differs. Tree devices get the usual stack sizing, and `load_um` is the width of each load pfet. The sign-off configuration gives such a cell `legal = "(A ^ A_N) & (B ^ B_N)"`, so that only those input states are simulated, and its Verilog model gives X outside them.
+
+`make bench` rewrites `benches/dcvsl_margin.sp` from the DCVSL cells' descriptions. For each path of each tree, it starts from a state in which the other tree holds the outputs, turns the path on with the path's inputs at a lowered high level, and finds the lowest level that still overturns the load. The figure, the highest such level as a share of vdd, is bounded by the specification at 0.75 at every corner. `reports/dcvsl.md` shows it against the load width.
+
 ## Commands
 
 A single netlist can be built with `zone-knit build my_gate.spice`, which writes `build/gds/`, `build/lef/` and `build/verilog/`. `--out DIR` writes them under another folder, and `--rules FILE` names another rule table (by default `rules/sky130.rules` in the working folder, else the one beside the package). Every netlist named is tried; the command exits with status 1 if any failed, and a cell that fails leaves none of its views behind. `zone-knit template` prints the row template and the finger budgets derived from the rule table.
@@ -75,6 +93,7 @@ A single netlist can be built with `zone-knit build my_gate.spice`, which writes
 | `make test-tools` | runs the tests that run ngspice or KLayout |
 | `make views` | copies the rebuilt LEF and Verilog over the committed `lef/` and `verilog/` |
 | `make schematics` | rewrites `cells/NAME.spice` from `cells/NAME.toml` and the committed P/N ratio |
+| `make bench` | rewrites `benches/dcvsl_margin.sp` from the DCVSL cells' descriptions |
 | `make ratio` | measures the P/N ratio again in ngspice at tt and rewrites `cells/sizing.toml` |
 | `make drc-extra` | runs `rules/extra.drc`, the project's KLayout script for rules that the kit's decks do not code |
 | `make drc-extra-gates` | runs the same script on the unseen-gate set in `build/gates/` |
