@@ -34,7 +34,7 @@ First review
      - Lowering only the true inputs never weakens a complement-driven path of the DCVSL margin bench.
      - wrong result
      - ``benches/dcvsl_margin.sp`` is written by ``zone-knit margin-bench`` from the DCVSL cells' descriptions. For every path of either tree, from every legal state in which the other tree conducts, it lowers the high level of every input on the path, true or complement, and bisects that level; the figure is the highest level over all cases.
-     - ``signoff run`` spec row dcvsl_xor2_overturn on the RC-extracted DCVSL_XOR2: 0.677 of vdd at ss_100C_1v60 and 0.621 at tt_025C_1v80, against 0.75. ``tests/test_margin.py`` widens the complement-side load in a patched copy and requires the figure to rise through the false tree's cases, and compares one case with a DC sweep.
+     - ``signoff run`` spec row dcvsl_xor2_overturn on the extracted DCVSL_XOR2 (capacitance only until characterisation sets parasitics = "rc"): 0.677 of vdd at ss_100C_1v60 and 0.621 at tt_025C_1v80, against 0.75. ``tests/test_margin.py`` widens the complement-side load in a patched copy and requires the figure to rise through the false tree's cases, including the all-complement path A_N & B_N, and runs the binding case once more with its level ramped over 400 ns (0.6764 against the bench's 0.6768 at ss).
    * - 5
      - One unlisted failing case fails CI although 18 of 20 are clean.
      - blocks the release

@@ -1,0 +1,216 @@
+"""DCVSL margin bench tests"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from zone_knit.build import build_cell
+from zone_knit.cell import BuildError
+from zone_knit.margin import cases, margin_deck, ports_of, simulate
+from zone_knit.sizing import load_cell
+from zone_knit.spice import corner_lines, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+TOML = ROOT / "cells" / "DCVSL_XOR2.toml"
+SCHEMATIC = ROOT / "cells" / "DCVSL_XOR2.spice"
+BENCH = ROOT / "benches" / "dcvsl_margin.sp"
+STRONG_LOAD = ROOT / "tests" / "faults" / "dcvsl_strong_load.patch"
+DEAD_PATH = ROOT / "tests" / "faults" / "dcvsl_dead_path.patch"
+FIGURE = "xor2_gate_fraction"
+
+# the sign-off's slow corner
+PROCESS = "ss"
+VDD = 1.60
+TEMP = 100
+
+# least rise of the figure under the strong load, and of a case counted as risen
+FIGURE_RISE = 0.02
+CASE_RISE = 0.01
+# slow-ramp cross-check: agreement as a share of vdd, and the ramp's length
+AGREEMENT = 0.03
+RAMP_NS = 400
+
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    # run where the bench's relative cell paths resolve
+    monkeypatch.chdir(ROOT)
+
+
+def planted_copy(folder: Path, patch: Path) -> Path:
+    """A copy of the schematic with one planted fault."""
+    copy = folder / "cells" / SCHEMATIC.name
+    copy.parent.mkdir(parents=True)
+    shutil.copy(SCHEMATIC, copy)
+    print(f"planting {patch.name} in a copy of the schematic")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, check=True)
+    return copy
+
+
+def run_bench(netlist: Path, folder: Path) -> tuple[float, dict[int, float]]:
+    print(f"running the margin bench on {netlist} at {PROCESS}, {VDD} V, {TEMP} C")
+    figures, levels = simulate(BENCH, [netlist], PROCESS, VDD, TEMP, folder)
+    print(f"  {FIGURE} = {figures[FIGURE]:.4f}")
+    return figures[FIGURE], levels
+
+
+# case list
+
+def test_xor2_cases_cover_every_path_from_the_other_tree():
+    spec = load_cell(TOML)
+    trees = {"true": spec.stages[0].pulldown, "false": spec.stages[1].pulldown}
+    found = cases(spec)
+    print(f"{len(found)} cases")
+    assert len(found) == 8
+
+    # two paths of each tree, each from two starting states
+    paths = {(case.tree, case.path) for case in found}
+    assert paths == {("true", frozenset({"A", "B_N"})), ("true", frozenset({"A_N", "B"})),
+                     ("false", frozenset({"A", "B"})), ("false", frozenset({"A_N", "B_N"}))}
+    for path in paths:
+        assert sum((case.tree, case.path) == path for case in found) == 2
+
+    # each path turns on from a state held by the other tree
+    for case in found:
+        other = "false" if case.tree == "true" else "true"
+        assert all(case.after[name] for name in case.path)
+        assert trees[other].conducts(case.before)
+        assert not trees[case.tree].conducts(case.before)
+        assert trees[case.tree].conducts(case.after)
+        assert not trees[other].conducts(case.after)
+        assert case.rises == (case.tree == "true")
+
+
+# committed bench
+
+def test_committed_bench_is_current():
+    written = margin_deck([Path("cells/DCVSL_XOR2.toml")])
+    print(f"comparing {BENCH.relative_to(ROOT)} with the generator's output")
+    assert BENCH.read_text() == written, "rerun make bench"
+
+
+# failing inputs
+
+def test_a_missing_netlist_raises(tmp_path):
+    with pytest.raises(BuildError, match="netlist not found"):
+        simulate(BENCH, [tmp_path / "DCVSL_XOR2.spice"], PROCESS, VDD, TEMP, tmp_path / "run")
+
+
+@pytest.mark.tools
+def test_a_cell_that_never_overturns_raises(tmp_path):
+    copy = planted_copy(tmp_path / "planted", DEAD_PATH)
+    assert "XMN0 nt VGND n0" in copy.read_text()
+    with pytest.raises(BuildError, match="does not overturn"):
+        run_bench(copy, tmp_path / "run")
+
+
+# planted strong load
+
+@pytest.mark.tools
+def test_a_strong_complement_load_raises_the_false_tree_cases(tmp_path):
+    copy = planted_copy(tmp_path / "planted", STRONG_LOAD)
+    loads = [line for line in copy.read_text().splitlines() if line.startswith("XMP1 ")]
+    assert loads == ["XMP1 nf nt VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15"]
+
+    clean, clean_levels = run_bench(SCHEMATIC, tmp_path / "clean")
+    planted, planted_levels = run_bench(copy, tmp_path / "strong_load")
+
+    # compare case by case
+    found = cases(load_cell(TOML))
+    for number, case in enumerate(found):
+        print(f"  case {number} ({case.tree} tree): {clean_levels[number]:.4f} -> "
+              f"{planted_levels[number]:.4f}")
+    assert planted - clean >= FIGURE_RISE
+    risen = {number for number in clean_levels
+             if planted_levels[number] - clean_levels[number] >= CASE_RISE}
+    false_tree = {number for number, case in enumerate(found) if case.tree == "false"}
+
+    # every false-tree case rises, including those of the path A_N & B_N that lowers only
+    # complement inputs (Design review findings, First review, finding 4)
+    assert risen == false_tree
+    assert any(case.path == {"A_N", "B_N"} for case in (found[number] for number in risen))
+
+
+# DC cross-check on the extracted cell
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """DCVSL_XOR2 drawn and extracted by the sign-off in a copy of the project."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        pytest.fail("signoff is not on PATH, so DCVSL_XOR2 cannot be extracted")
+    project = tmp_path_factory.mktemp("project")
+    shutil.copytree(ROOT / "signoff", project / "signoff")
+    (project / "cells").mkdir()
+    shutil.copy(SCHEMATIC, project / "cells")
+
+    # draw and extract
+    print("drawing DCVSL_XOR2")
+    build_cell(SCHEMATIC, project / "build", ROOT / "rules" / "sky130.rules",
+               log=lambda text: None)
+    print("extracting DCVSL_XOR2 with signoff")
+    subprocess.run([signoff, "extract", "signoff/zone_knit.toml", "DCVSL_XOR2"], cwd=project,
+                   check=True)
+    netlist = project / "build" / "extracted" / "DCVSL_XOR2.spice"
+    assert netlist.is_file()
+    return netlist
+
+
+def ramp_deck(netlist: Path, number: int) -> str:
+    """One case run once, with its lowered level rising slowly from 0 to vdd."""
+    spec = load_cell(TOML)
+    case = cases(spec)[number]
+    up = (spec.outputs[0] if case.rises else spec.outputs[1]).lower()
+
+    # hold the old state for 1 ns, then switch the other inputs and raise the path's slowly
+    switch = "min(max((time - 1n) / 50p, 0), 1)"
+    level = f"{VDD:g} * max(time - 1n, 0) / {RAMP_NS}n"
+    nodes = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    sources = []
+    for name in spec.inputs:
+        node = name.lower()
+        nodes[name] = node
+        before = f"{VDD:g} * {int(case.before[name])}"
+        if name in case.path:
+            value = f"(time < 1n ? {before} : {level})"
+        else:
+            after = f"{VDD:g} * {int(case.after[name])}"
+            value = f"{before} + ({after} - {before}) * {switch}"
+        sources.append(f"b_{node} {node} 0 v = {value}")
+    for name in spec.outputs:
+        nodes[name] = name.lower()
+    connections = " ".join(nodes[port] for port in ports_of(netlist))
+    end = RAMP_NS + 1
+    return "\n".join([
+        f"* DCVSL_XOR2 case {number}: the lowered level ramped over {RAMP_NS} ns",
+        *corner_lines(PROCESS),
+        f".temp {TEMP:g}",
+        f'.include "{netlist}"',
+        f"vsup vpwr 0 {VDD:g}",
+        *sources,
+        f"x0 {connections} {spec.name}",
+        f".tran 20p {end}n 0 200p",
+        f".meas tran start find v({up}) at=0.9n",
+        f".meas tran finish find v({up}) at={end - 0.5:g}n",
+        f".meas tran flip when v({up})={VDD / 2:g} rise=1",
+        ".end",
+    ]) + "\n"
+
+
+@pytest.mark.tools
+def test_binding_case_agrees_with_a_slow_ramp(extracted, tmp_path):
+    figure, levels = run_bench(extracted, tmp_path / "bench")
+    number = max(levels, key=lambda key: levels[key])
+    assert levels[number] == figure
+
+    # run the binding case once more, its level rising slowly
+    print(f"ramping case {number} on {extracted}")
+    measures = run_ngspice(ramp_deck(extracted, number), tmp_path / "ramp")
+    assert measures["start"] < VDD / 2 < measures["finish"]
+    ramped = (measures["flip"] - 1e-9) / (RAMP_NS * 1e-9)
+    print(f"case {number} at {PROCESS}: bench {levels[number]:.4f} of vdd, slow ramp flips "
+          f"at {ramped:.4f}")
+    assert abs(ramped - levels[number]) <= AGREEMENT
