@@ -11,7 +11,7 @@ CELLS := $(shell python3 -c "import tomllib; print(*tomllib.load(open('signoff/c
 
 GATES := $(wildcard tests/cases/gates/*.spice)
 
-.PHONY: all cells gates views schematics ratio bench test test-tools drc-extra drc-extra-gates signoff signoff-gates clean
+.PHONY: all cells gates liberty views schematics ratio bench test test-tools drc-extra drc-extra-gates signoff signoff-gates clean
 
 all: cells
 
@@ -31,8 +31,16 @@ cells: | $(INSTALLED)
 gates: | $(INSTALLED)
 	-$(ZK) build $(GATES) --out build/gates
 
-# copy the rebuilt LEF and Verilog over the committed views
-views: cells
+# extract every cell with the sign-off's extraction, then characterise it at every corner
+liberty: cells
+	signoff extract signoff/zone_knit.toml
+	$(ZK) characterise $(if $(JOBS),-j $(JOBS))
+
+# copy the rebuilt Liberty, then the LEF and the Verilog that reads its delays
+views: liberty
+	mkdir -p liberty
+	cp build/liberty/*.lib liberty/
+	$(MAKE) cells
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 

@@ -18,5 +18,11 @@ module AOI21_X1 (A1, A2, B, Y
   inout VNB;
 `endif
   assign Y = ~((A1 & A2) | B);
+  // delays in ns from zk_tt_025C_1v80.lib at input transition 0.053133 ns and load 0.01944 pF (index_1[2], index_2[3])
+  specify
+    (A1 => Y) = (0.1513, 0.1289);
+    (A2 => Y) = (0.1634, 0.1335);
+    (B => Y) = (0.1849, 0.2085);
+  endspecify
 endmodule
 `endcelldefine

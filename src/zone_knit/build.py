@@ -5,7 +5,7 @@ from __future__ import annotations
 import tomllib
 from pathlib import Path
 
-from . import draw, fold, lef, netlist, order, place, route, verilog
+from . import draw, fold, lef, liberty, netlist, order, place, route, verilog
 from .cell import BuildError, write_file
 from .rules import load_rules
 from .template import make_template
@@ -104,7 +104,8 @@ def draw_views(spice: Path, circuit, rules, template, paths, log) -> dict[str, P
         raise BuildError(f"{spice}:{subckt_line(spice)}: .subckt {circuit.name} has no devices; "
                          f"only a cell whose {spice.with_suffix('.toml').name} names kind = "
                          f"\"tap\" may have none")
-    verilog_text = verilog.write_verilog(circuit, source=spice)
+    timing, note = liberty.specify_delays(circuit.name)
+    verilog_text = verilog.write_verilog(circuit, source=spice, timing=timing, note=note)
 
     if kind == "tap":
         placement = place.place_tap(circuit, template, rules)

@@ -51,6 +51,13 @@ def command_ratio(args) -> None:
     write_sizing(args.output, rules=args.rules)
 
 
+def command_characterise(args) -> None:
+    from .characterise import characterise, load_cell_list, load_corners
+
+    cells = args.cells or load_cell_list()
+    characterise(cells, load_corners(), args.out, args.jobs)
+
+
 def command_margin(args) -> None:
     from .margin import write_margin_bench
 
@@ -90,6 +97,14 @@ def main(argv: list[str] | None = None) -> int:
                                 "cells/sizing.toml")
     ratio.add_argument("--output", default="cells/sizing.toml")
     ratio.set_defaults(run=command_ratio)
+
+    characterise = commands.add_parser("characterise", help="write Liberty at every corner "
+                                       "from the extracted cells")
+    characterise.add_argument("cells", nargs="*", help="default: signoff/cells.toml")
+    characterise.add_argument("-j", "--jobs", type=int, default=None,
+                              help="ngspice processes at once (default: the number of cores)")
+    characterise.add_argument("--out", default="build/liberty")
+    characterise.set_defaults(run=command_characterise)
 
     margin = commands.add_parser("margin-bench", help="write the DCVSL margin bench from "
                                  "the DCVSL cells' descriptions")

@@ -259,7 +259,8 @@ def table_functions(circuit: Circuit, inputs: list[str], outputs: list[str]) -> 
     return functions
 
 
-def write_verilog(circuit: Circuit, source="") -> str:
+def write_verilog(circuit: Circuit, source="", timing: dict | None = None, note: str = "") -> str:
+    """The model, with a specify block of (rise, fall) delays by (input, output) where given."""
     signals = circuit.signal_ports
     inputs = [port.name for port in signals if port.direction == "input"]
     outputs = [port.name for port in signals if port.direction == "output"]
@@ -291,5 +292,10 @@ def write_verilog(circuit: Circuit, source="") -> str:
     lines += [f"  wire {net};" for net in internal]
     for net in internal + outputs:
         lines.append(f"  assign {net} = {functions[net]};")
+    if timing:
+        lines += [f"  // {note}", "  specify"]
+        for (pin, output), (rise, fall) in sorted(timing.items()):
+            lines.append(f"    ({pin} => {output}) = ({rise:.4f}, {fall:.4f});")
+        lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

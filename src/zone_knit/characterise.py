@@ -1,0 +1,620 @@
+"""Cell characterisation"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from .cell import BuildError, Circuit
+from .netlist import read_netlist
+from .rules import load_rules
+from .spice import ERROR_LINE, SPICEINIT, corner_lines
+from .verilog import Networks
+
+LIMITS = "signoff/zone_knit.limits.toml"
+CELL_LIST = "signoff/cells.toml"
+EXTRACTED = "build/extracted/{cell}.spice"
+WORK = "build/char"
+
+# table axes: input transition (20 % to 80 %) in ns, and load as a multiple of the cell's input
+SLEWS_NS = tuple(round(0.01 * (150 ** (index / 6)), 6) for index in range(7))
+LOAD_STEPS = (0.5, 1, 2, 4, 8, 16, 32)
+FO4_LOAD = 3  # index of the load of four inputs
+FO4_SLEW = 2  # index of the transition nearest an FO4 edge
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+# gate capacitance per um of gate width, for the load scale and the time windows only
+GATE_FF_PER_UM = 1.5
+# the time constant of a unit device at each process, for the time windows only
+UNIT_TAU_PS = {"tt": 8.0, "ss": 16.0, "ff": 5.0, "sf": 12.0, "fs": 12.0}
+START_NS = 0.05
+LEAST_STEP_PS = 4.0
+WINDOW_TRANSITIONS = 12
+WINDOW_FLOOR_NS = 0.5
+CAPACITANCE_RAMP_NS = 0.2
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def load_corners(path: str | Path = LIMITS) -> list[Corner]:
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BuildError(f"{path}: cannot read the corners ({error})") from None
+    corners = []
+    for table in data.get("corner", []):
+        try:
+            corners.append(Corner(table["name"], table["process"], float(table["vdd"]),
+                                  float(table["temp"])))
+        except KeyError as error:
+            raise BuildError(f"{path}: a corner has no {error.args[0]}") from None
+    if not corners:
+        raise BuildError(f"{path}: no [[corner]]")
+    return corners
+
+
+def load_cell_list(path: str | Path = CELL_LIST) -> list[str]:
+    with open(path, "rb") as handle:
+        return list(tomllib.load(handle)["library"]["cells"])
+
+
+# the logic of a cell, from its schematic
+
+@dataclass
+class Logic:
+    """Inputs, outputs and the settled outputs of every legal input state."""
+
+    name: str
+    inputs: list[str]
+    outputs: list[str]
+    complement: dict[str, str]  # input -> its complement input, both ways
+    table: dict[tuple[bool, ...], dict[str, bool]]
+
+    def legal(self) -> list[dict[str, bool]]:
+        return [dict(zip(self.inputs, key)) for key in self.table]
+
+    def out(self, state: dict[str, bool]) -> dict[str, bool]:
+        return self.table[tuple(state[name] for name in self.inputs)]
+
+    @property
+    def primary(self) -> list[str]:
+        """One input of each complementary pair, and every unpaired input."""
+        return [name for name in self.inputs
+                if name not in self.complement or not name.endswith("_N")]
+
+
+def cell_logic(circuit: Circuit) -> Logic:
+    inputs = [port.name for port in circuit.signal_ports if port.direction == "input"]
+    outputs = [port.name for port in circuit.signal_ports if port.direction == "output"]
+    complement = {}
+    for name in inputs:
+        if f"{name}_N" in inputs:
+            complement[name], complement[f"{name}_N"] = f"{name}_N", name
+    networks = Networks(circuit)
+    table = {}
+    for bits in product((False, True), repeat=len(inputs)):
+        state = dict(zip(inputs, bits))
+        if any(state[name] == state[other] for name, other in complement.items()):
+            continue
+        stable = networks.settle(state)
+        levels = {}
+        for name in outputs:
+            found = {values[name] for values in stable if name in values}
+            if len(found) != 1:
+                raise BuildError(f"{circuit.path}: output {name} does not settle at "
+                                 + ", ".join(f"{key}={int(value)}" for key, value in state.items()))
+            levels[name] = found.pop()
+        table[bits] = levels
+    return Logic(circuit.name, inputs, outputs, complement, table)
+
+
+# the events to simulate
+
+@dataclass(frozen=True)
+class Event:
+    """One input edge, with its complement moving the other way, from one side state."""
+
+    pin: str
+    rising: bool
+    side: tuple[tuple[str, bool], ...]
+
+    def before(self, logic: Logic) -> dict[str, bool]:
+        state = dict(self.side)
+        state[self.pin] = not self.rising
+        if self.pin in logic.complement:
+            state[logic.complement[self.pin]] = self.rising
+        return state
+
+    def after(self, logic: Logic) -> dict[str, bool]:
+        state = dict(self.side)
+        state[self.pin] = self.rising
+        if self.pin in logic.complement:
+            state[logic.complement[self.pin]] = not self.rising
+        return state
+
+
+@dataclass
+class Group:
+    """A timing group: one related pin, one output and one sense, over its side states."""
+
+    pin: str
+    output: str
+    positive: bool
+    sides: list[tuple[tuple[str, bool], ...]] = field(default_factory=list)
+
+    def event(self, side, output_rises: bool) -> Event:
+        """The event of a side state that makes the output rise or fall."""
+        return Event(self.pin, output_rises == self.positive, side)
+
+
+def timing_groups(logic: Logic) -> list[Group]:
+    groups: dict[tuple[str, str, bool], Group] = {}
+    for pin in logic.inputs:
+        others = [name for name in logic.inputs
+                  if name != pin and name != logic.complement.get(pin)]
+        for bits in product((False, True), repeat=len(others)):
+            side = tuple(zip(others, bits))
+            event = Event(pin, True, side)
+            try:
+                before, after = logic.out(event.before(logic)), logic.out(event.after(logic))
+            except KeyError:
+                continue  # an illegal side state
+            for output in logic.outputs:
+                if before[output] != after[output]:
+                    key = (pin, output, after[output])
+                    groups.setdefault(key, Group(pin, output, after[output])).sides.append(side)
+    return list(groups.values())
+
+
+def canonical(event: Event, logic: Logic) -> Event:
+    """The same physical event named by the primary input of its pair."""
+    if event.pin in logic.primary:
+        return event
+    return Event(logic.complement[event.pin], not event.rising, event.side)
+
+
+# one ngspice deck for one cell at one corner
+
+@dataclass
+class Run:
+    key: str
+    event: Event | None
+    slew_ns: float
+    load_pf: float
+    stop_ns: float
+    step_ps: float
+
+
+def input_scale_pf(circuit: Circuit) -> float:
+    """Gate capacitance of the widest input, from the schematic."""
+    widths: dict[str, float] = {}
+    for device in circuit.devices:
+        widths[device.gate] = widths.get(device.gate, 0.0) + device.w
+    inputs = [port.name for port in circuit.signal_ports if port.direction == "input"]
+    return max(widths.get(name, 0.0) for name in inputs) * GATE_FF_PER_UM / 1000
+
+
+def expected_transition_ns(corner: Corner, load_pf: float, scale_pf: float) -> float:
+    """An estimate of the output transition that the load sets, for sizing each transient."""
+    tau = UNIT_TAU_PS.get(corner.process, 16.0) / 1000
+    return tau * (1 + load_pf / max(scale_pf, 1e-4)) * 2.5
+
+
+class Deck:
+    """The ngspice deck of one cell at one corner, built run by run."""
+
+    def __init__(self, logic: Logic, netlist: Path, ports: list[str], corner: Corner,
+                 scale_pf: float):
+        self.logic = logic
+        self.corner = corner
+        self.scale_pf = scale_pf
+        self.runs: list[Run] = []
+        self.commands: list[str] = []
+        vdd = corner.vdd
+        self.lines = [f"* {logic.name} at {corner.name}", *corner_lines(corner.process),
+                      f".temp {corner.temp:g}", f'.include "{netlist.resolve()}"',
+                      f"vvpwr vpwr 0 {vdd:g}", f"vvpb vpb 0 {vdd:g}"]
+
+        # each input: a straight ramp from a pulse source, which gives ngspice its corners
+        for name in logic.inputs:
+            self.lines.append(f"vin_{self.node(name)} {self.node(name)} 0 "
+                              f"pulse(0 0 {START_NS}n 10p 10p 1u 2u)")
+        for name in logic.outputs:
+            self.lines.append(f"cload_{self.node(name)} {self.node(name)} 0 1f")
+        nodes = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpb", "VNB": "0"}
+        connections = []
+        for port in ports:
+            if port in nodes:
+                connections.append(nodes[port])
+            elif port in logic.inputs or port in logic.outputs:
+                connections.append(self.node(port))
+            else:
+                raise BuildError(f"{netlist}: port {port} is neither a supply nor a pin")
+        self.lines.append(f"xdut {' '.join(connections)} {logic.name}")
+
+        # keep only what the measures read, so that each run stays as quick as the first
+        saved = [f"v({self.node(name)})" for name in logic.inputs + logic.outputs]
+        saved += [f"i(vin_{self.node(name)})" for name in logic.inputs]
+        self.lines.append(".save " + " ".join(saved + ["i(vvpwr)", "i(vvpb)"]))
+
+    @staticmethod
+    def node(name: str) -> str:
+        return f"p_{name.lower()}"
+
+    def set_state(self, before: dict[str, bool], after: dict[str, bool], ramp_ns: float):
+        vdd = self.corner.vdd
+        for name in self.logic.inputs:
+            self.commands.append(
+                f"alter @vin_{self.node(name)}[pulse] = [ {vdd * before[name]:g} "
+                f"{vdd * after[name]:g} {START_NS}n {ramp_ns:.6g}n {ramp_ns:.6g}n 1u 2u ]")
+
+    def set_loads(self, load_pf: float):
+        for name in self.logic.outputs:
+            self.commands.append(f"alter cload_{self.node(name)} = {load_pf * 1e-12:.6e}")
+
+    def add_timing(self, key: str, event: Event, slew_ns: float, load_pf: float):
+        """One transient: delay and transition of every output that switches, and supply charge."""
+        logic, vdd = self.logic, self.corner.vdd
+        before, after = event.before(logic), event.after(logic)
+        ramp_ns = slew_ns / (SLEW_HIGH - SLEW_LOW)
+        expected = expected_transition_ns(self.corner, load_pf, self.scale_pf)
+        stop = START_NS + ramp_ns + WINDOW_TRANSITIONS * expected + WINDOW_FLOOR_NS
+        step = max(LEAST_STEP_PS, expected * 1000 / 5)
+        self.runs.append(Run(key, event, slew_ns, load_pf, stop, step))
+        self.set_state(before, after, ramp_ns)
+        self.set_loads(load_pf)
+        self.commands.append(f"tran {step / 10:.4g}p {stop:.6g}n 0 {step:.4g}p")
+
+        # measure each output that switches, from the switching input's half level
+        pin = self.node(event.pin)
+        edge = "rise" if event.rising else "fall"
+        echo = [f"T {key}"]
+        before_out, after_out = logic.out(before), logic.out(after)
+        for name in logic.outputs:
+            if before_out[name] == after_out[name]:
+                continue
+            out = self.node(name)
+            sense = "rise" if after_out[name] else "fall"
+            first, second = (SLEW_LOW, SLEW_HIGH) if after_out[name] else (SLEW_HIGH, SLEW_LOW)
+            # an output may waver while a slow input passes, so its last crossing counts
+            self.commands += [
+                f"meas tran d_{out} trig v({pin}) val={vdd / 2:g} {edge}=1 "
+                f"targ v({out}) val={vdd / 2:g} {sense}=last",
+                f"meas tran t_{out} trig v({out}) val={vdd * first:g} {sense}=last "
+                f"targ v({out}) val={vdd * second:g} {sense}=last"]
+            echo += [f"{name} $&d_{out} $&t_{out}"]
+        self.commands += [f"meas tran q_vpwr integ i(vvpwr) from=0 to={stop:.6g}n",
+                          f"meas tran q_vpb integ i(vvpb) from=0 to={stop:.6g}n"]
+        echo.append("supply $&q_vpwr $&q_vpb")
+        self.commands += ["echo \"" + " ".join(echo) + "\"", "destroy all"]
+
+    def add_leakage(self, key: str, state: dict[str, bool]):
+        self.set_state(state, state, 1e-3)
+        self.commands += ["op", f"let ivpwr = vvpwr#branch", f"let ivpb = vvpb#branch",
+                          f"echo \"L {key} $&ivpwr $&ivpb\""]
+
+    def add_capacitance(self, key: str, event: Event):
+        """Charge into one input over a full swing, its complement moving the other way."""
+        logic = self.logic
+        self.set_state(event.before(logic), event.after(logic), CAPACITANCE_RAMP_NS)
+        self.set_loads(0.0)
+        stop = START_NS + CAPACITANCE_RAMP_NS + 1.0
+        self.commands += [f"tran 1p {stop:.6g}n 0 5p",
+                          f"meas tran q_in integ i(vin_{self.node(event.pin)}) from=0 "
+                          f"to={stop:.6g}n",
+                          f"echo \"C {key} $&q_in\"", "destroy all"]
+
+    def text(self) -> str:
+        return "\n".join(self.lines + ["", ".control", "set num_threads=1", *self.commands,
+                                       ".endc", ".end"]) + "\n"
+
+
+RESULT = re.compile(r"^([TLC]) (\S+) (.*)$")
+
+
+def run_deck(deck: Deck, folder: Path) -> dict[str, list[str]]:
+    """Run a deck and return each run's printed fields; any error or failed measure stops it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck.text())
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise BuildError("ngspice is not on PATH")
+    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    output = result.stdout + result.stderr
+    (folder / "deck.log").write_text(output)
+
+    # name the run of a failed measure
+    printed: dict[str, list[str]] = {}
+    last = "the first run"
+    for line in output.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            printed[match.group(2)] = match.group(3).split()
+            last = match.group(2)
+            continue
+        if line.startswith("Circuit:"):
+            continue
+        if ERROR_LINE.search(line):
+            raise BuildError(f"{deck.logic.name} at {deck.corner.name}: ngspice, after {last}: "
+                             f"{line.strip()} ({folder / 'deck.log'})")
+    if result.returncode != 0:
+        raise BuildError(f"{deck.logic.name} at {deck.corner.name}: ngspice exited with "
+                         f"status {result.returncode} ({folder / 'deck.log'})")
+    return printed
+
+
+def number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise BuildError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BuildError(f"{where}: {text} is not a finite number")
+    return value
+
+
+# one cell at one corner
+
+@dataclass
+class Table:
+    """A 7 x 7 table: input transition (ns) by load (pF)."""
+
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    values: list[list[float]]
+
+    def at(self, slew: int, load: int) -> float:
+        return self.values[slew][load]
+
+
+@dataclass
+class Arc:
+    pin: str
+    output: str
+    positive: bool
+    cell_rise: Table
+    cell_fall: Table
+    rise_transition: Table
+    fall_transition: Table
+    rise_energy: Table  # pJ, internal energy of the event that raises the output
+    fall_energy: Table
+
+
+@dataclass
+class CellData:
+    name: str
+    corner: Corner
+    logic: Logic
+    arcs: list[Arc]
+    capacitance: dict[str, tuple[float, float]]  # pin -> (rise, fall) in pF
+    leakage: list[tuple[dict[str, bool], float]]  # state, nW
+
+
+def state_key(state: dict[str, bool], logic: Logic) -> str:
+    return "".join(str(int(state[name])) for name in logic.inputs)
+
+
+def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner,
+                      folder: str | Path, rules_path: str | Path | None = None) -> CellData:
+    schematic, netlist, folder = Path(schematic), Path(netlist), Path(folder)
+    circuit = read_netlist(schematic, load_rules(rules_path))
+    logic = cell_logic(circuit)
+    groups = timing_groups(logic)
+    scale = input_scale_pf(circuit)
+    loads = tuple(round(scale * step, 7) for step in LOAD_STEPS)
+    ports = ports_of(netlist)
+    if ports != circuit.port_names:
+        raise BuildError(f"{netlist}: ports {' '.join(ports)} differ from the schematic's "
+                         f"{' '.join(circuit.port_names)}")
+    deck = Deck(logic, netlist, ports, corner, scale)
+
+    # every event that some group needs, once, named by the primary input of its pair
+    events: dict[Event, str] = {}
+    for group in groups:
+        for side in group.sides:
+            for rises in (True, False):
+                event = canonical(group.event(side, rises), logic)
+                events.setdefault(event, f"e{len(events)}")
+    for event, name in events.items():
+        for slew_index, slew in enumerate(SLEWS_NS):
+            for load_index, load in enumerate(loads):
+                deck.add_timing(f"{name}_{slew_index}_{load_index}", event, slew, load)
+    for state in logic.legal():
+        deck.add_leakage(state_key(state, logic), state)
+    for pin in logic.inputs:
+        group = next((group for group in groups if group.pin == pin), None)
+        side = group.sides[0] if group else tuple(
+            (name, False) for name in logic.inputs
+            if name != pin and name != logic.complement.get(pin))
+        for rising in (True, False):
+            deck.add_capacitance(f"{pin}_{'rise' if rising else 'fall'}",
+                                 Event(pin, rising, side))
+
+    printed = run_deck(deck, folder)
+    where = f"{logic.name} at {corner.name}"
+
+    def fields(key: str) -> list[str]:
+        if key not in printed:
+            raise BuildError(f"{where}: run {key} printed no result ({folder / 'deck.log'})")
+        return printed[key]
+
+    # leakage of every legal state, in nW
+    leakage = []
+    power = {}
+    for state in logic.legal():
+        key = state_key(state, logic)
+        current = sum(number(value, f"{where}, leakage {key}") for value in fields(key))
+        power[key] = -current * corner.vdd * 1e9
+        leakage.append((state, power[key]))
+
+    # capacitance: charge over swing, in pF
+    capacitance = {}
+    for pin in logic.inputs:
+        rise, fall = (abs(number(fields(f"{pin}_{edge}")[0], f"{where}, {pin} {edge}"))
+                      / corner.vdd * 1e12 for edge in ("rise", "fall"))
+        capacitance[pin] = (rise, fall)
+
+    # timing runs: delay and transition of each output, internal energy of the event
+    def measured(event: Event, slew_index: int, load_index: int):
+        key = f"{events[canonical(event, logic)]}_{slew_index}_{load_index}"
+        values = fields(key)
+        label = f"{where}, {event.pin} {'rise' if event.rising else 'fall'} " \
+                f"{dict(event.side)}, point {slew_index},{load_index}"
+        outputs = {}
+        index = 0
+        while index < len(values) and values[index] != "supply":
+            outputs[values[index]] = (number(values[index + 1], label) * 1e9,
+                                      number(values[index + 2], label) * 1e9)
+            index += 3
+        if index + 2 >= len(values) + 0 and len(values) < index + 3:
+            raise BuildError(f"{label}: no supply charge in {' '.join(values)}")
+        charge = number(values[index + 1], label) + number(values[index + 2], label)
+        run = next(run for run in deck.runs if run.key == key)
+        slew, load = SLEWS_NS[slew_index], loads[load_index]
+        middle = START_NS + slew / (SLEW_HIGH - SLEW_LOW) / 2
+        before = power[state_key(event.before(logic), logic)] * 1e-9
+        after = power[state_key(event.after(logic), logic)] * 1e-9
+        leak = before * middle * 1e-9 + after * (run.stop_ns - middle) * 1e-9
+        rising = [name for name in outputs if logic.out(event.after(logic))[name]]
+        supply = -charge * corner.vdd
+        internal = supply - leak - len(rising) * load * 1e-12 * corner.vdd ** 2
+        # one event switching several outputs is shared among their tables
+        return outputs, internal / max(len(outputs), 1) * 1e12
+
+    arcs = []
+    for group in groups:
+        tables = {}
+        for rises in (True, False):
+            delay = [[0.0] * 7 for _ in range(7)]
+            transition = [[0.0] * 7 for _ in range(7)]
+            energy = [[0.0] * 7 for _ in range(7)]
+            for slew_index, load_index in product(range(7), range(7)):
+                # the slowest side state at each point
+                best = None
+                for side in group.sides:
+                    event = group.event(side, rises)
+                    outputs, internal = measured(event, slew_index, load_index)
+                    if group.output not in outputs:
+                        raise BuildError(f"{where}: {group.output} did not switch for "
+                                         f"{event.pin} from {dict(side)}")
+                    found = outputs[group.output]
+                    if best is None or found[0] > best[0]:
+                        best = (found[0], found[1], internal)
+                delay[slew_index][load_index] = best[0]
+                transition[slew_index][load_index] = best[1]
+                energy[slew_index][load_index] = best[2]
+            tables[rises] = (Table(SLEWS_NS, loads, delay), Table(SLEWS_NS, loads, transition),
+                             Table(SLEWS_NS, loads, energy))
+        arcs.append(Arc(group.pin, group.output, group.positive,
+                        tables[True][0], tables[False][0], tables[True][1], tables[False][1],
+                        tables[True][2], tables[False][2]))
+    return CellData(logic.name, corner, logic, arcs, capacitance, leakage)
+
+
+def ports_of(netlist: Path) -> list[str]:
+    if not netlist.is_file():
+        raise BuildError(f"{netlist}: extracted netlist not found; run signoff extract first")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[2:]
+    raise BuildError(f"{netlist}: no .subckt line")
+
+
+# the library
+
+def cell_kind(name: str) -> str:
+    toml = Path("cells") / f"{name}.toml"
+    if toml.is_file():
+        with open(toml, "rb") as handle:
+            return tomllib.load(handle).get("kind", "logic")
+    return "logic"
+
+
+def lef_area(name: str) -> float:
+    path = Path("lef") / f"{name}.lef"
+    if not path.is_file():
+        raise BuildError(f"{path}: no LEF, so the area of {name} is unknown")
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise BuildError(f"{path}: no SIZE line")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def functions_of(circuit: Circuit, logic: Logic) -> dict[str, str]:
+    """Liberty functions: the stage expression of a static cell, else the settled table over
+    the primary inputs."""
+    from .liberty import liberty_function
+    from .verilog import minimised, stage_functions
+
+    static = stage_functions(circuit)
+    result = {}
+    for output in logic.outputs:
+        if static is not None and output in static:
+            result[output] = liberty_function(static[output])
+            continue
+        names = logic.primary
+        ones = set()
+        for state in logic.legal():
+            if logic.out(state)[output]:
+                ones.add(sum(state[name] << (len(names) - 1 - index)
+                             for index, name in enumerate(names)))
+        result[output] = liberty_function(minimised(names, ones, set()))
+    return result
+
+
+def job(arguments):
+    name, corner, folder = arguments
+    return characterise_cell(Path("cells") / f"{name}.spice",
+                             Path(EXTRACTED.format(cell=name)), corner, folder)
+
+
+def characterise(cells: list[str], corners: list[Corner], out: str | Path = "build/liberty",
+                 workers: int | None = None, log=print) -> list[Path]:
+    """Characterise every cell at every corner and write one Liberty file a corner."""
+    from .liberty import CellView, library_text
+
+    out = Path(out)
+    logic_cells = [name for name in cells if cell_kind(name) != "tap"]
+    jobs = [(name, corner, Path(WORK) / name / corner.name)
+            for corner in corners for name in logic_cells]
+    workers = workers or os.cpu_count() or 1
+    log(f"characterise: {len(logic_cells)} cells at {len(corners)} corners, {workers} workers")
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(job, jobs))
+    found = {(data.name, data.corner.name): data for data in results}
+
+    written = []
+    rules = load_rules()
+    for corner in corners:
+        views = {}
+        for name in cells:
+            circuit = read_netlist(Path("cells") / f"{name}.spice", rules)
+            footprint = re.sub(r"_X\d+$", "", name)
+            data = found.get((name, corner.name))
+            functions = functions_of(circuit, data.logic) if data else {}
+            views[name] = CellView(lef_area(name), footprint, functions, data, cell_kind(name))
+        library = f"zk_{corner.name}"
+        path = out / f"{library}.lib"
+        from .cell import write_file
+        write_file(path, library_text(library, corner, views, "build/extracted"))
+        log(f"characterise: wrote {path}")
+        written.append(path)
+    return written

@@ -1,0 +1,326 @@
+"""Liberty writer and reader"""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cell import BuildError
+
+LIBRARY_PREFIX = "zk"
+TEMPLATE = "zk_7x7"
+
+
+def fixed(value: float) -> str:
+    if not math.isfinite(value):
+        raise BuildError(f"a Liberty value {value} is not finite")
+    text = f"{value:.6f}"
+    return "0.000000" if text == "-0.000000" else text
+
+
+def table_lines(name: str, table, indent: str, template: str = TEMPLATE) -> list[str]:
+    rows = table.values
+    if len(rows) != len(table.slews) or any(len(row) != len(table.loads) for row in rows):
+        raise BuildError(f"table {name} is not {len(table.slews)} x {len(table.loads)}")
+    lines = [f'{indent}{name} ("{template}") {{',
+             f'{indent}  index_1 ("{", ".join(fixed(value) for value in table.slews)}");',
+             f'{indent}  index_2 ("{", ".join(fixed(value) for value in table.loads)}");',
+             f"{indent}  values ( \\"]
+    for number, row in enumerate(rows):
+        end = ");" if number == len(rows) - 1 else ", \\"
+        lines.append(f'{indent}    "{", ".join(fixed(value) for value in row)}"{end}')
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def condition(state: dict[str, bool]) -> str:
+    return "&".join(name if value else f"!{name}" for name, value in state.items())
+
+
+def liberty_function(expression: str) -> str:
+    """A Verilog expression such as ~((A & B) | C) in Liberty's form, !((A&B) | C)."""
+    return expression.replace("~", "!").replace(" & ", "&")
+
+
+@dataclass
+class CellView:
+    """What the writer needs of a cell beside its characterisation."""
+
+    area: float
+    footprint: str
+    functions: dict[str, str]  # output -> Liberty function
+    data: object = None  # characterise.CellData, or None for a cell with no logic
+    kind: str = "logic"
+
+
+def library_text(name: str, corner, cells: dict[str, CellView], source: str) -> str:
+    lines = [f"/* {name}: written by zone-knit characterise from {source}.",
+             "   Delays are from 50 % of the input to 50 % of the output, transitions from",
+             "   20 % to 80 %, with a straight input ramp. Do not edit. */",
+             f'library ("{name}") {{',
+             '  technology ("cmos");', '  delay_model : "table_lookup";',
+             '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+             '  leakage_power_unit : "1nW";', '  pulling_resistance_unit : "1kohm";',
+             '  capacitive_load_unit (1.0, "pf");',
+             f"  nom_process : 1.0;", f"  nom_temperature : {corner.temp:g};",
+             f"  nom_voltage : {corner.vdd:g};",
+             "  input_threshold_pct_rise : 50.0;", "  input_threshold_pct_fall : 50.0;",
+             "  output_threshold_pct_rise : 50.0;", "  output_threshold_pct_fall : 50.0;",
+             "  slew_lower_threshold_pct_rise : 20.0;", "  slew_lower_threshold_pct_fall : 20.0;",
+             "  slew_upper_threshold_pct_rise : 80.0;", "  slew_upper_threshold_pct_fall : 80.0;",
+             "  slew_derate_from_library : 1.0;",
+             "  default_max_transition : 1.5;", "  default_fanout_load : 1.0;",
+             "  default_inout_pin_cap : 0.0;", "  default_input_pin_cap : 0.0;",
+             "  default_output_pin_cap : 0.0;", "  default_cell_leakage_power : 0.0;",
+             "  default_leakage_power_density : 0.0;",
+             f'  default_operating_conditions : "{corner.name}";',
+             f'  operating_conditions ("{corner.name}") {{',
+             f"    process : 1.0;", f"    temperature : {corner.temp:g};",
+             f"    voltage : {corner.vdd:g};", '    tree_type : "balanced_tree";', "  }",
+             f'  voltage_map ("VPWR", {corner.vdd:g});', '  voltage_map ("VGND", 0.0);',
+             f'  voltage_map ("VPB", {corner.vdd:g});', '  voltage_map ("VNB", 0.0);',
+             f'  lu_table_template ("{TEMPLATE}") {{',
+             '    variable_1 : "input_net_transition";',
+             '    variable_2 : "total_output_net_capacitance";',
+             '    index_1 ("1, 2, 3, 4, 5, 6, 7");', '    index_2 ("1, 2, 3, 4, 5, 6, 7");', "  }",
+             f'  power_lut_template ("{TEMPLATE}") {{',
+             '    variable_1 : "input_transition_time";',
+             '    variable_2 : "total_output_net_capacitance";',
+             '    index_1 ("1, 2, 3, 4, 5, 6, 7");', '    index_2 ("1, 2, 3, 4, 5, 6, 7");', "  }"]
+    for cell_name in sorted(cells):
+        lines += cell_lines(cell_name, cells[cell_name])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_lines(name: str, view: CellView) -> list[str]:
+    lines = [f'  cell ("{name}") {{', f"    area : {view.area:.4f};",
+             f'    cell_footprint : "{view.footprint}";']
+    data = view.data
+    if view.kind == "tap":
+        lines.append('    is_physical_only : true;')
+    if data is not None and data.leakage:
+        average = sum(value for _, value in data.leakage) / len(data.leakage)
+        lines.append(f"    cell_leakage_power : {fixed(average)};")
+        for state, value in data.leakage:
+            lines += ["    leakage_power () {", f'      when : "{condition(state)}";',
+                      f"      value : {fixed(value)};", "    }"]
+
+    # supplies
+    lines += ['    pg_pin ("VPWR") {', '      pg_type : "primary_power";',
+              '      voltage_name : "VPWR";']
+    if data is not None:
+        lines.append('      related_bias_pin : "VPB";')
+    lines += ["    }", '    pg_pin ("VGND") {', '      pg_type : "primary_ground";',
+              '      voltage_name : "VGND";']
+    if data is not None:
+        lines.append('      related_bias_pin : "VNB";')
+    lines.append("    }")
+    if data is not None:
+        lines += ['    pg_pin ("VPB") {', '      pg_type : "nwell";',
+                  '      physical_connection : "device_layer";', '      voltage_name : "VPB";',
+                  "    }", '    pg_pin ("VNB") {', '      pg_type : "pwell";',
+                  '      physical_connection : "device_layer";', '      voltage_name : "VNB";',
+                  "    }"]
+    if data is None:
+        lines.append("  }")
+        return lines
+
+    # inputs
+    for pin in data.logic.inputs:
+        rise, fall = data.capacitance[pin]
+        lines += [f'    pin ("{pin}") {{', '      direction : "input";',
+                  f"      capacitance : {fixed(max(rise, fall))};",
+                  f"      rise_capacitance : {fixed(rise)};",
+                  f"      fall_capacitance : {fixed(fall)};",
+                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
+                  "    }"]
+
+    # outputs, with a timing group for each related pin and sense
+    for output in data.logic.outputs:
+        lines += [f'    pin ("{output}") {{', '      direction : "output";',
+                  f'      function : "{view.functions[output]}";',
+                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+        arcs = [arc for arc in data.arcs if arc.output == output]
+        for arc in arcs:
+            lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
+                      f'        timing_sense : "{"positive_unate" if arc.positive else "negative_unate"}";',
+                      '        timing_type : "combinational";']
+            for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                lines += table_lines(table_name, getattr(arc, table_name), "        ")
+            lines.append("      }")
+        for pin in dict.fromkeys(arc.pin for arc in arcs):
+            # the larger energy of the pin's senses
+            rise = larger([arc.rise_energy for arc in arcs if arc.pin == pin])
+            fall = larger([arc.fall_energy for arc in arcs if arc.pin == pin])
+            lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+            lines += table_lines("rise_power", rise, "        ")
+            lines += table_lines("fall_power", fall, "        ")
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def larger(tables: list):
+    first = tables[0]
+    values = [[max(table.values[row][column] for table in tables)
+               for column in range(len(first.loads))] for row in range(len(first.slews))]
+    return type(first)(first.slews, first.loads, values)
+
+
+# reading back
+
+@dataclass
+class TimingGroup:
+    related_pin: str
+    sense: str
+    tables: dict[str, tuple[list[float], list[float], list[list[float]]]] = field(
+        default_factory=dict)
+
+
+@dataclass
+class LibertyCell:
+    name: str
+    pins: dict[str, dict] = field(default_factory=dict)
+    timing: dict[str, list[TimingGroup]] = field(default_factory=dict)
+
+
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
+
+
+def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
+    """The cells of a Liberty file with their pins and delay tables; a garbled file raises."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BuildError(f"{path}: cannot read ({error.strerror})") from None
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    tokens = TOKEN.findall(text)
+    position = 0
+
+    def take() -> str:
+        nonlocal position
+        if position >= len(tokens):
+            raise BuildError(f"{path}: ends inside a group")
+        position += 1
+        return tokens[position - 1]
+
+    def group() -> dict:
+        """A group body after its '{': attributes and subgroups, in order."""
+        items = []
+        while True:
+            name = take()
+            if name == "}":
+                return items
+            following = take()
+            if following == ":":
+                value = take()
+                end = take()
+                if end != ";":
+                    raise BuildError(f"{path}: expected ';' after {name} : {value}")
+                items.append((name, value.strip('"')))
+            elif following == "(":
+                arguments = []
+                token = take()
+                while token != ")":
+                    if token != ",":
+                        arguments.append(token.strip('"'))
+                    token = take()
+                after = take()
+                if after == "{":
+                    items.append((name, (arguments, group())))
+                elif after == ";":
+                    items.append((name, arguments))
+                else:
+                    raise BuildError(f"{path}: unexpected {after!r} after {name}(...)")
+            else:
+                raise BuildError(f"{path}: unexpected {following!r} after {name}")
+
+    if take() != "library" or take() != "(":
+        raise BuildError(f"{path}: does not begin with library (...)")
+    while take() != ")":
+        pass
+    if take() != "{":
+        raise BuildError(f"{path}: no '{{' after library (...)")
+    library = group()
+
+    cells = {}
+    for name, value in library:
+        if name != "cell":
+            continue
+        arguments, body = value
+        cell = LibertyCell(arguments[0])
+        for item_name, item in body:
+            if item_name != "pin":
+                continue
+            pin_name = item[0][0]
+            attributes = {key: val for key, val in item[1] if isinstance(val, str)}
+            cell.pins[pin_name] = attributes
+            for timing_name, timing in item[1]:
+                if timing_name != "timing":
+                    continue
+                entries = dict((key, val) for key, val in timing[1] if isinstance(val, str))
+                found = TimingGroup(entries.get("related_pin", ""), entries.get("timing_sense", ""))
+                for table_name, table in timing[1]:
+                    if isinstance(table, tuple):
+                        found.tables[table_name] = parse_table(path, cell.name, table[1])
+                cell.timing.setdefault(pin_name, []).append(found)
+        cells[cell.name] = cell
+    return cells
+
+
+def parse_table(path: Path, cell: str, body) -> tuple[list[float], list[float], list[list[float]]]:
+    entries = dict(body)
+
+    def numbers(text: str) -> list[float]:
+        try:
+            values = [float(part) for part in text.split(",")]
+        except ValueError:
+            raise BuildError(f"{path}: {cell}: a table holds {text!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BuildError(f"{path}: {cell}: a table holds a value that is not finite")
+        return values
+
+    index_1 = numbers(entries["index_1"][0])
+    index_2 = numbers(entries["index_2"][0])
+    rows = [numbers(row) for row in entries["values"]]
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise BuildError(f"{path}: {cell}: a table's values do not fit its indices")
+    return index_1, index_2, rows
+
+
+# the Verilog delays, from one point of the typical Liberty
+SPECIFY_LIBERTY = "liberty/zk_tt_025C_1v80.lib"
+SPECIFY_SLEW = 2  # index_1: the transition nearest an FO4 edge
+SPECIFY_LOAD = 3  # index_2: the load of four inputs
+
+
+def specify_delays(cell: str, path: str | Path = SPECIFY_LIBERTY
+                   ) -> tuple[dict[tuple[str, str], tuple[float, float]], str]:
+    """Each input-to-output delay of a cell at the stated point, rise and fall, the larger
+    of its timing groups; empty where the Liberty or the cell is not there yet."""
+    path = Path(path)
+    if not path.is_file():
+        return {}, ""
+    cells = read_liberty(path)
+    if cell not in cells:
+        return {}, ""
+    delays: dict[tuple[str, str], tuple[float, float]] = {}
+    point = None
+    for output, groups in cells[cell].timing.items():
+        for group in groups:
+            rise = group.tables["cell_rise"]
+            fall = group.tables["cell_fall"]
+            point = (rise[0][SPECIFY_SLEW], rise[1][SPECIFY_LOAD])
+            key = (group.related_pin, output)
+            old = delays.get(key, (0.0, 0.0))
+            delays[key] = (max(old[0], rise[2][SPECIFY_SLEW][SPECIFY_LOAD]),
+                           max(old[1], fall[2][SPECIFY_SLEW][SPECIFY_LOAD]))
+    note = (f"delays in ns from {path.name} at input transition {point[0]:g} ns and load "
+            f"{point[1]:g} pF (index_1[{SPECIFY_SLEW}], index_2[{SPECIFY_LOAD}])"
+            if point else "")
+    return delays, note
