@@ -98,6 +98,11 @@ Second review
      - wrong result
      - Rule for the characteriser: the internal energy of an event that switches both outputs is split between the Y and Y_N tables so that the two sum to the event's energy, and one event's summed Liberty energy plus load energy is compared with a separate supply-energy simulation. Not built yet.
      - Step 4; ``plan:liberty:dcvsl_energy_split``.
+   * - 16
+     - C-only extraction hides the cells' li1 and poly resistance, about 10 % of INV_X1's FO4 delay.
+     - wrong result
+     - ``signoff/zone_knit.toml`` extracts every cell with devices with parasitics = "rc" (TAP keeps "c"), and ``zone-knit characterise`` simulates that netlist, ``build/extracted/NAME.spice`` from ``signoff extract``.
+     - ``signoff run signoff/zone_knit.toml`` arcs: every delay and slew table of INV_X1, NAND2_X1, AOI21_X1 and DCVSL_XOR2 at both corners agrees with signoff's own runs on the RC netlist (234 items).
    * - 17
      - A draw that lowered licon.9 in the table to 0.09 um moved the pad licon under psdm, and ``make drc-extra`` passed because it read its limit from the same table. nsd.5b cut to 0.10 um moved TAP's n tap, and no deck fired.
      - wrong result

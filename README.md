@@ -23,6 +23,7 @@ The other commands need the tools of the flow:
 | `make test-tools` (the tests that run ngspice or KLayout) | ngspice and KLayout |
 | `make ratio` | ngspice and the SKY130 PDK under `$PDK_ROOT` |
 | `make drc-extra`, `make drc-extra-gates` | KLayout |
+| `make liberty`, `make views` | ngspice, Magic, Netgen, the PDK and the `signoff` command |
 | `make signoff`, `make signoff-gates` | ngspice, KLayout, Magic, Netgen, the PDK and the `signoff` command |
 
 The project does not ship `signoff`; it is a tool that the machine must provide.
@@ -82,6 +83,23 @@ Every input comes with its complement, written X_N. The `true` tree pulls the in
 
 `make bench` rewrites `benches/dcvsl_margin.sp` from the DCVSL cells' descriptions. For each path of each tree, it starts from a state in which the other tree holds the outputs, turns the path on with the path's inputs at a lowered high level, and finds the lowest level that still overturns the load. The figure, the highest such level as a share of vdd, is bounded by the specification at 0.75 at every corner. `reports/dcvsl.md` shows it against the load width.
 
+## Characterisation
+
+`make liberty` extracts every cell with `signoff extract` (with wire and poly resistance, parasitics = "rc"; TAP keeps capacitance only) and runs `zone-knit characterise`, which writes `build/liberty/zk_tt_025C_1v80.lib` and `build/liberty/zk_ss_100C_1v60.lib`. `make views` copies them to `liberty/`, where the sign-off reads them, and rebuilds the Verilog from the typical one.
+
+| Item | Value |
+|---|---|
+| Corners | tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C) |
+| Tables | 7 x 7: input transition from 10 ps to 1.5 ns, geometric, by load from 0.5 to 32 times the cell's widest input, geometric |
+| Thresholds | delay from 50 % to 50 %, transition from 20 % to 80 %, a straight input ramp |
+| Side states | each table point holds the slowest side state of its timing group; a pin whose output follows it in some states and opposes it in others gets a timing group for each sense |
+| Energy | internal energy from the supplies, less leakage and the C vdd² of an output that rises; an event that switches two outputs shares it between them |
+| Leakage | every input state, or every legal one of a DCVSL cell |
+
+One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient is sized to its own table point, with a largest step of 4 ps or a fifth of the expected output transition, whichever is larger. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
+
+The Verilog models carry a specify block whose delays are read from the tt Liberty at one table point, the input transition nearest an FO4 edge (index 3 of 7) and the load of four inputs (index 4 of 7), so the Verilog holds no number of its own.
+
 ## Commands
 
 A single netlist can be built with `zone-knit build my_gate.spice`, which writes `build/gds/`, `build/lef/` and `build/verilog/`. `--out DIR` writes them under another folder, and `--rules FILE` names another rule table (by default `rules/sky130.rules` in the working folder, else the one beside the package). Every netlist named is tried; the command exits with status 1 if any failed, and a cell that fails leaves none of its views behind. `zone-knit template` prints the row template and the finger budgets derived from the rule table.
@@ -91,9 +109,10 @@ A single netlist can be built with `zone-knit build my_gate.spice`, which writes
 | `make` or `make cells` | draws every cell of `signoff/cells.toml` into `build/` |
 | `make test` | runs the tests that need only Python |
 | `make test-tools` | runs the tests that run ngspice or KLayout |
-| `make views` | copies the rebuilt LEF and Verilog over the committed `lef/` and `verilog/` |
+| `make views` | copies the rebuilt Liberty, LEF and Verilog over the committed `liberty/`, `lef/` and `verilog/` |
 | `make schematics` | rewrites `cells/NAME.spice` from `cells/NAME.toml` and the committed P/N ratio |
 | `make bench` | rewrites `benches/dcvsl_margin.sp` from the DCVSL cells' descriptions |
+| `make liberty` | extracts the cells and characterises them into `build/liberty/` |
 | `make ratio` | measures the P/N ratio again in ngspice at tt and rewrites `cells/sizing.toml` |
 | `make drc-extra` | runs `rules/extra.drc`, the project's KLayout script for rules that the kit's decks do not code |
 | `make drc-extra-gates` | runs the same script on the unseen-gate set in `build/gates/` |
