@@ -96,8 +96,8 @@ Second review
    * - 1
      - One DCVSL switching event toggles Y and Y_N together, so a power tool adds the internal energy of both arcs and reports twice the supply energy.
      - wrong result
-     - Rule for the characteriser: the internal energy of an event that switches both outputs is split between the Y and Y_N tables so that the two sum to the event's energy, and one event's summed Liberty energy plus load energy is compared with a separate supply-energy simulation. Not built yet.
-     - Step 4; ``plan:liberty:dcvsl_energy_split``.
+     - ``zone_knit.characterise`` shares the internal energy of an event that switches both outputs evenly between the Y and Y_N tables, so that the two sum to the event once.
+     - ``tests/test_characterise.py``: for DCVSL_XOR2 at tt (A rising with A_N falling, B = 0, at the FO4 point), the two shares plus the load and leakage energy come to 73.4 fJ against 73.3 fJ from a separate supply-energy run, and counting the event twice (114.2 fJ) fails the comparison.
    * - 16
      - C-only extraction hides the cells' li1 and poly resistance, about 10 % of INV_X1's FO4 delay.
      - wrong result

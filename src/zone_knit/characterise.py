@@ -37,7 +37,7 @@ GATE_FF_PER_UM = 1.5
 UNIT_TAU_PS = {"tt": 8.0, "ss": 16.0, "ff": 5.0, "sf": 12.0, "fs": 12.0}
 START_NS = 0.05
 LEAST_STEP_PS = 4.0
-WINDOW_TRANSITIONS = 12
+WINDOW_TRANSITIONS = 6
 WINDOW_FLOOR_NS = 0.5
 CAPACITANCE_RAMP_NS = 0.2
 
@@ -276,6 +276,7 @@ class Deck:
         stop = START_NS + ramp_ns + WINDOW_TRANSITIONS * expected + WINDOW_FLOOR_NS
         step = max(LEAST_STEP_PS, expected * 1000 / 5)
         self.runs.append(Run(key, event, slew_ns, load_pf, stop, step))
+        self.commands.append(f"echo \"R {key}\"")
         self.set_state(before, after, ramp_ns)
         self.set_loads(load_pf)
         self.commands.append(f"tran {step / 10:.4g}p {stop:.6g}n 0 {step:.4g}p")
@@ -304,6 +305,7 @@ class Deck:
         self.commands += ["echo \"" + " ".join(echo) + "\"", "destroy all"]
 
     def add_leakage(self, key: str, state: dict[str, bool]):
+        self.commands.append(f"echo \"R {key}\"")
         self.set_state(state, state, 1e-3)
         self.commands += ["op", f"let ivpwr = vvpwr#branch", f"let ivpb = vvpb#branch",
                           f"echo \"L {key} $&ivpwr $&ivpb\""]
@@ -311,6 +313,7 @@ class Deck:
     def add_capacitance(self, key: str, event: Event):
         """Charge into one input over a full swing, its complement moving the other way."""
         logic = self.logic
+        self.commands.append(f"echo \"R {key}\"")
         self.set_state(event.before(logic), event.after(logic), CAPACITANCE_RAMP_NS)
         self.set_loads(0.0)
         stop = START_NS + CAPACITANCE_RAMP_NS + 1.0
@@ -320,43 +323,54 @@ class Deck:
                           f"echo \"C {key} $&q_in\"", "destroy all"]
 
     def text(self) -> str:
-        return "\n".join(self.lines + ["", ".control", "set num_threads=1", *self.commands,
-                                       ".endc", ".end"]) + "\n"
+        # noinit keeps each transient from printing its starting solution
+        return "\n".join(self.lines + ["", ".option noinit", ".control", "set num_threads=1",
+                                       *self.commands, ".endc", ".end"]) + "\n"
 
 
 RESULT = re.compile(r"^([TLC]) (\S+) (.*)$")
+STARTED = re.compile(r"^R (\S+)$")
 
 
 def run_deck(deck: Deck, folder: Path) -> dict[str, list[str]]:
-    """Run a deck and return each run's printed fields; any error or failed measure stops it."""
+    """Run a deck and return each run's printed fields; any error or failed measure stops it,
+    naming the run in which it happened."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck.text())
     (folder / ".spiceinit").write_text(SPICEINIT)
     executable = shutil.which("ngspice")
     if executable is None:
         raise BuildError("ngspice is not on PATH")
-    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = result.stdout + result.stderr
-    (folder / "deck.log").write_text(output)
+    log = folder / "deck.log"
+    log.unlink(missing_ok=True)
 
-    # name the run of a failed measure
+    # -o writes both streams to the log in the order they happen
+    result = subprocess.run([executable, "-b", "-o", log.name, "deck.sp"], cwd=folder,
+                            capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    where = f"{deck.logic.name} at {deck.corner.name}"
+    if not log.is_file():
+        raise BuildError(f"{where}: ngspice wrote no log ({result.stderr.strip()[:200]})")
+    output = log.read_text(errors="replace") + result.stdout + result.stderr
+
     printed: dict[str, list[str]] = {}
-    last = "the first run"
+    current = "the set-up"
     for line in output.splitlines():
-        match = RESULT.match(line.strip())
+        text = line.strip()
+        started = STARTED.match(text)
+        if started:
+            current = f"run {started.group(1)}"
+            continue
+        match = RESULT.match(text)
         if match:
             printed[match.group(2)] = match.group(3).split()
-            last = match.group(2)
             continue
         if line.startswith("Circuit:"):
             continue
         if ERROR_LINE.search(line):
-            raise BuildError(f"{deck.logic.name} at {deck.corner.name}: ngspice, after {last}: "
-                             f"{line.strip()} ({folder / 'deck.log'})")
+            raise BuildError(f"{where}: ngspice, in {current}: {text} ({log})")
     if result.returncode != 0:
-        raise BuildError(f"{deck.logic.name} at {deck.corner.name}: ngspice exited with "
-                         f"status {result.returncode} ({folder / 'deck.log'})")
+        raise BuildError(f"{where}: ngspice exited with status {result.returncode} ({log})")
     return printed
 
 
@@ -483,8 +497,8 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
             outputs[values[index]] = (number(values[index + 1], label) * 1e9,
                                       number(values[index + 2], label) * 1e9)
             index += 3
-        if index + 2 >= len(values) + 0 and len(values) < index + 3:
-            raise BuildError(f"{label}: no supply charge in {' '.join(values)}")
+        if len(values) != index + 3:
+            raise BuildError(f"{label}: expected the supply charges in {' '.join(values)}")
         charge = number(values[index + 1], label) + number(values[index + 2], label)
         run = next(run for run in deck.runs if run.key == key)
         slew, load = SLEWS_NS[slew_index], loads[load_index]

@@ -13,17 +13,22 @@ LIBRARY_PREFIX = "zk"
 TEMPLATE = "zk_7x7"
 
 
-def fixed(value: float) -> str:
+def fixed(value: float, where: str = "a Liberty value") -> str:
     if not math.isfinite(value):
-        raise BuildError(f"a Liberty value {value} is not finite")
+        raise BuildError(f"{where}: {value} is not finite")
     text = f"{value:.6f}"
     return "0.000000" if text == "-0.000000" else text
 
 
-def table_lines(name: str, table, indent: str, template: str = TEMPLATE) -> list[str]:
+def table_lines(name: str, table, indent: str, template: str = TEMPLATE,
+                where: str = "") -> list[str]:
     rows = table.values
+    label = f"{where} {name}".strip()
     if len(rows) != len(table.slews) or any(len(row) != len(table.loads) for row in rows):
-        raise BuildError(f"table {name} is not {len(table.slews)} x {len(table.loads)}")
+        raise BuildError(f"{label}: the table is not {len(table.slews)} x {len(table.loads)}")
+    for row in rows:
+        for value in row:
+            fixed(value, label)
     lines = [f'{indent}{name} ("{template}") {{',
              f'{indent}  index_1 ("{", ".join(fixed(value) for value in table.slews)}");',
              f'{indent}  index_2 ("{", ".join(fixed(value) for value in table.loads)}");',
@@ -149,15 +154,16 @@ def cell_lines(name: str, view: CellView) -> list[str]:
                       f'        timing_sense : "{"positive_unate" if arc.positive else "negative_unate"}";',
                       '        timing_type : "combinational";']
             for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                lines += table_lines(table_name, getattr(arc, table_name), "        ")
+                lines += table_lines(table_name, getattr(arc, table_name), "        ",
+                                     where=f"{name} {arc.pin} to {output}")
             lines.append("      }")
         for pin in dict.fromkeys(arc.pin for arc in arcs):
             # the larger energy of the pin's senses
             rise = larger([arc.rise_energy for arc in arcs if arc.pin == pin])
             fall = larger([arc.fall_energy for arc in arcs if arc.pin == pin])
             lines += ["      internal_power () {", f'        related_pin : "{pin}";']
-            lines += table_lines("rise_power", rise, "        ")
-            lines += table_lines("fall_power", fall, "        ")
+            lines += table_lines("rise_power", rise, "        ", where=f"{name} {pin} to {output}")
+            lines += table_lines("fall_power", fall, "        ", where=f"{name} {pin} to {output}")
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -247,6 +253,8 @@ def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
     if take() != "{":
         raise BuildError(f"{path}: no '{{' after library (...)")
     library = group()
+    if position != len(tokens):
+        raise BuildError(f"{path}: text after the library's closing brace")
 
     cells = {}
     for name, value in library:
@@ -285,6 +293,10 @@ def parse_table(path: Path, cell: str, body) -> tuple[list[float], list[float], 
             raise BuildError(f"{path}: {cell}: a table holds a value that is not finite")
         return values
 
+    missing = [key for key in ("index_1", "index_2", "values") if key not in entries]
+    if missing:
+        raise BuildError(f"{path}: {cell}: a table has no {', '.join(missing)}; only two-index "
+                         f"tables are read")
     index_1 = numbers(entries["index_1"][0])
     index_2 = numbers(entries["index_2"][0])
     rows = [numbers(row) for row in entries["values"]]

@@ -1,0 +1,398 @@
+"""Characterisation runs and tables"""
+
+import shutil
+import subprocess
+from contextlib import contextmanager
+from pathlib import Path
+
+import pytest
+
+from zone_knit import characterise
+from zone_knit.build import build_cell
+from zone_knit.cell import BuildError
+from zone_knit.characterise import (FO4_LOAD, FO4_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS,
+                                    START_NS, Deck, Event, Group, Logic, characterise_cell,
+                                    load_corners, number, run_deck,
+                                    timing_groups)
+from zone_knit.spice import corner_lines, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+RULES = ROOT / "rules" / "sky130.rules"
+CASES = ROOT / "tests" / "cases" / "characterise"
+CORNERS = {corner.name: corner
+           for corner in load_corners(ROOT / "signoff" / "zone_knit.limits.toml")}
+TYPICAL = CORNERS["tt_025C_1v80"]
+EXTRACTED_CELLS = ("INV_X1", "AOI21_X1", "DCVSL_XOR2")
+INVERTING = {(False,): {"Y": True}, (True,): {"Y": False}}
+PORTS = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
+
+# fast entry against a fine step: the step, and the agreement in ps or as a share
+FINE_STEP_PS = 0.1
+FAST_AGREEMENT_PS = 1.0
+FAST_AGREEMENT_SHARE = 0.02
+# energy of one DCVSL event against its own supply simulation
+ENERGY_STEP_PS = 1.0
+ENERGY_AGREEMENT = 0.10
+ENERGY_POINT = (FO4_SLEW, FO4_LOAD)
+# read the settled outputs just before the window ends, where a find at the last point fails
+SETTLED_BEFORE_NS = 0.01
+
+
+def small_deck(netlist: Path, name: str, kind=Deck) -> Deck:
+    """A deck of a one-input inverting cell at tt."""
+    return kind(Logic(name, ["A"], ["Y"], {}, INVERTING), netlist, PORTS, TYPICAL, 0.001)
+
+
+def failure(action) -> str:
+    with pytest.raises(BuildError) as error:
+        action()
+    print(f"  raised: {error.value}")
+    return str(error.value)
+
+
+# numbers printed by ngspice
+
+@pytest.mark.parametrize("text", ["nan", "NaN", "inf", "-inf", "abc", "1.2.3", ""])
+def test_a_garbled_or_infinite_number_raises(text):
+    print(f"reading {text!r}")
+    message = failure(lambda: number(text, "INV_X1 at tt_025C_1v80, run e0_0_0"))
+    assert "run e0_0_0" in message
+
+
+def test_a_finite_number_is_read():
+    print("reading 2.25107E-11")
+    assert number("2.25107E-11", "here") == 2.25107e-11
+
+
+# run_deck on decks around small netlists
+
+@pytest.mark.tools
+def test_a_failed_measure_names_its_run(tmp_path):
+    # the output of HALF_INV falls in the first and third runs and cannot rise in the second
+    deck = small_deck(CASES / "half_inverter.spice", "HALF_INV")
+    deck.add_timing("e0_0_0", Event("A", True, ()), SLEWS_NS[0], 0.002)
+    deck.add_timing("e1_0_0", Event("A", False, ()), SLEWS_NS[0], 0.002)
+    deck.add_timing("e0_1_0", Event("A", True, ()), SLEWS_NS[1], 0.002)
+    print("running HALF_INV: three runs, the second of which cannot rise")
+    message = failure(lambda: run_deck(deck, tmp_path))
+    assert "failed" in message
+    assert "e1_0_0" in message, "the message must name the run whose measure failed"
+
+
+@pytest.mark.tools
+def test_an_error_line_stops_the_deck(tmp_path):
+    deck = small_deck(CASES / "missing_model.spice", "MISSING_MODEL")
+    deck.add_timing("e0_0_0", Event("A", True, ()), SLEWS_NS[0], 0.002)
+    print("running MISSING_MODEL, whose pull-down has no model")
+    message = failure(lambda: run_deck(deck, tmp_path))
+    assert "unknown subckt" in message
+    assert "no_such_device" in message
+
+
+class DeckWithBadLine(Deck):
+    """A deck in which one run evaluates a vector that does not exist."""
+
+    broken = "e1_0_0"
+
+    def add_timing(self, key, event, slew_ns, load_pf):
+        super().add_timing(key, event, slew_ns, load_pf)
+        if key == self.broken:
+            # put it before the run's echo, so that the run still prints its fields
+            self.commands.insert(len(self.commands) - 2, "let broken = no_such_vector")
+
+
+@pytest.mark.tools
+def test_an_error_line_names_its_run(tmp_path):
+    deck = small_deck(ROOT / "cells" / "INV_X1.spice", "INV_X1", DeckWithBadLine)
+    for key, event, slew in (("e0_0_0", Event("A", True, ()), SLEWS_NS[0]),
+                             ("e1_0_0", Event("A", False, ()), SLEWS_NS[0]),
+                             ("e0_1_0", Event("A", True, ()), SLEWS_NS[1]),
+                             ("e1_1_0", Event("A", False, ()), SLEWS_NS[1])):
+        deck.add_timing(key, event, slew, 0.002)
+    print("running INV_X1 with an error line in run e1_0_0 of four")
+    message = failure(lambda: run_deck(deck, tmp_path))
+    assert "no_such_vector" in message
+    assert "e1_0_0" in message, "the message must name the run that printed the error"
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("change", ["dropped", "nan"])
+def test_a_missing_or_garbled_result_raises(tmp_path, monkeypatch, change):
+    # run the real deck of INV_X1 on its schematic, then spoil one run's result
+    def spoiled(deck, folder):
+        printed = run_deck(deck, folder)
+        assert "e0_3_3" in printed
+        if change == "dropped":
+            del printed["e0_3_3"]
+        else:
+            printed["e0_3_3"][1] = "nan"
+        print(f"  result of e0_3_3 {change}")
+        return printed
+
+    monkeypatch.setattr(characterise, "run_deck", spoiled)
+    print(f"characterising INV_X1 on its schematic with the result of one run {change}")
+    message = failure(lambda: characterise_cell(ROOT / "cells" / "INV_X1.spice",
+                                                ROOT / "cells" / "INV_X1.spice", TYPICAL,
+                                                tmp_path, RULES))
+    if change == "dropped":
+        assert "run e0_3_3 printed no result" in message
+    else:
+        assert "point 3,3" in message and "not a finite number" in message
+
+
+# the library cells, drawn and extracted
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """Extracted netlists of the cells that these tests characterise, from a copy of the
+    project."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        pytest.fail("signoff is not on PATH, so the cells cannot be extracted")
+    project = tmp_path_factory.mktemp("project")
+    shutil.copytree(ROOT / "signoff", project / "signoff")
+    (project / "cells").mkdir()
+    for name in EXTRACTED_CELLS:
+        shutil.copy(ROOT / "cells" / f"{name}.spice", project / "cells")
+
+    # draw and extract
+    for name in EXTRACTED_CELLS:
+        print(f"drawing {name}")
+        build_cell(ROOT / "cells" / f"{name}.spice", project / "build", RULES,
+                   log=lambda text: None)
+    print(f"extracting {', '.join(EXTRACTED_CELLS)} with signoff")
+    subprocess.run([signoff, "extract", "signoff/zone_knit.toml", *EXTRACTED_CELLS],
+                   cwd=project, check=True)
+    netlists = {name: project / "build" / "extracted" / f"{name}.spice"
+                for name in EXTRACTED_CELLS}
+    for netlist in netlists.values():
+        assert netlist.is_file()
+    return netlists
+
+
+@contextmanager
+def watched():
+    """Keep the deck and the printed results of each characterisation run inside."""
+    seen = []
+
+    def keeping(deck, folder):
+        printed = run_deck(deck, folder)
+        seen.append((deck, printed))
+        return printed
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "run_deck", keeping)
+        yield seen, patch
+
+
+def characterised(extracted, name, corner, folder, groups=None):
+    with watched() as (seen, patch):
+        if groups:
+            patch.setattr(characterise, "timing_groups", groups)
+        print(f"characterising {name} at {corner.name}")
+        data = characterise_cell(ROOT / "cells" / f"{name}.spice", extracted[name], corner,
+                                 folder, RULES)
+    (deck, printed), = seen
+    return data, deck, printed
+
+
+def run_of(deck, event, slew_index, load_index):
+    found = [run for run in deck.runs if run.event == event
+             and run.key.endswith(f"_{slew_index}_{load_index}")]
+    assert len(found) == 1, f"{event} at {slew_index},{load_index}: {len(found)} runs"
+    return found[0]
+
+
+def ports_of(netlist: Path) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[2:]
+    raise AssertionError(f"{netlist}: no .subckt line")
+
+
+# slowest side state
+
+def reversed_groups(logic):
+    return [Group(group.pin, group.output, group.positive, group.sides[::-1])
+            for group in timing_groups(logic)]
+
+
+def b_sides(deck) -> list:
+    """The side states of B's events, in the order of the deck."""
+    return [run.event.side for run in deck.runs if run.event and run.event.pin == "B"
+            and run.event.rising and run.key.endswith("_0_0")]
+
+
+@pytest.mark.tools
+def test_the_slowest_side_state_is_kept_in_either_order(extracted, tmp_path):
+    forward = characterised(extracted, "AOI21_X1", TYPICAL, tmp_path / "forward")
+    backward = characterised(extracted, "AOI21_X1", TYPICAL, tmp_path / "backward",
+                             groups=reversed_groups)
+
+    assert len(b_sides(forward[1])) == 3
+    assert b_sides(backward[1]) == b_sides(forward[1])[::-1]
+
+    for label, (data, deck, printed) in (("forward", forward), ("backward", backward)):
+        arc, = [arc for arc in data.arcs if arc.pin == "B"]
+        sides = b_sides(deck)
+        print(f"{label}: B arc over the side states "
+              + ", ".join(" ".join(f"{name}={int(value)}" for name, value in side)
+                          for side in sides))
+
+        # B rising lowers Y (cell_fall), B falling raises it (cell_rise)
+        for rising, delay_table, transition_table in ((True, arc.cell_fall, arc.fall_transition),
+                                                      (False, arc.cell_rise, arc.rise_transition)):
+            for slew_index in range(7):
+                for load_index in range(7):
+                    own = []
+                    for side in sides:
+                        run = run_of(deck, Event("B", rising, side), slew_index, load_index)
+                        fields = printed[run.key]
+                        assert fields[0] == "Y"
+                        own.append((float(fields[1]) * 1e9, float(fields[2]) * 1e9))
+                    kept = delay_table.at(slew_index, load_index)
+                    delays = [delay for delay, _ in own]
+                    if (slew_index, load_index) in ((0, 0), (3, 3), (6, 6)):
+                        print(f"  B {'rise' if rising else 'fall'} at {slew_index},{load_index}: "
+                              + ", ".join(f"{delay * 1000:.2f}" for delay in delays)
+                              + f" ps, kept {kept * 1000:.2f} ps")
+                    assert max(delays) - min(delays) > 1e-4, "side states give equal delays"
+                    assert all(kept >= delay for delay in delays)
+                    assert kept == pytest.approx(max(delays), rel=1e-9)
+                    slowest = delays.index(max(delays))
+                    assert transition_table.at(slew_index, load_index) == pytest.approx(
+                        own[slowest][1], rel=1e-9)
+
+    # require the same tables whichever side state comes first
+    print("comparing the tables of both orders")
+    for first, second in zip(forward[0].arcs, backward[0].arcs):
+        assert (first.pin, first.output, first.positive) == (second.pin, second.output,
+                                                            second.positive)
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                      "rise_energy", "fall_energy"):
+            assert getattr(first, table).values == getattr(second, table).values, \
+                f"{first.pin} -> {first.output} {table} depends on the order of the side states"
+
+
+# the fastest entry against a fine step
+
+def inverter_edge_deck(netlist: Path, slew_ns: float, load_pf: float, stop_ns: float) -> str:
+    """INV_X1 with its input falling once, run at a fine largest step."""
+    vdd = TYPICAL.vdd
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
+    nodes = {"A": "a", "Y": "y", "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    return "\n".join([
+        f"* INV_X1 fastest entry at a {FINE_STEP_PS} ps largest step",
+        *corner_lines(TYPICAL.process),
+        f".temp {TYPICAL.temp:g}",
+        f'.include "{netlist}"',
+        f"vsupply vpwr 0 {vdd:g}",
+        f"vin a 0 pulse({vdd:g} 0 {START_NS}n {ramp:.6g}n {ramp:.6g}n 1u 2u)",
+        f"cload y 0 {load_pf * 1e-12:.6e}",
+        f"xdut {' '.join(nodes[port] for port in ports_of(netlist))} INV_X1",
+        f".tran {FINE_STEP_PS / 10:g}p {stop_ns:.6g}n 0 {FINE_STEP_PS:g}p",
+        f".meas tran delay trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} rise=1",
+        f".meas tran transition trig v(y) val={vdd * SLEW_LOW:g} rise=1 "
+        f"targ v(y) val={vdd * SLEW_HIGH:g} rise=1",
+        ".end"]) + "\n"
+
+
+def agrees(table_ps: float, fine_ps: float) -> bool:
+    difference = abs(table_ps - fine_ps)
+    return difference <= FAST_AGREEMENT_PS or difference <= FAST_AGREEMENT_SHARE * fine_ps
+
+
+@pytest.mark.tools
+def test_the_fastest_entry_agrees_with_a_fine_step(extracted, tmp_path):
+    data, deck, _ = characterised(extracted, "INV_X1", TYPICAL, tmp_path / "table")
+    arc, = data.arcs
+    run = run_of(deck, Event("A", False, ()), 0, 0)
+    print(f"table run {run.key}: slew {run.slew_ns} ns, load {run.load_pf} pF, "
+          f"largest step {run.step_ps:g} ps, stop {run.stop_ns:.6g} ns")
+
+    deck_text = inverter_edge_deck(extracted["INV_X1"], run.slew_ns, run.load_pf, run.stop_ns)
+    fine = run_ngspice(deck_text, tmp_path / "fine")
+    for name, table_ns, fine_s in (("cell_rise", arc.cell_rise.at(0, 0), fine["delay"]),
+                                   ("rise_transition", arc.rise_transition.at(0, 0),
+                                    fine["transition"])):
+        table_ps, fine_ps = table_ns * 1000, fine_s * 1e12
+        print(f"  {name} at 0,0: table {table_ps:.3f} ps, {FINE_STEP_PS} ps step "
+              f"{fine_ps:.3f} ps, difference {table_ps - fine_ps:+.3f} ps "
+              f"({(table_ps - fine_ps) / fine_ps:+.2%})")
+        assert agrees(table_ps, fine_ps), f"{name} at 0,0 is off by more than " \
+            f"{FAST_AGREEMENT_PS} ps and {FAST_AGREEMENT_SHARE:.0%}"
+
+
+# DCVSL energy split
+
+def xor_event_deck(netlist: Path, slew_ns: float, load_pf: float, stop_ns: float) -> str:
+    """DCVSL_XOR2 with A rising and A_N falling at B = 0, one supply for VPWR and VPB."""
+    vdd = TYPICAL.vdd
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
+    nodes = {"A": "a", "A_N": "a_n", "B": "b", "B_N": "b_n", "Y": "y", "Y_N": "y_n",
+             "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    return "\n".join([
+        "* DCVSL_XOR2 supply energy of A rising at B = 0",
+        *corner_lines(TYPICAL.process),
+        f".temp {TYPICAL.temp:g}",
+        f'.include "{netlist}"',
+        f"vsupply vpwr 0 {vdd:g}",
+        f"va a 0 pulse(0 {vdd:g} {START_NS}n {ramp:.6g}n {ramp:.6g}n 1u 2u)",
+        f"va_n a_n 0 pulse({vdd:g} 0 {START_NS}n {ramp:.6g}n {ramp:.6g}n 1u 2u)",
+        "vb b 0 0",
+        f"vb_n b_n 0 {vdd:g}",
+        f"cy y 0 {load_pf * 1e-12:.6e}",
+        f"cy_n y_n 0 {load_pf * 1e-12:.6e}",
+        f"xdut {' '.join(nodes[port] for port in ports_of(netlist))} DCVSL_XOR2",
+        f".tran {ENERGY_STEP_PS / 10:g}p {stop_ns:.6g}n 0 {ENERGY_STEP_PS:g}p",
+        f".meas tran charge integ i(vsupply) from=0 to={stop_ns:.6g}n",
+        f".meas tran y_end find v(y) at={stop_ns - SETTLED_BEFORE_NS:.6g}n",
+        f".meas tran y_n_end find v(y_n) at={stop_ns - SETTLED_BEFORE_NS:.6g}n",
+        ".end"]) + "\n"
+
+
+@pytest.mark.tools
+def test_the_dcvsl_event_energy_is_counted_once(extracted, tmp_path):
+    data, deck, _ = characterised(extracted, "DCVSL_XOR2", TYPICAL, tmp_path / "table")
+    vdd = TYPICAL.vdd
+    side = (("B", False), ("B_N", True))
+    slew_index, load_index = ENERGY_POINT
+    event = Event("A", True, side)
+    run = run_of(deck, event, slew_index, load_index)
+    print(f"event A rising, A_N falling at B=0, B_N=1: run {run.key} at point "
+          f"{slew_index},{load_index} (slew {run.slew_ns} ns, load {run.load_pf} pF), "
+          f"window 0 to {run.stop_ns:.6g} ns")
+
+    # take the two outputs' shares from the tables that the Liberty writer receives
+    rising, = [arc for arc in data.arcs if (arc.pin, arc.output, arc.positive) == ("A", "Y", True)]
+    falling, = [arc for arc in data.arcs
+                if (arc.pin, arc.output, arc.positive) == ("A", "Y_N", False)]
+    assert rising.rise_energy.loads[load_index] == run.load_pf
+    share_y = rising.rise_energy.at(slew_index, load_index) * 1e-12
+    share_y_n = falling.fall_energy.at(slew_index, load_index) * 1e-12
+
+    # add back the load and the leakage that the characteriser takes out
+    load = run.load_pf * 1e-12 * vdd ** 2
+    leakage = {frozenset(state.items()): nanowatts * 1e-9 for state, nanowatts in data.leakage}
+    middle = START_NS + run.slew_ns / (SLEW_HIGH - SLEW_LOW) / 2
+    before = leakage[frozenset(event.before(data.logic).items())]
+    after = leakage[frozenset(event.after(data.logic).items())]
+    leaked = before * middle * 1e-9 + after * (run.stop_ns - middle) * 1e-9
+
+    # simulate the event on its own
+    measures = run_ngspice(xor_event_deck(extracted["DCVSL_XOR2"], run.slew_ns, run.load_pf,
+                                          run.stop_ns), tmp_path / "supply")
+    assert measures["y_end"] > 0.95 * vdd and measures["y_n_end"] < 0.05 * vdd
+    supply = -measures["charge"] * vdd
+
+    once = share_y + share_y_n + load + leaked
+    twice = 2 * share_y + 2 * share_y_n + load + leaked
+    print(f"  Y share {share_y * 1e15:.3f} fJ, Y_N share {share_y_n * 1e15:.3f} fJ, "
+          f"load {load * 1e15:.3f} fJ, leakage {leaked * 1e15:.5f} fJ")
+    print(f"  supply simulation {supply * 1e15:.3f} fJ; counted once {once * 1e15:.3f} fJ "
+          f"({once / supply - 1:+.2%}), counted twice {twice * 1e15:.3f} fJ "
+          f"({twice / supply - 1:+.2%})")
+    assert abs(once - supply) <= ENERGY_AGREEMENT * supply
+    assert abs(twice - supply) > ENERGY_AGREEMENT * supply, \
+        "counting the event twice must not agree with its supply energy"
