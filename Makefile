@@ -25,6 +25,7 @@ $(INSTALLED):
 # draw every cell from its committed schematic
 cells: | $(INSTALLED)
 	$(ZK) site --output build/lef/zk_site.lef
+	$(ZK) techlef --output build/lef/zk_tech.lef
 	$(ZK) build $(CELLS:%=cells/%.spice)
 
 # draw the unseen-gate set; a gate that fails leaves no views, which sign-off then reports

@@ -11,13 +11,17 @@ from .rules import load_rules
 from .template import make_template
 
 
-def cell_kind(spice: Path) -> str:
-    """The kind named in the cell's TOML beside the schematic, if there is one."""
+def cell_description(spice: Path) -> dict:
+    """The cell's TOML beside the schematic, if there is one."""
     toml = spice.with_suffix(".toml")
     if toml.exists():
         with open(toml, "rb") as handle:
-            return tomllib.load(handle).get("kind", "logic")
-    return "logic"
+            return tomllib.load(handle)
+    return {}
+
+
+def cell_kind(spice: Path) -> str:
+    return cell_description(spice).get("kind", "logic")
 
 
 # orders tried in turn while routing fails: fewest breaks first, then routing weighed in
@@ -100,15 +104,17 @@ def build_cell(spice: str | Path, out: str | Path = "build",
 
 def draw_views(spice: Path, circuit, rules, template, paths, log) -> dict[str, Path]:
     kind = cell_kind(spice)
-    if not circuit.devices and kind != "tap":
+    if not circuit.devices and kind not in ("tap", "fill"):
         raise BuildError(f"{spice}:{subckt_line(spice)}: .subckt {circuit.name} has no devices; "
                          f"only a cell whose {spice.with_suffix('.toml').name} names kind = "
-                         f"\"tap\" may have none")
+                         f"\"tap\" or \"fill\" may have none")
     timing, note = liberty.specify_delays(circuit.name)
     verilog_text = verilog.write_verilog(circuit, source=spice, timing=timing, note=note)
 
-    if kind == "tap":
-        placement = place.place_tap(circuit, template, rules)
+    if kind in ("tap", "fill"):
+        placement = (place.place_tap(circuit, template, rules) if kind == "tap" else
+                     place.place_fill(circuit, template, rules,
+                                      cell_description(spice).get("sites", 1)))
         log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
         wires = route.route(placement, circuit, rules, log=log)
     else:

@@ -563,9 +563,11 @@ def cell_kind(name: str) -> str:
 
 
 def lef_area(name: str) -> float:
-    path = Path("lef") / f"{name}.lef"
-    if not path.is_file():
-        raise BuildError(f"{path}: no LEF, so the area of {name} is unknown")
+    """The area of the LEF just built, or else of the committed one."""
+    path = next((folder / f"{name}.lef" for folder in (Path("build/lef"), Path("lef"))
+                 if (folder / f"{name}.lef").is_file()), None)
+    if path is None:
+        raise BuildError(f"no LEF of {name} in build/lef or lef, so its area is unknown")
     match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
     if not match:
         raise BuildError(f"{path}: no SIZE line")
@@ -606,7 +608,7 @@ def characterise(cells: list[str], corners: list[Corner], out: str | Path = "bui
     from .liberty import CellView, library_text
 
     out = Path(out)
-    logic_cells = [name for name in cells if cell_kind(name) != "tap"]
+    logic_cells = [name for name in cells if cell_kind(name) not in ("tap", "fill")]
     jobs = [(name, corner, Path(WORK) / name / corner.name)
             for corner in corners for name in logic_cells]
     workers = workers or os.cpu_count() or 1

@@ -64,6 +64,14 @@ def command_margin(args) -> None:
     write_margin_bench(args.tomls, args.output)
 
 
+def command_techlef(args) -> None:
+    from .cell import write_file
+    from .techlef import tech_lef
+
+    write_file(args.output, tech_lef(load_rules(args.rules)))
+    print(f"wrote {args.output}")
+
+
 def command_site(args) -> None:
     from .cell import write_file
     from .lef import site_lef
@@ -111,6 +119,11 @@ def main(argv: list[str] | None = None) -> int:
     margin.add_argument("tomls", nargs="+")
     margin.add_argument("--output", default="benches/dcvsl_margin.sp")
     margin.set_defaults(run=command_margin)
+
+    techlef = commands.add_parser("techlef", help="write the technology LEF from the rule "
+                                  "table")
+    techlef.add_argument("--output", default="lef/zk_tech.lef")
+    techlef.set_defaults(run=command_techlef)
 
     site = commands.add_parser("site", help="write the site LEF")
     site.add_argument("--output", default="lef/zk_site.lef")

@@ -104,7 +104,7 @@ def cell_lines(name: str, view: CellView) -> list[str]:
     lines = [f'  cell ("{name}") {{', f"    area : {view.area:.4f};",
              f'    cell_footprint : "{view.footprint}";']
     data = view.data
-    if view.kind == "tap":
+    if view.kind in ("tap", "fill"):
         lines.append('    is_physical_only : true;')
     if data is not None and data.leakage:
         average = sum(value for _, value in data.leakage) / len(data.leakage)

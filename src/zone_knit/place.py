@@ -367,6 +367,13 @@ def place_tap(circuit: Circuit, template: Template, rules: RuleTable) -> Placeme
     return placement
 
 
+def place_fill(circuit: Circuit, template: Template, rules: RuleTable, sites: int) -> Placement:
+    """A row cell with no devices: the wells, implant bands and markers that a gap needs."""
+    placement = Placement(circuit.name, round(sites * SITE_WIDTH, 4), HEIGHT)
+    add_wells(placement, template, rules)
+    return placement
+
+
 def place_pads(placement: Placement, columns: list[Column], gates: list[float],
                centres: list[float], template: Template, rules: RuleTable) -> None:
     """Gate-contact pads on one level; neighbouring pads of one net are joined in poly."""

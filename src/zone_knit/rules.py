@@ -20,6 +20,11 @@ REQUIRED = (
     "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9",
     "licon.11", "licon.13", "licon.14", "licon.15", "li.1", "li.3", "li.5", "li.6",
     "ct.1", "ct.2", "ct.4", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
+    # read by the technology LEF
+    "m1.3b", "via.1a", "via.2", "via.4a", "via.5a", "m2.1", "m2.2", "m2.3b", "m2.4", "m2.5",
+    "m2.6", "via2.1a", "via2.2", "via2.4", "via2.4a", "m3.1", "m3.2", "m3.3d", "m3.4", "m3.6",
+    "via3.1", "via3.2", "via3.4", "via3.5", "m4.1", "m4.2", "m4.3", "m4.4a", "m4.5b",
+    "via4.1", "via4.2", "via4.4", "m5.1", "m5.2", "m5.3", "m5.4",
 )
 
 

@@ -1,4 +1,4 @@
-"""Size stage: cells/NAME.toml (name, drive, inputs latest-arriving first, outputs, [[stage]] with output, pulldown in & | ( ), optional pullup and drive; or kind = "tap") to cells/NAME.spice"""
+"""Size stage: cells/NAME.toml (name, drive, inputs latest-arriving first, outputs, [[stage]] with output, pulldown in & | ( ), optional pullup and drive; or kind = "tap" or "fill") to cells/NAME.spice"""
 
 from __future__ import annotations
 
@@ -29,6 +29,8 @@ CONVERGED = 0.002
 
 CELL_KEYS = {"name", "kind", "drive", "inputs", "outputs", "stage"}
 TAP_KEYS = {"name", "kind"}
+FILL_KEYS = {"name", "kind", "sites"}
+FILL_SITES = (1, 2, 4)
 DCVSL_KEYS = {"name", "kind", "drive", "inputs", "outputs", "true", "false", "load_um"}
 # the two internal nodes of a DCVSL cell: pulled down when the function is true, or false
 DCVSL_NODES = ("nt", "nf")
@@ -168,7 +170,7 @@ class CellSpec:
 
     @property
     def ports(self) -> list[str]:
-        if self.kind == "tap":
+        if self.kind in ("tap", "fill"):
             return ["VPWR", "VGND"]
         return [*self.inputs, *self.outputs, *SUPPLY_PORTS]
 
@@ -188,9 +190,9 @@ def load_cell(path: str | Path) -> CellSpec:
 
     # name and kind
     kind = data.get("kind", "logic")
-    if kind not in ("logic", "tap", "dcvsl"):
-        raise fail(f"kind must be \"logic\", \"dcvsl\" or \"tap\", not {kind!r}")
-    allowed = {"tap": TAP_KEYS, "dcvsl": DCVSL_KEYS}.get(kind, CELL_KEYS)
+    if kind not in ("logic", "tap", "fill", "dcvsl"):
+        raise fail(f"kind must be \"logic\", \"dcvsl\", \"tap\" or \"fill\", not {kind!r}")
+    allowed = {"tap": TAP_KEYS, "fill": FILL_KEYS, "dcvsl": DCVSL_KEYS}.get(kind, CELL_KEYS)
     for key in data:
         if key not in allowed:
             raise fail(f"unknown key {key!r} in a {kind} cell")
@@ -201,6 +203,10 @@ def load_cell(path: str | Path) -> CellSpec:
         raise fail(f"name {name!r} differs from the file name {path.name}")
     if kind == "tap":
         return CellSpec(name, kind, 0, [], [])
+    if kind == "fill":
+        if data.get("sites") not in FILL_SITES:
+            raise fail(f"sites must be one of {', '.join(map(str, FILL_SITES))}")
+        return CellSpec(name, kind, data["sites"], [], [])
 
     # drive and port lists
     drive = _drive(data.get("drive", 1), "drive", fail)
@@ -463,7 +469,7 @@ def cell_netlist(spec: CellSpec, sizing: Sizing, rules: RuleTable) -> str:
              f"{sizing.pn_ratio:.2f} of cells/sizing.toml ({sizing.corner}). Do not edit.",
              "",
              f".subckt {spec.name} {' '.join(spec.ports)}"]
-    if spec.kind != "tap":
+    if spec.kind not in ("tap", "fill"):
         lines += [device.line(rules) for device in size_devices(spec, sizing)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
