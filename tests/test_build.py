@@ -264,4 +264,7 @@ def test_lef_classes_follow_the_cell_kind(built):
                for name, paths in built.items()}
     print(classes)
     assert classes["TAP"] == "CORE WELLTAP"
-    assert all(value == "CORE" for name, value in classes.items() if name != "TAP")
+    assert all(value == "CORE SPACER" for name, value in classes.items()
+               if name.startswith("FILL"))
+    assert all(value == "CORE" for name, value in classes.items()
+               if name != "TAP" and not name.startswith("FILL"))
