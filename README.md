@@ -2,7 +2,7 @@
 
 zone-knit turns a sized transistor netlist into a finished SKY130 standard cell in a 12-track row of 4.08 um. It folds wide devices, orders the gate columns so that diffusion is shared, routes on li1 with met1 only where li1 cannot finish a net, and writes the GDS with gdstk, a LEF abstract and a Verilog model. Every geometric number comes from the design-rule table in `rules/sky130.rules` and the row template in `zone_knit.template`.
 
-The first cells are INV_X1, NAND2_X1, AOI21_X1, DCVSL_XOR2 and TAP. The rest of the first release (INV_X4, BUF_X4, TIE, FILL, AOI22_X1 and DCVSL_AOI21), characterisation and the proving block are listed in `signoff/pending` until they are built.
+The first cells are INV_X1, NAND2_X1, AOI21_X1, DCVSL_XOR2, TAP and FILL_X1, FILL_X2 and FILL_X4. The rest of the first release (INV_X4, BUF_X4, TIE, AOI22_X1 and DCVSL_AOI21), characterisation and the proving block are listed in `signoff/pending` until they are built.
 
 ## Getting started
 
@@ -99,6 +99,12 @@ Every input comes with its complement, written X_N. The `true` tree pulls the in
 One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient is sized to its own table point, with a largest step of 4 ps or a fifth of the expected output transition, whichever is larger. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
 
 The Verilog models carry a specify block whose delays are read from the tt Liberty at one table point, the input transition nearest an FO4 edge (index 3 of 7) and the load of four inputs (index 4 of 7), so the Verilog holds no number of its own.
+
+## Technology LEF and row cells
+
+`make cells` also writes `build/lef/zk_tech.lef`, the technology LEF that a placer and router read, from the rule table: li1 to met5 with their widths, spacings (and the wider spacing of metal over 3 um), areas, pitches and offsets, mcon to via4 with their enclosures, a fixed via and a generated via rule for each cut, and the site zk_site. The tracks lie on the pin grid: li1 and met2 at x = 0.23 + 0.46 j, met1 at y = 0.17 + 0.34 k, met3 to met5 on multiples of those. `make views` copies it to `lef/`.
+
+TAP (LEF class CORE WELLTAP) ties the n-well to VPWR and the substrate to VGND, and the logic cells carry VPB and VNB as ports. FILL_X1, FILL_X2 and FILL_X4 (CORE SPACER) fill gaps of 1, 2 and 4 sites with the rails, the n-well and both implant bands, so that two cells a few sites apart do not leave n-well gaps under nwell.2a. A fill cell is described in `cells/NAME.toml` by `kind = "fill"` and `sites`.
 
 ## Commands
 
