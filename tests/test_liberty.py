@@ -30,7 +30,7 @@ SPECIFY_NOTE = re.compile(r"at input transition (\S+) ns and load (\S+) pF "
                           r"\(index_1\[(\d+)\], index_2\[(\d+)\]\)")
 
 
-# a small library by hand
+# a small library from tables that the test writes
 
 def table(base: float, slope: float, mark: float | None = None) -> Table:
     values = [[round(base + slope * (slew + 2 * load) + 0.0001 * slew * load, 6)
@@ -169,7 +169,7 @@ def hand_edited(change: str) -> str:
 def test_a_garbled_file_is_refused_when_read(tmp_path, change):
     path = tmp_path / "edited.lib"
     path.write_text(hand_edited(change))
-    print(f"reading a library edited by hand: {change}")
+    print(f"reading a library that the test edited: {change}")
     message = failure(lambda: read_liberty(path))
     assert str(path) in message
 

@@ -5,8 +5,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -16,7 +14,7 @@ from pathlib import Path
 from .cell import BuildError, Circuit
 from .netlist import read_netlist
 from .rules import load_rules
-from .spice import ERROR_LINE, SPICEINIT, corner_lines
+from .spice import ERROR_LINE, corner_lines, run_batch
 from .verilog import Networks
 
 LIMITS = "signoff/zone_knit.limits.toml"
@@ -335,23 +333,9 @@ STARTED = re.compile(r"^R (\S+)$")
 def run_deck(deck: Deck, folder: Path) -> dict[str, list[str]]:
     """Run a deck and return each run's printed fields; any error or failed measure stops it,
     naming the run in which it happened."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck.text())
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise BuildError("ngspice is not on PATH")
-    log = folder / "deck.log"
-    log.unlink(missing_ok=True)
-
-    # -o writes both streams to the log in the order they happen
-    result = subprocess.run([executable, "-b", "-o", log.name, "deck.sp"], cwd=folder,
-                            capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     where = f"{deck.logic.name} at {deck.corner.name}"
-    if not log.is_file():
-        raise BuildError(f"{where}: ngspice wrote no log ({result.stderr.strip()[:200]})")
-    output = log.read_text(errors="replace") + result.stdout + result.stderr
+    log = folder / "deck.log"
+    output, status = run_batch(deck.text(), folder)
 
     printed: dict[str, list[str]] = {}
     current = "the set-up"
@@ -369,8 +353,8 @@ def run_deck(deck: Deck, folder: Path) -> dict[str, list[str]]:
             continue
         if ERROR_LINE.search(line):
             raise BuildError(f"{where}: ngspice, in {current}: {text} ({log})")
-    if result.returncode != 0:
-        raise BuildError(f"{where}: ngspice exited with status {result.returncode} ({log})")
+    if status != 0:
+        raise BuildError(f"{where}: ngspice exited with status {status} ({log})")
     return printed
 
 

@@ -2,17 +2,14 @@
 
 from __future__ import annotations
 
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
 from .cell import BuildError, write_file
 from .sizing import CellSpec, Network, legal_states, load_cell
-from .spice import ERROR_LINE, SPICEINIT, corner_lines
+from .spice import ERROR_LINE, corner_lines, run_batch
 
 DECK = "benches/dcvsl_margin.sp"
 STEPS = 10
@@ -241,23 +238,14 @@ def simulate(bench: str | Path, netlists: list[str | Path], process: str, vdd: f
 
     # run and check every line
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise BuildError("ngspice is not on PATH")
-    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = result.stdout + result.stderr
-    (folder / "deck.log").write_text(output)
+    output, status = run_batch(deck, folder)
     for line in output.splitlines():
         if line.startswith("Circuit:"):
             continue
         if ERROR_LINE.search(line) or "does not overturn" in line:
             raise BuildError(f"{folder / 'deck.sp'}: ngspice: {line.strip()}")
-    if result.returncode != 0:
-        raise BuildError(f"{folder / 'deck.sp'}: ngspice exited with status {result.returncode}")
+    if status != 0:
+        raise BuildError(f"{folder / 'deck.sp'}: ngspice exited with status {status}")
 
     # read the figures and case levels
     figures: dict[str, float] = {}

@@ -103,27 +103,36 @@ def bench_deck(path: str | Path, process: str, values: dict[str, float] | None =
     return set_params(deck, values or {}, str(path))
 
 
-def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
-    """Run one deck in batch mode in its own folder and return its measures."""
+def run_batch(deck: str, folder: str | Path) -> tuple[str, int]:
+    """Run one deck in batch mode, single-threaded, in a folder of its own.
+
+    Returns ngspice's output and exit status. ngspice writes its log with -o, which keeps
+    its two output streams in the order they happen.
+    """
     executable = shutil.which("ngspice")
     if executable is None:
         raise BuildError("ngspice is not on PATH")
-
-    # write the deck and start-up file
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "deck.sp"
-    deck_path.write_text(deck)
+    (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    log = folder / "deck.log"
+    log.unlink(missing_ok=True)
+    result = subprocess.run([executable, "-b", "-o", log.name, "deck.sp"], cwd=folder,
+                            capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if not log.is_file():
+        raise BuildError(f"{folder / 'deck.sp'}: ngspice wrote no log "
+                         f"({result.stderr.strip()[:200]})")
+    return log.read_text(errors="replace") + result.stdout + result.stderr, result.returncode
+
+
+def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
+    """Run one deck in batch mode in its own folder and return its measures."""
+    deck_path = Path(folder) / "deck.sp"
     title = deck.splitlines()[0].lstrip("* ").strip() if deck.strip() else ""
     label = f"{deck_path} ({title})" if title else str(deck_path)
-
-    # run without a time limit
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([executable, "-b", deck_path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "deck.log").write_text(output)
+    output, status = run_batch(deck, folder)
 
     # check the exit status and every line
     for line in output.splitlines():
@@ -136,8 +145,8 @@ def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
             continue
         if ERROR_LINE.search(line):
             raise BuildError(f"{label}: ngspice: {line.strip()}")
-    if result.returncode != 0:
-        raise BuildError(f"{label}: ngspice exited with status {result.returncode}")
+    if status != 0:
+        raise BuildError(f"{label}: ngspice exited with status {status}")
 
     # read every declared measure
     declared = []
