@@ -78,3 +78,12 @@ clean:
 # rewrite the DCVSL margin bench from the DCVSL cells' descriptions
 bench: | $(INSTALLED)
 	$(ZK) margin-bench cells/DCVSL_XOR2.toml
+
+# place and route the proving block on two threads, stream its GDS, check its taps and rewrite reports/block.md
+.PHONY: block
+block: cells
+	mkdir -p build/block
+	openroad -threads 2 -no_init -no_splash -exit -log build/block/flow.log block/flow.tcl
+	$(PYTHON) block/stream.py
+	$(PYTHON) block/tap_distance.py build/block/block.def
+	$(PYTHON) block/report.py

@@ -21,6 +21,7 @@ module block (
   wire [1:0] quad_n;
   wire odd;
   wire odd_n;
+
   NAND2_X1 low_nand0 (.A(address_n[0]), .B(address_n[1]), .Y(low_n[0]));
   INV_X1 low_inverter0 (.A(low_n[0]), .Y(low[0]));
   NAND2_X1 low_nand1 (.A(address[0]), .B(address_n[1]), .Y(low_n[1]));

@@ -24,8 +24,8 @@ proc step {name body} {
   set start [clock milliseconds]
   uplevel 1 $body
   set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-  puts [format "== %s took %.1f s" $name $seconds]
-  puts $::times [format "%s %.1f" $name $seconds]
+  puts [format "== %s took %.2f s" $name $seconds]
+  puts $::times [format "%s %.2f" $name $seconds]
   flush $::times
 }
 
@@ -50,6 +50,9 @@ proc library_cells {} {
   return [regexp -all -inline {[A-Za-z0-9_]+} [string map {\" " "} $names]]
 }
 
+metric openroad [ord::openroad_version]
+metric threads $threads
+
 step read {
   read_lef $lef_dir/zk_tech.lef
   foreach cell [library_cells] {
@@ -64,7 +67,7 @@ step floorplan {
   set block [ord::get_db_block]
   set unit [$block getDbUnitsPerMicron]
 
-  # cell area, then a core of whole sites and rows
+  # size the core in whole sites and rows
   set area 0.0
   foreach instance [$block getInsts] {
     set master [$instance getMaster]
@@ -84,10 +87,11 @@ step floorplan {
   metric core_area_um2 [format %.3f [expr {$core_width * $core_height}]]
   metric die_area_um2 [format %.3f [expr {[lindex $die 2] * [lindex $die 3]}]]
   metric utilisation [format %.3f [expr {$area / ($core_width * $core_height)}]]
+  metric target_utilisation $utilisation
   metric rows $rows
   metric sites $sites
 
-  # tracks on the cells' pin grid
+  # lay tracks on the cells' pin grid
   make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
   make_tracks met1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
   make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
@@ -119,7 +123,7 @@ step power {
 }
 
 step place {
-  global_placement -skip_io -density [expr {$utilisation + 0.1}]
+  global_placement -density [expr {$utilisation + 0.1}]
   detailed_placement
   check_placement -verbose
 }

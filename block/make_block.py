@@ -1,7 +1,6 @@
 """Proving block netlist"""
 
 import argparse
-import math
 import re
 import sys
 import tomllib
@@ -18,7 +17,8 @@ WORD_LINE_UNITS = 96
 ADDRESS_UNITS = 10
 INVERTER_UNITS = 3
 
-# the lecture's NAND2-INV-NAND2-INV row, Decoder: Comparison
+# the lecture's NAND2-INV-NAND2-INV row, Decoder: Comparison. The slides' text layer drops the digits 1 and 2
+# (6/9, 9.7); 16/9 and 19.7 are the values that agree with its H, B and P.
 LECTURE_STAGES = 4
 LECTURE_EFFORT = Fraction(16, 9)
 LECTURE_BRANCHING = 8
@@ -39,7 +39,7 @@ class Netlist:
         lines = [f"// Written by `{COMMAND}`. Do not edit.", f"module {MODULE} ("]
         ports = [f"  input {declared}" for declared in self.inputs] + [f"  output {declared}" for declared in self.outputs]
         lines += [",\n".join(ports), ");", ""]
-        lines += [f"  wire {declared};" for declared in self.wires]
+        lines += [f"  wire {declared};" for declared in self.wires] + [""]
         for cell, name, pins in self.instances:
             connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
             lines.append(f"  {cell} {name} ({connections});")
@@ -70,7 +70,7 @@ def parity(netlist):
     netlist.outputs.append("parity_n")
     netlist.wires += ["[3:0] pair", "[3:0] pair_n", "[1:0] quad", "[1:0] quad_n", "odd", "odd_n"]
 
-    # XOR tree, true and complement rails
+    # build the XOR tree on true and complement rails
     levels = [("data", 8), ("pair", 4), ("quad", 2), ("odd", 1)]
     number = 0
     for (source, width), (target, _) in zip(levels, levels[1:]):
@@ -133,6 +133,7 @@ def path_effort():
     nand_effort = nand / inverter
 
     electrical = WORD_LINE_UNITS / ADDRESS_UNITS
+    # each address literal feeds two predecode NAND2s, each predecode line four word NAND2s
     branching = 2 * 4
     stages = 4
     effort = nand_effort ** 2
@@ -143,7 +144,7 @@ def path_effort():
     figures["f"] = tuple(value ** (1 / stages) for value in figures["F"])
     figures["D"] = (stages * figures["f"][0] + LECTURE_PARASITIC, LECTURE_DELAY)
 
-    # every gate at X1: NAND2 into INV, INV into four NAND2 inputs, INV into the word line
+    # add the delay with every gate at X1: NAND2 into INV, INV into four NAND2 inputs, INV into the word line
     word_line = WORD_LINE_UNITS / INVERTER_UNITS
     single = 1 + 4 * nand_effort + 1 + word_line + LECTURE_PARASITIC
     figures["D_X1"] = (single, None)
@@ -163,6 +164,7 @@ def print_effort():
         block, lecture = figures[key]
         shown = "-" if lecture is None else f"{lecture:8.3g}" if key != "G" else "16/9"
         print(f"  {label:<22} {block:8.3g} {shown:>8}")
+    print("  the lecture's F and best stage effort follow from its G, B and H")
     return figures
 
 

@@ -108,3 +108,9 @@ Second review
      - wrong result
      - ``rules/extra.drc`` states every value itself, from the rule manual, and never opens the table. It checks licon.9, licon.14, licon.15, npc.4, the implant enclosures nsd.5a, nsd.5b, psd.5a and psd.5b, the opposite-implant spacings nsd.7 and psd.7, and diffusion without implant (nsd.9, psd.9). nsd.7 and psd.7 found TAP's taps 0.125 um from the other implant; TAP now keeps the larger of each tap's enclosure and the other implant's spacing, so an nsd.5b cut alone no longer moves a shape.
      - The faults licon9_table_cut and nsd5b_table_cut (which also lowers psd.7, the rule that now governs that edge) fail ``make drc-extra`` in the ``signoff run`` faults check; ``tests/test_extra_drc.py`` runs the script on the cut geometry with a cut copy of the table beside it. Every table entry is read by the code (``tests/test_rules.py``), and ``make drc-extra`` also runs on the unseen-gate set in CI.
+   * - 18
+     - Two cells a site apart leave their n-well overhangs 0.08 um apart, under nwell.2a, so the block cannot be clean without a fill cell.
+     - blocks the release
+     - FILL_X1, FILL_X2 and FILL_X4 (LEF class CORE SPACER) carry the rails, the n-well and both implant bands, and ``block/flow.tcl`` fills every gap with them after routing; TAP is CLASS CORE WELLTAP for ``tapcell``.
+     - ``signoff run signoff/zone_knit.toml`` routed on the block that ``make block`` places and routes in CI: every row cell used as drawn, LVS of 248 devices, no Magic or KLayout DRC violation; the block has 92 fill cells (``reports/block.md``).
+

@@ -1,0 +1,149 @@
+"""Proving block netlist and tap distance"""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "block"))
+
+import make_block  # noqa: E402
+import tap_distance  # noqa: E402
+
+from library import library_cells  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "block"
+FIXTURE_LEF = CASES / "cells.lef"
+NETLIST = ROOT / "block" / "block.v"
+
+# fixture geometry (um): a 0.46 tap at x = 0, GATE 1.38 wide
+TAP_RIGHT = 0.46
+GATE_WIDTH = 1.38
+
+
+def check(def_path, capsys):
+    code = tap_distance.main([str(def_path), "--lef", str(FIXTURE_LEF)])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    return code, captured.out + captured.err
+
+
+def worst(def_path):
+    macros = tap_distance.read_macros([FIXTURE_LEF])
+    return tap_distance.worst_distance(tap_distance.read_placement(def_path, macros), macros)
+
+
+def test_a_cell_at_14_99_um_from_its_tap_passes(capsys):
+    gate = 14.07 + GATE_WIDTH - TAP_RIGHT
+    wide = (30.44 - TAP_RIGHT) / 2
+    distance, name, _ = worst(CASES / "near.def")
+    print(f"near.def: {name} at {distance:.4f} um; by hand GATE {gate:.4f}, WIDE {wide:.4f}")
+    assert distance == pytest.approx(gate, abs=1e-9)
+    assert distance == pytest.approx(wide, abs=1e-9)
+    code, text = check(CASES / "near.def", capsys)
+    assert code == 0 and "14.990 um" in text
+
+
+def test_a_cell_at_15_01_um_from_its_tap_fails(capsys):
+    expected = 14.09 + GATE_WIDTH - TAP_RIGHT
+    distance, name, _ = worst(CASES / "far.def")
+    print(f"far.def: {name} at {distance:.4f} um; by hand {expected:.4f}")
+    assert name == "gate"
+    assert distance == pytest.approx(expected, abs=1e-9)
+    code, text = check(CASES / "far.def", capsys)
+    assert code == 1 and "15.010 um" in text and "fail" in text
+
+
+@pytest.mark.parametrize("case", ["cut.def", "garbled.def", "missing.def"])
+def test_a_broken_or_missing_def_fails(case, capsys):
+    if case == "missing.def":
+        assert not (CASES / case).exists()
+    code, text = check(CASES / case, capsys)
+    assert code == 1 and "tap_distance.py:" in text
+
+
+def test_a_row_without_a_tap_fails(tmp_path, capsys):
+    text = (CASES / "far.def").read_text().replace("COMPONENTS 3", "COMPONENTS 2")
+    untapped = tmp_path / "untapped.def"
+    untapped.write_text(re.sub(r"^\s*- tap_left .*\n", "", text, flags=re.M))
+    code, text = check(untapped, capsys)
+    assert code == 1 and "no tap" in text
+
+
+def test_block_v_is_what_the_generator_writes(tmp_path, capsys):
+    written = tmp_path / "block.v"
+    make_block.main(["--output", str(written)])
+    print(capsys.readouterr().out)
+    assert written.read_text() == NETLIST.read_text(), "block/block.v is stale: run python block/make_block.py"
+    assert NETLIST.read_text().startswith("// Written by `python block/make_block.py`")
+
+
+def instances(text):
+    found = []
+    for cell, name, body in re.findall(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$", text, re.M):
+        if cell not in ("module", "input", "output", "wire"):
+            found.append((cell, name, dict(re.findall(r"\.(\w+)\(([^()]*)\)", body))))
+    return found
+
+
+def lef_class(cell):
+    return re.search(r"^\s*CLASS\s+([^;]+);", (ROOT / "lef" / f"{cell}.lef").read_text(), re.M)[1].split()
+
+
+def test_block_v_uses_every_logic_cell():
+    logic = [cell for cell in library_cells() if lef_class(cell) == ["CORE"]]
+    used = {cell for cell, _, _ in instances(NETLIST.read_text())}
+    print(f"logic cells {logic}; block uses {sorted(used)}")
+    assert logic and set(logic) <= used
+    assert used <= set(library_cells())
+
+
+# cell functions for a netlist evaluation
+FUNCTIONS = {
+    "INV_X1": lambda pins: {"Y": not pins["A"]},
+    "NAND2_X1": lambda pins: {"Y": not (pins["A"] and pins["B"])},
+    "AOI21_X1": lambda pins: {"Y": not (pins["A1"] and pins["A2"] or pins["B"])},
+    "DCVSL_XOR2": lambda pins: {"Y": pins["A"] != pins["B"], "Y_N": pins["A"] == pins["B"]},
+}
+OUTPUTS = {"Y", "Y_N"}
+
+
+def evaluate(netlist, values):
+    values = dict(values)
+    pending = list(netlist)
+    while pending:
+        ready = [one for one in pending if all(net in values for pin, net in one[2].items() if pin not in OUTPUTS)]
+        assert ready, "the netlist has a loop or an undriven net"
+        for one in ready:
+            cell, _, pins = one
+            if cell == "DCVSL_XOR2":
+                assert values[pins["A"]] != values[pins["A_N"]] and values[pins["B"]] != values[pins["B_N"]]
+            given = {pin: values[net] for pin, net in pins.items() if pin not in OUTPUTS}
+            for pin, value in FUNCTIONS[cell](given).items():
+                if pins.get(pin):
+                    values[pins[pin]] = value
+            pending.remove(one)
+    return values
+
+
+def bus(name, width, number):
+    return {f"{name}[{bit}]": bool(number >> bit & 1) for bit in range(width)}
+
+
+def test_block_v_decodes_and_gates_the_parity():
+    netlist = instances(NETLIST.read_text())
+    print(f"{len(netlist)} instances")
+    for address in range(16):
+        values = bus("address", 4, address) | bus("address_n", 4, ~address) | bus("data", 8, 0) | bus("data_n", 8, ~0)
+        values |= {"enable": True, "clear": False}
+        values = evaluate(netlist, values)
+        assert [values[f"word[{word}]"] for word in range(16)] == [word == address for word in range(16)]
+    for data in range(256):
+        for enable, clear in ((False, False), (True, False), (True, True)):
+            values = bus("data", 8, data) | bus("data_n", 8, ~data) | bus("address", 4, 0) | bus("address_n", 4, ~0)
+            values = evaluate(netlist, values | {"enable": enable, "clear": clear})
+            odd = bin(data).count("1") % 2 == 1
+            assert values["parity_n"] == (not (odd and enable or clear)), f"data {data:08b}"
+    print("16 addresses and 256 data words with enable and clear agree")

@@ -24,6 +24,7 @@ The other commands need the tools of the flow:
 | `make ratio` | ngspice and the SKY130 PDK under `$PDK_ROOT` |
 | `make drc-extra`, `make drc-extra-gates` | KLayout |
 | `make liberty`, `make views` | ngspice, Magic, Netgen, the PDK and the `signoff` command |
+| `make block` | OpenROAD and the KLayout Python module of the venv |
 | `make signoff`, `make signoff-gates` | ngspice, KLayout, Magic, Netgen, the PDK and the `signoff` command |
 
 The project does not ship `signoff`; it is a tool that the machine must provide.
@@ -106,6 +107,10 @@ The Verilog models carry a specify block whose delays are read from the tt Liber
 
 TAP (LEF class CORE WELLTAP) ties the n-well to VPWR and the substrate to VGND, and the logic cells carry VPB and VNB as ports. FILL_X1, FILL_X2 and FILL_X4 (CORE SPACER) fill gaps of 1, 2 and 4 sites with the rails, the n-well and both implant bands, so that two cells a few sites apart do not leave n-well gaps under nwell.2a. A fill cell is described in `cells/NAME.toml` by `kind = "fill"` and `sites`.
 
+## Proving block
+
+`make block` places and routes a small block of the library's cells with OpenROAD (`block/flow.tcl`, two threads) on the technology LEF: the lecture's 4:16 register-file decoder, an 8-input DCVSL parity tree and an AOI21_X1 enable, written as `block/block.v` by `block/make_block.py`. TAP goes in every 14 um, FILL fills the gaps, and `block/stream.py` merges the cell layouts with the routed DEF into `build/block/block.gds`, which the sign-off's routed check reads with `build/block/block.odb`. `block/tap_distance.py` checks that no cell lies more than 15 um from a tap in its row, and `reports/block.md` gives the block's figures.
+
 ## Commands
 
 A single netlist can be built with `zone-knit build my_gate.spice`, which writes `build/gds/`, `build/lef/` and `build/verilog/`. `--out DIR` writes them under another folder, and `--rules FILE` names another rule table (by default `rules/sky130.rules` in the working folder, else the one beside the package). Every netlist named is tried; the command exits with status 1 if any failed, and a cell that fails leaves none of its views behind. `zone-knit template` prints the row template and the finger budgets derived from the rule table.
@@ -122,6 +127,7 @@ A single netlist can be built with `zone-knit build my_gate.spice`, which writes
 | `make ratio` | measures the P/N ratio again in ngspice at tt and rewrites `cells/sizing.toml` |
 | `make drc-extra` | runs `rules/extra.drc`, the project's KLayout script for rules that the kit's decks do not code |
 | `make drc-extra-gates` | runs the same script on the unseen-gate set in `build/gates/` |
+| `make block` | places and routes the proving block into `build/block/` |
 | `make signoff` | runs `signoff run signoff/zone_knit.toml` |
 | `make gates` | draws the unseen-gate set of `tests/cases/gates` into `build/gates/` |
 | `make signoff-gates` | runs drc, lvs, lef and abutment of `signoff/gates.toml` on that set |
