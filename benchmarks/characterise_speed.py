@@ -82,7 +82,7 @@ def main() -> int:
     corners = load_corners(ROOT / "signoff" / "zone_knit.limits.toml")
     typical = next(corner for corner in corners if corner.process == "tt")
     cells = [name for name in load_cell_list(ROOT / "signoff" / "cells.toml")
-             if cell_kind(ROOT / "cells" / f"{name}.spice") != "tap"]
+             if cell_kind(ROOT / "cells" / f"{name}.spice") not in ("tap", "fill")]
 
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)

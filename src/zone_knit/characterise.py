@@ -204,6 +204,8 @@ def input_scale_pf(circuit: Circuit) -> float:
     for device in circuit.devices:
         widths[device.gate] = widths.get(device.gate, 0.0) + device.w
     inputs = [port.name for port in circuit.signal_ports if port.direction == "input"]
+    if not inputs:
+        raise BuildError(f"{circuit.path}: {circuit.name} has no input to characterise")
     return max(widths.get(name, 0.0) for name in inputs) * GATE_FF_PER_UM / 1000
 
 
