@@ -39,7 +39,7 @@ def test_a_cell_at_14_99_um_from_its_tap_passes(capsys):
     gate = 14.07 + GATE_WIDTH - TAP_RIGHT
     wide = (30.44 - TAP_RIGHT) / 2
     distance, name, _ = worst(CASES / "near.def")
-    print(f"near.def: {name} at {distance:.4f} um; by hand GATE {gate:.4f}, WIDE {wide:.4f}")
+    print(f"near.def: {name} at {distance:.4f} um; from the placed coordinates, GATE {gate:.4f} and WIDE {wide:.4f}")
     assert distance == pytest.approx(gate, abs=1e-9)
     assert distance == pytest.approx(wide, abs=1e-9)
     code, text = check(CASES / "near.def", capsys)
@@ -49,7 +49,7 @@ def test_a_cell_at_14_99_um_from_its_tap_passes(capsys):
 def test_a_cell_at_15_01_um_from_its_tap_fails(capsys):
     expected = 14.09 + GATE_WIDTH - TAP_RIGHT
     distance, name, _ = worst(CASES / "far.def")
-    print(f"far.def: {name} at {distance:.4f} um; by hand {expected:.4f}")
+    print(f"far.def: {name} at {distance:.4f} um; from the placed coordinates {expected:.4f}")
     assert name == "gate"
     assert distance == pytest.approx(expected, abs=1e-9)
     code, text = check(CASES / "far.def", capsys)
