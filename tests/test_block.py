@@ -18,6 +18,62 @@ CASES = ROOT / "tests" / "cases" / "block"
 FIXTURE_LEF = CASES / "cells.lef"
 NETLIST = ROOT / "block" / "block.v"
 
+# The placements are written here, not committed as .def files: DEF is a
+# layout database. Coordinates are in DEF units (1000 per um).
+NEAR = (  # row 0: GATE ends 14.99 um past the tap; row 1: WIDE spans the midpoint of a 29.98 um gap between taps
+    (31000, 8160),
+    [
+        "tap_left TAP + FIXED ( 0 0 ) N",
+        "fill FILL + PLACED ( 460 0 ) N",
+        "gate GATE + PLACED ( 14070 0 ) N",
+        "tap_start TAP + FIXED ( 0 4080 ) FS",
+        "wide WIDE + PLACED ( 10000 4080 ) FS",
+        "fill_far FILL + PLACED ( 29980 4080 ) FS",
+        "tap_end TAP + FIXED ( 30440 4080 ) FS",
+    ],
+)
+FAR = (  # GATE ends 15.01 um past the only tap in its row
+    (16000, 4080),
+    [
+        "tap_left TAP + FIXED ( 0 0 ) N",
+        "fill FILL + PLACED ( 15470 0 ) N",
+        "gate GATE + PLACED ( 14090 0 ) N",
+    ],
+)
+
+
+def def_text(name, placement, complete=True):
+    (width, height), components = placement
+    lines = [
+        "VERSION 5.8 ;",
+        'DIVIDERCHAR "/" ;',
+        'BUSBITCHARS "[]" ;',
+        f"DESIGN {name} ;",
+        "UNITS DISTANCE MICRONS 1000 ;",
+        f"DIEAREA ( 0 0 ) ( {width} {height} ) ;",
+        f"COMPONENTS {len(components)} ;",
+    ]
+    lines += [f"    - {component} ;" for component in components]
+    if complete:
+        lines += ["END COMPONENTS", "END DESIGN"]
+    return "\n".join(lines) + "\n"
+
+
+def write_def(tmp_path, case):
+    """Writes the named test placement to tmp_path; "missing" writes nothing."""
+    path = tmp_path / f"{case}.def"
+    if case == "near":
+        path.write_text(def_text(case, NEAR))
+    elif case == "far":
+        path.write_text(def_text(case, FAR))
+    elif case == "cut":  # stops inside COMPONENTS
+        path.write_text(def_text(case, FAR, complete=False))
+    elif case == "garbled":  # a letter O in a placement coordinate
+        path.write_text(def_text(case, FAR).replace("14090", "14O90"))
+    elif case != "missing":
+        raise ValueError(case)
+    return path
+
 # fixture geometry (um): a 0.46 tap at x = 0, GATE 1.38 wide
 TAP_RIGHT = 0.46
 GATE_WIDTH = 1.38
@@ -35,37 +91,38 @@ def worst(def_path):
     return tap_distance.worst_distance(tap_distance.read_placement(def_path, macros), macros)
 
 
-def test_a_cell_at_14_99_um_from_its_tap_passes(capsys):
+def test_a_cell_at_14_99_um_from_its_tap_passes(tmp_path, capsys):
     gate = 14.07 + GATE_WIDTH - TAP_RIGHT
     wide = (30.44 - TAP_RIGHT) / 2
-    distance, name, _ = worst(CASES / "near.def")
+    distance, name, _ = worst(write_def(tmp_path, "near"))
     print(f"near.def: {name} at {distance:.4f} um; from the placed coordinates, GATE {gate:.4f} and WIDE {wide:.4f}")
     assert distance == pytest.approx(gate, abs=1e-9)
     assert distance == pytest.approx(wide, abs=1e-9)
-    code, text = check(CASES / "near.def", capsys)
+    code, text = check(tmp_path / "near.def", capsys)
     assert code == 0 and "14.990 um" in text
 
 
-def test_a_cell_at_15_01_um_from_its_tap_fails(capsys):
+def test_a_cell_at_15_01_um_from_its_tap_fails(tmp_path, capsys):
     expected = 14.09 + GATE_WIDTH - TAP_RIGHT
-    distance, name, _ = worst(CASES / "far.def")
+    distance, name, _ = worst(write_def(tmp_path, "far"))
     print(f"far.def: {name} at {distance:.4f} um; from the placed coordinates {expected:.4f}")
     assert name == "gate"
     assert distance == pytest.approx(expected, abs=1e-9)
-    code, text = check(CASES / "far.def", capsys)
+    code, text = check(tmp_path / "far.def", capsys)
     assert code == 1 and "15.010 um" in text and "fail" in text
 
 
-@pytest.mark.parametrize("case", ["cut.def", "garbled.def", "missing.def"])
-def test_a_broken_or_missing_def_fails(case, capsys):
-    if case == "missing.def":
-        assert not (CASES / case).exists()
-    code, text = check(CASES / case, capsys)
+@pytest.mark.parametrize("case", ["cut", "garbled", "missing"])
+def test_a_broken_or_missing_def_fails(case, tmp_path, capsys):
+    path = write_def(tmp_path, case)
+    if case == "missing":
+        assert not path.exists()
+    code, text = check(path, capsys)
     assert code == 1 and "tap_distance.py:" in text
 
 
 def test_a_row_without_a_tap_fails(tmp_path, capsys):
-    text = (CASES / "far.def").read_text().replace("COMPONENTS 3", "COMPONENTS 2")
+    text = def_text("untapped", FAR).replace("COMPONENTS 3", "COMPONENTS 2")
     untapped = tmp_path / "untapped.def"
     untapped.write_text(re.sub(r"^\s*- tap_left .*\n", "", text, flags=re.M))
     code, text = check(untapped, capsys)
