@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT / "src")]
 from zone_knit.build import build_cell, cell_kind  # noqa: E402
 from zone_knit.characterise import (characterise_cell, load_cell_list,  # noqa: E402
                                     load_corners)
-from zone_knit.spice import corner_lines, run_ngspice  # noqa: E402
+from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
 
 RULES = ROOT / "rules" / "sky130.rules"
 REFERENCE_REPEATS = 3
@@ -55,8 +55,7 @@ def extract(cells: list[str], project: Path) -> dict[str, Path]:
 
 def fo4_deck(netlist: Path, corner) -> str:
     """INV_X1 driven by INV_X1 and loaded by four more, one transient."""
-    ports = next(line.split()[2:] for line in netlist.read_text().splitlines()
-                 if line.lower().startswith(".subckt"))
+    ports = ports_of(netlist)
 
     def instance(name: str, a: str, y: str) -> str:
         nodes = {"A": a, "Y": y, "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}

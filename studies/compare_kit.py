@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from zone_knit.cell import BuildError, write_file  # noqa: E402
-from zone_knit.characterise import Corner, load_corners, ports_of  # noqa: E402
-from zone_knit.spice import corner_lines, run_ngspice  # noqa: E402
+from zone_knit.characterise import Corner, load_corners  # noqa: E402
+from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
 
 COMMAND = "python studies/compare_kit.py"
 REPORT = ROOT / "reports" / "characterisation.md"

@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from zone_knit.cell import BuildError, NFET, PFET, write_file  # noqa: E402
-from zone_knit.margin import DECK, figure_name, ports_of, simulate  # noqa: E402
+from zone_knit.margin import DECK, figure_name, simulate  # noqa: E402
 from zone_knit.sizing import load_cell, load_sizing, size_cell  # noqa: E402
-from zone_knit.spice import corner_lines, run_ngspice  # noqa: E402
+from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
 
 CELL = "DCVSL_XOR2"
 TOML = ROOT / "cells" / f"{CELL}.toml"

@@ -14,7 +14,7 @@ from zone_knit.characterise import (FO4_LOAD, FO4_SLEW, SLEW_HIGH, SLEW_LOW, SLE
                                     START_NS, Deck, Event, Group, Logic, characterise_cell,
                                     load_corners, number, run_deck,
                                     timing_groups)
-from zone_knit.spice import corner_lines, run_ngspice
+from zone_knit.spice import corner_lines, ports_of, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "rules" / "sky130.rules"
@@ -201,14 +201,6 @@ def run_of(deck, event, slew_index, load_index):
              and run.key.endswith(f"_{slew_index}_{load_index}")]
     assert len(found) == 1, f"{event} at {slew_index},{load_index}: {len(found)} runs"
     return found[0]
-
-
-def ports_of(netlist: Path) -> list[str]:
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            return words[2:]
-    raise AssertionError(f"{netlist}: no .subckt line")
 
 
 # slowest side state

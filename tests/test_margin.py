@@ -8,9 +8,9 @@ import pytest
 
 from zone_knit.build import build_cell
 from zone_knit.cell import BuildError
-from zone_knit.margin import cases, margin_deck, ports_of, simulate
+from zone_knit.margin import cases, margin_deck, simulate
 from zone_knit.sizing import load_cell
-from zone_knit.spice import corner_lines, run_ngspice
+from zone_knit.spice import corner_lines, ports_of, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TOML = ROOT / "cells" / "DCVSL_XOR2.toml"

@@ -14,7 +14,7 @@ from pathlib import Path
 from .cell import BuildError, Circuit
 from .netlist import read_netlist
 from .rules import load_rules
-from .spice import ERROR_LINE, corner_lines, run_batch
+from .spice import check_output, corner_lines, ports_of, run_batch
 from .verilog import Networks
 
 LIMITS = "signoff/zone_knit.limits.toml"
@@ -339,24 +339,12 @@ def run_deck(deck: Deck, folder: Path) -> dict[str, list[str]]:
     log = folder / "deck.log"
     output, status = run_batch(deck.text(), folder)
 
+    check_output(output, status, f"{where} ({log})", run_start=STARTED)
     printed: dict[str, list[str]] = {}
-    current = "the set-up"
     for line in output.splitlines():
-        text = line.strip()
-        started = STARTED.match(text)
-        if started:
-            current = f"run {started.group(1)}"
-            continue
-        match = RESULT.match(text)
+        match = RESULT.match(line.strip())
         if match:
             printed[match.group(2)] = match.group(3).split()
-            continue
-        if line.startswith("Circuit:"):
-            continue
-        if ERROR_LINE.search(line):
-            raise BuildError(f"{where}: ngspice, in {current}: {text} ({log})")
-    if status != 0:
-        raise BuildError(f"{where}: ngspice exited with status {status} ({log})")
     return printed
 
 
@@ -419,6 +407,8 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
     groups = timing_groups(logic)
     scale = input_scale_pf(circuit)
     loads = tuple(round(scale * step, 7) for step in LOAD_STEPS)
+    if not netlist.is_file():
+        raise BuildError(f"{netlist}: extracted netlist not found; run signoff extract first")
     ports = ports_of(netlist)
     if ports != circuit.port_names:
         raise BuildError(f"{netlist}: ports {' '.join(ports)} differ from the schematic's "
@@ -526,16 +516,6 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
                         tables[True][0], tables[False][0], tables[True][1], tables[False][1],
                         tables[True][2], tables[False][2]))
     return CellData(logic.name, corner, logic, arcs, capacitance, leakage)
-
-
-def ports_of(netlist: Path) -> list[str]:
-    if not netlist.is_file():
-        raise BuildError(f"{netlist}: extracted netlist not found; run signoff extract first")
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            return words[2:]
-    raise BuildError(f"{netlist}: no .subckt line")
 
 
 # the library

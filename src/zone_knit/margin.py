@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .cell import BuildError, write_file
 from .sizing import CellSpec, Network, legal_states, load_cell
-from .spice import ERROR_LINE, corner_lines, run_batch
+from .spice import check_output, corner_lines, ports_of, run_batch
 
 DECK = "benches/dcvsl_margin.sp"
 STEPS = 10
@@ -69,14 +69,6 @@ def figure_name(spec: CellSpec) -> str:
     base = spec.name.lower()
     base = base[len("dcvsl_"):] if base.startswith("dcvsl_") else base
     return f"{base}_gate_fraction"
-
-
-def ports_of(spice: Path) -> list[str]:
-    for line in spice.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            return words[2:]
-    raise BuildError(f"{spice}: no .subckt line")
 
 
 def source_line(name: str, node: str, case: int, start: bool, end: bool, lowered: bool) -> str:
@@ -239,13 +231,7 @@ def simulate(bench: str | Path, netlists: list[str | Path], process: str, vdd: f
     # run and check every line
     folder = Path(folder)
     output, status = run_batch(deck, folder)
-    for line in output.splitlines():
-        if line.startswith("Circuit:"):
-            continue
-        if ERROR_LINE.search(line) or "does not overturn" in line:
-            raise BuildError(f"{folder / 'deck.sp'}: ngspice: {line.strip()}")
-    if status != 0:
-        raise BuildError(f"{folder / 'deck.sp'}: ngspice exited with status {status}")
+    check_output(output, status, str(folder / "deck.sp"), refused=("does not overturn",))
 
     # read the figures and case levels
     figures: dict[str, float] = {}

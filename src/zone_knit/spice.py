@@ -127,6 +127,43 @@ def run_batch(deck: str, folder: str | Path) -> tuple[str, int]:
     return log.read_text(errors="replace") + result.stdout + result.stderr, result.returncode
 
 
+def check_output(output: str, status: int, label: str, run_start: re.Pattern | None = None,
+                 refused: tuple[str, ...] = ()) -> None:
+    """Raise at ngspice's first error line, or at a non-zero exit status.
+
+    The echoed title (the line that starts "Circuit:") is not read, since it may hold any
+    word. A line that holds one of the refused phrases counts as an error line too. Where
+    run_start is given, a line it matches starts a run, named by its group 1, and the
+    error names the run in which it was printed.
+    """
+    current = "the set-up"
+    for line in output.splitlines():
+        text = line.strip()
+        if run_start is not None:
+            started = run_start.match(text)
+            if started:
+                current = f"run {started.group(1)}"
+                continue
+        if line.startswith("Circuit:"):
+            continue
+        if ERROR_LINE.search(line) or any(phrase in line for phrase in refused):
+            where = f", in {current}" if run_start is not None else ""
+            raise BuildError(f"{label}: ngspice{where}: {text}")
+    if status != 0:
+        raise BuildError(f"{label}: ngspice exited with status {status}")
+
+
+def ports_of(netlist: Path) -> list[str]:
+    """The ports on a netlist's .subckt line."""
+    if not netlist.is_file():
+        raise BuildError(f"{netlist}: netlist not found")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[2:]
+    raise BuildError(f"{netlist}: no .subckt line")
+
+
 def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
     """Run one deck in batch mode in its own folder and return its measures."""
     deck_path = Path(folder) / "deck.sp"
@@ -139,14 +176,7 @@ def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
         failed = FAILED_MEASURE.match(line)
         if failed:
             raise BuildError(f"{label}: measure {failed.group(1).lower()} failed")
-    for line in output.splitlines():
-        # skip the echoed title, which may hold any word
-        if line.startswith("Circuit:"):
-            continue
-        if ERROR_LINE.search(line):
-            raise BuildError(f"{label}: ngspice: {line.strip()}")
-    if status != 0:
-        raise BuildError(f"{label}: ngspice exited with status {status}")
+    check_output(output, status, label)
 
     # read every declared measure
     declared = []
