@@ -223,6 +223,22 @@ def test_a_cell_without_devices_needs_a_tap_kind(tmp_path):
     assert not (tmp_path / "out").exists() or not any((tmp_path / "out").rglob("*.gds"))
 
 
+@pytest.mark.parametrize("description, reason", [
+    ('name = "FILL_Q"\nkind = "fill"\n', "sites must be one of"),
+    ('name = "FILL_Q"\nkind = "fill"\nsites = 3\n', "sites must be one of"),
+    ('name = "FILL_Q"\nkind = "filler"\nsites = 2\n', "kind must be"),
+    ('name = "FILL_Q"\nkind = "fill\n', "not valid TOML"),
+])
+def test_a_bad_description_beside_the_netlist_stops_the_build(tmp_path, description, reason):
+    netlist = tmp_path / "FILL_Q.spice"
+    netlist.write_text("* fill\n.subckt FILL_Q VPWR VGND\n.ends\n")
+    netlist.with_suffix(".toml").write_text(description)
+    print(description.strip().replace("\n", "; "), "->", reason)
+    with pytest.raises(BuildError, match=f"FILL_Q.toml: {reason}"):
+        build_cell(netlist, tmp_path / "out", TABLE, log=lambda text: None)
+    assert not (tmp_path / "out" / "gds" / "FILL_Q.gds").exists()
+
+
 @pytest.mark.parametrize("netlist", sorted((ROOT / "tests" / "cases" / "netlist").glob("*.spice")),
                          ids=lambda path: path.name)
 def test_no_case_ends_in_a_traceback(netlist, tmp_path, capsys):

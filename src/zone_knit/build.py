@@ -2,26 +2,25 @@
 
 from __future__ import annotations
 
-import tomllib
 from pathlib import Path
 
 from . import draw, fold, lef, liberty, netlist, order, place, route, verilog
 from .cell import BuildError, write_file
 from .rules import load_rules
+from .sizing import CellSpec, load_cell
 from .template import make_template
 
 
-def cell_description(spice: Path) -> dict:
-    """The cell's TOML beside the schematic, if there is one."""
+def cell_spec(spice: Path) -> CellSpec | None:
+    """The cell's description beside the schematic (NAME.toml), read and checked as the
+    sizer reads it; None where there is none."""
     toml = spice.with_suffix(".toml")
-    if toml.exists():
-        with open(toml, "rb") as handle:
-            return tomllib.load(handle)
-    return {}
+    return load_cell(toml) if toml.exists() else None
 
 
 def cell_kind(spice: Path) -> str:
-    return cell_description(spice).get("kind", "logic")
+    spec = cell_spec(spice)
+    return spec.kind if spec else "logic"
 
 
 # orders tried in turn while routing fails: fewest breaks first, then routing weighed in
@@ -88,10 +87,11 @@ def build_cell(spice: str | Path, out: str | Path = "build",
     template = make_template(rules)
     remove_views(spice, out)
     circuit = netlist.read_netlist(spice, rules)
+    spec = cell_spec(spice)
     log(f"{circuit.name}: {len(circuit.devices)} devices from {spice}")
     paths = view_paths(out, circuit.name)
     try:
-        return draw_views(spice, circuit, rules, template, paths, log)
+        return draw_views(spice, spec, circuit, rules, template, paths, log)
     except BuildError as error:
         for path in paths.values():
             path.unlink(missing_ok=True)
@@ -102,8 +102,9 @@ def build_cell(spice: str | Path, out: str | Path = "build",
         raise BuildError(message, error.nets) from None
 
 
-def draw_views(spice: Path, circuit, rules, template, paths, log) -> dict[str, Path]:
-    kind = cell_kind(spice)
+def draw_views(spice: Path, spec: CellSpec | None, circuit, rules, template, paths,
+               log) -> dict[str, Path]:
+    kind = spec.kind if spec else "logic"
     if not circuit.devices and kind not in ("tap", "fill"):
         raise BuildError(f"{spice}:{subckt_line(spice)}: .subckt {circuit.name} has no devices; "
                          f"only a cell whose {spice.with_suffix('.toml').name} names kind = "
@@ -112,9 +113,9 @@ def draw_views(spice: Path, circuit, rules, template, paths, log) -> dict[str, P
     verilog_text = verilog.write_verilog(circuit, source=spice, timing=timing, note=note)
 
     if kind in ("tap", "fill"):
+        # a fill's description keeps its width in sites as its drive
         placement = (place.place_tap(circuit, template, rules) if kind == "tap" else
-                     place.place_fill(circuit, template, rules,
-                                      cell_description(spice).get("sites", 1)))
+                     place.place_fill(circuit, template, rules, spec.drive))
         log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
         wires = route.route(placement, circuit, rules, log=log)
     else:

@@ -11,11 +11,13 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from .cell import BuildError, Circuit
+from .build import cell_kind
+from .cell import BuildError, Circuit, write_file
+from .liberty import CellView, liberty_function, library_text
 from .netlist import read_netlist
 from .rules import load_rules
 from .spice import check_output, corner_lines, ports_of, run_batch
-from .verilog import Networks
+from .verilog import Networks, minimised, stage_functions
 
 LIMITS = "signoff/zone_knit.limits.toml"
 CELL_LIST = "signoff/cells.toml"
@@ -520,12 +522,9 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
 
 # the library
 
-def cell_kind(name: str) -> str:
-    toml = Path("cells") / f"{name}.toml"
-    if toml.is_file():
-        with open(toml, "rb") as handle:
-            return tomllib.load(handle).get("kind", "logic")
-    return "logic"
+def library_kind(name: str) -> str:
+    """The kind of a library cell, from its description in cells/."""
+    return cell_kind(Path("cells") / f"{name}.spice")
 
 
 def lef_area(name: str) -> float:
@@ -543,9 +542,6 @@ def lef_area(name: str) -> float:
 def functions_of(circuit: Circuit, logic: Logic) -> dict[str, str]:
     """Liberty functions: the stage expression of a static cell, else the settled table over
     the primary inputs."""
-    from .liberty import liberty_function
-    from .verilog import minimised, stage_functions
-
     static = stage_functions(circuit)
     result = {}
     for output in logic.outputs:
@@ -571,10 +567,8 @@ def job(arguments):
 def characterise(cells: list[str], corners: list[Corner], out: str | Path = "build/liberty",
                  workers: int | None = None, log=print) -> list[Path]:
     """Characterise every cell at every corner and write one Liberty file a corner."""
-    from .liberty import CellView, library_text
-
     out = Path(out)
-    logic_cells = [name for name in cells if cell_kind(name) not in ("tap", "fill")]
+    logic_cells = [name for name in cells if library_kind(name) not in ("tap", "fill")]
     jobs = [(name, corner, Path(WORK) / name / corner.name)
             for corner in corners for name in logic_cells]
     workers = workers or os.cpu_count() or 1
@@ -592,10 +586,9 @@ def characterise(cells: list[str], corners: list[Corner], out: str | Path = "bui
             footprint = re.sub(r"_X\d+$", "", name)
             data = found.get((name, corner.name))
             functions = functions_of(circuit, data.logic) if data else {}
-            views[name] = CellView(lef_area(name), footprint, functions, data, cell_kind(name))
+            views[name] = CellView(lef_area(name), footprint, functions, data, library_kind(name))
         library = f"zk_{corner.name}"
         path = out / f"{library}.lib"
-        from .cell import write_file
         write_file(path, library_text(library, corner, views, "build/extracted"))
         log(f"characterise: wrote {path}")
         written.append(path)
