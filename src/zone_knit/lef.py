@@ -111,16 +111,12 @@ def write_lef(circuit: Circuit, placement: Placement, route: Route, source="",
     return "\n".join(lines)
 
 
+def site_lines() -> list[str]:
+    """The row site, for the site LEF and the technology LEF."""
+    return [f"SITE {SITE_NAME}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+            f"  SIZE {number(SITE_WIDTH)} BY {number(HEIGHT)} ;", f"END {SITE_NAME}", ""]
+
+
 def site_lef() -> str:
-    return "\n".join([
-        "# zk_site, written by zone-knit site",
-        "VERSION 5.8 ;",
-        f"SITE {SITE_NAME}",
-        "  CLASS CORE ;",
-        "  SYMMETRY Y ;",
-        f"  SIZE {number(SITE_WIDTH)} BY {number(HEIGHT)} ;",
-        f"END {SITE_NAME}",
-        "",
-        "END LIBRARY",
-        "",
-    ])
+    return "\n".join(["# zk_site, written by zone-knit site", "VERSION 5.8 ;", *site_lines(),
+                      "END LIBRARY", ""])

@@ -4,9 +4,9 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .lef import number
+from .lef import number, site_lines
 from .rules import RuleTable
-from .template import HEIGHT, SITE_NAME, SITE_WIDTH, TRACK_OFFSET, TRACK_PITCH, access_x
+from .template import SITE_WIDTH, TRACK_OFFSET, TRACK_PITCH, access_x
 
 # routing above a row: li1 and met2 on the pin columns, met1 on the tracks, the rest on
 # multiples of those
@@ -18,8 +18,8 @@ MANUFACTURING_GRID = 0.005
 class Metal:
     name: str
     direction: str
-    pitch: float
-    offset: float
+    pitch: tuple[float, ...]  # one value, or x and y
+    offset: tuple[float, ...]
     width: str  # rule names
     spacing: str
     wide: str | None
@@ -41,13 +41,17 @@ def metals() -> list[Metal]:
     column, track = SITE_WIDTH, TRACK_PITCH
     first_column, first_track = access_x(0), TRACK_OFFSET
     return [
-        Metal("li1", "VERTICAL", column, first_column, "li.1", "li.3", None, "li.6"),
-        Metal("met1", "HORIZONTAL", track, first_track, "m1.1", "m1.2", "m1.3b", "m1.6"),
-        Metal("met2", "VERTICAL", column, first_column, "m2.1", "m2.2", "m2.3b", "m2.6"),
-        Metal("met3", "HORIZONTAL", 2 * track, 2 * first_track, "m3.1", "m3.2", "m3.3d", "m3.6"),
-        Metal("met4", "VERTICAL", 2 * column, 2 * first_column, "m4.1", "m4.2", "m4.5b",
+        # li1 runs both ways inside the cells: on the pin columns and on the met1 tracks
+        Metal("li1", "VERTICAL", (column, track), (first_column, first_track), "li.1", "li.3",
+              None, "li.6"),
+        Metal("met1", "HORIZONTAL", (track,), (first_track,), "m1.1", "m1.2", "m1.3b", "m1.6"),
+        Metal("met2", "VERTICAL", (column,), (first_column,), "m2.1", "m2.2", "m2.3b", "m2.6"),
+        Metal("met3", "HORIZONTAL", (2 * track,), (2 * first_track,), "m3.1", "m3.2", "m3.3d",
+              "m3.6"),
+        Metal("met4", "VERTICAL", (2 * column,), (2 * first_column,), "m4.1", "m4.2", "m4.5b",
               "m4.4a"),
-        Metal("met5", "HORIZONTAL", 10 * track, 10 * first_track, "m5.1", "m5.2", None, "m5.4"),
+        Metal("met5", "HORIZONTAL", (10 * track,), (10 * first_track,), "m5.1", "m5.2", None,
+              "m5.4"),
     ]
 
 
@@ -62,18 +66,10 @@ VIA_NAMES = {"mcon": "L1M1_PR", "via": "M1M2_PR", "via2": "M2M3_PR", "via3": "M3
              "via4": "M4M5_PR"}
 
 
-def site_lines() -> list[str]:
-    return [f"SITE {SITE_NAME}", "  CLASS CORE ;", "  SYMMETRY Y ;",
-            f"  SIZE {number(SITE_WIDTH)} BY {number(HEIGHT)} ;", f"END {SITE_NAME}", ""]
-
-
 def metal_lines(metal: Metal, rules: RuleTable) -> list[str]:
     lines = [f"LAYER {metal.name}", "  TYPE ROUTING ;", f"  DIRECTION {metal.direction} ;"]
-    if metal.name == "li1":
-        lines += [f"  PITCH {number(SITE_WIDTH)} {number(TRACK_PITCH)} ;",
-                  f"  OFFSET {number(access_x(0))} {number(TRACK_OFFSET)} ;"]
-    else:
-        lines += [f"  PITCH {number(metal.pitch)} ;", f"  OFFSET {number(metal.offset)} ;"]
+    lines += [f"  PITCH {' '.join(map(number, metal.pitch))} ;",
+              f"  OFFSET {' '.join(map(number, metal.offset))} ;"]
     lines += [f"  WIDTH {number(rules[metal.width])} ;",
               "  SPACINGTABLE", "    PARALLELRUNLENGTH 0",
               f"    WIDTH 0 {number(rules[metal.spacing])}"]
