@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from zone_knit.cell import BuildError, write_file  # noqa: E402
 from zone_knit.characterise import Corner, load_corners  # noqa: E402
+from zone_knit.lef import lef_size  # noqa: E402
 from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
 
 COMMAND = "python studies/compare_kit.py"
@@ -423,20 +424,6 @@ def liberty_figures(path: Path, gate: Gate, figures: Figures) -> LibertyFigures:
 
 
 # layout views
-
-def lef_size(path: Path, macro: str | None = None) -> tuple[float, float]:
-    text = path.read_text()
-    if macro:
-        match = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$",
-                          text, re.M | re.S)
-        if match is None:
-            raise BuildError(f"{path}: no MACRO {macro}")
-        text = match.group(1)
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
-    if match is None:
-        raise BuildError(f"{path}: no SIZE line")
-    return float(match.group(1)), float(match.group(2))
-
 
 def pfet_models(gate: Gate) -> set[str]:
     found = set()

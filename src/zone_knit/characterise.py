@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .build import cell_kind
 from .cell import BuildError, Circuit, write_file
+from .lef import lef_size
 from .liberty import CellView, liberty_function, library_text
 from .netlist import read_netlist
 from .rules import load_rules
@@ -533,10 +534,8 @@ def lef_area(name: str) -> float:
                  if (folder / f"{name}.lef").is_file()), None)
     if path is None:
         raise BuildError(f"no LEF of {name} in build/lef or lef, so its area is unknown")
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
-    if not match:
-        raise BuildError(f"{path}: no SIZE line")
-    return float(match.group(1)) * float(match.group(2))
+    width, height = lef_size(path)
+    return width * height
 
 
 def functions_of(circuit: Circuit, logic: Logic) -> dict[str, str]:

@@ -2,11 +2,13 @@
 
 from __future__ import annotations
 
+import re
 from collections import defaultdict
+from pathlib import Path
 
 import gdstk
 
-from .cell import Circuit, Placement, Rect, Route
+from .cell import BuildError, Circuit, Placement, Rect, Route
 from .template import HEIGHT, SITE_NAME, SITE_WIDTH, WELL_EDGE
 
 LEF_LAYERS = ("li1", "met1")
@@ -120,3 +122,21 @@ def site_lines() -> list[str]:
 def site_lef() -> str:
     return "\n".join(["# zk_site, written by zone-knit site", "VERSION 5.8 ;", *site_lines(),
                       "END LIBRARY", ""])
+
+
+def lef_size(path: Path, macro: str | None = None) -> tuple[float, float]:
+    """Width and height from the SIZE of a LEF's first macro, or of the one named."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BuildError(f"{path}: cannot read ({error.strerror})") from None
+    if macro:
+        match = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$",
+                          text, re.M | re.S)
+        if match is None:
+            raise BuildError(f"{path}: no MACRO {macro}")
+        text = match.group(1)
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    if match is None:
+        raise BuildError(f"{path}: no SIZE line")
+    return float(match.group(1)), float(match.group(2))
