@@ -43,13 +43,6 @@ def place_and_route(circuit, fingers, template, rules, log):
     raise BuildError(f"{failures[-1]}, and no other order routes", failures[-1].nets)
 
 
-def first_line(circuit, nets: tuple[str, ...]) -> int | None:
-    """The first netlist line that names one of the nets."""
-    lines = [device.line for device in circuit.devices
-             if {device.drain, device.gate, device.source} & set(nets)]
-    return min(lines) if lines else None
-
-
 def subckt_line(spice: Path) -> int:
     for number, line in enumerate(spice.read_text().splitlines(), 1):
         if line.strip().lower().startswith(".subckt"):
@@ -97,7 +90,7 @@ def build_cell(spice: str | Path, out: str | Path = "build",
             path.unlink(missing_ok=True)
         message = str(error)
         if not message.startswith(str(spice)):
-            line = first_line(circuit, error.nets)
+            line = circuit.first_line(*error.nets)
             message = f"{spice}:{line}: {message}" if line else f"{spice}: {message}"
         raise BuildError(message, error.nets) from None
 

@@ -95,6 +95,17 @@ class Circuit:
     def signal_ports(self) -> list[Port]:
         return [port for port in self.ports if port.name not in SUPPLY_PORTS]
 
+    def first_line(self, *nets: str) -> int | None:
+        """The first device line that names one of the nets."""
+        lines = [device.line for device in self.devices
+                 if {device.drain, device.gate, device.source} & set(nets)]
+        return min(lines) if lines else None
+
+    def at(self, *nets: str) -> str:
+        """The netlist, and the first line that names one of the nets, for a message."""
+        line = self.first_line(*nets)
+        return f"{self.path}:{line}" if line else str(self.path)
+
     def nets(self) -> set[str]:
         found = set(self.port_names)
         for device in self.devices:

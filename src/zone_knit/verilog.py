@@ -49,27 +49,26 @@ class Networks:
                 found.append(gates)
         return sorted(found)
 
-    def line(self, net: str) -> int:
-        """The first device line that touches a net."""
-        lines = [device.line for device in self.circuit.devices
-                 if net in (device.drain, device.source, device.gate)]
-        return min(lines) if lines else 0
-
     def counterexample(self, net: str) -> dict[str, bool] | None:
         """A gate state in which the pull-up and the pull-down both conduct or both do not."""
         down, up = self.down[net], self.up[net]
         names = sorted({name for path in down + up for name in path})
         if len(names) > LARGEST_TABLE:
-            raise BuildError(f"{self.circuit.path}:{self.line(net)}: the stage driving {net} "
+            raise BuildError(f"{self.circuit.at(net)}: the stage driving {net} "
                              f"has {len(names)} gate nets, over the {LARGEST_TABLE} that the "
                              f"Verilog writer checks")
         for bits in product((False, True), repeat=len(names)):
             values = dict(zip(names, bits))
-            pulled_down = any(all(values[gate] for gate in path) for path in down)
-            pulled_up = any(all(not values[gate] for gate in path) for path in up)
+            pulled_down, pulled_up = self.pulls(net, values)
             if pulled_down == pulled_up:
                 return values
         return None
+
+    def pulls(self, net: str, values: dict[str, bool]) -> tuple[bool, bool]:
+        """Whether the pull-down and the pull-up of a net conduct in a gate state."""
+        pulled_down = any(all(values[gate] for gate in path) for path in self.down[net])
+        pulled_up = any(all(not values[gate] for gate in path) for path in self.up[net])
+        return pulled_down, pulled_up
 
     def looped(self) -> set[str]:
         """Driven nets that reach themselves through the gates of other stages."""
@@ -115,7 +114,7 @@ class Networks:
         # try the rest in every combination
         open_nets = [net for net in self.driven if net not in known]
         if len(open_nets) > LARGEST_FEEDBACK:
-            raise BuildError(f"{self.circuit.path}:{self.line(open_nets[0])}: "
+            raise BuildError(f"{self.circuit.at(open_nets[0])}: "
                              f"{len(open_nets)} nets settle only together, over the "
                              f"{LARGEST_FEEDBACK} that the Verilog writer resolves")
         stable = []
@@ -126,8 +125,7 @@ class Networks:
         return stable
 
     def holds(self, net: str, values: dict[str, bool]) -> bool:
-        pulled_down = any(all(values[gate] for gate in path) for path in self.down[net])
-        pulled_up = any(all(not values[gate] for gate in path) for path in self.up[net])
+        pulled_down, pulled_up = self.pulls(net, values)
         return pulled_down != pulled_up and values[net] == pulled_up
 
 
@@ -154,10 +152,9 @@ def stage_functions(circuit: Circuit) -> dict[str, str] | None:
         if state is None:
             continue
         if net not in looped:
-            pulled = any(all(state[gate] for gate in path) for path in networks.down[net])
-            fault = "both conduct" if pulled else "neither conducts"
+            fault = "both conduct" if networks.pulls(net, state)[0] else "neither conducts"
             where = ", ".join(f"{name}={int(value)}" for name, value in state.items())
-            raise BuildError(f"{circuit.path}:{networks.line(net)}: the pull-up and pull-down "
+            raise BuildError(f"{circuit.at(net)}: the pull-up and pull-down "
                              f"of {net} are not complementary: {fault} at {where}")
         static = False
 
@@ -248,7 +245,7 @@ def table_functions(circuit: Circuit, inputs: list[str], outputs: list[str]) -> 
     every = set(range(1 << len(inputs)))
     for name in outputs:
         if not settled[name]:
-            raise BuildError(f"{circuit.path}:{networks.line(name)}: output {name} settles "
+            raise BuildError(f"{circuit.at(name)}: output {name} settles "
                              f"to no level in any input state")
         level = minimised(inputs, ones[name], every - settled[name])
         if settled[name] == every:
@@ -269,9 +266,7 @@ def write_verilog(circuit: Circuit, source="", timing: dict | None = None, note:
         functions = table_functions(circuit, inputs, outputs)
     for name in outputs:
         if name not in functions:
-            networks = Networks(circuit)
-            raise BuildError(f"{circuit.path}:{networks.line(name)}: output {name} has no "
-                             f"static CMOS stage")
+            raise BuildError(f"{circuit.at(name)}: output {name} has no static CMOS stage")
     supplies = [name for name in circuit.port_names if name in SUPPLY_PORTS]
 
     lines = [f"// {circuit.name}, written by zone-knit build from {source or 'its schematic'}", "",
