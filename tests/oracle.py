@@ -11,11 +11,18 @@ from zone_knit.cell import Finger
 BRUTE_FORCE_LIMIT = 7
 
 
-def count_breaks(sequence: list[Finger]) -> int:
-    """Breaks in a row of oriented fingers, as drawn."""
-    if not sequence:
-        return 0
-    return sum(first.right != second.left for first, second in zip(sequence, sequence[1:]))
+def count_breaks(row: list[Finger | None]) -> int:
+    """Breaks in a drawn row: diffusion pieces less one. An empty column (None) between
+    fingers of one net is bridged."""
+    pieces = 0
+    net = None
+    for finger in row:
+        if finger is None:
+            continue
+        if net is None or finger.left != net:
+            pieces += 1
+        net = finger.right
+    return max(pieces - 1, 0)
 
 
 def group_devices(fingers: list[Finger]) -> dict[str, list[Finger]]:

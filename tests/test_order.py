@@ -6,9 +6,9 @@ import pytest
 
 from zone_knit.cell import Finger
 from zone_knit import order
-from zone_knit.order import EXACT_FINGERS, column_cost, order_columns, row_breaks
+from zone_knit.order import EXACT_FINGERS, column_cost, order_columns
 
-from oracle import least_breaks
+from oracle import count_breaks, least_breaks
 
 
 def finger(kind, gate, left, right, w=0.42, device=None, index=0):
@@ -36,20 +36,20 @@ def check_columns(columns, fingers):
     assert all(column.n is not None or column.p is not None for column in columns)
 
 
-def test_row_breaks_counts_unshared_neighbours():
+def test_count_breaks_counts_unshared_neighbours():
     a = finger("n", "A", "Y", "x")
     b = finger("n", "B", "x", "VGND")
-    assert row_breaks([a, b]) == 0
-    assert row_breaks([b, a]) == 1
-    assert row_breaks([a.flipped(), b]) == 1
+    assert count_breaks([a, b]) == 0
+    assert count_breaks([b, a]) == 1
+    assert count_breaks([a.flipped(), b]) == 1
 
 
 def test_an_empty_column_between_ends_of_one_net_is_bridged():
     a = finger("n", "A", "Y", "x")
     b = finger("n", "B", "x", "VGND")
     c = finger("n", "C", "Y", "VGND")
-    assert row_breaks([None, a, None, b, None]) == 0
-    assert row_breaks([a, None, c]) == 1
+    assert count_breaks([None, a, None, b, None]) == 0
+    assert count_breaks([a, None, c]) == 1
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -61,7 +61,7 @@ def test_nand_order_has_no_break_in_either_input_order(reverse):
     columns = order_columns(fingers, log=quiet)
     check_columns(columns, fingers)
     n_row, p_row = rows(columns)
-    assert row_breaks(n_row) == 0 and row_breaks(p_row) == 0
+    assert count_breaks(n_row) == 0 and count_breaks(p_row) == 0
     # the output contacts lie one column apart, not across the whole row
     assert [p_row[0].left, p_row[0].right, p_row[1].right] == ["VPWR", "Y", "VPWR"]
 
@@ -82,7 +82,7 @@ def test_aoi21_with_folded_pullup_has_no_break():
     n_row, p_row = rows(columns)
     print("n:", [f and f.gate for f in n_row], "p:", [f and f.gate for f in p_row])
     assert len(columns) == 6
-    assert row_breaks(n_row) == 0 and row_breaks(p_row) == 0
+    assert count_breaks(n_row) == 0 and count_breaks(p_row) == 0
     # every n finger shares its column with a p finger of the same gate
     assert all(column.p is not None and column.p.gate == column.n.gate
                for column in columns if column.n is not None)
@@ -100,7 +100,7 @@ def test_folded_series_devices_mirror_the_stack():
     n_row, p_row = rows(columns)
     print("n:", [f and f.gate for f in n_row])
     assert len(columns) == 10
-    assert row_breaks(n_row) == 0 and row_breaks(p_row) == 0
+    assert count_breaks(n_row) == 0 and count_breaks(p_row) == 0
 
 
 def test_order_does_not_follow_the_input_order():
@@ -131,8 +131,8 @@ def test_ten_columns_are_searched_exactly_and_quickly():
     check_columns(columns, fingers)
     n_row, p_row = rows(columns)
     assert "exact" in notes[-1]
-    assert row_breaks(n_row) == least_breaks([f for f in fingers if f.kind == "n"])
-    assert row_breaks(p_row) == least_breaks([f for f in fingers if f.kind == "p"])
+    assert count_breaks(n_row) == least_breaks([f for f in fingers if f.kind == "n"])
+    assert count_breaks(p_row) == least_breaks([f for f in fingers if f.kind == "p"])
     assert seconds < 5
 
 
@@ -144,8 +144,8 @@ def test_past_the_exact_limit_the_search_says_so_and_keeps_the_fewest_breaks():
     check_columns(columns, fingers)
     assert any(f"past the exact search's {EXACT_FINGERS}" in note for note in notes)
     n_row, p_row = rows(columns)
-    assert row_breaks(n_row) == least_breaks([f for f in fingers if f.kind == "n"])
-    assert row_breaks(p_row) == least_breaks([f for f in fingers if f.kind == "p"])
+    assert count_breaks(n_row) == least_breaks([f for f in fingers if f.kind == "n"])
+    assert count_breaks(p_row) == least_breaks([f for f in fingers if f.kind == "p"])
     assert len(columns) == EXACT_FINGERS + 1
 
 
@@ -157,7 +157,7 @@ def test_the_euler_heuristic_takes_over_past_the_node_count(monkeypatch):
     print("\n".join(notes))
     check_columns(columns, fingers)
     assert any("note: Euler heuristic" in note for note in notes)
-    assert sum(row_breaks(row) for row in rows(columns)) == 0
+    assert sum(count_breaks(row) for row in rows(columns)) == 0
 
 
 def non_dual_fingers():
@@ -180,8 +180,8 @@ def test_a_second_pad_level_pairs_unlike_gates_only_when_allowed():
     check_columns(paired, fingers)
     print("paired:", [(c.n and c.n.gate, c.p and c.p.gate) for c in paired])
     assert len(paired) == 3
-    assert sum(row_breaks(row) for row in rows(paired)) == sum(
-        row_breaks(row) for row in rows(single))
+    assert sum(count_breaks(row) for row in rows(paired)) == sum(
+        count_breaks(row) for row in rows(single))
 
 
 def test_a_second_pad_level_refuses_an_n_finger_over_its_budget():

@@ -41,19 +41,6 @@ def make_kinds(fingers: list[Finger]) -> dict[str, list[Kind]]:
     return kinds
 
 
-def row_breaks(row: list[Finger | None]) -> int:
-    """Diffusion pieces less one; an empty column between fingers of one net is bridged."""
-    pieces = 0
-    net = None
-    for finger in row:
-        if finger is None:
-            continue
-        if net is None or finger.left != net:
-            pieces += 1
-        net = finger.right
-    return max(pieces - 1, 0)
-
-
 class RowPlan:
     """Finger kinds of one row and the least breaks to finish it from any state."""
 
@@ -66,9 +53,6 @@ class RowPlan:
 
     def done(self, used: tuple[int, ...]) -> bool:
         return used == self.counts
-
-    def left_fingers(self, used: tuple[int, ...]) -> int:
-        return self.fingers - sum(used)
 
     def _least_regions(self, used: tuple[int, ...]) -> int:
         """Fingers still to come whose two nets are both signals: each opens a region."""
