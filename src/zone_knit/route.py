@@ -305,18 +305,9 @@ class Router:
                     heapq.heappush(frontier, (total, next(order), step))
         return None
 
-    def nodes_in(self, rects: list[Rect]):
-        found = set()
-        for rect in rects:
-            if rect.layer != LI:
-                continue
-            for i, x in enumerate(self.xs):
-                if not rect.x0 - EPSILON <= x <= rect.x1 + EPSILON:
-                    continue
-                for j, y in enumerate(self.ys):
-                    if rect.y0 - EPSILON <= y <= rect.y1 + EPSILON:
-                        found.add((i, j, LI))
-        return found
+    def nodes_in(self, rects: list[Rect]) -> set:
+        """The li1 grid nodes that a group's li1 shapes cover."""
+        return {node for rect in rects if rect.layer == LI for node in self.nodes_under(rect)}
 
     def landing(self, point, net: str) -> list[Rect]:
         """The square mcon landing that a block router needs at a pin's access point."""
@@ -500,6 +491,7 @@ class Router:
                          f"apart after {number} passes", nets=tuple(crowded))
 
     def nodes_under(self, rect: Rect):
+        """Grid nodes that a shape covers: li1 nodes under li1, met1 nodes under the rest."""
         layer = LI if rect.layer == LI else MET1
         for i, x in enumerate(self.xs):
             if rect.x0 - EPSILON <= x <= rect.x1 + EPSILON:
