@@ -17,6 +17,7 @@ from .lef import lef_size
 from .liberty import CellView, liberty_function, library_text
 from .netlist import read_netlist
 from .rules import load_rules
+from .sizing import complement_pairs
 from .spice import check_output, corner_lines, ports_of, run_batch
 from .verilog import Networks, minimised, stage_functions
 
@@ -103,9 +104,8 @@ def cell_logic(circuit: Circuit) -> Logic:
     inputs = [port.name for port in circuit.signal_ports if port.direction == "input"]
     outputs = [port.name for port in circuit.signal_ports if port.direction == "output"]
     complement = {}
-    for name in inputs:
-        if f"{name}_N" in inputs:
-            complement[name], complement[f"{name}_N"] = f"{name}_N", name
+    for name, other in complement_pairs(inputs):
+        complement[name], complement[other] = other, name
     networks = Networks(circuit)
     table = {}
     for bits in product((False, True), repeat=len(inputs)):
