@@ -37,17 +37,23 @@ def inverter(**changes) -> str:
     return INVERTER.format(**fields)
 
 
+def refused_path(path, start: str) -> str:
+    """Read a netlist that must fail with a message that begins with start."""
+    with pytest.raises(BuildError) as caught:
+        read_netlist(path, RULES)
+    message = str(caught.value)
+    print(message)
+    assert message.startswith(start)
+    return message
+
+
 def refused_file(name: str, *words: str) -> str:
     """Read a case that must fail on the line marked "$ refused", and return the message."""
     path = CASES / name
     marked = [number for number, line in enumerate(path.read_text().splitlines(), 1)
               if "$ refused" in line]
     assert len(marked) == 1, f"{name} must mark exactly one line"
-    with pytest.raises(BuildError) as caught:
-        read_netlist(path, RULES)
-    message = str(caught.value)
-    print(message)
-    assert message.startswith(f"{path}:{marked[0]}: ")
+    message = refused_path(path, f"{path}:{marked[0]}: ")
     for word in words:
         assert word in message
     return message
@@ -89,11 +95,7 @@ def test_nand2_ports_and_devices():
 def test_nand2_in_metres_is_refused_now_that_numbers_are_in_um():
     # nand2.spice gives L=0.15u, which reads as 1.5e-07 um
     path = CASES / "nand2.spice"
-    with pytest.raises(BuildError) as caught:
-        read_netlist(path, RULES)
-    message = str(caught.value)
-    print(message)
-    assert message.startswith(f"{path}:8: XP1: L = 1.5e-07 um")
+    message = refused_path(path, f"{path}:8: XP1: L = 1.5e-07 um")
     assert "read in um" in message
 
 
@@ -183,30 +185,18 @@ def test_width_off_grid_with_exponent():
 
 def test_binary_file():
     path = CASES / "binary.spice"
-    with pytest.raises(BuildError) as caught:
-        read_netlist(path, RULES)
-    message = str(caught.value)
-    print(message)
-    assert message.startswith(f"{path}:1: not a text file")
+    refused_path(path, f"{path}:1: not a text file")
 
 
 def test_nul_in_text(tmp_path):
     path = tmp_path / "nul.spice"
     path.write_bytes(b"* inverter\n.subckt INV\x00 A Y VGND VNB VPB VPWR\n.ends\n")
-    with pytest.raises(BuildError) as caught:
-        read_netlist(path, RULES)
-    message = str(caught.value)
-    print(message)
-    assert message.startswith(f"{path}:2: not a text file")
+    refused_path(path, f"{path}:2: not a text file")
 
 
 def test_missing_file():
     path = CASES / "no_such_netlist.spice"
-    with pytest.raises(BuildError) as caught:
-        read_netlist(path, RULES)
-    message = str(caught.value)
-    print(message)
-    assert message.startswith(f"{path}: cannot read the netlist")
+    refused_path(path, f"{path}: cannot read the netlist")
 
 
 # names
