@@ -11,9 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "src")]
 
-from zone_knit.build import build_cell, cell_kind  # noqa: E402
-from zone_knit.characterise import (characterise_cell, load_cell_list,  # noqa: E402
-                                    load_corners)
+from zone_knit.build import build_cell, cell_kind, load_cell_list  # noqa: E402
+from zone_knit.characterise import characterise_cell, load_corners  # noqa: E402
 from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
 
 RULES = ROOT / "rules" / "sky130.rules"

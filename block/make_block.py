@@ -3,9 +3,12 @@
 import argparse
 import re
 import sys
-import tomllib
 from fractions import Fraction
 from pathlib import Path
+
+from zone_knit.build import load_cell_list
+from zone_knit.netlist import read_netlist
+from zone_knit.rules import load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "block" / "block.v"
@@ -99,28 +102,22 @@ def build():
 
 def logic_cells():
     """The cells of signoff/cells.toml that hold a transistor."""
-    with open(ROOT / "signoff" / "cells.toml", "rb") as handle:
-        names = tomllib.load(handle)["library"]["cells"]
-    return [name for name in names if devices(name)]
+    return [name for name in load_cell_list(ROOT / "signoff" / "cells.toml") if devices(name)]
 
 
 def devices(cell):
-    """Device lines of cells/CELL.spice: (name, drain, gate, source, body, model, width)."""
-    found = []
-    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
-        if line[:1].upper() in ("X", "M") and "fet" in line:
-            fields = line.split()
-            width = float(re.search(r"\bw=([\d.]+)", line)[1])
-            found.append((*fields[:6], width))
-    return found
+    """The devices of cells/CELL.spice, as the generator reads them."""
+    return read_netlist(ROOT / "cells" / f"{cell}.spice",
+                        load_rules(ROOT / "rules" / "sky130.rules")).devices
 
 
 def gate_width(cell, pin):
-    return sum(width for _, _, gate, _, _, model, width in devices(cell) if gate == pin)
+    return sum(device.w for device in devices(cell) if device.gate == pin)
 
 
 def widths(cell, kind):
-    return sorted(width for *_, model, width in devices(cell) if kind in model)
+    """Widths of the nfets (kind "n") or pfets ("p"), in um."""
+    return sorted(device.w for device in devices(cell) if device.kind == kind)
 
 
 def path_effort():
@@ -128,7 +125,7 @@ def path_effort():
     inverter, nand = gate_width("INV_X1", "A"), gate_width("NAND2_X1", "A")
 
     # NAND2_X1 drives as INV_X1 only if its series nfets are twice as wide
-    if widths("NAND2_X1", "nfet") != [2 * widths("INV_X1", "nfet")[0]] * 2 or widths("NAND2_X1", "pfet") != widths("INV_X1", "pfet") * 2:
+    if widths("NAND2_X1", "n") != [2 * widths("INV_X1", "n")[0]] * 2 or widths("NAND2_X1", "p") != widths("INV_X1", "p") * 2:
         sys.exit("NAND2_X1 no longer drives as INV_X1; the logical effort below assumes it does")
     nand_effort = nand / inverter
 

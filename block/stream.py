@@ -3,10 +3,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
+from tap_distance import library_lefs
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "block"
@@ -93,12 +93,6 @@ def stream(def_path, lef_paths, gds_folder, output, map_path):
     print(f"wrote {output}: top cell {top.name}, {len(masters)} cells, layers {' '.join(layers)}")
 
 
-def library_lefs(lef_folder):
-    with open(ROOT / "signoff" / "cells.toml", "rb") as handle:
-        names = tomllib.load(handle)["library"]["cells"]
-    return [lef_folder / "zk_tech.lef"] + [lef_folder / f"{name}.lef" for name in names]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--def", dest="def_path", type=Path, default=BUILD / "block.def")
@@ -107,7 +101,7 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=BUILD / "block.gds")
     arguments = parser.parse_args(argv)
 
-    lefs = library_lefs(arguments.lef)
+    lefs = [arguments.lef / "zk_tech.lef", *library_lefs(arguments.lef)]
     missing = [str(path) for path in [arguments.def_path, *lefs] if not path.exists()]
     try:
         if missing:

@@ -3,9 +3,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from zone_knit.build import load_cell_list
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMIT_UM = 15.0
@@ -120,10 +121,9 @@ def worst_distance(placed, macros):
     return worst
 
 
-def library_lefs():
-    with open(ROOT / "signoff" / "cells.toml", "rb") as handle:
-        names = tomllib.load(handle)["library"]["cells"]
-    return [ROOT / "build" / "lef" / f"{name}.lef" for name in names]
+def library_lefs(folder=ROOT / "build" / "lef"):
+    """The LEF of every cell of signoff/cells.toml in a folder."""
+    return [folder / f"{name}.lef" for name in load_cell_list(ROOT / "signoff" / "cells.toml")]
 
 
 def main(argv=None):

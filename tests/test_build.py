@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from zone_knit.build import build_cell
+from zone_knit.build import build_cell, load_cell_list
 from zone_knit.cell import BuildError
 from zone_knit.rules import load_rules
 from zone_knit.template import LAYERS, PIN_TRACKS, access_x, make_template, track_y
@@ -284,3 +284,23 @@ def test_lef_classes_follow_the_cell_kind(built):
                if name.startswith("FILL"))
     assert all(value == "CORE" for name, value in classes.items()
                if name != "TAP" and not name.startswith("FILL"))
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "No such file"),
+    ('[library]\ncels = ["INV_X1"]\n', "cells"),
+    ('[library\ncells = ["INV_X1"]\n', "Expected"),
+])
+def test_a_missing_or_garbled_cell_list_raises(tmp_path, text, reason):
+    path = tmp_path / "cells.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BuildError, match=f"no cell list .*{reason}") as caught:
+        load_cell_list(path)
+    print(caught.value)
+
+
+def test_the_cell_list_is_read_in_its_order(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[library]\ncells = ["NAND2_X1", "INV_X1"]\n')
+    assert load_cell_list(path) == ["NAND2_X1", "INV_X1"]

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import tomllib
 from pathlib import Path
 
 from . import draw, fold, lef, liberty, netlist, order, place, route, verilog
@@ -9,6 +10,18 @@ from .cell import BuildError, write_file
 from .rules import load_rules
 from .sizing import CellSpec, load_cell
 from .template import make_template
+
+
+# the library's cells, read by the Makefile, the sign-off, the characteriser and the block
+CELL_LIST = "signoff/cells.toml"
+
+
+def load_cell_list(path: str | Path = CELL_LIST) -> list[str]:
+    try:
+        with open(path, "rb") as handle:
+            return list(tomllib.load(handle)["library"]["cells"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise BuildError(f"{path}: no cell list [library] cells ({error})") from None
 
 
 def cell_spec(spice: Path) -> CellSpec | None:

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from .build import cell_kind
+from .build import cell_kind, load_cell_list
 from .cell import BuildError, Circuit, write_file
 from .lef import lef_size
 from .liberty import CellView, liberty_function, library_text
@@ -22,7 +22,6 @@ from .spice import check_output, corner_lines, ports_of, run_batch
 from .verilog import Networks, minimised, stage_functions
 
 LIMITS = "signoff/zone_knit.limits.toml"
-CELL_LIST = "signoff/cells.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
 WORK = "build/char"
 
@@ -68,11 +67,6 @@ def load_corners(path: str | Path = LIMITS) -> list[Corner]:
     if not corners:
         raise BuildError(f"{path}: no [[corner]]")
     return corners
-
-
-def load_cell_list(path: str | Path = CELL_LIST) -> list[str]:
-    with open(path, "rb") as handle:
-        return list(tomllib.load(handle)["library"]["cells"])
 
 
 # the logic of a cell, from its schematic

@@ -52,7 +52,8 @@ def command_ratio(args) -> None:
 
 
 def command_characterise(args) -> None:
-    from .characterise import characterise, load_cell_list, load_corners
+    from .build import load_cell_list
+    from .characterise import characterise, load_corners
 
     cells = args.cells or load_cell_list()
     characterise(cells, load_corners(), args.out, args.jobs)
