@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from zone_knit.cell import BuildError, write_file  # noqa: E402
 from zone_knit.characterise import Corner, load_corners  # noqa: E402
 from zone_knit.lef import lef_size  # noqa: E402
+from zone_knit.liberty import parse_items  # noqa: E402
 from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
 
 COMMAND = "python studies/compare_kit.py"
@@ -283,9 +284,6 @@ def measure(gate: Gate, corner: Corner) -> Figures:
 
 # Liberty
 
-TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
-
-
 def cell_text(path: Path, cell: str) -> str:
     """The body of one cell group, found by its braces."""
     text = path.read_text()
@@ -301,44 +299,6 @@ def cell_text(path: Path, cell: str) -> str:
             if depth == 0:
                 return text[start + 1:position]
     raise BuildError(f"{path}: cell {cell} has no closing brace")
-
-
-def parse_group(text: str) -> list:
-    """Attributes and subgroups as (name, value) pairs; a group's value is (arguments, items)."""
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
-    tokens = TOKEN.findall(text)
-    position = 0
-
-    def items() -> list:
-        nonlocal position
-        found = []
-        while position < len(tokens) and tokens[position] != "}":
-            name = tokens[position]
-            position += 1
-            if name == ";":
-                continue
-            if tokens[position] == ":":
-                found.append((name, tokens[position + 1].strip('"')))
-                position += 2
-            elif tokens[position] == "(":
-                arguments = []
-                position += 1
-                while tokens[position] != ")":
-                    if tokens[position] != ",":
-                        arguments.append(tokens[position].strip('"'))
-                    position += 1
-                position += 1
-                if position < len(tokens) and tokens[position] == "{":
-                    position += 1
-                    found.append((name, (arguments, items())))
-                    position += 1
-                else:
-                    found.append((name, arguments))
-            else:
-                raise BuildError(f"Liberty: unexpected {tokens[position]!r} after {name}")
-        return found
-
-    return items()
 
 
 def groups(items: list, kind: str) -> list:
@@ -384,7 +344,7 @@ class LibertyFigures:
 
 def liberty_figures(path: Path, gate: Gate, figures: Figures) -> LibertyFigures:
     """cell_rise and cell_fall at the table point nearest the FO4 run, pin capacitance, leakage."""
-    body = parse_group(cell_text(path, gate.name))
+    body = parse_items(cell_text(path, gate.name), f"{path}: {gate.name}")
     pins = {arguments[0]: items for arguments, items in groups(body, "pin")}
     sense = "negative_unate" if gate.inverting else "positive_unate"
     found = [items for _, items in groups(pins[gate.output], "timing")

@@ -197,13 +197,10 @@ class LibertyCell:
 TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
 
 
-def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
-    """The cells of a Liberty file with their pins and delay tables; a garbled file raises."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BuildError(f"{path}: cannot read ({error.strerror})") from None
+def parse_items(text: str, where: str) -> list:
+    """Attributes and groups of Liberty text in order, as (name, value) pairs: a simple
+    attribute's value is its text, a complex attribute's its arguments, and a group's
+    (arguments, items). Comments and line continuations are dropped; garbled text raises."""
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
     tokens = TOKEN.findall(text)
     position = 0
@@ -211,23 +208,27 @@ def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
     def take() -> str:
         nonlocal position
         if position >= len(tokens):
-            raise BuildError(f"{path}: ends inside a group")
+            raise BuildError(f"{where}: ends inside a group")
         position += 1
         return tokens[position - 1]
 
-    def group() -> dict:
-        """A group body after its '{': attributes and subgroups, in order."""
+    def group(top: bool) -> list:
+        """A group's items up to its '}', or the text's items up to its end."""
         items = []
         while True:
+            if top and position == len(tokens):
+                return items
             name = take()
             if name == "}":
+                if top:
+                    raise BuildError(f"{where}: a '}}' closes no group")
                 return items
             following = take()
             if following == ":":
                 value = take()
                 end = take()
                 if end != ";":
-                    raise BuildError(f"{path}: expected ';' after {name} : {value}")
+                    raise BuildError(f"{where}: expected ';' after {name} : {value}")
                 items.append((name, value.strip('"')))
             elif following == "(":
                 arguments = []
@@ -238,23 +239,30 @@ def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
                     token = take()
                 after = take()
                 if after == "{":
-                    items.append((name, (arguments, group())))
+                    items.append((name, (arguments, group(False))))
                 elif after == ";":
                     items.append((name, arguments))
                 else:
-                    raise BuildError(f"{path}: unexpected {after!r} after {name}(...)")
+                    raise BuildError(f"{where}: unexpected {after!r} after {name}(...)")
             else:
-                raise BuildError(f"{path}: unexpected {following!r} after {name}")
+                raise BuildError(f"{where}: unexpected {following!r} after {name}")
 
-    if take() != "library" or take() != "(":
-        raise BuildError(f"{path}: does not begin with library (...)")
-    while take() != ")":
-        pass
-    if take() != "{":
-        raise BuildError(f"{path}: no '{{' after library (...)")
-    library = group()
-    if position != len(tokens):
+    return group(True)
+
+
+def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
+    """The cells of a Liberty file with their pins and delay tables; a garbled file raises."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BuildError(f"{path}: cannot read ({error.strerror})") from None
+    items = parse_items(text, str(path))
+    if not items or items[0][0] != "library" or not isinstance(items[0][1], tuple):
+        raise BuildError(f"{path}: does not begin with library (...) {{")
+    if len(items) > 1:
         raise BuildError(f"{path}: text after the library's closing brace")
+    library = items[0][1][1]
 
     cells = {}
     for name, value in library:
