@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from .build import cell_kind, load_cell_list
+from .build import cell_kind
 from .cell import BuildError, Circuit, write_file
 from .lef import lef_size
 from .liberty import CellView, liberty_function, library_text
