@@ -160,3 +160,20 @@ def test_ratio_balances_fo4_chain(tmp_path):
     assert abs(reported["rise"] - reported["fall"]) < 0.10 * mean
     half = delays["half"]
     assert half["rise"] > 1.08 * half["fall"]
+
+
+@pytest.mark.parametrize("inputs, output, reason", [
+    ('["A", "wire"]', "Y", "inputs: 'wire' is not a signal name"),
+    ('["A", "B\\n"]', "Y", "inputs: 'B\\n' is not a signal name"),
+    ('["A", "B"]', "output", "outputs: 'output' is not a signal name"),
+])
+def test_a_verilog_word_or_trailing_newline_is_not_a_signal_name(tmp_path, inputs, output,
+                                                                  reason):
+    # the same names that the netlist reader refuses, refused before a schematic is written
+    path = tmp_path / "NAND2_Q.toml"
+    path.write_text(f'name = "NAND2_Q"\ninputs = {inputs}\noutputs = ["{output}"]\n\n'
+                    f'[[stage]]\noutput = "{output}"\npulldown = "A & B"\n')
+    with pytest.raises(BuildError) as error:
+        load_cell(path)
+    print(error.value)
+    assert reason in str(error.value)

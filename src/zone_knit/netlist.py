@@ -242,7 +242,7 @@ def _header(number: int, fields: list[str], fail) -> tuple[str, list[str]]:
     if len(fields) < 2:
         raise fail(number, ".subckt without a name")
     name, port_names = fields[1], fields[2:]
-    problem = _identifier_problem(name)
+    problem = identifier_problem(name)
     if problem:
         raise fail(number, f"cell name {name!r} {problem}")
 
@@ -251,7 +251,7 @@ def _header(number: int, fields: list[str], fail) -> tuple[str, list[str]]:
     for port_name in port_names:
         if "=" in port_name:
             raise fail(number, f"parameter {port_name} on the .subckt line is not supported")
-        problem = _identifier_problem(port_name)
+        problem = identifier_problem(port_name)
         if problem:
             raise fail(number, f"port name {port_name!r} {problem}")
         first = first_ports.setdefault(port_name.lower(), port_name)
@@ -263,7 +263,8 @@ def _header(number: int, fields: list[str], fail) -> tuple[str, list[str]]:
     return name, port_names
 
 
-def _identifier_problem(name: str) -> str:
+def identifier_problem(name: str) -> str:
+    """Why a name cannot be a LEF and Verilog identifier, or an empty string."""
     if not IDENTIFIER.fullmatch(name):
         return ("is not a legal LEF and Verilog identifier; it must match "
                 "[A-Za-z_][A-Za-z0-9_]* in ASCII")
@@ -276,7 +277,7 @@ def _check_nets(device: Device, spellings: dict[str, tuple[str, int]], fail) -> 
     """Check the net names of one device against every spelling seen so far."""
     for net in (device.drain, device.gate, device.source, device.body):
         # a net may become a Verilog wire, and SPICE takes a net named 0 as ground
-        problem = _identifier_problem(net)
+        problem = identifier_problem(net)
         if problem:
             raise fail(device.line, f"{device.name}: net name {net!r} {problem}")
         first, first_line = spellings.setdefault(net.lower(), (net, device.line))

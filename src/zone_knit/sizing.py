@@ -11,6 +11,7 @@ from itertools import product
 from pathlib import Path
 
 from .cell import SUPPLY_PORTS, BuildError, device_model, write_file
+from .netlist import identifier_problem
 from .rules import RuleTable, load_rules
 from .spice import bench_deck, run_ngspice
 
@@ -37,7 +38,6 @@ DCVSL_NODES = ("nt", "nf")
 PFET_LEAST_UM = 0.42
 STAGE_KEYS = {"output", "pulldown", "pullup", "drive"}
 SIZING_KEYS = {"pn_ratio", "unit_nfet_um", "unit_pfet_um", "corner"}
-IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(.))")
 
 
@@ -197,7 +197,7 @@ def load_cell(path: str | Path) -> CellSpec:
         if key not in allowed:
             raise fail(f"unknown key {key!r} in a {kind} cell")
     name = data.get("name")
-    if not isinstance(name, str) or not IDENTIFIER.match(name):
+    if not isinstance(name, str) or identifier_problem(name):
         raise fail("name must be a cell name such as \"NAND2_X1\"")
     if name != path.stem:
         raise fail(f"name {name!r} differs from the file name {path.name}")
@@ -232,7 +232,7 @@ def load_cell(path: str | Path) -> CellSpec:
         output = table.get("output")
         if output is None:
             raise fail(f"{where} has no output")
-        if not isinstance(output, str) or not IDENTIFIER.match(output) or output in SUPPLY_PORTS:
+        if not isinstance(output, str) or identifier_problem(output) or output in SUPPLY_PORTS:
             raise fail(f"{where}: output {output!r} is not a signal name")
         if output in known:
             raise fail(f"{where}: {output} is already driven or is an input")
@@ -327,7 +327,7 @@ def _names(data: dict, key: str, fail) -> list[str]:
     if not isinstance(names, list) or not names:
         raise fail(f"{key} must be a list of signal names")
     for name in names:
-        if not isinstance(name, str) or not IDENTIFIER.match(name) or name in SUPPLY_PORTS:
+        if not isinstance(name, str) or identifier_problem(name) or name in SUPPLY_PORTS:
             raise fail(f"{key}: {name!r} is not a signal name")
         if names.count(name) > 1:
             raise fail(f"{key}: {name} is listed twice")
