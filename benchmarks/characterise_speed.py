@@ -1,17 +1,16 @@
 """Characterisation timing"""
 
 import resource
-import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "src")]
+sys.path[:0] = [str(ROOT / "src"), str(ROOT / "tests")]
 
-from zone_knit.build import build_cell, cell_kind, load_cell_list  # noqa: E402
+from library import extract_cells  # noqa: E402
+from zone_knit.build import cell_kind, load_cell_list  # noqa: E402
 from zone_knit.characterise import characterise_cell, load_corners  # noqa: E402
 from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
 
@@ -34,22 +33,6 @@ def timed(action):
     started_cpu, started_wall = cpu_seconds(), time.perf_counter()
     result = action()
     return result, cpu_seconds() - started_cpu, time.perf_counter() - started_wall
-
-
-def extract(cells: list[str], project: Path) -> dict[str, Path]:
-    """Draw the cells in a copy of the project and extract them with the sign-off."""
-    signoff = shutil.which("signoff")
-    if signoff is None:
-        raise SystemExit("signoff is not on PATH, so the cells cannot be extracted")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
-    (project / "cells").mkdir()
-    for name in cells:
-        shutil.copy(ROOT / "cells" / f"{name}.spice", project / "cells")
-        build_cell(ROOT / "cells" / f"{name}.spice", project / "build", RULES,
-                   log=lambda text: None)
-    subprocess.run([signoff, "extract", "signoff/zone_knit.toml", *cells], cwd=project,
-                   check=True, stdout=subprocess.DEVNULL)
-    return {name: project / "build" / "extracted" / f"{name}.spice" for name in cells}
 
 
 def fo4_deck(netlist: Path, corner) -> str:
@@ -85,7 +68,7 @@ def main() -> int:
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         print(f"drawing and extracting {', '.join(cells)}")
-        netlists = extract(cells, folder / "project")
+        netlists = extract_cells(cells, folder / "project", log=lambda text: None)
 
         # time the FO4 reference, least of a few runs
         deck = fo4_deck(netlists["INV_X1"], typical)

@@ -1,12 +1,38 @@
-"""Library cell list"""
+"""Library cell list, and library cells drawn and extracted in a copy of the project"""
 
+import shutil
+import subprocess
 from pathlib import Path
 
-from zone_knit.build import load_cell_list
+from zone_knit.build import build_cell, load_cell_list
 
 ROOT = Path(__file__).resolve().parents[1]
+RULES = ROOT / "rules" / "sky130.rules"
 
 
 def library_cells() -> list[str]:
     """The cells of signoff/cells.toml, the list that the Makefile and the sign-off read."""
     return load_cell_list(ROOT / "signoff" / "cells.toml")
+
+
+def extract_cells(cells, project: Path, log=print) -> dict[str, Path]:
+    """Draw library cells in a copy of the project's sign-off set-up and extract them with
+    signoff extract; their extracted netlists by name. A missing signoff raises."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise RuntimeError("signoff is not on PATH, so the cells cannot be extracted")
+    shutil.copytree(ROOT / "signoff", project / "signoff")
+    (project / "cells").mkdir()
+    for name in cells:
+        log(f"drawing {name}")
+        shutil.copy(ROOT / "cells" / f"{name}.spice", project / "cells")
+        build_cell(ROOT / "cells" / f"{name}.spice", project / "build", RULES,
+                   log=lambda text: None)
+    log(f"extracting {', '.join(cells)} with signoff")
+    subprocess.run([signoff, "extract", "signoff/zone_knit.toml", *cells], cwd=project,
+                   check=True, stdout=subprocess.DEVNULL)
+    netlists = {name: project / "build" / "extracted" / f"{name}.spice" for name in cells}
+    missing = [str(path) for path in netlists.values() if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"signoff extract wrote no {', '.join(missing)}")
+    return netlists

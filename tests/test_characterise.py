@@ -1,20 +1,19 @@
 """Characterisation runs and tables"""
 
-import shutil
-import subprocess
 from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
 
 from zone_knit import characterise
-from zone_knit.build import build_cell
 from zone_knit.cell import BuildError
 from zone_knit.characterise import (FO4_LOAD, FO4_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS,
                                     START_NS, Deck, Event, Group, Logic, characterise_cell,
                                     load_corners, number, run_deck,
                                     timing_groups)
 from zone_knit.spice import corner_lines, ports_of, run_ngspice
+
+from library import extract_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "rules" / "sky130.rules"
@@ -146,28 +145,7 @@ def test_a_missing_or_garbled_result_raises(tmp_path, monkeypatch, change):
 def extracted(tmp_path_factory):
     """Extracted netlists of the cells that these tests characterise, from a copy of the
     project."""
-    signoff = shutil.which("signoff")
-    if signoff is None:
-        pytest.fail("signoff is not on PATH, so the cells cannot be extracted")
-    project = tmp_path_factory.mktemp("project")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
-    (project / "cells").mkdir()
-    for name in EXTRACTED_CELLS:
-        shutil.copy(ROOT / "cells" / f"{name}.spice", project / "cells")
-
-    # draw and extract
-    for name in EXTRACTED_CELLS:
-        print(f"drawing {name}")
-        build_cell(ROOT / "cells" / f"{name}.spice", project / "build", RULES,
-                   log=lambda text: None)
-    print(f"extracting {', '.join(EXTRACTED_CELLS)} with signoff")
-    subprocess.run([signoff, "extract", "signoff/zone_knit.toml", *EXTRACTED_CELLS],
-                   cwd=project, check=True)
-    netlists = {name: project / "build" / "extracted" / f"{name}.spice"
-                for name in EXTRACTED_CELLS}
-    for netlist in netlists.values():
-        assert netlist.is_file()
-    return netlists
+    return extract_cells(EXTRACTED_CELLS, tmp_path_factory.mktemp("project"))
 
 
 @contextmanager

@@ -6,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from zone_knit.build import build_cell
 from zone_knit.cell import BuildError
 from zone_knit.margin import cases, margin_deck, simulate
 from zone_knit.sizing import load_cell
 from zone_knit.spice import corner_lines, ports_of, run_ngspice
+
+from library import extract_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 TOML = ROOT / "cells" / "DCVSL_XOR2.toml"
@@ -139,24 +140,7 @@ def test_a_strong_complement_load_raises_the_false_tree_cases(tmp_path):
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     """DCVSL_XOR2 drawn and extracted by the sign-off in a copy of the project."""
-    signoff = shutil.which("signoff")
-    if signoff is None:
-        pytest.fail("signoff is not on PATH, so DCVSL_XOR2 cannot be extracted")
-    project = tmp_path_factory.mktemp("project")
-    shutil.copytree(ROOT / "signoff", project / "signoff")
-    (project / "cells").mkdir()
-    shutil.copy(SCHEMATIC, project / "cells")
-
-    # draw and extract
-    print("drawing DCVSL_XOR2")
-    build_cell(SCHEMATIC, project / "build", ROOT / "rules" / "sky130.rules",
-               log=lambda text: None)
-    print("extracting DCVSL_XOR2 with signoff")
-    subprocess.run([signoff, "extract", "signoff/zone_knit.toml", "DCVSL_XOR2"], cwd=project,
-                   check=True)
-    netlist = project / "build" / "extracted" / "DCVSL_XOR2.spice"
-    assert netlist.is_file()
-    return netlist
+    return extract_cells(["DCVSL_XOR2"], tmp_path_factory.mktemp("project"))["DCVSL_XOR2"]
 
 
 def ramp_deck(netlist: Path, number: int) -> str:
