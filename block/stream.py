@@ -7,32 +7,36 @@ from pathlib import Path
 
 import klayout.db as db
 from tap_distance import library_lefs
+from zone_knit.template import LAYERS, ROUTING_LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "block"
 
-# technology LEF layers to GDS layers
-METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
-CUTS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44), "via3": (70, 44), "via4": (71, 44)}
-DRAWING, PIN, LABEL = 20, 16, 5
-BOUNDARY = (235, 4)
+# technology LEF layers, bottom up
+METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
+CUTS = ("mcon", "via", "via2", "via3", "via4")
+GDS_LAYERS = LAYERS | ROUTING_LAYERS
 
 
 class StreamError(Exception):
     pass
 
 
-def layer_map():
+def layer_map(layers=GDS_LAYERS):
     """Lines of a LEF/DEF layer map file from the technology's layer names to GDS numbers."""
-    lines = [f"DIEAREA ALL {BOUNDARY[0]} {BOUNDARY[1]}"]
+    wanted = ["boundary", *CUTS]
+    wanted += [f"{name}{purpose}" for name in METALS for purpose in ("", ".pin", ".label")]
+    if missing := [name for name in wanted if name not in layers]:
+        raise StreamError(f"no GDS layer for {', '.join(missing)}")
+    lines = ["DIEAREA ALL {} {}".format(*layers["boundary"])]
 
     # put a DEF pin on the drawing and the pin layer both, as the kit's cells have them
-    for name, number in METALS.items():
-        lines.append(f"{name} NET,SPNET,VIA,PIN {number} {DRAWING}")
-        lines.append(f"{name} PIN {number} {PIN}")
-        lines.append(f"NAME {name}/PIN {number} {LABEL}")
-    for name, (number, datatype) in CUTS.items():
-        lines.append(f"{name} NET,SPNET,VIA {number} {datatype}")
+    for name in METALS:
+        lines.append("{} NET,SPNET,VIA,PIN {} {}".format(name, *layers[name]))
+        lines.append("{} PIN {} {}".format(name, *layers[f"{name}.pin"]))
+        lines.append("NAME {}/PIN {} {}".format(name, *layers[f"{name}.label"]))
+    for name in CUTS:
+        lines.append("{} NET,SPNET,VIA {} {}".format(name, *layers[name]))
     return "\n".join(lines) + "\n"
 
 

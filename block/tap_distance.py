@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zone_knit.build import load_cell_list
+from zone_knit.cell import BuildError
+from zone_knit.lef import lef_macros
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMIT_UM = 15.0
@@ -16,13 +18,6 @@ FILL_CLASS = "SPACER"
 
 class DistanceError(Exception):
     pass
-
-
-@dataclass
-class Macro:
-    width: float
-    height: float
-    kind: str
 
 
 @dataclass
@@ -37,17 +32,14 @@ class Placed:
 
 def read_macros(paths):
     """Size and class of every MACRO in the LEF files, in um."""
+    if not paths:
+        raise DistanceError("no LEF file given")
     macros = {}
     for path in paths:
-        text = Path(path).read_text(errors="replace")
-        for name, body in re.findall(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", text, re.M | re.S):
-            size = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body)
-            kind = re.search(r"\bCLASS\s+([^;]+);", body)
-            if not size or not kind:
-                raise DistanceError(f"{path}: MACRO {name} has no SIZE or CLASS")
-            macros[name] = Macro(float(size[1]), float(size[2]), " ".join(kind[1].split()))
-    if not macros:
-        raise DistanceError(f"no MACRO in {', '.join(map(str, paths))}")
+        try:
+            macros.update(lef_macros(path))
+        except BuildError as error:
+            raise DistanceError(str(error)) from None
     return macros
 
 

@@ -10,9 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "block"))
 
 import make_block  # noqa: E402
+import stream  # noqa: E402
 import tap_distance  # noqa: E402
 
 from library import library_cells  # noqa: E402
+from zone_knit.template import LAYERS, ROUTING_LAYERS  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "block"
 FIXTURE_LEF = CASES / "cells.lef"
@@ -127,6 +129,116 @@ def test_a_row_without_a_tap_fails(tmp_path, capsys):
     untapped.write_text(re.sub(r"^\s*- tap_left .*\n", "", text, flags=re.M))
     code, text = check(untapped, capsys)
     assert code == 1 and "no tap" in text
+
+
+def placed(name, master, left, row):
+    """A component line with its left edge in um, in a row counted from 0 at y = 0."""
+    orientation = "FS" if row % 2 else "N"
+    return f"{name} {master} + PLACED ( {round(left * 1000)} {row * 4080} ) {orientation}"
+
+
+def east_of(tap_left, distance):
+    """Left edge of a GATE whose right edge is the distance in um past the tap's right edge."""
+    return tap_left + TAP_RIGHT + distance - GATE_WIDTH
+
+
+@pytest.mark.parametrize("listing", ["in row order", "reversed"])
+@pytest.mark.parametrize("worse_row", [0, 1])
+@pytest.mark.parametrize("worse, other, verdict", [(("gate_15_01", 15.01), ("gate_14_99", 14.99), "fail"),
+                                                   (("gate_14_99", 14.99), ("gate_10_92", 10.92), "pass")])
+def test_the_farthest_cell_of_two_rows_is_judged(tmp_path, capsys, worse, other, verdict, worse_row, listing):
+    # put the worse row first or last, both in y and in the DEF
+    rows = {worse_row: worse, 1 - worse_row: other}
+    components = []
+    for row in (0, 1):
+        name, distance = rows[row]
+        components += [placed(f"tap_{row}", "TAP", 0, row), placed(name, "GATE", east_of(0, distance), row)]
+    if listing == "reversed":
+        components.reverse()
+    path = tmp_path / "two_rows.def"
+    path.write_text(def_text("two_rows", ((31000, 8160), components)))
+
+    distance, name, _ = worst(path)
+    print(f"rows {rows}, listed {listing}: worst {name} at {distance:.4f} um")
+    assert (name, distance) == (worse[0], pytest.approx(worse[1], abs=1e-9))
+    code, text = check(path, capsys)
+    assert f"{worse[0]} (GATE) at {worse[1]:.3f} um" in text and text.rstrip().endswith(verdict)
+    assert code == (1 if verdict == "fail" else 0)
+
+
+@pytest.mark.parametrize("listing", ["west first", "east first"])
+@pytest.mark.parametrize("west, east, verdict", [(15.01, 14.99, "fail"), (14.99, 15.01, "fail"),
+                                                 (14.99, 10.92, "pass"), (10.92, 14.99, "pass")])
+def test_the_farthest_of_two_cells_in_one_row_is_judged(tmp_path, capsys, west, east, verdict, listing):
+    tap_left = 15.45
+    components = [placed("gate_west", "GATE", tap_left - west, 0), placed("tap_middle", "TAP", tap_left, 0),
+                  placed("gate_east", "GATE", east_of(tap_left, east), 0)]
+    if listing == "east first":
+        components.reverse()
+    path = tmp_path / "one_row.def"
+    path.write_text(def_text("one_row", ((31000, 4080), components)))
+
+    expected = ("gate_west", west) if west > east else ("gate_east", east)
+    distance, name, _ = worst(path)
+    print(f"west {west} um, east {east} um, {listing}: worst {name} at {distance:.4f} um")
+    assert (name, distance) == (expected[0], pytest.approx(expected[1], abs=1e-9))
+    code, text = check(path, capsys)
+    assert f"{expected[0]} (GATE) at {expected[1]:.3f} um" in text and text.rstrip().endswith(verdict)
+    assert code == (1 if verdict == "fail" else 0)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("missing", "cannot read"),
+    ("no_size", "MACRO GATE has no SIZE line"),
+    ("no_class", "MACRO GATE has no CLASS line"),
+    ("no_macro", "no MACRO"),
+])
+def test_a_missing_or_garbled_lef_fails(tmp_path, capsys, case, reason):
+    lef = tmp_path / "cells.lef"
+    text = FIXTURE_LEF.read_text()
+    if case == "no_size":
+        assert "  SIZE 1.38 BY 4.08 ;\n" in text
+        lef.write_text(text.replace("  SIZE 1.38 BY 4.08 ;\n", ""))
+    elif case == "no_class":
+        gate = "MACRO GATE\n  CLASS CORE ;\n"
+        assert gate in text
+        lef.write_text(text.replace(gate, "MACRO GATE\n"))
+    elif case == "no_macro":
+        lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    def_path = write_def(tmp_path, "near")
+    code = tap_distance.main([str(def_path), "--lef", str(lef)])
+    captured = capsys.readouterr()
+    print(f"{case}: {captured.out}{captured.err}")
+    assert code == 1 and captured.out == ""
+    assert captured.err.startswith("tap_distance.py: ") and reason in captured.err
+
+
+def test_no_lef_at_all_fails():
+    with pytest.raises(tap_distance.DistanceError, match="no LEF file given"):
+        tap_distance.read_macros([])
+    print("an empty LEF list is refused")
+
+
+def test_the_stream_layer_map_reads_the_template_layers():
+    lines = stream.layer_map().splitlines()
+    print("\n".join(lines))
+    assert not set(LAYERS) & set(ROUTING_LAYERS)
+    assert not set(LAYERS.values()) & set(ROUTING_LAYERS.values())
+    assert len(lines) == 1 + 3 * len(stream.METALS) + len(stream.CUTS)
+
+    # spot the kit's numbers at both ends of the stack
+    for line in ("DIEAREA ALL 235 4", "li1 NET,SPNET,VIA,PIN 67 20", "li1 PIN 67 16", "NAME li1/PIN 67 5",
+                 "met2 NET,SPNET,VIA,PIN 69 20", "met5 PIN 72 16", "NAME met5/PIN 72 5",
+                 "mcon NET,SPNET,VIA 67 44", "via NET,SPNET,VIA 68 44", "via4 NET,SPNET,VIA 71 44"):
+        assert line in lines
+
+
+@pytest.mark.parametrize("dropped", ["boundary", "met3.pin", "met5.label", "via2"])
+def test_a_layer_missing_from_the_stream_map_fails(dropped):
+    layers = {name: pair for name, pair in stream.GDS_LAYERS.items() if name != dropped}
+    with pytest.raises(stream.StreamError, match=rf"no GDS layer for {re.escape(dropped)}$"):
+        stream.layer_map(layers)
+    print(f"a map without {dropped} is refused")
 
 
 def test_block_v_is_what_the_generator_writes(tmp_path, capsys):

@@ -7,7 +7,7 @@ import pytest
 
 from zone_knit.build import build_cell
 from zone_knit.cell import BuildError
-from zone_knit.lef import lef_size
+from zone_knit.lef import lef_macros, lef_size
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,3 +56,69 @@ def test_a_missing_or_garbled_lef_raises(tmp_path, case, reason):
         path.write_text(TWO_MACROS["WIDE"])
     with pytest.raises(BuildError, match=reason):
         lef_size(path, "GHOST" if case == "no_macro" else None)
+
+
+@pytest.mark.parametrize("order", [("WIDE", "THIN"), ("THIN", "WIDE")])
+def test_every_macro_is_read_with_its_size_and_class(tmp_path, order):
+    path = tmp_path / "two.lef"
+    macros = "".join(TWO_MACROS[name] for name in order)
+    path.write_text(f"VERSION 5.8 ;\n{macros}END LIBRARY\n")
+    read = lef_macros(path)
+    print(f"macros in the order {order}: {read}")
+    assert list(read) == list(order)
+    assert (read["WIDE"].width, read["WIDE"].height, read["WIDE"].kind) == (1.38, 2.72, "CORE")
+    assert (read["THIN"].width, read["THIN"].height, read["THIN"].kind) == (0.46, 2.72, "CORE")
+
+
+PORTED = ("MACRO PAD\n  CLASS PAD INOUT ;\n  SIZE 60 BY 200 ;\n  PIN IO\n    PORT\n"
+          "      CLASS BUMP ;\n      LAYER met5 ;\n        RECT 0 0 60 60 ;\n    END\n  END IO\nEND PAD\n")
+
+
+def test_the_class_is_the_macros_own_and_not_a_ports(tmp_path):
+    path = tmp_path / "pad.lef"
+    path.write_text(PORTED)
+    kind = lef_macros(path)["PAD"].kind
+    print(f"PAD is {kind}")
+    assert kind == "PAD INOUT"
+
+    # drop the macro's CLASS, leaving only the port's
+    path.write_text(PORTED.replace("  CLASS PAD INOUT ;\n", ""))
+    with pytest.raises(BuildError, match="MACRO PAD has no CLASS line"):
+        lef_macros(path)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("missing", "cannot read"),
+    ("no_size", "MACRO THIN has no SIZE line"),
+    ("no_class", "MACRO THIN has no CLASS line"),
+    ("no_macro", "no MACRO"),
+    ("no_end", "MACRO THIN has no END THIN"),
+    ("bad_size", "MACRO THIN has an unreadable SIZE 0.4G BY 2.72"),
+])
+def test_a_missing_or_garbled_lef_fails_the_macro_reader(tmp_path, case, reason):
+    path = tmp_path / "cell.lef"
+    text = TWO_MACROS["WIDE"] + TWO_MACROS["THIN"]
+    edits = {"no_size": ("  SIZE 0.46 BY 2.72 ;\n", ""),
+             "no_class": ("  CLASS CORE ;\n  SIZE 0.46", "  SIZE 0.46"),
+             "no_end": ("END THIN\n", ""),
+             "bad_size": ("SIZE 0.46", "SIZE 0.4G")}
+    if case in edits:
+        old, new = edits[case]
+        assert old in text
+        path.write_text(text.replace(old, new))
+    elif case == "no_macro":
+        path.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    print(f"{case}: expecting {reason!r}")
+    with pytest.raises(BuildError, match=reason):
+        lef_macros(path)
+
+
+def test_the_size_reader_needs_no_class_and_refuses_a_garbled_size(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text(TWO_MACROS["WIDE"].replace("  CLASS CORE ;\n", ""))
+    size = lef_size(path)
+    print(f"WIDE without a CLASS: {size}")
+    assert size == (1.38, 2.72)
+    path.write_text(TWO_MACROS["WIDE"].replace("SIZE 1.38", "SIZE 1,38"))
+    with pytest.raises(BuildError, match="unreadable SIZE 1,38 BY 2.72"):
+        lef_size(path)

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -124,19 +125,64 @@ def site_lef() -> str:
                       "END LIBRARY", ""])
 
 
-def lef_size(path: Path, macro: str | None = None) -> tuple[float, float]:
-    """Width and height from the SIZE of a LEF's first macro, or of the one named."""
+@dataclass(frozen=True)
+class Abstract:
+    """A macro's SIZE in um and its CLASS words, or None where it states no CLASS."""
+
+    name: str
+    width: float
+    height: float
+    kind: str | None
+
+
+def macro_bodies(path: Path) -> list[tuple[str, str]]:
+    """Name and text of every MACRO of a LEF, in file order."""
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise BuildError(f"{path}: cannot read ({error.strerror})") from None
+    bodies = []
+    for head in re.finditer(r"^[ \t]*MACRO[ \t]+(\S+)[ \t]*$", text, re.M):
+        name = head.group(1)
+        end = re.compile(rf"^[ \t]*END[ \t]+{re.escape(name)}[ \t]*$", re.M).search(text, head.end())
+        if end is None:
+            raise BuildError(f"{path}: MACRO {name} has no END {name}")
+        bodies.append((name, text[head.end():end.start()]))
+    if not bodies:
+        raise BuildError(f"{path}: no MACRO")
+    return bodies
+
+
+def read_abstract(path: Path, name: str, body: str, need_class: bool = True) -> Abstract:
+    """SIZE and CLASS of one macro body."""
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
+    if size is None:
+        raise BuildError(f"{path}: MACRO {name} has no SIZE line")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise BuildError(f"{path}: MACRO {name} has an unreadable SIZE "
+                         f"{size.group(1)} BY {size.group(2)}") from None
+
+    # take CLASS from ahead of the pins, since a PORT may state a CLASS of its own
+    header = re.split(r"^\s*(?:PIN|OBS)\b", body, maxsplit=1, flags=re.M)[0]
+    kind = re.search(r"^\s*CLASS\s+([^;]+);", header, re.M)
+    if kind is None and need_class:
+        raise BuildError(f"{path}: MACRO {name} has no CLASS line")
+    return Abstract(name, width, height, " ".join(kind.group(1).split()) if kind else None)
+
+
+def lef_macros(path: Path) -> dict[str, Abstract]:
+    """SIZE and CLASS of every MACRO of a LEF, each of which must state both."""
+    return {name: read_abstract(path, name, body) for name, body in macro_bodies(path)}
+
+
+def lef_size(path: Path, macro: str | None = None) -> tuple[float, float]:
+    """Width and height from the SIZE of a LEF's first macro, or of the one named."""
+    bodies = macro_bodies(path)
     if macro:
-        match = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$",
-                          text, re.M | re.S)
-        if match is None:
+        bodies = [(name, body) for name, body in bodies if name == macro]
+        if not bodies:
             raise BuildError(f"{path}: no MACRO {macro}")
-        text = match.group(1)
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
-    if match is None:
-        raise BuildError(f"{path}: no SIZE line")
-    return float(match.group(1)), float(match.group(2))
+    abstract = read_abstract(path, *bodies[0], need_class=False)
+    return abstract.width, abstract.height

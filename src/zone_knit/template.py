@@ -44,6 +44,27 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
+# GDS layers of the kit's routing above met1, which a block routes on and no cell draws.
+# They are kept out of LAYERS because every LAYERS entry becomes a layer of the extra rule deck.
+ROUTING_LAYERS = {
+    "met2": (69, 20),
+    "met2.pin": (69, 16),
+    "met2.label": (69, 5),
+    "met3": (70, 20),
+    "met3.pin": (70, 16),
+    "met3.label": (70, 5),
+    "met4": (71, 20),
+    "met4.pin": (71, 16),
+    "met4.label": (71, 5),
+    "met5": (72, 20),
+    "met5.pin": (72, 16),
+    "met5.label": (72, 5),
+    "via": (68, 44),
+    "via2": (69, 44),
+    "via3": (70, 44),
+    "via4": (71, 44),
+}
+
 
 def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 4)
