@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from zone_knit.cell import BuildError, write_file  # noqa: E402
 from zone_knit.characterise import Corner, load_corners  # noqa: E402
 from zone_knit.lef import lef_size  # noqa: E402
-from zone_knit.liberty import parse_items  # noqa: E402
+from zone_knit.liberty import parse_numbers, read_liberty  # noqa: E402
 from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
 
 COMMAND = "python studies/compare_kit.py"
@@ -284,44 +283,18 @@ def measure(gate: Gate, corner: Corner) -> Figures:
 
 # Liberty
 
-def cell_text(path: Path, cell: str) -> str:
-    """The body of one cell group, found by its braces."""
-    text = path.read_text()
-    match = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
-    if match is None:
-        raise BuildError(f"{path}: no cell {cell}")
-    depth, start = 0, match.end() - 1
-    for position in range(start, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start + 1:position]
-    raise BuildError(f"{path}: cell {cell} has no closing brace")
-
-
-def groups(items: list, kind: str) -> list:
-    return [value for name, value in items if name == kind and isinstance(value, tuple)]
-
-
-def attribute(items: list, name: str) -> str | None:
-    for key, value in items:
-        if key == name and isinstance(value, str):
-            return value
-    return None
-
-
-def numbers(text: str) -> list[float]:
-    return [float(part) for part in text.split(",")]
-
-
-def nearest(index: list[float], value: float) -> int:
+def nearest(index: list[float], value: float, where: str) -> int:
+    """The position of the index entry nearest value on a log scale, the first of a tie."""
+    if not index or value <= 0 or min(index) <= 0:
+        raise BuildError(f"{where}: no entry of {index} is near {value:g} on a log scale")
     return min(range(len(index)), key=lambda position: abs(math.log(index[position] / value)))
 
 
-def between(index: list[float], value: float) -> tuple[int, float]:
-    """The lower of the two index entries around value, and the share of the way to the next."""
+def between(index: list[float], value: float, where: str) -> tuple[int, float]:
+    """The lower of the two index entries around value, and the share of the way to the next;
+    past either end, the end pair with a share below 0 or over 1."""
+    if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise BuildError(f"{where}: {index} does not rise through two entries or more")
     lower = max(0, min(len(index) - 2, sum(entry <= value for entry in index) - 1))
     return lower, (value - index[lower]) / (index[lower + 1] - index[lower])
 
@@ -342,30 +315,47 @@ class LibertyFigures:
     leakage_pw: float
 
 
+def single(attributes: dict[str, str], name: str, where: str) -> float:
+    """The one number of a simple attribute; a missing, garbled or non-finite one raises."""
+    if name not in attributes:
+        raise BuildError(f"{where} has no {name}")
+    values = parse_numbers(attributes[name], f"{where}: {name}")
+    if len(values) != 1:
+        raise BuildError(f"{where}: {name} holds {len(values)} numbers, not one")
+    return values[0]
+
+
 def liberty_figures(path: Path, gate: Gate, figures: Figures) -> LibertyFigures:
     """cell_rise and cell_fall at the table point nearest the FO4 run, pin capacitance, leakage."""
-    body = parse_items(cell_text(path, gate.name), f"{path}: {gate.name}")
-    pins = {arguments[0]: items for arguments, items in groups(body, "pin")}
+    cells = read_liberty(path, {gate.name})
+    if gate.name not in cells:
+        raise BuildError(f"{path}: no cell {gate.name}")
+    cell = cells[gate.name]
+    for pin in (gate.pin, gate.output):
+        if pin not in cell.pins:
+            raise BuildError(f"{path}: {gate.name} has no pin {pin}")
+
+    # find the one arc of the measured edge
     sense = "negative_unate" if gate.inverting else "positive_unate"
-    found = [items for _, items in groups(pins[gate.output], "timing")
-             if attribute(items, "related_pin") == gate.pin
-             and attribute(items, "timing_sense") == sense]
+    found = [group for group in cell.timing.get(gate.output, [])
+             if group.related_pin == gate.pin and group.sense == sense]
     if len(found) != 1:
         raise BuildError(f"{path}: {gate.name} has {len(found)} {sense} arcs from {gate.pin} "
                          f"to {gate.output}, expected one")
     load_pf = FANOUT * figures.capacitance_ff * 1e-3
 
     def point(table: str, slew_ps: float) -> LibertyPoint:
-        tables = {name: dict(items) for name, (_, items) in
-                  ((name, value) for name, value in found[0] if isinstance(value, tuple))}
-        entries = tables[table]
-        slews, loads = numbers(entries["index_1"][0]), numbers(entries["index_2"][0])
-        rows = [numbers(row) for row in entries["values"]]
-        row, column = nearest(slews, slew_ps * 1e-3), nearest(loads, load_pf)
+        if table not in found[0].tables:
+            raise BuildError(f"{path}: {gate.name} has no {table} from {gate.pin} to "
+                             f"{gate.output}")
+        slews, loads, rows = found[0].tables[table]
+        where = f"{path}: {gate.name} {table} from {gate.pin} to {gate.output}"
+        row = nearest(slews, slew_ps * 1e-3, f"{where}, index_1")
+        column = nearest(loads, load_pf, f"{where}, index_2")
 
         # interpolate bilinearly, and linearly past the table's edge
-        low_row, row_share = between(slews, slew_ps * 1e-3)
-        low_column, column_share = between(loads, load_pf)
+        low_row, row_share = between(slews, slew_ps * 1e-3, f"{where}, index_1")
+        low_column, column_share = between(loads, load_pf, f"{where}, index_2")
         interpolated = sum(rows[low_row + down][low_column + right]
                            * (row_share if down else 1 - row_share)
                            * (column_share if right else 1 - column_share)
@@ -373,14 +363,11 @@ def liberty_figures(path: Path, gate: Gate, figures: Figures) -> LibertyFigures:
         return LibertyPoint(rows[row][column] * 1e3, slews[row] * 1e3, loads[column] * 1e3,
                             interpolated * 1e3)
 
-    leakage = attribute(body, "cell_leakage_power")
-    capacitance = attribute(pins[gate.pin], "capacitance")
-    if leakage is None or capacitance is None:
-        raise BuildError(f"{path}: {gate.name} has no cell_leakage_power or {gate.pin} "
-                         "capacitance")
+    capacitance = single(cell.pins[gate.pin], "capacitance", f"{path}: {gate.name} {gate.pin}")
+    leakage = single(cell.attributes, "cell_leakage_power", f"{path}: {gate.name}")
     return LibertyFigures(point("cell_rise", figures.rise_input_ps),
                           point("cell_fall", figures.fall_input_ps),
-                          float(capacitance) * 1e3, float(leakage) * 1e3)
+                          capacitance * 1e3, leakage * 1e3)
 
 
 # layout views

@@ -11,12 +11,16 @@ import pytest
 from zone_knit.cell import BuildError
 from zone_knit.characterise import SLEWS_NS, Arc, CellData, Corner, Logic, Table
 from zone_knit.liberty import (SPECIFY_LOAD, SPECIFY_SLEW, CellView, library_text,
-                               read_liberty)
+                               read_liberty, specify_delays)
+
+from library import library_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "liberty" / "zk_tt_025C_1v80.lib"
 VERILOG = ROOT / "verilog" / "NAND2_X1.v"
 NEIGHBOUR = ROOT / "tests" / "faults" / "specify_neighbour.patch"
+PENDING = ROOT / "signoff" / "pending"
+UNCHARACTERISED_KEY = "plan:liberty:"
 CORNER = Corner("tt_025C_1v80", "tt", 1.80, 25)
 LOADS = (0.00125, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
@@ -239,3 +243,164 @@ def test_a_delay_from_the_neighbouring_load_is_caught(tmp_path):
     mismatches = specify_mismatches(copy_path, LIBERTY, "NAND2_X1")
     print("  " + "\n  ".join(mismatches))
     assert len(mismatches) == 1 and mismatches[0].startswith("A => Y:")
+
+
+# Verilog delays from a small Liberty that the test writes
+
+def specify_table(name: str, entry: float, rows: int = SPECIFY_SLEW + 1,
+                  columns: int = SPECIFY_LOAD + 1, load_step: float = 0.01) -> str:
+    """A delay table whose entry at the Verilog point is given; the rest lie far off, so a
+    wrong entry shows."""
+    values = [[9.0 + row + 0.1 * column for column in range(columns)] for row in range(rows)]
+    if rows > SPECIFY_SLEW and columns > SPECIFY_LOAD:
+        values[SPECIFY_SLEW][SPECIFY_LOAD] = entry
+    index_1 = ", ".join(f"{0.01 * (row + 1):.6f}" for row in range(rows))
+    index_2 = ", ".join(f"{load_step * (column + 1):.6f}" for column in range(columns))
+    lines = ", \\\n".join(f'            "{", ".join(f"{value:.6f}" for value in row)}"'
+                            for row in values)
+    return (f'        {name} ("specify") {{\n          index_1 ("{index_1}");\n'
+            f'          index_2 ("{index_2}");\n          values ( \\\n{lines});\n        }}\n')
+
+
+def timing_group(pin: str, rise: float, fall: float, **shape) -> str:
+    return ("      timing () {\n"
+            f'        related_pin : "{pin}";\n'
+            '        timing_sense : "negative_unate";\n'
+            + specify_table("cell_rise", rise, **shape) + specify_table("cell_fall", fall, **shape)
+            + "      }\n")
+
+
+def specify_liberty(tmp_path, *groups: str) -> Path:
+    path = tmp_path / "specify.lib"
+    path.write_text('library ("specify") {\n  cell ("ZK_NAND2") {\n'
+                    '    pin ("A") {\n      direction : "input";\n    }\n'
+                    '    pin ("B") {\n      direction : "input";\n    }\n'
+                    '    pin ("Y") {\n      direction : "output";\n'
+                    + "".join(groups) + "    }\n  }\n}\n")
+    return path
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0.30, 0.20), (0.10, 0.05), (0.30, 0.20)),
+    ((0.10, 0.05), (0.30, 0.20), (0.30, 0.20)),
+    ((0.30, 0.05), (0.10, 0.20), (0.30, 0.20)),
+    ((0.10, 0.20), (0.30, 0.05), (0.30, 0.20)),
+    ((-0.02, -0.03), (-0.01, -0.04), (-0.01, -0.03)),
+])
+def test_specify_keeps_the_larger_delay_of_two_groups_on_a_pin(tmp_path, first, second,
+                                                                expected):
+    path = specify_liberty(tmp_path, timing_group("A", *first), timing_group("A", *second),
+                           timing_group("B", 0.07, 0.06))
+    print(f"two A => Y groups, (rise, fall) {first} and {second}")
+    delays, note = specify_delays("ZK_NAND2", path)
+    print(f"  {delays}; {note}")
+    assert delays == {("A", "Y"): expected, ("B", "Y"): (0.07, 0.06)}
+    assert note == (f"delays in ns from {path.name} at input transition 0.03 ns and load "
+                    f"0.04 pF (index_1[{SPECIFY_SLEW}], index_2[{SPECIFY_LOAD}])")
+
+
+def test_a_cell_that_the_liberty_lacks_has_a_note_instead_of_delays(tmp_path):
+    path = specify_liberty(tmp_path, timing_group("A", 0.1, 0.1))
+    print(f"asking {path.name} for ZK_NOR2, which it does not hold")
+    assert specify_delays("ZK_NOR2", path) == (
+        {}, f"no specify block for ZK_NOR2, because {path} does not hold it yet")
+
+    missing = tmp_path / "absent.lib"
+    print(f"asking {missing.name}, which does not exist, for ZK_NOR2")
+    assert specify_delays("ZK_NOR2", missing) == (
+        {}, f"no specify block for ZK_NOR2, because there is no {missing} yet")
+
+
+def test_a_cell_without_timing_groups_has_neither_delays_nor_note(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(written())
+    print(f"asking {path.name} for ZK_TAP, which has no timing groups")
+    assert specify_delays("ZK_TAP", path) == ({}, "")
+
+
+@pytest.mark.parametrize("cell", ["ZK_INV", "ZK_NOR2"])
+@pytest.mark.parametrize("change", ["short row", "abc", "nan", "missing brace"])
+def test_a_garbled_liberty_still_fails_the_delays(tmp_path, change, cell):
+    path = tmp_path / "edited.lib"
+    path.write_text(hand_edited(change))
+    print(f"asking a library that the test edited ({change}) for {cell}")
+    assert str(path) in failure(lambda: specify_delays(cell, path))
+
+
+@pytest.mark.parametrize("rows, columns", [(SPECIFY_SLEW, SPECIFY_LOAD + 1),
+                                           (SPECIFY_SLEW + 1, SPECIFY_LOAD)])
+def test_a_table_short_of_the_point_is_refused(tmp_path, rows, columns):
+    path = specify_liberty(tmp_path, timing_group("A", 0.1, 0.1, rows=rows, columns=columns))
+    print(f"asking for the delays of {rows} x {columns} tables")
+    message = failure(lambda: specify_delays("ZK_NAND2", path))
+    assert str(path) in message and f"is {rows} x {columns}, too small" in message
+
+
+SPOILED_GROUPS = {
+    "no cell_fall": ('cell_fall ("specify")', 'fall_transition ("specify")', "has no cell_fall"),
+    "no related_pin": ('        related_pin : "A";\n', "", "has no related_pin"),
+}
+
+
+@pytest.mark.parametrize("change", SPOILED_GROUPS)
+def test_a_group_without_what_the_delays_need_is_refused(tmp_path, change):
+    old, new, expected = SPOILED_GROUPS[change]
+    group = timing_group("A", 0.1, 0.1)
+    assert group.count(old) == 1
+    path = specify_liberty(tmp_path, group.replace(old, new))
+    print(f"asking for the delays of a group with {change}")
+    message = failure(lambda: specify_delays("ZK_NAND2", path))
+    assert str(path) in message and expected in message
+
+
+def test_groups_that_put_the_point_at_different_loads_are_refused(tmp_path):
+    path = specify_liberty(tmp_path, timing_group("A", 0.1, 0.1),
+                           timing_group("B", 0.1, 0.1, load_step=0.02))
+    print("asking for the delays of two groups whose index_2 differ")
+    message = failure(lambda: specify_delays("ZK_NAND2", path))
+    assert "0.03 ns and 0.04 pF, 0.03 ns and 0.08 pF" in message
+
+
+# pending rows of library cells that the typical Liberty does not hold yet
+
+def uncharacterised_rows(text: str) -> set[str]:
+    """Cell names of the plan:liberty rows of a pending list."""
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith(UNCHARACTERISED_KEY):
+            names.add(words[0][len(UNCHARACTERISED_KEY):])
+    return names
+
+
+def unlisted_and_stale(cells, held, listed) -> tuple[list[str], list[str]]:
+    """Cells outside the Liberty without a row, and rows of cells that it holds."""
+    unlisted = sorted(cell for cell in cells if cell not in held and cell not in listed)
+    stale = sorted(cell for cell in listed if cell in held)
+    return unlisted, stale
+
+
+def test_every_library_cell_outside_the_liberty_has_a_pending_row():
+    cells = library_cells()
+    held = set(read_liberty(LIBERTY))
+    listed = uncharacterised_rows(PENDING.read_text())
+    outside = sorted(set(cells) - held)
+    print(f"{len(cells)} library cells, {len(outside)} outside {LIBERTY.name}: "
+          f"{', '.join(outside) or 'none'}; rows for {', '.join(sorted(listed)) or 'none'}")
+    assert cells
+    unlisted, stale = unlisted_and_stale(cells, held, listed)
+    assert not unlisted, f"cells without a {UNCHARACTERISED_KEY} row in signoff/pending: {unlisted}"
+    assert not stale, f"{UNCHARACTERISED_KEY} rows of cells in {LIBERTY.name}: {stale}"
+
+
+def test_the_rows_of_uncharacterised_cells_are_read_and_scored():
+    text = ("plan:liberty:INV_X4   INV_X4 is not in liberty/zk_tt_025C_1v80.lib yet\n"
+            "plan:cell:BUF_X4      not built: step 7\n"
+            "  plan:liberty:NAND2_X1  indented rows count too\n")
+    listed = uncharacterised_rows(text)
+    print(f"rows for {sorted(listed)}")
+    assert listed == {"INV_X4", "NAND2_X1"}
+    cells = ["INV_X1", "NAND2_X1", "INV_X4", "BUF_X4"]
+    assert unlisted_and_stale(cells, {"INV_X1", "NAND2_X1"}, listed) == (["BUF_X4"], ["NAND2_X1"])
+    assert unlisted_and_stale(cells, {"INV_X1"}, listed) == (["BUF_X4"], [])
+    assert unlisted_and_stale(cells, {"INV_X1", "NAND2_X1", "INV_X4", "BUF_X4"}, set()) == ([], [])

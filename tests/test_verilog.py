@@ -1,14 +1,19 @@
 """Verilog model from the switch network"""
 
+from pathlib import Path
+
 import pytest
 
+from zone_knit.build import build_cell
 from zone_knit.cell import BuildError
+from zone_knit.liberty import SPECIFY_LIBERTY
 from zone_knit.netlist import parse_netlist
 from zone_knit.rules import load_rules
 from zone_knit.verilog import minimised, write_verilog
 
 from test_build import TABLE
 
+ROOT = Path(__file__).resolve().parents[1]
 HEADER = ".subckt {name} {ports} VPWR VGND VPB VNB\n"
 
 
@@ -26,11 +31,15 @@ def assigns(text):
     return [line.strip() for line in text.splitlines() if line.strip().startswith("assign")]
 
 
-def test_a_static_gate_keeps_its_readable_expression():
-    nand = circuit("NAND2", "A B Y", [("XMN0", "Y", "A", "n0", "n", 0.84),
+def nand_circuit():
+    return circuit("NAND2", "A B Y", [("XMN0", "Y", "A", "n0", "n", 0.84),
                                       ("XMN1", "n0", "B", "VGND", "n", 0.84),
                                       ("XMP0", "Y", "A", "VPWR", "p", 1.2),
                                       ("XMP1", "Y", "B", "VPWR", "p", 1.2)])
+
+
+def test_a_static_gate_keeps_its_readable_expression():
+    nand = nand_circuit()
     print(assigns(write_verilog(nand)))
     assert assigns(write_verilog(nand)) == ["assign Y = ~(A & B);"]
 
@@ -92,3 +101,76 @@ def test_a_cell_whose_output_never_settles_is_refused():
 def test_the_minimiser(ones, free, expected):
     print(f"ones {sorted(ones)}, free {sorted(free)} -> {minimised(['A', 'B'], ones, free)}")
     assert minimised(["A", "B"], ones, free) == expected
+
+
+# the specify block and its note
+
+def stripped(text):
+    return [line.strip() for line in text.splitlines()]
+
+
+def test_the_note_stands_above_the_delays_or_alone():
+    nand = nand_circuit()
+    timing = {("B", "Y"): (0.11, 0.095), ("A", "Y"): (0.1, 0.09)}
+    lines = stripped(write_verilog(nand, timing=timing, note="delays in ns from a test"))
+    print("\n".join(lines))
+    start = lines.index("specify")
+    assert lines[start - 1:start + 4] == ["// delays in ns from a test", "specify",
+                                          "(A => Y) = (0.1000, 0.0900);",
+                                          "(B => Y) = (0.1100, 0.0950);", "endspecify"]
+
+    note = "no specify block for NAND2, because test.lib does not hold it yet"
+    lines = stripped(write_verilog(nand, note=note))
+    print("\n".join(lines))
+    assert f"// {note}" in lines
+    assert "specify" not in lines and "endspecify" not in lines
+
+    lines = stripped(write_verilog(nand))
+    assert [line for line in lines if line.startswith("//")] == [
+        "// NAND2, written by zone-knit build from its schematic"]
+
+
+def build_logged(tmp_path, netlist="INV_X1"):
+    logged = []
+    paths = build_cell(ROOT / "cells" / f"{netlist}.spice", tmp_path / "out", TABLE,
+                       log=logged.append)
+    print("\n".join(logged))
+    return paths, logged
+
+
+@pytest.mark.parametrize("liberty", ["absent", "without the cell"])
+def test_a_build_warns_of_a_cell_that_the_liberty_lacks(tmp_path, monkeypatch, liberty):
+    monkeypatch.chdir(tmp_path)
+    if liberty == "absent":
+        expected = f"no specify block for INV_X1, because there is no {SPECIFY_LIBERTY} yet"
+    else:
+        path = tmp_path / SPECIFY_LIBERTY
+        path.parent.mkdir(parents=True)
+        path.write_text('library ("zk_tt_025C_1v80") {\n  cell ("OTHER") {\n  }\n}\n')
+        expected = f"no specify block for INV_X1, because {SPECIFY_LIBERTY} does not hold it yet"
+    print(f"building INV_X1 with the typical Liberty {liberty}")
+    paths, logged = build_logged(tmp_path)
+    assert f"  warning: {expected}" in logged
+    lines = stripped(paths["verilog"].read_text())
+    assert f"// {expected}" in lines and "specify" not in lines
+
+
+def test_a_build_of_a_characterised_cell_has_delays_and_no_warning(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print(f"building INV_X1 beside {SPECIFY_LIBERTY}")
+    paths, logged = build_logged(tmp_path)
+    assert not [line for line in logged if "warning" in line]
+    lines = stripped(paths["verilog"].read_text())
+    assert "specify" in lines and "(A => Y)" in "\n".join(lines)
+
+
+def test_a_build_beside_a_garbled_liberty_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path = tmp_path / SPECIFY_LIBERTY
+    path.parent.mkdir(parents=True)
+    path.write_text('library ("zk_tt_025C_1v80") {\n  cell ("INV_X1") {\n')
+    print(f"building INV_X1 beside a {SPECIFY_LIBERTY} that ends inside a group")
+    with pytest.raises(BuildError, match="ends inside a group") as error:
+        build_logged(tmp_path)
+    print(f"  raised: {error.value}")
+    assert not (tmp_path / "out" / "verilog" / "INV_X1.v").exists()

@@ -115,7 +115,10 @@ def draw_views(spice: Path, spec: CellSpec | None, circuit, rules, template, pat
         raise BuildError(f"{spice}:{subckt_line(spice)}: .subckt {circuit.name} has no devices; "
                          f"only a cell whose {spice.with_suffix('.toml').name} names kind = "
                          f"\"tap\" or \"fill\" may have none")
+    # read the delays, and warn of a cell that the Liberty does not hold yet
     timing, note = liberty.specify_delays(circuit.name)
+    if note and not timing:
+        log(f"  warning: {note}")
     verilog_text = verilog.write_verilog(circuit, source=spice, timing=timing, note=note)
 
     if kind in ("tap", "fill"):

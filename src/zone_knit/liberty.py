@@ -192,6 +192,7 @@ class LibertyCell:
     name: str
     pins: dict[str, dict] = field(default_factory=dict)
     timing: dict[str, list[TimingGroup]] = field(default_factory=dict)
+    attributes: dict[str, str] = field(default_factory=dict)
 
 
 TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
@@ -250,8 +251,9 @@ def parse_items(text: str, where: str) -> list:
     return group(True)
 
 
-def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
-    """The cells of a Liberty file with their pins and delay tables; a garbled file raises."""
+def read_liberty(path: str | Path, names=None) -> dict[str, LibertyCell]:
+    """The cells of a Liberty file, or only those in names, with their simple attributes,
+    pins and delay tables; a garbled file raises."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -269,7 +271,10 @@ def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
         if name != "cell":
             continue
         arguments, body = value
+        if names is not None and arguments[0] not in names:
+            continue
         cell = LibertyCell(arguments[0])
+        cell.attributes = {key: val for key, val in body if isinstance(val, str)}
         for item_name, item in body:
             if item_name != "pin":
                 continue
@@ -289,17 +294,22 @@ def read_liberty(path: str | Path) -> dict[str, LibertyCell]:
     return cells
 
 
+def parse_numbers(text: str, where: str) -> list[float]:
+    """The comma-separated numbers of a Liberty value; a garbled or non-finite one raises."""
+    try:
+        values = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise BuildError(f"{where} holds {text!r}, which is not a list of numbers") from None
+    if not all(math.isfinite(value) for value in values):
+        raise BuildError(f"{where} holds {text!r}, which has a value that is not finite")
+    return values
+
+
 def parse_table(path: Path, cell: str, body) -> tuple[list[float], list[float], list[list[float]]]:
     entries = dict(body)
 
     def numbers(text: str) -> list[float]:
-        try:
-            values = [float(part) for part in text.split(",")]
-        except ValueError:
-            raise BuildError(f"{path}: {cell}: a table holds {text!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BuildError(f"{path}: {cell}: a table holds a value that is not finite")
-        return values
+        return parse_numbers(text, f"{path}: {cell}: a table")
 
     missing = [key for key in ("index_1", "index_2", "values") if key not in entries]
     if missing:
@@ -322,25 +332,46 @@ SPECIFY_LOAD = 3  # index_2: the load of four inputs
 def specify_delays(cell: str, path: str | Path = SPECIFY_LIBERTY
                    ) -> tuple[dict[tuple[str, str], tuple[float, float]], str]:
     """Each input-to-output delay of a cell at the stated point, rise and fall, the larger
-    of its timing groups; empty where the Liberty or the cell is not there yet."""
+    of its timing groups, with the note that goes above them. Where the Liberty or the cell
+    is not there yet, there are no delays and the note says why; a garbled Liberty raises."""
     path = Path(path)
     if not path.is_file():
-        return {}, ""
+        return {}, f"no specify block for {cell}, because there is no {path} yet"
     cells = read_liberty(path)
     if cell not in cells:
-        return {}, ""
-    delays: dict[tuple[str, str], tuple[float, float]] = {}
-    point = None
+        return {}, f"no specify block for {cell}, because {path} does not hold it yet"
+
+    # read each timing group at the point
+    found: dict[tuple[str, str], list[tuple[float, float]]] = {}
+    points = set()
     for output, groups in cells[cell].timing.items():
         for group in groups:
-            rise = group.tables["cell_rise"]
-            fall = group.tables["cell_fall"]
-            point = (rise[0][SPECIFY_SLEW], rise[1][SPECIFY_LOAD])
-            key = (group.related_pin, output)
-            old = delays.get(key, (0.0, 0.0))
-            delays[key] = (max(old[0], rise[2][SPECIFY_SLEW][SPECIFY_LOAD]),
-                           max(old[1], fall[2][SPECIFY_SLEW][SPECIFY_LOAD]))
-    note = (f"delays in ns from {path.name} at input transition {point[0]:g} ns and load "
-            f"{point[1]:g} pF (index_1[{SPECIFY_SLEW}], index_2[{SPECIFY_LOAD}])"
-            if point else "")
+            if not group.related_pin:
+                raise BuildError(f"{path}: {cell}: a timing group of {output} has no related_pin")
+            where = f"{path}: {cell}: the timing group from {group.related_pin} to {output}"
+            entries = []
+            for name in ("cell_rise", "cell_fall"):
+                if name not in group.tables:
+                    raise BuildError(f"{where} has no {name}")
+                index_1, index_2, values = group.tables[name]
+                if len(index_1) <= SPECIFY_SLEW or len(index_2) <= SPECIFY_LOAD:
+                    raise BuildError(f"{where}: {name} is {len(index_1)} x {len(index_2)}, "
+                                     f"too small for index_1[{SPECIFY_SLEW}], "
+                                     f"index_2[{SPECIFY_LOAD}]")
+                points.add((index_1[SPECIFY_SLEW], index_2[SPECIFY_LOAD]))
+                entries.append(values[SPECIFY_SLEW][SPECIFY_LOAD])
+            found.setdefault((group.related_pin, output), []).append((entries[0], entries[1]))
+    if not found:
+        return {}, ""
+    if len(points) > 1:
+        listed = ", ".join(f"{slew:g} ns and {load:g} pF" for slew, load in sorted(points))
+        raise BuildError(f"{path}: {cell}: the delay tables put index_1[{SPECIFY_SLEW}], "
+                         f"index_2[{SPECIFY_LOAD}] at different points ({listed})")
+
+    # keep the larger delay of the groups on one arc
+    delays = {key: (max(rise for rise, _ in pairs), max(fall for _, fall in pairs))
+              for key, pairs in found.items()}
+    slew, load = points.pop()
+    note = (f"delays in ns from {path.name} at input transition {slew:g} ns and load "
+            f"{load:g} pF (index_1[{SPECIFY_SLEW}], index_2[{SPECIFY_LOAD}])")
     return delays, note

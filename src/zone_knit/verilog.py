@@ -257,7 +257,8 @@ def table_functions(circuit: Circuit, inputs: list[str], outputs: list[str]) -> 
 
 
 def write_verilog(circuit: Circuit, source="", timing: dict | None = None, note: str = "") -> str:
-    """The model, with a specify block of (rise, fall) delays by (input, output) where given."""
+    """The model, with a specify block of (rise, fall) delays by (input, output) where given.
+    The note goes above the block, or alone where there are no delays (to say why)."""
     signals = circuit.signal_ports
     inputs = [port.name for port in signals if port.direction == "input"]
     outputs = [port.name for port in signals if port.direction == "output"]
@@ -292,5 +293,7 @@ def write_verilog(circuit: Circuit, source="", timing: dict | None = None, note:
         for (pin, output), (rise, fall) in sorted(timing.items()):
             lines.append(f"    ({pin} => {output}) = ({rise:.4f}, {fall:.4f});")
         lines.append("  endspecify")
+    elif note:
+        lines.append(f"  // {note}")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
