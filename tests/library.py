@@ -36,3 +36,13 @@ def extract_cells(cells, project: Path, log=print) -> dict[str, Path]:
     if missing:
         raise RuntimeError(f"signoff extract wrote no {', '.join(missing)}")
     return netlists
+
+
+def stub_ngspice(folder: Path, monkeypatch, output: str) -> None:
+    """Put on PATH an ngspice that writes the given output to its log and exits 0."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "output.txt").write_text(output)
+    stub = folder / "ngspice"
+    stub.write_text(f"#!/bin/sh\n# arguments: -b -o LOG DECK\ncat '{folder / 'output.txt'}' > \"$3\"\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{Path('/usr/bin')}:{Path('/bin')}")

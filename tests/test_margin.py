@@ -7,11 +7,12 @@ from pathlib import Path
 import pytest
 
 from zone_knit.cell import BuildError
-from zone_knit.margin import cases, margin_deck, simulate
+from zone_knit import margin
+from zone_knit.margin import cases, highest_level, margin_deck, simulate
 from zone_knit.sizing import load_cell
 from zone_knit.spice import corner_lines, ports_of, run_ngspice
 
-from library import extract_cells
+from library import extract_cells, stub_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TOML = ROOT / "cells" / "DCVSL_XOR2.toml"
@@ -106,6 +107,75 @@ def test_a_cell_that_never_overturns_raises(tmp_path):
     assert "XMN0 nt VGND n0" in copy.read_text()
     with pytest.raises(BuildError, match="does not overturn"):
         run_bench(copy, tmp_path / "run")
+
+
+# the bench's printed levels, from a stub ngspice
+
+def stub_levels(levels: dict[int, str], figure: str) -> str:
+    lines = [f"DCVSL_XOR2 case {number} level = {level}" for number, level in levels.items()]
+    return "\n".join(lines + [f"{FIGURE} = {figure}"]) + "\n"
+
+
+def stub_run(tmp_path, monkeypatch, output: str):
+    stub_ngspice(tmp_path / "bin", monkeypatch, output)
+    monkeypatch.setattr(margin, "corner_lines", lambda process: [])
+    netlist = tmp_path / "DCVSL_XOR2.spice"
+    netlist.write_text("* stand-in netlist\n")
+    return simulate(BENCH, [netlist], PROCESS, VDD, TEMP, tmp_path / "run")
+
+
+@pytest.mark.parametrize("order", [(0.6, 0.7), (0.7, 0.6)])
+def test_the_highest_level_is_the_figure_in_either_order(tmp_path, monkeypatch, order):
+    levels = {number: "5.0e-01" for number in range(8)}
+    levels[2], levels[5] = (f"{value:e}" for value in order)
+    print(f"cases 2 and 5 at {order[0]} and {order[1]} of vdd")
+    figures, found = stub_run(tmp_path, monkeypatch, stub_levels(levels, "7.0e-01"))
+    assert figures[FIGURE] == 0.7
+    assert (found[2], found[5]) == order
+    assert highest_level(list(order)) == 0.7
+
+
+def test_a_figure_below_the_highest_case_raises(tmp_path, monkeypatch):
+    levels = {number: "5.0e-01" for number in range(8)}
+    levels[2], levels[5] = "6.0e-01", "7.0e-01"
+    with pytest.raises(BuildError, match="highest level"):
+        stub_run(tmp_path, monkeypatch, stub_levels(levels, "6.0e-01"))
+
+
+def test_a_case_with_no_level_raises(tmp_path, monkeypatch):
+    levels = {number: "5.0e-01" for number in range(8) if number != 3}
+    with pytest.raises(BuildError, match="case 3 printed no level"):
+        stub_run(tmp_path, monkeypatch, stub_levels(levels, "5.0e-01"))
+
+
+def test_a_case_of_another_bench_raises(tmp_path, monkeypatch):
+    levels = {number: "5.0e-01" for number in range(9)}
+    with pytest.raises(BuildError, match="does not hold"):
+        stub_run(tmp_path, monkeypatch, stub_levels(levels, "5.0e-01"))
+
+
+@pytest.mark.parametrize("where", ["case", "figure"])
+def test_a_level_that_is_not_a_number_raises(tmp_path, monkeypatch, where):
+    levels = {number: "5.0e-01" for number in range(8)}
+    figure = "5.0e-01"
+    if where == "case":
+        levels[4] = "nan"
+    else:
+        figure = "nan"
+    with pytest.raises(BuildError, match="not a finite number"):
+        stub_run(tmp_path, monkeypatch, stub_levels(levels, figure))
+
+
+def test_a_missing_figure_raises(tmp_path, monkeypatch):
+    output = stub_levels({number: "5.0e-01" for number in range(8)}, "5.0e-01")
+    output = "\n".join(line for line in output.splitlines() if FIGURE not in line) + "\n"
+    with pytest.raises(BuildError, match=f"no value printed for {FIGURE}"):
+        stub_run(tmp_path, monkeypatch, output)
+
+
+def test_no_case_gives_no_figure():
+    with pytest.raises(BuildError, match="at least one case"):
+        highest_level([])
 
 
 # planted strong load

@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from zone_knit.cell import BuildError
-from zone_knit.spice import corner_lines, run_ngspice, set_params
+from zone_knit.spice import corner_lines, number, run_ngspice, set_params
+
+from library import stub_ngspice
 
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
 
@@ -56,3 +58,35 @@ def test_params_must_exist():
     assert ".param ratio=3.1 vdd=1.8" in set_params(deck, {"ratio": 3.1})
     with pytest.raises(BuildError, match="ramp"):
         set_params(deck, {"ramp": 1e-10})
+
+
+# measures that ngspice prints as NaN or infinity
+
+DELAY_DECK = "* stub delay\n.meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n.end\n"
+
+
+@pytest.mark.parametrize("printed", ["nan", "inf", "-inf", "NaN", "1.2.3"])
+def test_a_measure_that_is_not_a_finite_number_raises(tmp_path, monkeypatch, printed):
+    stub_ngspice(tmp_path / "bin", monkeypatch, f"delay = {printed}\n")
+    print(f"stub ngspice prints delay = {printed}")
+    with pytest.raises(BuildError, match=r"measure delay: .*not a"):
+        run_ngspice(DELAY_DECK, tmp_path / "run")
+
+
+def test_a_finite_measure_from_the_stub_is_read(tmp_path, monkeypatch):
+    stub_ngspice(tmp_path / "bin", monkeypatch, "delay = 2.5e-11 targ= 3e-11 trig= 5e-12\n")
+    print("stub ngspice prints delay = 2.5e-11")
+    assert run_ngspice(DELAY_DECK, tmp_path / "run") == {"delay": 2.5e-11}
+
+
+def test_a_measure_the_stub_leaves_out_raises(tmp_path, monkeypatch):
+    stub_ngspice(tmp_path / "bin", monkeypatch, "other = 1e-9\n")
+    with pytest.raises(BuildError, match="measure delay printed no value"):
+        run_ngspice(DELAY_DECK, tmp_path / "run")
+
+
+def test_number_refuses_what_is_not_finite():
+    assert number("-1.5e-3", "here") == -1.5e-3
+    for text in ("nan", "inf", "", "1e"):
+        with pytest.raises(BuildError, match="here"):
+            number(text, "here")

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 import os
 import re
 import tomllib
@@ -18,7 +17,7 @@ from .liberty import CellView, liberty_function, library_text
 from .netlist import read_netlist
 from .rules import load_rules
 from .sizing import complement_pairs
-from .spice import check_output, corner_lines, ports_of, run_batch
+from .spice import check_output, corner_lines, number, ports_of, run_batch
 from .verilog import Networks, minimised, stage_functions
 
 LIMITS = "signoff/zone_knit.limits.toml"
@@ -343,16 +342,6 @@ def run_deck(deck: Deck, folder: Path) -> dict[str, list[str]]:
         if match:
             printed[match.group(2)] = match.group(3).split()
     return printed
-
-
-def number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise BuildError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BuildError(f"{where}: {text} is not a finite number")
-    return value
 
 
 # one cell at one corner

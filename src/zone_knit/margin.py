@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .cell import BuildError, write_file
 from .sizing import CellSpec, Network, legal_states, load_cell
-from .spice import check_output, corner_lines, ports_of, run_batch
+from .spice import check_output, corner_lines, number, ports_of, run_batch
 
 DECK = "benches/dcvsl_margin.sp"
 STEPS = 10
@@ -234,20 +234,43 @@ def simulate(bench: str | Path, netlists: list[str | Path], process: str, vdd: f
     check_output(output, status, str(folder / "deck.sp"), refused=("does not overturn",))
 
     # read the figures and case levels
+    label = str(folder / "deck.sp")
     figures: dict[str, float] = {}
-    levels: dict[int, float] = {}
+    levels: dict[int, tuple[str, float]] = {}
     for line in output.splitlines():
         figure = FIGURE_LINE.match(line.strip())
         if figure:
-            figures[figure.group(1)] = float(figure.group(2))
+            figures[figure.group(1)] = number(figure.group(2), f"{label}: {figure.group(1)}")
         case = CASE_LINE.match(line.strip())
         if case:
-            levels[int(case.group(2))] = float(case.group(3))
-    expected = {figure_name(load_cell(toml)) for toml in bench_sources(path)}
-    missing = expected - set(figures)
-    if missing:
-        raise BuildError(f"{folder / 'deck.sp'}: no value printed for {', '.join(sorted(missing))}")
-    return figures, levels
+            levels[int(case.group(2))] = (case.group(1), number(
+                case.group(3), f"{label}: {case.group(1)} case {case.group(2)}"))
+
+    # check every case of every cell, and each figure against its highest case
+    first = 0
+    for spec in (load_cell(toml) for toml in bench_sources(path)):
+        numbers = range(first, first + len(cases(spec)))
+        for case in numbers:
+            if case not in levels or levels[case][0] != spec.name:
+                raise BuildError(f"{label}: {spec.name} case {case} printed no level")
+        name = figure_name(spec)
+        if name not in figures:
+            raise BuildError(f"{label}: no value printed for {name}")
+        highest = highest_level([levels[case][1] for case in numbers])
+        if abs(figures[name] - highest) > 1e-6:
+            raise BuildError(f"{label}: {name} = {figures[name]:g}, but the highest level of "
+                             f"{spec.name}'s cases is {highest:g}")
+        first = numbers.stop
+    if set(levels) - set(range(first)):
+        raise BuildError(f"{label}: levels printed for cases that the bench does not hold")
+    return figures, {case: level for case, (_, level) in levels.items()}
+
+
+def highest_level(levels: list[float]) -> float:
+    """The figure of one cell: the highest lowered level over its cases."""
+    if not levels:
+        raise BuildError("a margin figure needs at least one case")
+    return max(levels)
 
 
 def bench_sources(bench: Path) -> list[Path]:

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -193,8 +194,16 @@ def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
     for name in declared:
         if name not in printed:
             raise BuildError(f"{label}: measure {name} printed no value")
-        try:
-            measures[name] = float(printed[name])
-        except ValueError:
-            raise BuildError(f"{label}: measure {name} = {printed[name]}") from None
+        measures[name] = number(printed[name], f"{label}: measure {name}")
     return measures
+
+
+def number(text: str, where: str) -> float:
+    """A number that ngspice printed; garbled, infinite and NaN values are refused."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BuildError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BuildError(f"{where}: {text} is not a finite number")
+    return value
