@@ -9,8 +9,8 @@ from zone_knit import characterise
 from zone_knit.cell import BuildError
 from zone_knit.characterise import (FO4_LOAD, FO4_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS,
                                     START_NS, Deck, Event, Group, Logic, characterise_cell,
-                                    load_corners, number, run_deck,
-                                    timing_groups)
+                                    load_corners, number, run_deck, table_point,
+                                    timing_groups, unit_tau_ns)
 from zone_knit.spice import corner_lines, ports_of, run_ngspice
 
 from library import extract_cells
@@ -61,6 +61,49 @@ def test_a_garbled_or_infinite_number_raises(text):
 def test_a_finite_number_is_read():
     print("reading 2.25107E-11")
     assert number("2.25107E-11", "here") == 2.25107e-11
+
+
+# one table point over its side states
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_point_keeps_the_slowest_delay_and_the_largest_transition_and_energy(order):
+    # the slowest state has the faster edge and the smaller energy
+    states = [(0.2406, 0.2400, 1.10), (0.2300, 0.2622, 1.25)][::order]
+    print(f"side states {states}")
+    assert table_point(states) == (0.2406, 0.2622, 1.25)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_point_takes_each_largest_from_the_state_that_has_it(order):
+    states = [(0.30, 0.10, 2.0), (0.10, 0.30, 1.0), (0.20, 0.20, 3.0)][::order]
+    assert table_point(states) == (0.30, 0.30, 3.0)
+
+
+def test_a_point_without_side_states_raises():
+    failure(lambda: table_point([]))
+
+
+# the unit time constant that sizes each run
+
+def test_an_unknown_process_stops_the_run(tmp_path):
+    corner = characterise.Corner("nokit_025C_1v80", "nokit", 1.8, 25)
+    message = failure(lambda: unit_tau_ns(corner))
+    assert "'nokit'" in message and "nokit_025C_1v80" in message
+    message = failure(lambda: characterise_cell(ROOT / "cells" / "INV_X1.spice",
+                                                ROOT / "cells" / "INV_X1.spice", corner,
+                                                tmp_path, RULES))
+    assert "'nokit'" in message
+    assert not (tmp_path / "deck.sp").exists()
+    message = failure(lambda: characterise.characterise(["INV_X1"], [TYPICAL, corner],
+                                                        out=tmp_path / "liberty"))
+    assert "'nokit'" in message
+    assert not (tmp_path / "liberty").exists()
+
+
+def test_the_corners_of_the_specification_have_a_unit_time_constant():
+    for corner in CORNERS.values():
+        print(f"{corner.name}: {unit_tau_ns(corner) * 1000:g} ps")
+        assert unit_tau_ns(corner) > 0
 
 
 # run_deck on decks around small netlists
@@ -203,6 +246,7 @@ def test_the_slowest_side_state_is_kept_in_either_order(extracted, tmp_path):
     assert len(b_sides(forward[1])) == 3
     assert b_sides(backward[1]) == b_sides(forward[1])[::-1]
 
+    other_edge = set()
     for label, (data, deck, printed) in (("forward", forward), ("backward", backward)):
         arc, = [arc for arc in data.arcs if arc.pin == "B"]
         sides = b_sides(deck)
@@ -230,9 +274,18 @@ def test_the_slowest_side_state_is_kept_in_either_order(extracted, tmp_path):
                     assert max(delays) - min(delays) > 1e-4, "side states give equal delays"
                     assert all(kept >= delay for delay in delays)
                     assert kept == pytest.approx(max(delays), rel=1e-9)
-                    slowest = delays.index(max(delays))
+
+                    # the largest transition over the same states, not the slowest state's
+                    transitions = [transition for _, transition in own]
                     assert transition_table.at(slew_index, load_index) == pytest.approx(
-                        own[slowest][1], rel=1e-9)
+                        max(transitions), rel=1e-9)
+                    slowest = transitions[delays.index(max(delays))]
+                    if slowest < max(transitions):
+                        other_edge.add((rising, slew_index, load_index))
+
+    # at some points another state than the slowest gives the slowest edge
+    print(f"{len(other_edge) // 2} points take their transition from another side state")
+    assert other_edge
 
     # require the same tables whichever side state comes first
     print("comparing the tables of both orders")

@@ -33,8 +33,8 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 # gate capacitance per um of gate width, for the load scale and the time windows only
 GATE_FF_PER_UM = 1.5
-# the time constant of a unit device at each process, for the time windows only
-UNIT_TAU_PS = {"tt": 8.0, "ss": 16.0, "ff": 5.0, "sf": 12.0, "fs": 12.0}
+# the time constant of a unit device at each process of the corners, for the time windows only
+UNIT_TAU_PS = {"tt": 8.0, "ss": 16.0}
 START_NS = 0.05
 LEAST_STEP_PS = 4.0
 WINDOW_TRANSITIONS = 6
@@ -205,9 +205,17 @@ def input_scale_pf(circuit: Circuit) -> float:
     return max(widths.get(name, 0.0) for name in inputs) * GATE_FF_PER_UM / 1000
 
 
+def unit_tau_ns(corner: Corner) -> float:
+    """The unit time constant that sizes each transient; an unlisted process stops the run."""
+    if corner.process not in UNIT_TAU_PS:
+        raise BuildError(f"corner {corner.name}: process {corner.process!r} has no unit time "
+                         f"constant to size the transients (known: {', '.join(UNIT_TAU_PS)})")
+    return UNIT_TAU_PS[corner.process] / 1000
+
+
 def expected_transition_ns(corner: Corner, load_pf: float, scale_pf: float) -> float:
     """An estimate of the output transition that the load sets, for sizing each transient."""
-    tau = UNIT_TAU_PS.get(corner.process, 16.0) / 1000
+    tau = unit_tau_ns(corner)
     return tau * (1 + load_pf / max(scale_pf, 1e-4)) * 2.5
 
 
@@ -388,6 +396,7 @@ def state_key(state: dict[str, bool], logic: Logic) -> str:
 def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner,
                       folder: str | Path, rules_path: str | Path | None = None) -> CellData:
     schematic, netlist, folder = Path(schematic), Path(netlist), Path(folder)
+    unit_tau_ns(corner)
     circuit = read_netlist(schematic, load_rules(rules_path))
     logic = cell_logic(circuit)
     groups = timing_groups(logic)
@@ -482,26 +491,38 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
             transition = [[0.0] * 7 for _ in range(7)]
             energy = [[0.0] * 7 for _ in range(7)]
             for slew_index, load_index in product(range(7), range(7)):
-                # the slowest side state at each point
-                best = None
+                # every side state at this point
+                found = []
                 for side in group.sides:
                     event = group.event(side, rises)
                     outputs, internal = measured(event, slew_index, load_index)
                     if group.output not in outputs:
                         raise BuildError(f"{where}: {group.output} did not switch for "
                                          f"{event.pin} from {dict(side)}")
-                    found = outputs[group.output]
-                    if best is None or found[0] > best[0]:
-                        best = (found[0], found[1], internal)
-                delay[slew_index][load_index] = best[0]
-                transition[slew_index][load_index] = best[1]
-                energy[slew_index][load_index] = best[2]
+                    found.append((*outputs[group.output], internal))
+                point = table_point(found)
+                delay[slew_index][load_index] = point[0]
+                transition[slew_index][load_index] = point[1]
+                energy[slew_index][load_index] = point[2]
             tables[rises] = (Table(SLEWS_NS, loads, delay), Table(SLEWS_NS, loads, transition),
                              Table(SLEWS_NS, loads, energy))
         arcs.append(Arc(group.pin, group.output, group.positive,
                         tables[True][0], tables[False][0], tables[True][1], tables[False][1],
                         tables[True][2], tables[False][2]))
     return CellData(logic.name, corner, logic, arcs, capacitance, leakage)
+
+
+def table_point(found: list[tuple[float, float, float]]) -> tuple[float, float, float]:
+    """One table point from the delay, transition and energy of each side state.
+
+    The delay is the slowest side state's. The transition and the energy are each the largest
+    over the same states, because the slowest state is not always the one with the slowest
+    edge or the most energy.
+    """
+    if not found:
+        raise BuildError("a table point needs at least one side state")
+    return (max(entry[0] for entry in found), max(entry[1] for entry in found),
+            max(entry[2] for entry in found))
 
 
 # the library
@@ -550,6 +571,8 @@ def characterise(cells: list[str], corners: list[Corner], out: str | Path = "bui
                  workers: int | None = None, log=print) -> list[Path]:
     """Characterise every cell at every corner and write one Liberty file a corner."""
     out = Path(out)
+    for corner in corners:
+        unit_tau_ns(corner)
     logic_cells = [name for name in cells if library_kind(name) not in ("tap", "fill")]
     jobs = [(name, corner, Path(WORK) / name / corner.name)
             for corner in corners for name in logic_cells]

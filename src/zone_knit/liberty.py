@@ -63,7 +63,10 @@ class CellView:
 def library_text(name: str, corner, cells: dict[str, CellView], source: str) -> str:
     lines = [f"/* {name}: written by zone-knit characterise from {source}.",
              "   Delays are from 50 % of the input to 50 % of the output, transitions from",
-             "   20 % to 80 %, with a straight input ramp. Do not edit. */",
+             "   20 % to 80 %, with a straight input ramp. Each table point holds the delay of",
+             "   the slowest side state of its timing group, and the largest transition and",
+             "   the largest internal energy over the same side states; an internal_power",
+             "   group holds the larger energy of its pin's senses. Do not edit. */",
              f'library ("{name}") {{',
              '  technology ("cmos");', '  delay_model : "table_lookup";',
              '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',

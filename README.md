@@ -93,8 +93,8 @@ Every input comes with its complement, written X_N. The `true` tree pulls the in
 | Corners | tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C) |
 | Tables | 7 x 7: input transition from 10 ps to 1.5 ns, geometric, by load from 0.5 to 32 times the cell's widest input, geometric |
 | Thresholds | delay from 50 % to 50 %, transition from 20 % to 80 %, a straight input ramp |
-| Side states | each table point holds the slowest side state of its timing group; a pin whose output follows it in some states and opposes it in others gets a timing group for each sense |
-| Energy | internal energy from the supplies, less leakage and the C vdd² of an output that rises; an event that switches two outputs shares it between them |
+| Side states | each table point holds the delay of the slowest side state of its timing group, and the largest transition and the largest energy over the same side states; a pin whose output follows it in some states and opposes it in others gets a timing group for each sense |
+| Energy | internal energy from the supplies, less leakage and the C vdd² of an output that rises; an event that switches two outputs shares it between them, and a pin's internal_power group holds the larger energy of its senses |
 | Leakage | every input state, or every legal one of a DCVSL cell |
 
 One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient is sized to its own table point, with a largest step of 4 ps or a fifth of the expected output transition, whichever is larger. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
