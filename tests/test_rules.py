@@ -4,7 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from zone_knit.rules import REQUIRED, RuleError, load_rules, parse_rules
+from zone_knit.build import build_cell, load_cell_list
+from zone_knit.rules import REQUIRED, RuleError, RuleTable, load_rules, parse_rules
+from zone_knit.techlef import tech_lef
+from zone_knit.template import make_template
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "rules" / "sky130.rules"
@@ -18,7 +21,8 @@ def test_table_reads_with_standard_cell_values():
     rules = load_rules(TABLE)
     assert rules["poly.2"] == 0.21
     assert rules["licon.11"] == 0.05
-    assert rules.rule("licon.11", "all").value == 0.055
+    with pytest.raises(RuleError, match="licon.11 is missing"):
+        rules.rule("licon.11", "all")
     assert rules["difftap.2"] == 0.36
     assert rules.rule("difftap.2", "all").value == 0.42
     assert rules["licon.9"] == 0.11
@@ -84,3 +88,26 @@ def test_a_rule_missing_from_the_table_stops_the_reader():
     cut = "\n".join(line for line in text.splitlines() if not line.startswith("licon.13 "))
     with pytest.raises(RuleError, match="rule licon.13 is missing"):
         parse_rules(cut, "cut.rules")
+
+
+# every entry is read
+
+def test_every_entry_is_read_by_the_generator(tmp_path, monkeypatch):
+    read = set()
+    lookup = RuleTable.rule
+
+    def recording(self, name, scope=None):
+        found = lookup(self, name, scope)
+        read.add((found.name, found.scope))
+        return found
+
+    monkeypatch.setattr(RuleTable, "rule", recording)
+    rules = load_rules(TABLE)
+    make_template(rules)
+    tech_lef(rules)
+    for name in load_cell_list(ROOT / "signoff" / "cells.toml"):
+        print(f"building {name}")
+        build_cell(ROOT / "cells" / f"{name}.spice", tmp_path, TABLE, log=lambda text: None)
+    unread = {(rule.name, rule.scope) for rule in rules} - read
+    print(f"{len(read)} entries read, unread: {sorted(unread)}")
+    assert not unread
