@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import itertools
+from collections import Counter
 
 import networkx as nx
 
@@ -163,3 +164,11 @@ def closed_form_breaks(fingers: list[Finger]) -> int:
         odd = sum(graph.degree(net) % 2 for net in nets)
         pieces += max(1, odd // 2)
     return pieces - 1
+
+
+def dual_rows(fingers: list[Finger]) -> bool:
+    """Whether every gate net drives as many n devices as p devices, as dual pull-down and
+    pull-up networks do, so that one gate sequence can serve both rows."""
+    devices = {finger.device: (finger.kind, finger.gate) for finger in fingers}
+    counts = Counter(devices.values())
+    return all(counts[("n", gate)] == counts[("p", gate)] for _, gate in devices.values())

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from zone_knit.build import build_cell
-from zone_knit.cell import SUPPLY_PORTS
+from zone_knit.cell import SUPPLY_PORTS, BuildError
 from zone_knit.fold import fold
 from zone_knit.netlist import read_netlist
 from zone_knit.rules import load_rules
@@ -14,7 +14,7 @@ from zone_knit.template import make_template
 
 from library import library_cells
 from layout_probe import diffusion_pieces, transistors, width_signature
-from oracle import least_breaks
+from oracle import closed_form_breaks, dual_rows, least_breaks
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "rules" / "sky130.rules"
@@ -22,8 +22,19 @@ PENDING = ROOT / "signoff" / "pending"
 MISS_KEY = "plan:breaks:"
 
 
-NETLISTS = ([ROOT / "cells" / f"{name}.spice" for name in library_cells()]
-            + sorted((ROOT / "tests" / "cases" / "order").glob("*.spice")))
+LIBRARY = [ROOT / "cells" / f"{name}.spice" for name in library_cells()]
+ORDER_CASES = sorted((ROOT / "tests" / "cases" / "order").glob("*.spice"))
+GATES = sorted((ROOT / "tests" / "cases" / "gates").glob("*.spice"))
+
+# Gates that the netlist reader refuses at a limit are no break cases. None of the set is
+# past a limit: INV_P32 (20 p fingers) and NAND6 (six nfets in series) sit exactly at the
+# row and stack limits and are drawn.
+REFUSED_GATES: set[str] = set()
+
+# Rows whose n and p devices do not pair by gate net, because a cross-coupled pfet load sits
+# over nfets gated by the inputs. Their columns must pair unlike gates, so the closed form
+# is asserted on dual rows only, and these rows are checked against the search alone.
+NOT_DUAL = {("DCVSL_XOR2", "n"), ("DCVSL_XOR2", "p"), ("DIFFBUF", "n"), ("DIFFBUF", "p")}
 
 
 def listed_misses(text):
@@ -45,21 +56,80 @@ def scored(results, listed):
     return unlisted, stale
 
 
+def reader_refusals(netlists):
+    """Messages of the netlists that the netlist reader refuses, by name."""
+    rules = load_rules(TABLE)
+    refused = {}
+    for netlist in netlists:
+        try:
+            read_netlist(netlist, rules)
+        except BuildError as error:
+            refused[netlist.stem] = str(error)
+    return refused
+
+
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def refusals():
+    return reader_refusals(GATES)
+
+
+@pytest.fixture(scope="module")
+def cases(refusals):
+    """Every netlist under test: library cells, order cases and the gates that are read."""
+    netlists = LIBRARY + ORDER_CASES + [gate for gate in GATES if gate.stem not in refusals]
+    names = Counter(netlist.stem for netlist in netlists)
+    assert all(count == 1 for count in names.values()), f"repeated names: {names}"
+    return netlists
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory, cases):
     out = tmp_path_factory.mktemp("breaks")
     built = {}
-    for netlist in NETLISTS:
+    for netlist in cases:
         print(f"building {netlist.relative_to(ROOT)}")
         built[netlist.stem] = (netlist, build_cell(netlist, out, TABLE, log=lambda text: None))
     return built
 
 
-def oracle_breaks(netlist):
+def folded_rows(netlist):
+    """The folded fingers of a netlist by row, and whether its two rows are dual."""
     rules = load_rules(TABLE)
     fingers = fold(read_netlist(netlist, rules), make_template(rules))
-    return {row: least_breaks([finger for finger in fingers if finger.kind == row])
-            for row in ("n", "p")}
+    rows = {row: [finger for finger in fingers if finger.kind == row] for row in ("n", "p")}
+    return rows, dual_rows(fingers)
+
+
+def oracle_breaks(netlist):
+    rows, _ = folded_rows(netlist)
+    return {row: least_breaks(fingers) for row, fingers in rows.items()}
+
+
+def test_gates_past_a_limit_are_the_listed_ones(refusals):
+    print(f"reading {len(GATES)} gates of tests/cases/gates")
+    for name, message in refusals.items():
+        print(f"{name}: refused: {message}")
+    assert GATES, "no gate netlists in tests/cases/gates"
+    assert set(refusals) == REFUSED_GATES, "refused gates differ from the listed ones"
+
+
+def test_closed_form_gives_the_least_breaks_on_dual_rows(cases):
+    checked = 0
+    not_dual = set()
+    for netlist in cases:
+        rows, dual = folded_rows(netlist)
+        for row, fingers in rows.items():
+            name = netlist.stem
+            if not dual:
+                print(f"{name} {row}: not dual, search only")
+                not_dual.add((name, row))
+                continue
+            closed, least = closed_form_breaks(fingers), least_breaks(fingers)
+            print(f"{name} {row}: {len(fingers)} fingers, closed form {closed}, search {least}")
+            assert closed == least, f"{name} {row}"
+            checked += 1
+    print(f"{checked} dual rows of {len(cases)} cells agree")
+    assert not_dual == NOT_DUAL, "rows that are not dual differ from the listed ones"
 
 
 def test_drawn_breaks_equal_the_oracle_or_are_listed(drawn):

@@ -5,8 +5,8 @@ import time
 
 import pytest
 
-from oracle import (brute_force_breaks, closed_form_breaks, count_breaks, least_breaks,
-                    least_order)
+from oracle import (brute_force_breaks, closed_form_breaks, count_breaks, dual_rows,
+                    least_breaks, least_order)
 from zone_knit.cell import Finger
 
 NETS = ("VPWR", "Y", "n0", "n1", "n2")
@@ -134,6 +134,27 @@ def test_least_order_uses_every_finger_once():
                        for item in fingers)
         assert placed == given, describe(fingers)
         assert count_breaks(sequence) == least_breaks(fingers), describe(sequence)
+
+
+def test_rows_are_dual_when_n_and_p_devices_pair_by_gate():
+    nand2 = [Finger("MN0", "n", "A", "Y", "n0", 0.42),
+             Finger("MN1", "n", "B", "n0", "VGND", 0.42),
+             Finger("MP0", "p", "A", "Y", "VPWR", 0.42),
+             Finger("MP1", "p", "B", "VPWR", "Y", 0.42)]
+    folded = ([Finger("MN0", "n", "A", "Y", "VGND", 0.9, index) for index in range(3)]
+              + [Finger("MP0", "p", "A", "Y", "VPWR", 1.5, index) for index in range(2)])
+    # a cross-coupled load: each pfet is gated by the other side, which no nfet takes
+    latch = [Finger("MN0", "n", "A", "X", "VGND", 0.84),
+             Finger("MN1", "n", "A_N", "X_N", "VGND", 0.84),
+             Finger("MP0", "p", "X_N", "X", "VPWR", 0.42),
+             Finger("MP1", "p", "X", "X_N", "VPWR", 0.42)]
+    # a NAND2 pull-down under an inverter pull-up leaves B with no pfet
+    unpaired = nand2[:3]
+    for name, fingers, expected in (("nand2", nand2, True), ("folded inverter", folded, True),
+                                    ("cross-coupled load", latch, False),
+                                    ("unpaired gate", unpaired, False), ("empty", [], True)):
+        print(f"{name}: dual {expected} expected")
+        assert dual_rows(fingers) is expected, name
 
 
 def test_bad_rows_are_refused():
