@@ -2,13 +2,13 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
 
 import make_block
 import tap_distance
+from zone_knit.cell import BuildError, run_name
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "block"
@@ -58,14 +58,6 @@ def wire_length(text):
     return total / scale
 
 
-def run_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    if not commit:
-        raise ReportError("git gives no commit")
-    return f"run {commit}" + (" (uncommitted changes)" if changed else "")
-
-
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
@@ -84,7 +76,7 @@ def write(output):
     if missing := [step for step in STEPS if step not in times]:
         raise ReportError(f"build/block/times.txt has no time for {', '.join(missing)}")
 
-    run = run_name()
+    run = run_name(ROOT)
     print(f"figures of {run}")
     counts = Counter(entry.split()[2] for entry in def_section(text, "COMPONENTS"))
     length = wire_length(text)
@@ -177,7 +169,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         write(arguments.output)
-    except (ReportError, tap_distance.DistanceError) as error:
+    except (ReportError, BuildError, tap_distance.DistanceError) as error:
         sys.exit(f"report.py: {error}")
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from zone_knit.cell import BuildError, NFET, PFET, write_file  # noqa: E402
+from zone_knit.cell import BuildError, NFET, PFET, run_name, write_file  # noqa: E402
 from zone_knit.margin import DECK, figure_name, simulate  # noqa: E402
 from zone_knit.sizing import load_cell, load_sizing, size_cell  # noqa: E402
 from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
@@ -151,7 +151,8 @@ def spec_limit() -> float:
     return float(rows[0]["max"])
 
 
-def report_text(points: list[dict[str, float]], chosen: float, signed: dict[str, float]) -> str:
+def report_text(points: list[dict[str, float]], chosen: float, signed: dict[str, float],
+                run: str) -> str:
     limit = spec_limit()
     margin_process, margin_vdd, margin_temp = MARGIN_CORNER
     delay_process, delay_vdd, delay_temp = DELAY_CORNER
@@ -225,7 +226,8 @@ def report_text(points: list[dict[str, float]], chosen: float, signed: dict[str,
         f"For each load width a copy of cells/{CELL}.toml with that load_um is sized by the "
         "size stage beside a copy of cells/sizing.toml, and the resulting schematic is "
         "simulated. Every figure in the table below comes from the schematic, without layout "
-        f"parasitics. You can rerun the study with `{COMMAND}` from the repository root.",
+        f"parasitics. You can rerun the study with `{COMMAND}` from the repository root. "
+        f"Every figure in this report comes from {run}.",
         "",
         f"The margin is the figure of the margin bench ({DECK}) at {margin_process}, "
         f"{margin_vdd:.2f} V and {margin_temp:g} C: the lowest input high level, as a share of "
@@ -258,6 +260,7 @@ def report_text(points: list[dict[str, float]], chosen: float, signed: dict[str,
 
 def main() -> int:
     os.chdir(ROOT)
+    run = run_name(ROOT)
     with open(TOML, "rb") as handle:
         chosen = float(tomllib.load(handle)["load_um"])
     if chosen not in WIDTHS:
@@ -269,7 +272,7 @@ def main() -> int:
         points = [measure(width, Path(folder) / f"load_{width:g}") for width in WIDTHS]
 
     signed = signoff_figures()
-    write_file(REPORT, report_text(points, chosen, signed), generated_by=COMMAND)
+    write_file(REPORT, report_text(points, chosen, signed, run), generated_by=COMMAND)
     print(f"wrote {REPORT.relative_to(ROOT)}")
     return 0
 

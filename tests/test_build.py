@@ -10,7 +10,7 @@ import gdstk
 import pytest
 
 from zone_knit.build import build_cell, load_cell_list
-from zone_knit.cell import BuildError
+from zone_knit.cell import BuildError, run_name
 from zone_knit.rules import load_rules
 from zone_knit.template import LAYERS, PIN_TRACKS, access_x, make_template, track_y
 
@@ -304,3 +304,15 @@ def test_the_cell_list_is_read_in_its_order(tmp_path):
     path = tmp_path / "cells.toml"
     path.write_text('[library]\ncells = ["NAND2_X1", "INV_X1"]\n')
     assert load_cell_list(path) == ["NAND2_X1", "INV_X1"]
+
+
+# the run that a report names
+
+def test_a_report_names_its_commit(tmp_path):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+                            capture_output=True, check=True).stdout.strip()
+    name = run_name(ROOT)
+    print(f"run name: {name}")
+    assert name.startswith(f"run {commit}")
+    with pytest.raises(BuildError, match="git gives no commit"):
+        run_name(tmp_path)

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import os
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,6 +53,20 @@ def write_file(path: str | Path, text: str, generated_by: str | None = None) -> 
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text)
     os.replace(partial, path)
+
+
+def run_name(root: str | Path) -> str:
+    """The run that a report's figures come from: the commit, and whether the tree differs."""
+    def git(*arguments: str) -> str:
+        try:
+            return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
+                                  check=True).stdout.strip()
+        except (OSError, subprocess.CalledProcessError):
+            raise BuildError(f"{root}: git gives no commit, so the run cannot be named") from None
+
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain")
+    return f"run {commit}" + (" (uncommitted changes)" if changed else "")
 
 
 @dataclass(frozen=True)
