@@ -6,7 +6,7 @@ DCVSL_XOR2 holds its state in two cross-coupled pfet loads, XMP0 on node nt and 
 
 ## Measurement
 
-For each load width a copy of cells/DCVSL_XOR2.toml with that load_um is sized by the size stage beside a copy of cells/sizing.toml, and the resulting schematic is simulated. Every figure in the table below comes from the schematic, without layout parasitics. You can rerun the study with `python studies/dcvsl_load.py` from the repository root.
+For each load width a copy of cells/DCVSL_XOR2.toml with that load_um is sized by the size stage beside a copy of cells/sizing.toml, and the resulting schematic is simulated. Every figure in the table below comes from the schematic, without layout parasitics. You can rerun the study with `python studies/dcvsl_load.py` from the repository root. Every figure in this report comes from run 83b603b.
 
 The margin is the figure of the margin bench (benches/dcvsl_margin.sp) at ss, 1.60 V and 100 C: the lowest input high level, as a share of vdd, at which every tree path still overturns the load. The sign-off limit is 0.75, and a lower figure is better.
 
@@ -24,8 +24,8 @@ The delays are measured at tt, 1.80 V and 25 C with B at 0. A rises while A_N fa
 | 1.00 | 0.769 | 110.4 | 151.1 |
 | 1.20 | 0.809 | 124.6 | 157.3 |
 
-The load width is chosen for margin first and for speed second. The margin figure rises with every step in load width. Widths up to 0.84 um meet the 0.75 limit at ss, and 1.00 um and wider do not. The chosen 0.42 um has the lowest figure, 0.084 of vdd inside the limit. The falling output is the slower edge at every width. Of the widths that meet the limit, 0.84 um has the fastest slower edge, 148.9 ps against 164.8 ps at 0.42 um, but it is only 0.009 of vdd inside the limit on the schematic. That is less than the 0.011 of vdd by which extraction raises the chosen cell's figure, and the chosen 0.42 um gives up 15.9 ps to keep its margin.
+The load width is chosen for margin first and for speed second. The margin figure rises with every step in load width. Widths up to 0.84 um meet the 0.75 limit at ss, and 1.00 um and wider do not. The chosen 0.42 um has the lowest figure, 0.084 of vdd inside the limit. The falling output is the slower edge at every width. Of the widths that meet the limit, 0.84 um has the fastest slower edge, 148.9 ps against 164.8 ps at 0.42 um, but it is only 0.009 of vdd inside the limit on the schematic.
 
 ## Extracted figure
 
-The sign-off measures the same bench on the netlist extracted from the layout of the committed cell. `signoff run signoff/zone_knit.toml --only spec` gives 0.677 of vdd at ss_100C_1v60 and 0.621 at tt_025C_1v80, against 0.666 on the schematic at ss. You must run `make cells` before the study, because the sign-off reads the drawn cells.
+The sign-off measures the same bench on the netlist extracted from the layout of the committed cell. `signoff run signoff/zone_knit.toml --only spec` gives 0.672 of vdd at ss_100C_1v60 and 0.616 at tt_025C_1v80, against 0.666 on the schematic at ss. You must run `make cells` before the study, because the sign-off reads the drawn cells.
