@@ -19,7 +19,7 @@ First review
      - Gate-contact pads centred on contacted lines 0.42 um apart are 0.15 um apart, under poly.2.
      - blocks the release
      - ``place.gate_lines`` lets every pad slide by up to half the width it adds to its line, takes the middle of the leftmost and rightmost packings so that crowded pads end exactly poly.2 apart, and widens a gap only where sliding cannot make room. Neighbouring pads of one gate are joined in poly.
-     - ``tests/test_build.py::test_poly_spacing_cut_moves_the_pads`` (clean gap 0.21 um); ``signoff run`` drc and abutment on NAND2_X1 and AOI21_X1 (six pad columns in a row). The second pad level comes with DCVSL_XOR2 (step 3).
+     - ``tests/test_build.py::test_poly_spacing_cut_moves_the_pads`` (clean gap 0.21 um); ``signoff run`` drc and abutment on NAND2_X1 and AOI21_X1 (six pad columns in a row). The placer does not draw the band's second pad row, and no cell of the library needs it (finding 13).
    * - 2
      - A lowered poly.2 that moves no shape leaves the poly_spacing_cut fault inert.
      - blocks the release
@@ -34,7 +34,7 @@ First review
      - Lowering only the true inputs never weakens a complement-driven path of the DCVSL margin bench.
      - wrong result
      - ``benches/dcvsl_margin.sp`` is written by ``zone-knit margin-bench`` from the DCVSL cells' descriptions. For every path of either tree, from every legal state in which the other tree conducts, it lowers the high level of every input on the path, true or complement, and bisects that level; the figure is the highest level over all cases.
-     - ``signoff run`` spec row dcvsl_xor2_overturn on the extracted DCVSL_XOR2 (capacitance only until characterisation sets parasitics = "rc"): 0.677 of vdd at ss_100C_1v60 and 0.621 at tt_025C_1v80, against 0.75. ``tests/test_margin.py`` widens the complement-side load in a patched copy and requires the figure to rise through the false tree's cases, including the all-complement path A_N & B_N, and runs the binding case once more with its level ramped over 400 ns (0.6764 against the bench's 0.6768 at ss).
+     - ``signoff run`` spec row dcvsl_xor2_overturn on the RC-extracted DCVSL_XOR2: 0.672 of vdd at ss_100C_1v60 and 0.616 at tt_025C_1v80, against 0.75, in the run of ``studies/dcvsl_load.py`` at commit 83b603b (``reports/dcvsl.md``). ``tests/test_margin.py`` widens the complement-side load in a patched copy and requires the figure to rise through the false tree's cases, including the all-complement path A_N & B_N, and runs the binding case once more with its level ramped over 400 ns (0.6731 against the bench's 0.6719 at ss, in the test run at commit e2ce0cc). The bench's reader refuses a missing case, a level that is not a finite number and a figure that is not the highest case level.
    * - 5
      - One unlisted failing case fails CI although 18 of 20 are clean.
      - blocks the release
@@ -63,13 +63,13 @@ First review
    * - 10
      - Five hundred print points give a 20 ps largest step and a 26 % error on the fastest transition.
      - wrong result
-     - Planned: each transient sized to its table entry, with an explicit largest step.
-     - Step 4; ``plan:liberty:tt_025C_1v80``.
+     - ``zone_knit.characterise`` sizes each transient to its own table entry and gives ``tran`` a largest step of 4 ps or a fifth of the expected output transition, whichever is larger.
+     - ``tests/test_characterise.py::test_the_fastest_entry_agrees_with_a_fine_step`` (INV_X1's fastest entry against a 0.1 ps step, within 1 ps or 2 %); ``signoff run`` arcs on every delay and slew table at both corners.
    * - 11
      - The brute-force oracle takes hours at 10 fingers.
      - costly
      - ``tests/oracle.py`` is a dynamic program over the fingers used of each device and the net at the right end, apart from ``order.py``; brute force checks it on rows of up to 7 fingers and the closed form from the networkx multigraph on rows of up to 12. ``order.py`` itself runs an A* search over both rows at once, exact up to 12 fingers a row, and an Euler heuristic above that which says so.
-     - ``tests/test_oracle.py`` (12 fingers in about 0.15 s); ``tests/test_breaks.py`` compares the breaks drawn in every library cell and every netlist in ``tests/cases/order`` with the oracle. NAND5 is the one miss, listed as ``plan:breaks:NAND5``.
+     - ``tests/test_oracle.py`` (12 fingers in about 0.15 s); ``tests/test_breaks.py`` compares the breaks drawn in every library cell, every netlist in ``tests/cases/order`` and the 27 unseen gates of ``tests/cases/gates`` with the oracle, and the networkx closed form with the oracle on every dual row. The rows of DCVSL_XOR2 and DIFFBUF are not dual and are listed in the test. A case that pays more breaks than the oracle gets a ``plan:breaks:`` row in ``signoff/pending``; in the test run at commit 83b603b none does.
    * - 12
      - The kit's decks do not code licon.9.
      - wrong result
@@ -78,7 +78,7 @@ First review
    * - 13
      - Two pad levels cut the n finger budget to 0.795 um and fold the DCVSL trees.
      - costly
-     - Pads stay on one level. ``order.py`` puts an n finger and a p finger of different gates in one column only when the n finger fits the two-level budget, and ``zone-knit template`` prints both budgets (1.335 um and 0.795 um). The build allows no such column until the placer draws the second pad level with DCVSL_XOR2.
+     - Pads stay on one level. ``order.py`` puts an n finger and a p finger of different gates in one column only when the n finger fits the two-level budget, and ``zone-knit template`` prints both budgets (1.335 um and 0.795 um). The build allows no such column, because the placer does not draw the second pad level.
      - ``tests/test_template.py``; ``tests/test_order.py::test_a_second_pad_level_pairs_unlike_gates_only_when_allowed`` (five columns become three) and ``::test_a_second_pad_level_refuses_an_n_finger_over_its_budget`` (0.8 um against 0.795 um). DCVSL_XOR2's tree fingers are 0.84 um, over the two-level budget, so its trees share no column with the loads: the build prints 12 columns and 1 break, the oracle's least, and ``signoff run`` drc, lvs and abutment pass on it. Its trees do not fold.
 
 Second review
@@ -97,17 +97,17 @@ Second review
      - One DCVSL switching event toggles Y and Y_N together, so a power tool adds the internal energy of both arcs and reports twice the supply energy.
      - wrong result
      - ``zone_knit.characterise`` shares the internal energy of an event that switches both outputs evenly between the Y and Y_N tables, so that the two sum to the event once.
-     - ``tests/test_characterise.py``: for DCVSL_XOR2 at tt (A rising with A_N falling, B = 0, at the FO4 point), the two shares plus the load and leakage energy come to 73.4 fJ against 73.3 fJ from a separate supply-energy run, and counting the event twice (114.2 fJ) fails the comparison.
+     - ``tests/test_characterise.py``: for DCVSL_XOR2 at tt (A rising with A_N falling, B = 0, at the FO4 point), the two shares plus the load and leakage energy come to 73.4 fJ against 73.2 fJ from a separate supply-energy run, and counting the event twice (114.1 fJ) fails the comparison, in the test run at commit e2ce0cc.
    * - 16
      - C-only extraction hides the cells' li1 and poly resistance, about 10 % of INV_X1's FO4 delay.
      - wrong result
      - ``signoff/zone_knit.toml`` extracts every cell with devices with parasitics = "rc" (TAP keeps "c"), and ``zone-knit characterise`` simulates that netlist, ``build/extracted/NAME.spice`` from ``signoff extract``.
-     - ``signoff run signoff/zone_knit.toml`` arcs: every delay and slew table of INV_X1, NAND2_X1, AOI21_X1 and DCVSL_XOR2 at both corners agrees with signoff's own runs on the RC netlist (234 items).
+     - ``signoff run signoff/zone_knit.toml`` arcs: every delay and slew table of INV_X1, NAND2_X1, AOI21_X1 and DCVSL_XOR2 at both corners agrees with signoff's own runs on the RC netlist (234 items, with the transition tables taken as the largest over the side states, in a run of ``signoff run --only arcs,liberty`` on the tree of commit cc19a1d).
    * - 17
      - A draw that lowered licon.9 in the table to 0.09 um moved the pad licon under psdm, and ``make drc-extra`` passed because it read its limit from the same table. nsd.5b cut to 0.10 um moved TAP's n tap, and no deck fired.
      - wrong result
      - ``rules/extra.drc`` states every value itself, from the rule manual, and never opens the table. It checks licon.9, licon.14, licon.15, npc.4, the implant enclosures nsd.5a, nsd.5b, psd.5a and psd.5b, the opposite-implant spacings nsd.7 and psd.7, and diffusion without implant (nsd.9, psd.9). nsd.7 and psd.7 found TAP's taps 0.125 um from the other implant; TAP now keeps the larger of each tap's enclosure and the other implant's spacing, so an nsd.5b cut alone no longer moves a shape.
-     - The faults licon9_table_cut and nsd5b_table_cut (which also lowers psd.7, the rule that now governs that edge) fail ``make drc-extra`` in the ``signoff run`` faults check; ``tests/test_extra_drc.py`` runs the script on the cut geometry with a cut copy of the table beside it. Every table entry is read by the code (``tests/test_rules.py``), and ``make drc-extra`` also runs on the unseen-gate set in CI.
+     - The faults licon9_table_cut and nsd5b_table_cut (which also lowers psd.7, the rule that now governs that edge) fail ``make drc-extra`` in the ``signoff run`` faults check; ``tests/test_extra_drc.py`` runs the script on the cut geometry with a cut copy of the table beside it. Every table entry is read by the generator (``tests/test_rules.py::test_every_entry_is_read_by_the_generator``), and ``make drc-extra`` also runs on the unseen-gate set in CI.
    * - 18
      - Two cells a site apart leave their n-well overhangs 0.08 um apart, under nwell.2a, so the block cannot be clean without a fill cell.
      - blocks the release
