@@ -38,6 +38,16 @@ def extract_cells(cells, project: Path, log=print) -> dict[str, Path]:
     return netlists
 
 
+def pending_rows(text: str, prefix: str) -> set[str]:
+    """The items of the pending rows whose keys begin with prefix."""
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith(prefix):
+            names.add(words[0][len(prefix):])
+    return names
+
+
 def stub_ngspice(folder: Path, monkeypatch, output: str) -> None:
     """Put on PATH an ngspice that writes the given output to its log and exits 0."""
     folder.mkdir(parents=True, exist_ok=True)

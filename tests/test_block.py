@@ -142,6 +142,16 @@ def east_of(tap_left, distance):
     return tap_left + TAP_RIGHT + distance - GATE_WIDTH
 
 
+def judged(path, capsys, expected, verdict):
+    """Require the farthest cell of a placement to be the expected one, with its verdict."""
+    distance, name, _ = worst(path)
+    print(f"  worst {name} at {distance:.4f} um")
+    assert (name, distance) == (expected[0], pytest.approx(expected[1], abs=1e-9))
+    code, text = check(path, capsys)
+    assert f"{expected[0]} (GATE) at {expected[1]:.3f} um" in text and text.rstrip().endswith(verdict)
+    assert code == (1 if verdict == "fail" else 0)
+
+
 @pytest.mark.parametrize("listing", ["in row order", "reversed"])
 @pytest.mark.parametrize("worse_row", [0, 1])
 @pytest.mark.parametrize("worse, other, verdict", [(("gate_15_01", 15.01), ("gate_14_99", 14.99), "fail"),
@@ -158,12 +168,8 @@ def test_the_farthest_cell_of_two_rows_is_judged(tmp_path, capsys, worse, other,
     path = tmp_path / "two_rows.def"
     path.write_text(def_text("two_rows", ((31000, 8160), components)))
 
-    distance, name, _ = worst(path)
-    print(f"rows {rows}, listed {listing}: worst {name} at {distance:.4f} um")
-    assert (name, distance) == (worse[0], pytest.approx(worse[1], abs=1e-9))
-    code, text = check(path, capsys)
-    assert f"{worse[0]} (GATE) at {worse[1]:.3f} um" in text and text.rstrip().endswith(verdict)
-    assert code == (1 if verdict == "fail" else 0)
+    print(f"rows {rows}, listed {listing}")
+    judged(path, capsys, worse, verdict)
 
 
 @pytest.mark.parametrize("listing", ["west first", "east first"])
@@ -178,13 +184,8 @@ def test_the_farthest_of_two_cells_in_one_row_is_judged(tmp_path, capsys, west, 
     path = tmp_path / "one_row.def"
     path.write_text(def_text("one_row", ((31000, 4080), components)))
 
-    expected = ("gate_west", west) if west > east else ("gate_east", east)
-    distance, name, _ = worst(path)
-    print(f"west {west} um, east {east} um, {listing}: worst {name} at {distance:.4f} um")
-    assert (name, distance) == (expected[0], pytest.approx(expected[1], abs=1e-9))
-    code, text = check(path, capsys)
-    assert f"{expected[0]} (GATE) at {expected[1]:.3f} um" in text and text.rstrip().endswith(verdict)
-    assert code == (1 if verdict == "fail" else 0)
+    print(f"west {west} um, east {east} um, {listing}")
+    judged(path, capsys, ("gate_west", west) if west > east else ("gate_east", east), verdict)
 
 
 @pytest.mark.parametrize("case, reason", [

@@ -12,7 +12,7 @@ from zone_knit.netlist import read_netlist
 from zone_knit.rules import load_rules
 from zone_knit.template import make_template
 
-from library import library_cells
+from library import library_cells, pending_rows
 from layout_probe import diffusion_pieces, transistors, width_signature
 from oracle import closed_form_breaks, dual_rows, least_breaks
 
@@ -35,16 +35,6 @@ REFUSED_GATES: set[str] = set()
 # over nfets gated by the inputs. Their columns must pair unlike gates, so the closed form
 # is asserted on dual rows only, and these rows are checked against the search alone.
 NOT_DUAL = {("DCVSL_XOR2", "n"), ("DCVSL_XOR2", "p"), ("DIFFBUF", "n"), ("DIFFBUF", "p")}
-
-
-def listed_misses(text):
-    """Cell names of the plan:breaks rows of a pending list."""
-    names = set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith(MISS_KEY):
-            names.add(words[0][len(MISS_KEY):])
-    return names
 
 
 def scored(results, listed):
@@ -145,7 +135,7 @@ def test_drawn_breaks_equal_the_oracle_or_are_listed(drawn):
         for row in ("n", "p"):
             assert measured[row] >= least[row], f"{name}: fewer breaks than the oracle allows"
         results[name] = (drawn_total, least_total)
-    unlisted, stale = scored(results, listed_misses(PENDING.read_text()))
+    unlisted, stale = scored(results, pending_rows(PENDING.read_text(), MISS_KEY))
     assert not unlisted, f"misses without a {MISS_KEY} row in signoff/pending: {unlisted}"
     assert not stale, f"{MISS_KEY} rows over cases that pass: {stale}"
 
@@ -196,4 +186,4 @@ def test_pending_rows_are_read_by_their_key():
     text = ("plan:breaks:NAND5   the order with the fewest breaks does not route\n"
             "zone_knit:liberty   no Liberty yet\n"
             "  plan:breaks:X  indented rows count too\n")
-    assert listed_misses(text) == {"NAND5", "X"}
+    assert pending_rows(text, MISS_KEY) == {"NAND5", "X"}

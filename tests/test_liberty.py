@@ -13,7 +13,7 @@ from zone_knit.characterise import SLEWS_NS, Arc, CellData, Corner, Logic, Table
 from zone_knit.liberty import (SPECIFY_LOAD, SPECIFY_SLEW, CellView, library_text,
                                read_liberty, specify_delays)
 
-from library import library_cells
+from library import library_cells, pending_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "liberty" / "zk_tt_025C_1v80.lib"
@@ -363,16 +363,6 @@ def test_groups_that_put_the_point_at_different_loads_are_refused(tmp_path):
 
 # pending rows of library cells that the typical Liberty does not hold yet
 
-def uncharacterised_rows(text: str) -> set[str]:
-    """Cell names of the plan:liberty rows of a pending list."""
-    names = set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith(UNCHARACTERISED_KEY):
-            names.add(words[0][len(UNCHARACTERISED_KEY):])
-    return names
-
-
 def unlisted_and_stale(cells, held, listed) -> tuple[list[str], list[str]]:
     """Cells outside the Liberty without a row, and rows of cells that it holds."""
     unlisted = sorted(cell for cell in cells if cell not in held and cell not in listed)
@@ -383,7 +373,7 @@ def unlisted_and_stale(cells, held, listed) -> tuple[list[str], list[str]]:
 def test_every_library_cell_outside_the_liberty_has_a_pending_row():
     cells = library_cells()
     held = set(read_liberty(LIBERTY))
-    listed = uncharacterised_rows(PENDING.read_text())
+    listed = pending_rows(PENDING.read_text(), UNCHARACTERISED_KEY)
     outside = sorted(set(cells) - held)
     print(f"{len(cells)} library cells, {len(outside)} outside {LIBERTY.name}: "
           f"{', '.join(outside) or 'none'}; rows for {', '.join(sorted(listed)) or 'none'}")
@@ -397,7 +387,7 @@ def test_the_rows_of_uncharacterised_cells_are_read_and_scored():
     text = ("plan:liberty:INV_X4   INV_X4 is not in liberty/zk_tt_025C_1v80.lib yet\n"
             "plan:cell:BUF_X4      not built: step 7\n"
             "  plan:liberty:NAND2_X1  indented rows count too\n")
-    listed = uncharacterised_rows(text)
+    listed = pending_rows(text, UNCHARACTERISED_KEY)
     print(f"rows for {sorted(listed)}")
     assert listed == {"INV_X4", "NAND2_X1"}
     cells = ["INV_X1", "NAND2_X1", "INV_X4", "BUF_X4"]
