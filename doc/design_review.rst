@@ -102,7 +102,7 @@ Second review
      - C-only extraction hides the cells' li1 and poly resistance, about 10 % of INV_X1's FO4 delay.
      - wrong result
      - ``signoff/zone_knit.toml`` extracts every cell with devices with parasitics = "rc" (TAP keeps "c"), and ``zone-knit characterise`` simulates that netlist, ``build/extracted/NAME.spice`` from ``signoff extract``.
-     - ``signoff run signoff/zone_knit.toml`` arcs: every delay and slew table of INV_X1, NAND2_X1, AOI21_X1 and DCVSL_XOR2 at both corners agrees with signoff's own runs on the RC netlist (234 items, with the transition tables taken as the largest over the side states, in a run of ``signoff run --only arcs,liberty`` on the tree of commit cc19a1d).
+     - ``signoff run signoff/zone_knit.toml`` arcs: every delay and slew table of INV_X1, NAND2_X1, AOI21_X1 and DCVSL_XOR2 at both corners agrees with signoff's own runs on the RC netlist (234 items, with the transition tables taken as the largest over the side states, in the CI run at commit a250c06).
    * - 17
      - A draw that lowered licon.9 in the table to 0.09 um moved the pad licon under psdm, and ``make drc-extra`` passed because it read its limit from the same table. nsd.5b cut to 0.10 um moved TAP's n tap, and no deck fired.
      - wrong result
