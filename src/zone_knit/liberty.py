@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cell import BuildError
+from .spice import number
 
 LIBRARY_PREFIX = "zk"
 TEMPLATE = "zk_7x7"
@@ -299,13 +300,7 @@ def read_liberty(path: str | Path, names=None) -> dict[str, LibertyCell]:
 
 def parse_numbers(text: str, where: str) -> list[float]:
     """The comma-separated numbers of a Liberty value; a garbled or non-finite one raises."""
-    try:
-        values = [float(part) for part in text.split(",")]
-    except ValueError:
-        raise BuildError(f"{where} holds {text!r}, which is not a list of numbers") from None
-    if not all(math.isfinite(value) for value in values):
-        raise BuildError(f"{where} holds {text!r}, which has a value that is not finite")
-    return values
+    return [number(part.strip(), where) for part in text.split(",")]
 
 
 def parse_table(path: Path, cell: str, body) -> tuple[list[float], list[float], list[list[float]]]:

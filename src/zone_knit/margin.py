@@ -230,11 +230,11 @@ def simulate(bench: str | Path, netlists: list[str | Path], process: str, vdd: f
 
     # run and check every line
     folder = Path(folder)
+    label = str(folder / "deck.sp")
     output, status = run_batch(deck, folder)
-    check_output(output, status, str(folder / "deck.sp"), refused=("does not overturn",))
+    check_output(output, status, label, refused=("does not overturn",))
 
     # read the figures and case levels
-    label = str(folder / "deck.sp")
     figures: dict[str, float] = {}
     levels: dict[int, tuple[str, float]] = {}
     for line in output.splitlines():
