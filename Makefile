@@ -11,7 +11,7 @@ CELLS := $(shell python3 -c "import tomllib; print(*tomllib.load(open('signoff/c
 
 GATES := $(wildcard tests/cases/gates/*.spice)
 
-.PHONY: all cells gates liberty views schematics ratio bench test test-tools drc-extra drc-extra-gates signoff signoff-gates clean
+.PHONY: all cells gates liberty views schematics ratio bench test test-tools drc-extra drc-extra-gates signoff signoff-gates clean logical-effort
 
 all: cells
 
@@ -87,3 +87,9 @@ block: cells
 	$(PYTHON) block/stream.py
 	$(PYTHON) block/tap_distance.py build/block/block.def
 	$(PYTHON) block/report.py
+
+# extract the drawn cells and their kit matches, sweep g and p, check the fit against two rings
+logical-effort: | $(INSTALLED)
+	signoff extract signoff/zone_knit.toml
+	signoff extract signoff/kit.toml
+	$(PYTHON) studies/logical_effort.py $(if $(JOBS),-j $(JOBS))

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the design review of the plan, and the cases of its second review, through the project. Each row gives the failing case in short, its severity, what the project does about it, and the test or run that covers it. Where the part is not built yet, the row names the step of the work order that brings it and the row of ``signoff/pending`` that keeps it open.
+This table follows the findings of the design review of the plan, and of its second and third reviews, through the project. Each row gives the failing case in short, its severity, what the project does about it, and the test or run that covers it. Where the part is not built yet, the row names the step of the work order that brings it and the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -28,8 +28,8 @@ First review
    * - 3
      - A plain ring oscillator compares FO1 edges with the fit's FO4 edges and hides a swapped edge.
      - blocks the release
-     - Planned: each ring stage drives three dummies; 4g + p within 15 %, rise and fall at ss each within 25 %.
-     - Step 6; ``plan:study:logical_effort``.
+     - ``studies/logical_effort.py`` runs a five-stage INV_X1 ring in which every stage also drives three dummies, loaded in turn as the chain's copies are, so each stage is the chain at h = 4, and compares each edge at each corner with the fit's own line at h = 4. The 15 % and 25 % of the first plan gave way to 3 % after finding 14.
+     - ``make logical-effort`` in CI, which fails when the cross-check fails: the loaded ring agreed with the fit within 0.2 % on each edge at both corners in the study run at commit RUN (``reports/logical_effort.md``). ``tests/test_effort_tools.py::test_a_planted_fit_bug_fails_the_cross_check`` plants effort_edges_swapped: the plain ring then differs from g + p by -8.3 % and +9.4 % at tt and by -19.9 % and +25.3 % at ss, and the study fails.
    * - 4
      - Lowering only the true inputs never weakens a complement-driven path of the DCVSL margin bench.
      - wrong result
@@ -98,6 +98,16 @@ Second review
      - wrong result
      - ``zone_knit.characterise`` shares the internal energy of an event that switches both outputs evenly between the Y and Y_N tables, so that the two sum to the event once.
      - ``tests/test_characterise.py``: for DCVSL_XOR2 at tt (A rising with A_N falling, B = 0, at the FO4 point), the two shares plus the load and leakage energy come to 73.4 fJ against 73.2 fJ from a separate supply-energy run, and counting the event twice (114.1 fJ) fails the comparison, in the test run at commit e2ce0cc.
+   * - 14
+     - With the chain method the loaded ring and the chain at h = 4 are one circuit, so a swapped edge (13.5 % apart at ss) and a doubled p (14 to 18 % at h = 4) pass a 25 % check.
+     - wrong result
+     - Each edge at each corner within 3 %: the loaded ring against the fit at h = 4, the plain ring (h = 1) against g + p, where p is about 40 % of the stage delay, and the rings' difference over 3 against the slope. The patches effort_edges_swapped and effort_p_doubled in ``tests/faults/`` are planted in a copy of the project.
+     - ``tests/test_effort_tools.py::test_a_planted_fit_bug_fails_the_cross_check`` on INV_X1 extracted by ``signoff extract``: swapped lines fail the plain ring on both edges at both corners, and a doubled p puts the plain ring 30 to 34 % under g + p; the clean fit holds (``::test_the_cross_check_holds_on_the_clean_fit``). ``tests/test_effort.py`` moves each ring figure 3.15 % up and down on each edge and finds that edge alone failing, and 2.85 % passing.
+   * - 15
+     - Driving every point of the sweep with one FO4 ramp puts the input-slope term into p: INV_X1 p_inv 3.06 against 0.87 from a chain.
+     - wrong result
+     - The chain method: the timed stage's input comes from a copy of the same cell at the same h, and every copy drives h copies in turn. Stage k of the chain stands for h^(k-1) copies through a multiplier on every element of a copy of the extracted netlist.
+     - The study run at commit RUN: INV_X1 at tt has tau 21.08 ps and p_inv 0.90, and the plain ring agrees with g + p within 0.3 % on each edge at both corners. ``tests/test_effort_tools.py::test_a_scaled_copy_loads_like_separate_copies`` times INV_X1 into three copies as one scaled instance and as three instances (59.95 ps and 61.20 ps both ways).
    * - 16
      - C-only extraction hides the cells' li1 and poly resistance, about 10 % of INV_X1's FO4 delay.
      - wrong result
@@ -114,3 +124,30 @@ Second review
      - FILL_X1, FILL_X2 and FILL_X4 (LEF class CORE SPACER) carry the rails, the n-well and both implant bands, and ``block/flow.tcl`` fills every gap with them after routing; TAP is CLASS CORE WELLTAP for ``tapcell``.
      - ``signoff run signoff/zone_knit.toml`` routed on the block that ``make block`` places and routes in CI: every row cell used as drawn, LVS of 248 devices, no Magic or KLayout DRC violation; the block has 92 fill cells (``reports/block.md``).
 
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Forty fingers a row do not hold every drive-4 gate of six inputs (AOI221_X4 needs 45 p fingers).
+     - costly
+     - Planned: rows of up to 40 fingers for drive-4 gates whose pull-up stacks are at most two deep, and AOI221_X4 refused with the limit named.
+     - Step 8; ``plan:limit:forty_fingers``. The reader refuses a row of more than 20 fingers today (README, Limits).
+   * - 20
+     - The skew between a DCVSL pair grows at every stage, so a delay from one fixed pin of the pair has no fixed value (+236 ps at stage 3 and -114 ps at stage 4 from pin A).
+     - wrong result
+     - The logical effort chain of a DCVSL cell times each output edge from the input of its pair that moves the same way (the rising output from the rising input), which repeats at every stage, and prints the delay at h = 4 beside the Liberty arc from the same input. The driven bench and the skew at the parity tree's output come with step 7.
+     - ``tests/test_effort.py::test_a_dcvsl_edge_is_timed_from_the_input_that_moves_the_same_way`` (both sides, both outputs, both edges of DCVSL_XOR2's A input); the DCVSL rows of ``reports/logical_effort.md`` from the study run at commit RUN, where the chain's falling outputs are 34 to 42 % faster than the Liberty arc, which ramps both inputs together. The study found the rising outputs' delay bent in h, so two sweeps miss the fit's 2 % residual limit at each corner (``plan:effort:DCVSL_XOR2``). The driven bench and the block's skew figure: step 7, ``plan:bench:dcvsl_driven``.
+   * - 21
+     - Some datasheet figures have no committed source, and no CI step builds the datasheets.
+     - blocks the release
+     - Planned: ``reports/kit_cells.md`` from the project's characteriser and benches on each kit match, reports from the margin and driven benches, and ``make datasheets`` with its test as the last step of CI.
+     - Step 9; ``plan:doc:datasheets``.

@@ -1,0 +1,92 @@
+"""Logical effort benches on an extracted inverter"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from library import extract_cells
+from zone_knit.characterise import Corner
+from zone_knit.effort import SUPPLIES, scaled_subckt
+from zone_knit.spice import corner_lines, ports_of, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
+COPIES = 3
+
+pytestmark = pytest.mark.tools
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory) -> Path:
+    project = tmp_path_factory.mktemp("extracted")
+    return extract_cells(["INV_X1"], project)["INV_X1"]
+
+
+def instance(name: str, ports: list[str], into: str, out: str, cell: str, extra: str = "") -> str:
+    nets = [SUPPLIES.get(port) or {"A": into, "Y": out}[port] for port in ports]
+    return f"{name} {' '.join(nets)} {cell} {extra}".rstrip()
+
+
+def test_a_scaled_copy_loads_like_separate_copies(inverter, tmp_path):
+    # one inverter drives three copies as one scaled instance, another three separate copies
+    scaled = tmp_path / "scaled.spice"
+    scaled.write_text(scaled_subckt(inverter, "zk_scaled"))
+    ports = ports_of(inverter)
+    lines = ["* scaled copies against separate copies", *corner_lines(TT.process),
+             f".temp {TT.temp:g}", f'.include "{inverter}"', f'.include "{scaled}"',
+             "vvpwr vpwr 0 1.8", "vin in 0 pulse(0 1.8 0.1n 50p 50p 1n 2n)",
+             instance("xa", ports, "in", "ya", "INV_X1"),
+             instance("xb", ports, "in", "yb", "INV_X1"),
+             instance("xla", ports, "ya", "za", "zk_scaled", f"mm={COPIES}")]
+    lines += [instance(f"xlb{copy}", ports, "yb", f"zb{copy}", "INV_X1") for copy in range(COPIES)]
+    for label in ("a", "b"):
+        lines += [f".meas tran fall_{label} trig v(in) val=0.9 rise=1 targ v(y{label}) val=0.9 "
+                  f"fall=1",
+                  f".meas tran rise_{label} trig v(in) val=0.9 fall=1 targ v(y{label}) val=0.9 "
+                  f"rise=1"]
+    lines += [".tran 0.1p 2.1n 0 1p", ".end"]
+    print(f"timing INV_X1 into {COPIES} copies, scaled and separate")
+    measures = run_ngspice("\n".join(lines) + "\n", tmp_path / "run")
+    for edge in ("rise", "fall"):
+        scaled_ps, separate_ps = measures[f"{edge}_a"] * 1e12, measures[f"{edge}_b"] * 1e12
+        print(f"  {edge}: scaled {scaled_ps:.2f} ps, separate {separate_ps:.2f} ps")
+        assert scaled_ps == pytest.approx(separate_ps, rel=0.002)
+
+
+def project_copy(folder: Path) -> Path:
+    copy = folder / "project"
+    for name in ("src", "studies", "cells", "rules", "signoff"):
+        shutil.copytree(ROOT / name, copy / name)
+    return copy
+
+
+def run_cross_check(copy: Path, netlist: Path) -> subprocess.CompletedProcess:
+    netlists = copy / "extracted"
+    netlists.mkdir()
+    shutil.copy(netlist, netlists / netlist.name)
+    command = [sys.executable, "studies/logical_effort.py", "--cross-check-only", "-j", "1",
+               "--netlists", str(netlists)]
+    print(f"running {' '.join(command[1:])} in {copy}")
+    result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_the_cross_check_holds_on_the_clean_fit(inverter, tmp_path):
+    result = run_cross_check(project_copy(tmp_path), inverter)
+    assert result.returncode == 0
+    assert "the ring cross-check holds at every corner" in result.stdout
+
+
+@pytest.mark.parametrize("patch", ["effort_edges_swapped.patch", "effort_p_doubled.patch"])
+def test_a_planted_fit_bug_fails_the_cross_check(inverter, tmp_path, patch):
+    copy = project_copy(tmp_path)
+    print(f"planting {patch} in a copy of the project")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / patch)], cwd=copy, check=True)
+    result = run_cross_check(copy, inverter)
+    assert result.returncode == 1
+    assert "the ring cross-check failed" in result.stdout

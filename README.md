@@ -25,6 +25,7 @@ The other commands need the tools of the flow:
 | `make drc-extra`, `make drc-extra-gates` | KLayout |
 | `make liberty`, `make views` | ngspice, Magic, Netgen, the PDK and the `signoff` command |
 | `make block` | OpenROAD and the KLayout Python module of the venv |
+| `make logical-effort` | ngspice, Magic, the PDK and the `signoff` command |
 | `make signoff`, `make signoff-gates` | ngspice, KLayout, Magic, Netgen, the PDK and the `signoff` command |
 
 The project does not ship `signoff`; it is a tool that the machine must provide.
@@ -101,6 +102,20 @@ One ngspice process characterises one cell at one corner, stepping its tables wi
 
 The Verilog models carry a specify block whose delays are read from the tt Liberty at one table point, the input transition nearest an FO4 edge (index 3 of 7) and the load of four inputs (index 4 of 7), so the Verilog holds no number of its own. A cell that the typical Liberty does not hold yet, such as a netlist of your own before it is characterised, gets a Verilog model with a comment in place of the specify block, and the build log warns of it.
 
+## Logical effort
+
+`make logical-effort` extracts the drawn cells and their matches in sky130_fd_sc_hd (`signoff/kit.toml`) with `signoff extract`, and `studies/logical_effort.py` fits the logical effort g and the parasitic delay p of every pin and output edge of every logic cell at both corners. It writes `reports/logical_effort.md`, which gives each figure beside the width-counting estimate from the schematic and the kit cell's own, and explains how to use them to size a path.
+
+| Item | Value |
+|---|---|
+| Bench | a chain of five copies of the cell; stage k stands for h^(k-1) copies, so every copy drives h copies of the same pin in turn, and the side inputs sit at a level that passes the edge; the third stage is timed |
+| Sweep | h = 1, 2, 3, 4, 6 and 8, rising and falling outputs apart, every side state that passes the edge (the report gives the slowest at h = 4) |
+| Fit | d = g h + p by least squares, in units of tau, the mean slope of INV_X1's two lines at the corner; a sweep with a missing or non-finite point, a delay that does not rise with h, or a residual over 2 % of its largest delay gives no fit |
+| DCVSL | each output edge is timed from the input of its pair that moves the same way, and the delay at h = 4 is printed beside the Liberty arc from that input |
+| Cross-check | a five-stage INV_X1 ring whose stages also drive three dummies (the chain at h = 4) and a plain one (h = 1), each edge within 3 % of the fit, and the rings' difference over 3 against the slope |
+
+A copy of a cell stands for many by a multiplier on each device, resistor and capacitor of its extracted netlist, which `zone_knit.effort.scaled_subckt` writes, because ngspice passes an instance's `m` to the resistors and capacitors of a subcircuit but not to its transistors. One ngspice process sweeps one cell at one corner, stepping h with `alterparam`, and `-j N` (or `make logical-effort JOBS=N`) sets how many run at once. The study fails when the ring cross-check fails, and when a fit misses for a cell that has no row `plan:effort:CELL` in `signoff/pending`, or a cell under such a row has no miss. `--cells NAME` sweeps some cells with INV_X1, writes the report under `build/logical_effort/` and leaves the pending rows unchecked, and `--cross-check-only` runs INV_X1 and the rings alone.
+
 ## Technology LEF and row cells
 
 `make cells` also writes `build/lef/zk_tech.lef`, the technology LEF that a placer and router read, from the rule table: li1 to met5 with their widths, spacings (and the wider spacing of metal over 3 um), areas, pitches and offsets, mcon to via4 with their enclosures, a fixed via and a generated via rule for each cut, and the site zk_site. The tracks lie on the pin grid: li1 and met2 at x = 0.23 + 0.46 j, met1 at y = 0.17 + 0.34 k, met3 to met5 on multiples of those. `make views` copies it to `lef/`.
@@ -128,6 +143,7 @@ A single netlist can be built with `zone-knit build my_gate.spice`, which writes
 | `make drc-extra` | runs `rules/extra.drc`, the project's KLayout script for rules that the kit's decks do not code |
 | `make drc-extra-gates` | runs the same script on the unseen-gate set in `build/gates/` |
 | `make block` | places and routes the proving block into `build/block/` |
+| `make logical-effort` | extracts the cells and their kit matches, fits g and p, checks the fit with two rings and rewrites `reports/logical_effort.md` |
 | `make signoff` | runs `signoff run signoff/zone_knit.toml` |
 | `make gates` | draws the unseen-gate set of `tests/cases/gates` into `build/gates/` |
 | `make signoff-gates` | runs drc, lvs, lef and abutment of `signoff/gates.toml` on that set |
