@@ -29,7 +29,7 @@ First review
      - A plain ring oscillator compares FO1 edges with the fit's FO4 edges and hides a swapped edge.
      - blocks the release
      - ``studies/logical_effort.py`` runs a five-stage INV_X1 ring in which every stage also drives three dummies, loaded in turn as the chain's copies are, so each stage is the chain at h = 4, and compares each edge at each corner with the fit's own line at h = 4. The 15 % and 25 % of the first plan gave way to 3 % after finding 14.
-     - ``make logical-effort`` in CI, which fails when the cross-check fails: the loaded ring agreed with the fit within 0.2 % on each edge at both corners in the study run at commit RUN (``reports/logical_effort.md``). ``tests/test_effort_tools.py::test_a_planted_fit_bug_fails_the_cross_check`` plants effort_edges_swapped: the plain ring then differs from g + p by -8.3 % and +9.4 % at tt and by -19.9 % and +25.3 % at ss, and the study fails.
+     - ``make logical-effort`` in CI, which fails when the cross-check fails: the loaded ring agreed with the fit within 0.2 % on each edge at both corners in the study run at commit faea779 (``reports/logical_effort.md``). ``tests/test_effort_tools.py::test_a_planted_fit_bug_fails_the_cross_check`` plants effort_edges_swapped: the plain ring then differs from g + p by -8.3 % and +9.4 % at tt and by -19.9 % and +25.3 % at ss, and the study fails.
    * - 4
      - Lowering only the true inputs never weakens a complement-driven path of the DCVSL margin bench.
      - wrong result
@@ -107,7 +107,7 @@ Second review
      - Driving every point of the sweep with one FO4 ramp puts the input-slope term into p: INV_X1 p_inv 3.06 against 0.87 from a chain.
      - wrong result
      - The chain method: the timed stage's input comes from a copy of the same cell at the same h, and every copy drives h copies in turn. Stage k of the chain stands for h^(k-1) copies through a multiplier on every element of a copy of the extracted netlist.
-     - The study run at commit RUN: INV_X1 at tt has tau 21.08 ps and p_inv 0.90, and the plain ring agrees with g + p within 0.3 % on each edge at both corners. ``tests/test_effort_tools.py::test_a_scaled_copy_loads_like_separate_copies`` times INV_X1 into three copies as one scaled instance and as three instances (59.95 ps and 61.20 ps both ways).
+     - The study run at commit faea779: INV_X1 at tt has tau 21.08 ps and p_inv 0.90, and the plain ring agrees with g + p within 0.3 % on each edge at both corners. ``tests/test_effort_tools.py::test_a_scaled_copy_loads_like_separate_copies`` times INV_X1 into three copies as one scaled instance and as three instances (59.95 ps and 61.20 ps both ways).
    * - 16
      - C-only extraction hides the cells' li1 and poly resistance, about 10 % of INV_X1's FO4 delay.
      - wrong result
@@ -145,7 +145,7 @@ Third review
      - The skew between a DCVSL pair grows at every stage, so a delay from one fixed pin of the pair has no fixed value (+236 ps at stage 3 and -114 ps at stage 4 from pin A).
      - wrong result
      - The logical effort chain of a DCVSL cell times each output edge from the input of its pair that moves the same way (the rising output from the rising input), which repeats at every stage, and prints the delay at h = 4 beside the Liberty arc from the same input. The driven bench and the skew at the parity tree's output come with step 7.
-     - ``tests/test_effort.py::test_a_dcvsl_edge_is_timed_from_the_input_that_moves_the_same_way`` (both sides, both outputs, both edges of DCVSL_XOR2's A input); the DCVSL rows of ``reports/logical_effort.md`` from the study run at commit RUN, where the chain's falling outputs are 34 to 42 % faster than the Liberty arc, which ramps both inputs together. The study found the rising outputs' delay bent in h, so two sweeps miss the fit's 2 % residual limit at each corner (``plan:effort:DCVSL_XOR2``). The driven bench and the block's skew figure: step 7, ``plan:bench:dcvsl_driven``.
+     - ``tests/test_effort.py::test_a_dcvsl_edge_is_timed_from_the_input_that_moves_the_same_way`` (both sides, both outputs, both edges of DCVSL_XOR2's A input); the DCVSL rows of ``reports/logical_effort.md`` from the study run at commit faea779, where the chain's falling outputs are 34 to 42 % faster than the Liberty arc, which ramps both inputs together. The study found the rising outputs' delay bent in h, so two sweeps miss the fit's 2 % residual limit at each corner (``plan:effort:DCVSL_XOR2``). The driven bench and the block's skew figure: step 7, ``plan:bench:dcvsl_driven``.
    * - 21
      - Some datasheet figures have no committed source, and no CI step builds the datasheets.
      - blocks the release

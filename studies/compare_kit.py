@@ -299,6 +299,17 @@ def between(index: list[float], value: float, where: str) -> tuple[int, float]:
     return lower, (value - index[lower]) / (index[lower + 1] - index[lower])
 
 
+def interpolate(table, slew: float, load: float, where: str) -> float:
+    """A two-index table at one point, bilinearly, and linearly past the table's edge."""
+    slews, loads, rows = table
+    low_row, row_share = between(slews, slew, f"{where}, index_1")
+    low_column, column_share = between(loads, load, f"{where}, index_2")
+    return sum(rows[low_row + down][low_column + right]
+               * (row_share if down else 1 - row_share)
+               * (column_share if right else 1 - column_share)
+               for down in (0, 1) for right in (0, 1))
+
+
 @dataclass
 class LibertyPoint:
     delay_ps: float
@@ -353,13 +364,7 @@ def liberty_figures(path: Path, gate: Gate, figures: Figures) -> LibertyFigures:
         row = nearest(slews, slew_ps * 1e-3, f"{where}, index_1")
         column = nearest(loads, load_pf, f"{where}, index_2")
 
-        # interpolate bilinearly, and linearly past the table's edge
-        low_row, row_share = between(slews, slew_ps * 1e-3, f"{where}, index_1")
-        low_column, column_share = between(loads, load_pf, f"{where}, index_2")
-        interpolated = sum(rows[low_row + down][low_column + right]
-                           * (row_share if down else 1 - row_share)
-                           * (column_share if right else 1 - column_share)
-                           for down in (0, 1) for right in (0, 1))
+        interpolated = interpolate((slews, loads, rows), slew_ps * 1e-3, load_pf, where)
         return LibertyPoint(rows[row][column] * 1e3, slews[row] * 1e3, loads[column] * 1e3,
                             interpolated * 1e3)
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "studies"))
 
-from compare_kit import between  # noqa: E402
+from compare_kit import interpolate  # noqa: E402
 from zone_knit.build import cell_kind, load_cell_list  # noqa: E402
 from zone_knit.cell import BuildError, run_name, write_file  # noqa: E402
 from zone_knit.characterise import Corner, Logic, cell_logic, load_corners  # noqa: E402
@@ -234,14 +234,8 @@ def liberty_arc(subject: Subject, row: Row, corner: Corner) -> tuple[float, floa
     table = f"cell_{row.edge}"
     if table not in found[0].tables:
         raise BuildError(f"{where}: no {table} from {row.source} to {row.output}")
-    slews, loads, values = found[0].tables[table]
-    slew = row.sweep.input_transition_ps * 1e-3
-    low_row, row_share = between(slews, slew, f"{where} {table}, index_1")
-    low_column, column_share = between(loads, load, f"{where} {table}, index_2")
-    delay = sum(values[low_row + down][low_column + right]
-                * (row_share if down else 1 - row_share)
-                * (column_share if right else 1 - column_share)
-                for down in (0, 1) for right in (0, 1))
+    delay = interpolate(found[0].tables[table], row.sweep.input_transition_ps * 1e-3, load,
+                        f"{where} {table}")
     return delay * 1e3, row.sweep.input_transition_ps, load * 1e3
 
 

@@ -222,3 +222,11 @@ def test_a_missing_cell_or_file_is_refused(tmp_path):
     print(f"reading ZK_INV from {missing}, which does not exist")
     assert "cannot read" in failure(lambda: compare_kit.liberty_figures(missing, INVERTER,
                                                                          figures()))
+
+
+def test_interpolate_is_bilinear_inside_and_linear_past_the_edge():
+    # values = slew + 10 load on a 2 x 2 table, so a plane is returned exactly
+    table = ([1.0, 3.0], [10.0, 20.0], [[101.0, 201.0], [103.0, 203.0]])
+    assert compare_kit.interpolate(table, 2.0, 15.0, "plane") == pytest.approx(152.0)
+    assert compare_kit.interpolate(table, 4.0, 25.0, "plane") == pytest.approx(254.0)
+    assert compare_kit.interpolate(table, 1.0, 10.0, "plane") == pytest.approx(101.0)

@@ -90,3 +90,38 @@ def test_a_planted_fit_bug_fails_the_cross_check(inverter, tmp_path, patch):
     result = run_cross_check(copy, inverter)
     assert result.returncode == 1
     assert "the ring cross-check failed" in result.stdout
+
+
+def test_the_chain_edges_match_the_liberty_transitions(inverter, tmp_path):
+    # the input of the timed stage is the edge that the cell makes at h = 4, so at ss, where
+    # the inverter's edges differ by about 15 %, it must match the Liberty transition of the
+    # same edge at four loads and not the other edge's
+    sys.path.insert(0, str(ROOT / "studies"))
+    from compare_kit import interpolate
+    from zone_knit.characterise import cell_logic
+    from zone_knit.effort import chains_of, run_chains
+    from zone_knit.liberty import parse_numbers, read_liberty
+    from zone_knit.netlist import read_netlist
+    from zone_knit.rules import load_rules
+
+    corner = Corner("ss_100C_1v60", "ss", 1.6, 100)
+    logic = cell_logic(read_netlist(ROOT / "cells" / "INV_X1.spice", load_rules()))
+    chains = chains_of(logic)
+    print(f"sweeping INV_X1 at {corner.name}")
+    sweeps = run_chains(logic, inverter, chains, corner, tmp_path / "chains")
+    cell = read_liberty(ROOT / "liberty" / f"zk_{corner.name}.lib", {"INV_X1"})["INV_X1"]
+    load = 4 * parse_numbers(cell.pins["A"]["capacitance"], "INV_X1 A")[0]
+
+    def liberty(table: str, slew_ps: float) -> float:
+        return 1e3 * interpolate(cell.timing["Y"][0].tables[table], slew_ps * 1e-3, load, table)
+
+    # the rising output's input is the falling edge of the stage before, and the other way
+    falling_input = sweeps[(0, "Y", "rise")].input_transition_ps
+    rising_input = sweeps[(0, "Y", "fall")].input_transition_ps
+    expected_fall = liberty("fall_transition", rising_input)
+    expected_rise = liberty("rise_transition", falling_input)
+    print(f"  falling edge: chain {falling_input:.1f} ps, Liberty {expected_fall:.1f} ps")
+    print(f"  rising edge: chain {rising_input:.1f} ps, Liberty {expected_rise:.1f} ps")
+    assert falling_input == pytest.approx(expected_fall, rel=0.05)
+    assert rising_input == pytest.approx(expected_rise, rel=0.05)
+    assert abs(expected_fall - expected_rise) / expected_rise > 0.10

@@ -48,7 +48,7 @@ def scaled_subckt(netlist: Path, name: str) -> str:
 
     The copy stands for mm copies in parallel with every node tied. ngspice does not pass
     an instance's m to devices that are instances of a model, so each device gets m={mm}
-    and each resistor and capacitor is scaled by hand.
+    and each resistor and capacitor is scaled in the copy.
     """
     netlist = Path(netlist)
     if not netlist.is_file():

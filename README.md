@@ -114,7 +114,7 @@ The Verilog models carry a specify block whose delays are read from the tt Liber
 | DCVSL | each output edge is timed from the input of its pair that moves the same way, and the delay at h = 4 is printed beside the Liberty arc from that input |
 | Cross-check | a five-stage INV_X1 ring whose stages also drive three dummies (the chain at h = 4) and a plain one (h = 1), each edge within 3 % of the fit, and the rings' difference over 3 against the slope |
 
-A copy of a cell stands for many by a multiplier on each device, resistor and capacitor of its extracted netlist, which `zone_knit.effort.scaled_subckt` writes, because ngspice passes an instance's `m` to the resistors and capacitors of a subcircuit but not to its transistors. One ngspice process sweeps one cell at one corner, stepping h with `alterparam`, and `-j N` (or `make logical-effort JOBS=N`) sets how many run at once. The study fails when the ring cross-check fails, and when a fit misses for a cell that has no row `plan:effort:CELL` in `signoff/pending`, or a cell under such a row has no miss. `--cells NAME` sweeps some cells with INV_X1, writes the report under `build/logical_effort/` and leaves the pending rows unchecked, and `--cross-check-only` runs INV_X1 and the rings alone.
+Every copy in the chain is loaded in turn, as a gate in a real fanout is; a copy that drives nothing moves its output faster while its input is still moving, so it draws more charge through its gate-drain capacitance and such a chain reads slower. A copy of a cell stands for many by a multiplier on each device, resistor and capacitor of its extracted netlist, which `zone_knit.effort.scaled_subckt` writes, because ngspice passes an instance's `m` to the resistors and capacitors of a subcircuit but not to its transistors. One ngspice process sweeps one cell at one corner, stepping h with `alterparam`, and `-j N` (or `make logical-effort JOBS=N`) sets how many run at once. The study fails when the ring cross-check fails, and when a fit misses for a cell that has no row `plan:effort:CELL` in `signoff/pending`, or a cell under such a row has no miss. In the CI run of commit faea779, pinned to two cores, the study took 569 s of the 1273 s that `.ci/run` took in all. `--cells NAME` sweeps some cells with INV_X1, writes the report under `build/logical_effort/` and leaves the pending rows unchecked, and `--cross-check-only` runs INV_X1 and the rings alone.
 
 ## Technology LEF and row cells
 
@@ -173,3 +173,5 @@ A netlist past a limit is refused when it is read, with the limit and the line o
 `.venv/bin/python benchmarks/order_speed.py` prints the processor time of `zone-knit build` on AOI21_X1 and on the 10-column test netlist NAND5, and of the exhaustive break search on the largest row, against the goal of 1 s a cell on one core.
 
 `.venv/bin/python benchmarks/characterise_speed.py` draws and extracts the logic cells in a temporary copy of the project, characterises each at both corners with one worker, and prints the processor seconds a cell and a corner, the ratio to one FO4 transient of INV_X1 in the same run, and each cell's total against the goal of 20 s of one core. In three runs on 2026-12-20 at commit 5f76174, each pinned to one core (the first while CI ran on two others), DCVSL_XOR2 took 28.1 s, 27.7 s and 23.9 s, over the goal; INV_X1, NAND2_X1 and AOI21_X1 took at most 1.6 s, 3.5 s and 17.0 s. The unmet goal is the row `plan:speed:characterise_dcvsl_xor2` in signoff/pending.
+
+`benchmarks/logical_effort.md`, which the study writes, gives the seconds of each ngspice process, one cell at one corner on one thread, and the study's wall time. In the run at commit faea779 on two workers pinned to two cores (while CI ran on two others), DCVSL_XOR2 took 281 s at ss and 167 s at tt, and the whole study 554 s.

@@ -8,9 +8,11 @@ The estimate counts transistor widths in the schematic: g is the pin's gate widt
 
 Rising and falling outputs are fitted apart, because their g differ by up to a third. A DCVSL cell's output edge is timed from the input of its pair that moves the same way (the rising output from the rising input), because the skew between the two inputs grows from stage to stage and only that delay repeats at every stage.
 
+To size a path, take the row of the edge that the path makes at each stage (a falling output of an inverting stage follows a rising input), multiply g by the stage's h and add p, and convert with the tau of the corner. For example, at tt_025C_1v80 the Y output of NAND2_X1 falls, after its A input rises, into a load of 4 copies in (1.02 x 4 + 1.06) x 21.08 ps = 108 ps.
+
 ## Units
 
-From run eb5a48d (uncommitted changes).
+From run faea779.
 
 | Corner | Library | Inverter | tau (ps) | p_inv (tau) |
 |---|---|---|---|---|
@@ -23,7 +25,7 @@ From run eb5a48d (uncommitted changes).
 
 Two five-stage rings of INV_X1 check the fit edge by edge. In the loaded ring each stage also drives 3 dummies, which drive copies in turn, so each stage is the chain at h = 4; the plain ring is the chain at h = 1. Every figure must agree within 3 %, and the study fails otherwise.
 
-From run eb5a48d (uncommitted changes).
+From run faea779.
 
 | Corner | Check | Edge | Ring (ps) | Fit (ps) | Difference |
 |---|---|---|---|---|---|
@@ -42,7 +44,7 @@ From run eb5a48d (uncommitted changes).
 
 ## Cells at tt_025C_1v80
 
-From run eb5a48d (uncommitted changes). g and p are in units of tau, p/p_inv in units of the inverter's own p, and the residual is the largest distance of a point from its line.
+From run faea779. g and p are in units of tau, p/p_inv in units of the inverter's own p, and the residual is the largest distance of a point from its line.
 
 | Cell | Pin | Output | Edge | Side inputs | Estimate g | Estimate p/p_inv | g | p | p/p_inv | Residual (ps) | Kit cell | Kit g | Kit p | Kit p/p_inv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -69,7 +71,7 @@ From run eb5a48d (uncommitted changes). g and p are in units of tau, p/p_inv in 
 
 ## Cells at ss_100C_1v60
 
-From run eb5a48d (uncommitted changes). g and p are in units of tau, p/p_inv in units of the inverter's own p, and the residual is the largest distance of a point from its line.
+From run faea779. g and p are in units of tau, p/p_inv in units of the inverter's own p, and the residual is the largest distance of a point from its line.
 
 | Cell | Pin | Output | Edge | Side inputs | Estimate g | Estimate p/p_inv | g | p | p/p_inv | Residual (ps) | Kit cell | Kit g | Kit p | Kit p/p_inv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -98,7 +100,7 @@ From run eb5a48d (uncommitted changes). g and p are in units of tau, p/p_inv in 
 
 Liberty times a DCVSL arc with both inputs of the pair ramping together, as the sign-off simulates it. In a chain of DCVSL cells the two inputs arrive apart, so the chain's delay from the causing input is printed beside the arc from the same input, at the chain's own input transition and a load of four copies of the driven pin.
 
-From run eb5a48d (uncommitted changes), at tt_025C_1v80.
+From run faea779, at tt_025C_1v80.
 
 | Cell | Pin | Output | Edge | Side inputs | Timed from | Chain at h = 4 (ps) | Input transition (ps) | Load (fF) | Liberty arc (ps) | Difference |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -111,7 +113,7 @@ From run eb5a48d (uncommitted changes), at tt_025C_1v80.
 | DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 231.16 | 187.80 | 15.99 | 249.43 | -7.3% |
 | DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 280.02 | 134.57 | 15.99 | 451.79 | -38.0% |
 
-From run eb5a48d (uncommitted changes), at ss_100C_1v60.
+From run faea779, at ss_100C_1v60.
 
 | Cell | Pin | Output | Edge | Side inputs | Timed from | Chain at h = 4 (ps) | Input transition (ps) | Load (fF) | Liberty arc (ps) | Difference |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -130,7 +132,7 @@ A sweep whose points do not lie on a line within 2 % of its largest delay gives 
 
 | Corner | Cell | Message |
 |---|---|---|
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=0): a residual of -8.43 ps is over 6.96 ps, 2% of the largest delay |
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=1): a residual of -8.10 ps is over 6.67 ps, 2% of the largest delay |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=0): a residual of -12.67 ps is over 9.92 ps, 2% of the largest delay |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=1): a residual of -12.09 ps is over 9.60 ps, 2% of the largest delay |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=0): a residual of -8.43 ps is over 6.96 ps, 2 % of the largest delay |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=1): a residual of -8.10 ps is over 6.67 ps, 2 % of the largest delay |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=0): a residual of -12.67 ps is over 9.92 ps, 2 % of the largest delay |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=1): a residual of -12.09 ps is over 9.60 ps, 2 % of the largest delay |
