@@ -2,7 +2,7 @@
 
 zone-knit turns a sized transistor netlist into a finished SKY130 standard cell in a 12-track row of 4.08 um. It folds wide devices, orders the gate columns so that diffusion is shared, routes on li1 with met1 only where li1 cannot finish a net, and writes the GDS with gdstk, a LEF abstract and a Verilog model. Every geometric number comes from the design-rule table in `rules/sky130.rules` and the row template in `zone_knit.template`.
 
-The first cells are INV_X1, NAND2_X1, AOI21_X1, DCVSL_XOR2, TAP and FILL_X1, FILL_X2 and FILL_X4. The rest of the first release (INV_X4, BUF_X4, TIE, AOI22_X1 and DCVSL_AOI21), characterisation and the proving block are listed in `signoff/pending` until they are built.
+The first cells are INV_X1, NAND2_X1, AOI21_X1, DCVSL_XOR2, TAP and FILL_X1, FILL_X2 and FILL_X4. The rest of the first release (INV_X4, BUF_X4, TIE, AOI22_X1 and DCVSL_AOI21) and the parts of the proving block that use them are listed in `signoff/pending` until they are built.
 
 ## Getting started
 
