@@ -288,15 +288,17 @@ def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tabl
         "The estimate counts transistor widths in the schematic: g is the pin's gate width "
         "over that of the unskewed unit inverter that delivers the same current on the same "
         "edge, and p counts the drain widths on each stage output of the edge's path. Internal "
-        "stack nodes are not counted, and a DCVSL node's fight with its load pfet has no term, "
-        "so the estimate of a DCVSL cell is a lower bound. The kit's cells of the same "
-        f"function ({KIT}) are swept the same way and normalised by the kit inverter's own "
-        "tau and p_inv.",
+        "stack nodes are not counted, and a DCVSL node's fight with its load pfet has no term. "
+        f"The kit's cells of the same function ({KIT}) are swept the same way and normalised "
+        "by the kit inverter's own tau and p_inv.",
         "",
-        "Rising and falling outputs are fitted apart, because their g differ by up to a third. "
-        "A DCVSL cell's output edge is timed from the input of its pair that moves the same "
-        "way (the rising output from the rising input), because the skew between the two "
-        "inputs grows from stage to stage and only that delay repeats at every stage.",
+        "Rising and falling outputs are fitted apart, because the two edges of a cell can have "
+        "quite different g. A DCVSL cell's output edge is timed from the input of its pair that "
+        "moves the same way (the rising output from the rising input), because the skew between "
+        "the two inputs grows from stage to stage and only that delay repeats at every stage. "
+        "The falling input of a pair arrives after the rising one has begun to turn the cell "
+        "over, so the fitted p of a DCVSL falling output is well under the estimate, which "
+        "counts the whole path from the rising input.",
         "",
         "To size a path, take the row of the edge that the path makes at each stage (a falling "
         "output of an inverting stage follows a rising input), multiply g by the stage's h and "
