@@ -15,7 +15,7 @@ from zone_knit.cell import BuildError, write_file  # noqa: E402
 from zone_knit.characterise import Corner, load_corners  # noqa: E402
 from zone_knit.lef import lef_size  # noqa: E402
 from zone_knit.liberty import parse_numbers, read_liberty  # noqa: E402
-from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
+from zone_knit.spice import SUPPLY_NODES, corner_lines, ports_of, run_ngspice  # noqa: E402
 
 COMMAND = "python studies/compare_kit.py"
 REPORT = ROOT / "reports" / "characterisation.md"
@@ -47,7 +47,6 @@ CAPACITANCE_STOP_NS = 5.5
 LEAKAGE_GMIN = 1e-15
 
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
 @dataclass(frozen=True)
@@ -118,7 +117,7 @@ def extract():
 
 def instance(name: str, gate: Gate, signals: dict[str, str], supplies=None) -> str:
     """One instance line; unnamed ports get an open node of their own."""
-    supplies = supplies or SUPPLIES
+    supplies = supplies or SUPPLY_NODES
     nodes = []
     for port in ports_of(gate.netlist):
         if port in supplies:

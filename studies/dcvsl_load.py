@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from zone_knit.cell import BuildError, NFET, PFET, run_name, write_file  # noqa: E402
 from zone_knit.margin import DECK, figure_name, simulate  # noqa: E402
 from zone_knit.sizing import load_cell, load_sizing, size_cell  # noqa: E402
-from zone_knit.spice import corner_lines, ports_of, run_ngspice  # noqa: E402
+from zone_knit.spice import SUPPLY_NODES, corner_lines, ports_of, run_ngspice  # noqa: E402
 
 CELL = "DCVSL_XOR2"
 TOML = ROOT / "cells" / f"{CELL}.toml"
@@ -70,7 +70,7 @@ def delay_deck(netlist: Path) -> str:
     falling = (f"pwl(0 {high} {RISE_NS}n {high} {RISE_NS + ramp:g}n {low} {FALL_NS}n {low} "
                f"{FALL_NS + ramp:g}n {high})")
     nodes = {"A": "a", "A_N": "a_n", "B": "0", "B_N": "vpwr", "Y": "y", "Y_N": "y_n",
-             "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+             **SUPPLY_NODES}
     connections = " ".join(nodes[port] for port in ports_of(netlist))
     lines = [f"* {CELL} delay at {process}, {vdd:g} V, {temp:g} C",
              *corner_lines(process),

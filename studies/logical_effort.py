@@ -17,9 +17,10 @@ from compare_kit import interpolate  # noqa: E402
 from zone_knit.build import cell_kind, load_cell_list  # noqa: E402
 from zone_knit.cell import BuildError, run_name, write_file  # noqa: E402
 from zone_knit.characterise import Corner, Logic, cell_logic, load_corners  # noqa: E402
-from zone_knit.effort import (EDGES, H_STEPS, RING_FANOUT, RING_LIMIT, Chain, Line, Rings,  # noqa: E402
-                              Sweep, Unit, causing_input, chains_of, cross_check, fit_edges,
-                              fit_line, full_state, run_chains, run_rings)
+from zone_knit.effort import (EDGES, H_REFERENCE, H_STEPS, RING_FANOUT, RING_LIMIT,  # noqa: E402
+                              Chain, Line, Rings, Sweep, Unit, causing_input, chains_of,
+                              cross_check, fit_edges, fit_line, full_state, run_chains,
+                              run_rings)
 from zone_knit.estimate import estimate  # noqa: E402
 from zone_knit.liberty import parse_numbers, read_liberty  # noqa: E402
 from zone_knit.netlist import read_netlist  # noqa: E402
@@ -180,8 +181,9 @@ def rows_of(subject: Subject, chains: list[Chain], sweeps: dict) -> list[Row]:
             groups.setdefault((chain.pin, output), []).append(index)
     for (pin, output), indices in groups.items():
         for edge in EDGES:
-            # the slowest side state at h = 4
-            index = max(indices, key=lambda one: sweeps[(one, output, edge)].delays_ps[4])
+            # the slowest side state at the reference h
+            index = max(indices,
+                        key=lambda one: sweeps[(one, output, edge)].delays_ps[H_REFERENCE])
             chain, sweep = chains[index], sweeps[(index, output, edge)]
             source, _, _ = causing_input(subject.logic, chain, output, edge == "rise")
             where = f"{subject.name} {pin} to {output} {edge} ({chain.side_words()})"
@@ -225,7 +227,7 @@ def liberty_arc(subject: Subject, row: Row, corner: Corner) -> tuple[float, floa
     if driven not in cell.pins or "capacitance" not in cell.pins[driven]:
         raise BuildError(f"{where}: no capacitance of pin {driven}")
     capacitance = parse_numbers(cell.pins[driven]["capacitance"], f"{where} {driven}")[0]
-    load = RING_FANOUT * capacitance
+    load = H_REFERENCE * capacitance
     found = [group for group in cell.timing.get(row.output, [])
              if group.related_pin == row.source and group.sense == "positive_unate"]
     if len(found) != 1:
@@ -281,7 +283,8 @@ def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tabl
         f"h copies of the same pin (h = {', '.join(f'{h:g}' for h in H_STEPS)}) and each "
         "copy drives h copies in turn, with the side inputs held at the levels that pass the "
         "edge. Where more than one side state passes the edge, the row gives the slowest at "
-        "h = 4. A line d = g h + p is fitted by least squares to each output edge; tau is the "
+        f"h = {H_REFERENCE}. A line d = g h + p is fitted by least squares to each output "
+        "edge; tau is the "
         f"mean slope of {UNIT_CELL}'s two lines at that corner, and p is also given in units "
         f"of {UNIT_CELL}'s own p (p_inv), which is the unit of the lecture's catalog.",
         "",
@@ -360,7 +363,8 @@ def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tabl
             "",
             f"From {run}, at {corner.name}.",
             "",
-            "| Cell | Pin | Output | Edge | Side inputs | Timed from | Chain at h = 4 (ps) | "
+            "| Cell | Pin | Output | Edge | Side inputs | Timed from | "
+            f"Chain at h = {H_REFERENCE} (ps) | "
             "Input transition (ps) | Load (fF) | Liberty arc (ps) | Difference |",
             "|---|---|---|---|---|---|---|---|---|---|---|",
         ]
@@ -526,7 +530,7 @@ def example_text(examples: dict, corner: Corner, units: dict) -> str:
     _, source_rises, _ = causing_input(subject.logic, row.chain, row.output, False)
     unit = units[corner.name]["zone-knit"][1]
     g, p = row.line.slope / unit.tau_ps, row.line.intercept / unit.tau_ps
-    h = RING_FANOUT
+    h = H_REFERENCE
     return (f"For example, at {corner.name} the {row.output} output of {subject.name} falls, "
             f"after its {row.source} input {'rises' if source_rises else 'falls'}, into a load "
             f"of {h} copies in ({g:.2f} x {h} + {p:.2f}) x {unit.tau_ps:.2f} ps = "
@@ -555,7 +559,7 @@ def table_row(own: Subject, row: Row, guess, own_unit: Unit, kit: Subject, match
 
 def dcvsl_row(own: Subject, row: Row, corner: Corner) -> str:
     arc, transition, load = liberty_arc(own, row, corner)
-    chain = row.line.at(RING_FANOUT) if row.line else row.sweep.delays_ps[RING_FANOUT]
+    chain = row.line.at(H_REFERENCE) if row.line else row.sweep.delays_ps[H_REFERENCE]
     label = number(chain) + ("" if row.line else " (measured; the fit missed)")
     return (f"| {own.name} | {row.pin} | {row.output} | {row.edge} | {row.chain.side_words()} "
             f"| {row.source} | {label} | {number(transition)} | {number(load)} | "

@@ -9,8 +9,8 @@ import pytest
 
 from library import extract_cells
 from zone_knit.characterise import Corner
-from zone_knit.effort import SUPPLIES, scaled_subckt
-from zone_knit.spice import corner_lines, ports_of, run_ngspice
+from zone_knit.effort import scaled_subckt
+from zone_knit.spice import SUPPLY_NODES, corner_lines, ports_of, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -27,7 +27,7 @@ def inverter(tmp_path_factory) -> Path:
 
 
 def instance(name: str, ports: list[str], into: str, out: str, cell: str, extra: str = "") -> str:
-    nets = [SUPPLIES.get(port) or {"A": into, "Y": out}[port] for port in ports]
+    nets = [SUPPLY_NODES.get(port) or {"A": into, "Y": out}[port] for port in ports]
     return f"{name} {' '.join(nets)} {cell} {extra}".rstrip()
 
 

@@ -10,10 +10,11 @@ from pathlib import Path
 from .cell import BuildError
 from .characterise import Corner, Logic, unit_tau_ns
 from .sizing import complement_pairs
-from .spice import corner_lines, ports_of, run_ngspice, number
+from .spice import SUPPLY_NODES, corner_lines, number, ports_of, run_ngspice
 
 # sweep and fit
 H_STEPS = (1, 2, 3, 4, 6, 8)
+H_REFERENCE = 4  # picks the slowest side state and times the DCVSL rows
 EDGES = ("rise", "fall")
 RESIDUAL_LIMIT = 0.02
 
@@ -38,7 +39,6 @@ RING_PERIODS = 2
 SETTLED = 0.05
 OPTIONS = "noinit"
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
 # the cell as the bench instantiates it
@@ -221,8 +221,8 @@ def chain_deck(logic: Logic, netlist: Path, chains: list[Chain], corner: Corner,
         for stage in range(1, STAGES + 1):
             nets = []
             for port in ports:
-                if port in SUPPLIES:
-                    nets.append(SUPPLIES[port])
+                if port in SUPPLY_NODES:
+                    nets.append(SUPPLY_NODES[port])
                 elif port in logic.outputs:
                     nets.append(node(index, stage, port))
                 elif port in links.values():
@@ -289,7 +289,8 @@ def chain_deck(logic: Logic, netlist: Path, chains: list[Chain], corner: Corner,
 
 @dataclass
 class Sweep:
-    """The delays of one chain's output edge at every h, and its input transition at h = 4."""
+    """The delays of one chain's output edge at every h, and its input transition at the
+    reference h."""
 
     delays_ps: dict[float, float]
     input_transition_ps: float
@@ -327,7 +328,7 @@ def read_chains(logic: Logic, chains: list[Chain], corner: Corner,
             for edge in EDGES:
                 delays = {h: value(measure_name("d", index, output, edge, h)) * 1e12
                           for h in H_STEPS}
-                transition = value(measure_name("s", index, output, edge, 4)) * 1e12
+                transition = value(measure_name("s", index, output, edge, H_REFERENCE)) * 1e12
                 sweeps[(index, output, edge)] = Sweep(delays, transition)
     return sweeps
 
@@ -424,7 +425,7 @@ def ring_deck(logic: Logic, netlist: Path, corner: Corner, subckt: Path) -> str:
              f'.include "{subckt.resolve()}"', f"vvpwr vpwr 0 {vdd:g}"]
 
     def instance(name: str, into: str, out: str, copies: int) -> str:
-        nets = [SUPPLIES.get(port) or {pin: into, output: out}[port] for port in ports]
+        nets = [SUPPLY_NODES.get(port) or {pin: into, output: out}[port] for port in ports]
         return f"{name} {' '.join(nets)} zk_ring mm={copies}"
 
     for h in (1, RING_FANOUT):

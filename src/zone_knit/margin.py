@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .cell import BuildError, write_file
 from .sizing import CellSpec, Network, legal_states, load_cell
-from .spice import check_output, corner_lines, number, ports_of, run_batch
+from .spice import SUPPLY_NODES, check_output, corner_lines, number, ports_of, run_batch
 
 DECK = "benches/dcvsl_margin.sp"
 STEPS = 10
@@ -106,8 +106,7 @@ def cell_section(spec: CellSpec, ports: list[str], first: int) -> tuple[list[str
                                      lowered))
         for name in outputs:
             nodes[name] = f"{name.lower()}_{number}"
-        supplies = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
-        connections = " ".join(nodes.get(port, supplies.get(port, "")) for port in ports)
+        connections = " ".join(nodes.get(port, SUPPLY_NODES.get(port, "")) for port in ports)
         if "" in connections.split(" "):
             raise BuildError(f"{spec.name}: a port of the schematic has no node in the bench")
         lines.append(f"x{number} {connections} {spec.name}")

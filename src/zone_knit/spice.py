@@ -22,6 +22,9 @@ set num_threads=1
 MEASURE_LINE = re.compile(r"^\s*\.?meas(?:ure)?\s+(?:tran|ac|dc|op|sp|noise)\s+(\w+)", re.I)
 RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed!", re.I)
+# the nets of the supply ports in every bench
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|\bignored\b|not a valid|\bcannot\b|\bfatal\b", re.I)
 
 
