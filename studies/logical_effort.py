@@ -17,10 +17,10 @@ from compare_kit import interpolate  # noqa: E402
 from zone_knit.build import cell_kind, load_cell_list  # noqa: E402
 from zone_knit.cell import BuildError, run_name, write_file  # noqa: E402
 from zone_knit.characterise import Corner, Logic, cell_logic, load_corners  # noqa: E402
-from zone_knit.effort import (EDGES, H_REFERENCE, H_STEPS, RING_FANOUT, RING_LIMIT,  # noqa: E402
-                              Chain, Line, Rings, Sweep, Unit, causing_input, chains_of,
-                              cross_check, fit_edges, fit_line, full_state, run_chains,
-                              run_rings)
+from zone_knit.effort import (EDGES, H_REFERENCE, H_STEPS, RESIDUAL_LIMIT,  # noqa: E402
+                              RING_FANOUT, RING_LIMIT, Chain, Line, Rings, Sweep, Unit,
+                              causing_input, chains_of, cross_check, fit_edges, fit_line,
+                              full_state, run_chains, run_rings)
 from zone_knit.estimate import estimate  # noqa: E402
 from zone_knit.liberty import parse_numbers, read_liberty  # noqa: E402
 from zone_knit.netlist import read_netlist  # noqa: E402
@@ -160,17 +160,49 @@ def run_all(jobs: list[Job], workers: int) -> list[tuple[object, float]]:
 # rows of the report
 
 @dataclass
+class Fit:
+    """The sweep of one side state and its line, or the reason it has none."""
+
+    chain: Chain
+    sweep: Sweep
+    line: Line | None
+    miss: str = ""
+
+
+@dataclass
 class Row:
-    """The fit of one pin, output and edge, for the slowest side state."""
+    """One pin, output and edge: the fit of every side state that passes the edge, and the
+    slowest of them at the reference h, which the report gives."""
 
     pin: str
     output: str
     edge: str
-    chain: Chain
-    sweep: Sweep
+    fits: list[Fit]
+    slowest: Fit
     source: str
-    line: Line | None
-    miss: str = ""
+
+    @property
+    def chain(self) -> Chain:
+        return self.slowest.chain
+
+    @property
+    def sweep(self) -> Sweep:
+        return self.slowest.sweep
+
+    @property
+    def line(self) -> Line | None:
+        return self.slowest.line
+
+    @property
+    def misses(self) -> list[str]:
+        return [fit.miss for fit in self.fits if fit.miss]
+
+
+def slowest_fit(fits: list[Fit]) -> Fit:
+    """The fit whose delay at the reference h is the largest; the first of a tie."""
+    if not fits:
+        raise BuildError("no side state to choose from")
+    return max(fits, key=lambda fit: fit.sweep.delays_ps[H_REFERENCE])
 
 
 def rows_of(subject: Subject, chains: list[Chain], sweeps: dict) -> list[Row]:
@@ -181,17 +213,18 @@ def rows_of(subject: Subject, chains: list[Chain], sweeps: dict) -> list[Row]:
             groups.setdefault((chain.pin, output), []).append(index)
     for (pin, output), indices in groups.items():
         for edge in EDGES:
-            # the slowest side state at the reference h
-            index = max(indices,
-                        key=lambda one: sweeps[(one, output, edge)].delays_ps[H_REFERENCE])
-            chain, sweep = chains[index], sweeps[(index, output, edge)]
-            source, _, _ = causing_input(subject.logic, chain, output, edge == "rise")
-            where = f"{subject.name} {pin} to {output} {edge} ({chain.side_words()})"
-            try:
-                rows.append(Row(pin, output, edge, chain, sweep, source,
-                                fit_line(sweep.delays_ps, where)))
-            except BuildError as error:
-                rows.append(Row(pin, output, edge, chain, sweep, source, None, str(error)))
+            # fit and judge every side state
+            fits = []
+            for index in indices:
+                chain, sweep = chains[index], sweeps[(index, output, edge)]
+                where = f"{subject.name} {pin} to {output} {edge} ({chain.side_words()})"
+                try:
+                    fits.append(Fit(chain, sweep, fit_line(sweep.delays_ps, where)))
+                except BuildError as error:
+                    fits.append(Fit(chain, sweep, None, str(error)))
+            slowest = slowest_fit(fits)
+            source, _, _ = causing_input(subject.logic, slowest.chain, output, edge == "rise")
+            rows.append(Row(pin, output, edge, fits, slowest, source))
     return rows
 
 
@@ -214,10 +247,12 @@ def cell_estimate(subject: Subject, row: Row, circuit, unit: tuple[float, float]
     return estimate(circuit, driven, row.output, before, after, unit)
 
 
-def liberty_arc(subject: Subject, row: Row, corner: Corner) -> tuple[float, float, float]:
+def liberty_arc(subject: Subject, row: Row, corner: Corner,
+                liberty: Path = LIBERTY) -> tuple[float, float, float]:
     """The Liberty delay of a DCVSL row's arc from its causing input, at the chain's input
-    transition and a load of four copies of the pin that the output drives; and the load."""
-    path = Path(str(LIBERTY).format(corner=corner.name))
+    transition and a load of four copies of the pin that the output drives, with that
+    transition and load."""
+    path = Path(str(liberty).format(corner=corner.name))
     cells = read_liberty(path, {subject.name})
     if subject.name not in cells:
         raise BuildError(f"{path}: no cell {subject.name}")
@@ -270,7 +305,7 @@ def number(value: float, digits: int = 2) -> str:
 
 
 def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tables: dict,
-                dcvsl: dict, misses: list[tuple[str, str, Row]], example: str) -> str:
+                dcvsl: dict, misses: list[tuple[str, str, str]], example: str) -> str:
     lines = [
         "# Logical effort of the zone-knit cells",
         "",
@@ -282,11 +317,18 @@ def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tabl
         "(RC, `signoff extract`) in a chain of copies of itself, in which every stage drives "
         f"h copies of the same pin (h = {', '.join(f'{h:g}' for h in H_STEPS)}) and each "
         "copy drives h copies in turn, with the side inputs held at the levels that pass the "
-        "edge. Where more than one side state passes the edge, the row gives the slowest at "
-        f"h = {H_REFERENCE}. A line d = g h + p is fitted by least squares to each output "
-        "edge; tau is the "
+        "edge. A line d = g h + p is fitted by least squares to each output edge of every "
+        "side state that passes the edge, and every one of those sweeps must lie on its line "
+        f"within {RESIDUAL_LIMIT:.0%} of each point's own delay; where more than one side "
+        f"state passes the edge, the row gives the slowest at h = {H_REFERENCE}. tau is the "
         f"mean slope of {UNIT_CELL}'s two lines at that corner, and p is also given in units "
-        f"of {UNIT_CELL}'s own p (p_inv), which is the unit of the lecture's catalog.",
+        f"of {UNIT_CELL}'s own p (p_inv), which is the unit of the lecture's catalog. Each g "
+        "and p is printed with its standard error from the fit's residuals.",
+        "",
+        "Every point times a gate that toggles with each edge of the chain, so its internal "
+        "stack nodes start from the charge that the previous edge left. A gate that has sat "
+        "idle for long can be a few percent slower on its first edge, because a stack node "
+        "between series devices has leaked towards the other rail.",
         "",
         "The estimate counts transistor widths in the schematic: g is the pin's gate width "
         "over that of the unskewed unit inverter that delivers the same current on the same "
@@ -341,11 +383,12 @@ def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tabl
             "",
             f"## Cells at {corner.name}",
             "",
-            f"From {run}. g and p are in units of tau, p/p_inv in units of the inverter's own "
-            "p, and the residual is the largest distance of a point from its line.",
+            f"From {run}. g and p are in units of tau, each with its standard error, p/p_inv "
+            "is in units of the inverter's own p, and the residual is that of the point "
+            "farthest from its line for its own delay, in ps and as a share of that delay.",
             "",
             "| Cell | Pin | Output | Edge | Side inputs | Estimate g | Estimate p/p_inv | g | "
-            "p | p/p_inv | Residual (ps) | Kit cell | Kit g | Kit p | Kit p/p_inv |",
+            "p | p/p_inv | Residual | Kit cell | Kit g | Kit p | Kit p/p_inv |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
         lines += tables[corner.name]
@@ -372,15 +415,18 @@ def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tabl
     lines += ["", "## Fits that missed", ""]
     if misses:
         lines += [
-            "A sweep whose points do not lie on a line within 2 % of its largest delay gives "
-            "no g and p. Each cell with such a sweep has its own row in signoff/pending.",
+            f"A sweep with a point farther from its line than {RESIDUAL_LIMIT:.0%} of that "
+            "point's own delay, or any other fault that the fit refuses, gives no g and p, in "
+            "whichever side state it lies. Each cell with such a sweep has its own row in "
+            "signoff/pending.",
             "",
             "| Corner | Cell | Message |",
             "|---|---|---|",
         ]
-        lines += [f"| {corner} | {name} | {row.miss} |" for corner, name, row in misses]
+        lines += [f"| {corner} | {name} | {miss} |" for corner, name, miss in misses]
     else:
-        lines.append("Every sweep lies on its line within 2 % of its largest delay.")
+        lines.append(f"Every sweep of every side state lies on its line within "
+                     f"{RESIDUAL_LIMIT:.0%} of each point's own delay.")
     return "\n".join(lines) + "\n"
 
 
@@ -483,7 +529,8 @@ def main() -> int:
                 kit_rows = rows_of(kit, *found[(kit.name, corner.name, False)])
                 circuit = read_netlist(own.schematic, rules)
                 for subject, rows in ((own, own_rows), (kit, kit_rows)):
-                    misses += [(corner.name, subject.name, row) for row in rows if row.miss]
+                    misses += [(corner.name, subject.name, miss) for row in rows
+                               for miss in row.misses]
                 for row in own_rows:
                     guess = cell_estimate(own, row, circuit, unit_widths)
                     match = next((other for other in kit_rows
@@ -498,8 +545,8 @@ def main() -> int:
                         dcvsl[corner.name].append(dcvsl_row(own, row, corner))
 
         # misses stand only with their own pending rows
-        for corner, name, row in misses:
-            print(f"  a fit missed at {corner}: {row.miss}")
+        for corner, name, miss in misses:
+            print(f"  a fit missed at {corner}: {miss}")
         problems = check_misses({name for _, name, _ in misses}, miss_rows())
         if problems and not arguments.cells:
             print("logical effort: " + "\n  ".join(problems))
@@ -538,16 +585,19 @@ def example_text(examples: dict, corner: Corner, units: dict) -> str:
 
 
 def fitted(line: Line | None, unit: Unit) -> tuple[str, str, str]:
+    """g and p in units of tau, each with its standard error, and p in units of p_inv."""
     if line is None:
         return "missed", "missed", "missed"
-    return (number(line.slope / unit.tau_ps), number(line.intercept / unit.tau_ps),
+    return (f"{line.slope / unit.tau_ps:.2f} ± {line.slope_error / unit.tau_ps:.3f}",
+            f"{line.intercept / unit.tau_ps:.2f} ± {line.intercept_error / unit.tau_ps:.3f}",
             number(line.intercept / unit.tau_ps / unit.p_inv))
 
 
 def table_row(own: Subject, row: Row, guess, own_unit: Unit, kit: Subject, match: Row | None,
               kit_unit: Unit) -> str:
     g, p, p_inv = fitted(row.line, own_unit)
-    residual = number(row.line.residual) if row.line else "missed"
+    residual = (f"{row.line.residual:+.2f} ps ({row.line.residual_share:+.1%})" if row.line
+                else "missed")
     if match is None:
         kit_cells = ["none", "", "", ""]
     else:
@@ -557,8 +607,8 @@ def table_row(own: Subject, row: Row, guess, own_unit: Unit, kit: Subject, match
             + " | ".join(kit_cells) + " |")
 
 
-def dcvsl_row(own: Subject, row: Row, corner: Corner) -> str:
-    arc, transition, load = liberty_arc(own, row, corner)
+def dcvsl_row(own: Subject, row: Row, corner: Corner, liberty: Path = LIBERTY) -> str:
+    arc, transition, load = liberty_arc(own, row, corner, liberty)
     chain = row.line.at(H_REFERENCE) if row.line else row.sweep.delays_ps[H_REFERENCE]
     label = number(chain) + ("" if row.line else " (measured; the fit missed)")
     return (f"| {own.name} | {row.pin} | {row.output} | {row.edge} | {row.chain.side_words()} "

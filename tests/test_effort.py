@@ -11,7 +11,7 @@ from zone_knit.cell import BuildError
 from zone_knit.characterise import Corner, cell_logic
 from zone_knit.effort import (EDGES, H_STEPS, RESIDUAL_LIMIT, RING_LIMIT, SETTLED, Line, Rings,
                               Unit, causing_input, chains_of, cross_check, fit_line, measure_name,
-                              read_chains, read_rings, scaled_subckt, worst_residual)
+                              read_chains, read_rings, scaled_subckt, worst_point)
 from zone_knit.netlist import read_netlist
 from zone_knit.rules import load_rules
 
@@ -79,16 +79,15 @@ def test_a_delay_that_falls_or_stays_as_h_rises_stops(later):
 
 
 def residual_share(bump: float) -> float:
-    """The worst residual over the largest delay when h = 8 moves by bump."""
-    delays = on_line(10.0, 20.0, {8: 100.0 + bump})
+    """The largest residual for its own point's delay when h = 1 moves by bump."""
+    delays = on_line(10.0, 20.0, {1: 30.0 + bump})
     slope, intercept = np.polyfit(H_STEPS, [delays[h] for h in H_STEPS], 1)
-    worst = max(abs(delays[h] - slope * h - intercept) for h in H_STEPS)
-    return worst / max(delays.values())
+    return max(abs(delays[h] - slope * h - intercept) / delays[h] for h in H_STEPS)
 
 
 def bump_for(share: float) -> float:
-    """The bump at h = 8 whose worst residual is share of the largest delay."""
-    low, high = 0.0, 50.0
+    """The bump at h = 1 whose worst residual is share of its own point's delay."""
+    low, high = 0.0, 10.0
     for _ in range(200):
         middle = (low + high) / 2
         low, high = (middle, high) if residual_share(middle) < share else (low, middle)
@@ -97,26 +96,77 @@ def bump_for(share: float) -> float:
 
 def test_a_residual_just_under_the_limit_passes():
     bump = bump_for(RESIDUAL_LIMIT * 0.99)
-    print(f"a bump of {bump:.3f} ps at h = 8 leaves a residual of 1.98 % of the largest delay")
-    fit_line(on_line(10.0, 20.0, {8: 100.0 + bump}), "bent")
+    print(f"a bump of {bump:.3f} ps at h = 1 leaves a residual of 1.98 % of that point's delay")
+    line = fit_line(on_line(10.0, 20.0, {1: 30.0 + bump}), "bent")
+    assert abs(line.residual_share) == pytest.approx(RESIDUAL_LIMIT * 0.99)
 
 
 def test_a_residual_just_past_the_limit_stops():
     bump = bump_for(RESIDUAL_LIMIT * 1.01)
-    with pytest.raises(BuildError, match="residual of .* ps is over"):
-        fit_line(on_line(10.0, 20.0, {8: 100.0 + bump}), "bent")
+    print(f"a bump of {bump:.3f} ps at h = 1 leaves a residual of 2.02 % of that point's delay")
+    with pytest.raises(BuildError, match="at h = 1 lies .* over 2% of its delay"):
+        fit_line(on_line(10.0, 20.0, {1: 30.0 + bump}), "bent")
 
 
-@pytest.mark.parametrize("residuals, worst", [
-    ([0.1, -0.3, 0.2], -0.3), ([-0.3, 0.1, 0.2], -0.3), ([0.2, 0.1, -0.3], -0.3),
-    ([0.4, -0.3], 0.4), ([-0.3, 0.4], 0.4)])
-def test_the_worst_residual_is_the_largest_in_either_order(residuals, worst):
-    assert worst_residual(residuals) == worst
+def test_the_residual_is_judged_against_its_own_point():
+    # a 1.5 ps bump leaves a residual of 0.853 ps at h = 1, 2.7 % of that 31.5 ps point, but
+    # at h = 8 only 0.544 ps, 0.5 % of 101.5 ps, so only the first stops the fit; the old
+    # limit, 2 % of the largest delay (2.03 ps), passed both
+    fit_line(on_line(10.0, 20.0, {8: 101.5}), "bent at h = 8")
+    with pytest.raises(BuildError, match="at h = 1 lies \\+0.85 ps \\(\\+2.7%\\)"):
+        fit_line(on_line(10.0, 20.0, {1: 31.5}), "bent at h = 1")
 
 
-def test_no_residual_raises():
+@pytest.mark.parametrize("residuals, delays, worst", [
+    ({1: 1.0, 8: -1.5}, {1: 40.0, 8: 120.0}, 1),
+    ({8: -1.5, 1: 1.0}, {8: 120.0, 1: 40.0}, 1),
+    ({1: 0.2, 8: -3.0}, {1: 40.0, 8: 120.0}, 8),
+    ({8: -3.0, 1: 0.2}, {8: 120.0, 1: 40.0}, 8)])
+def test_the_worst_point_is_the_largest_for_its_own_delay_in_either_order(residuals, delays,
+                                                                          worst):
+    # 1.0 ps of 40 ps (2.5 %) outweighs -1.5 ps of 120 ps (1.25 %), and -3.0 ps of 120 ps
+    # (2.5 %) outweighs 0.2 ps of 40 ps (0.5 %)
+    assert worst_point(residuals, delays) == worst
+
+
+@pytest.mark.parametrize("residuals, delays", [({}, {}), ({1: 0.1}, {2: 30.0})])
+def test_residuals_without_their_delays_raise(residuals, delays):
     with pytest.raises(BuildError):
-        worst_residual([])
+        worst_point(residuals, delays)
+
+
+def test_the_standard_errors_match_a_hand_calculation():
+    # d = 100 h + 200 with +1 ps at h = 1 and -1 ps at h = 2. Over h = 1, 2, 3, 4, 6, 8 the
+    # mean h is 4 and S_hh = 34. The bumps fit a slope of -1/34 and an intercept of 4/34, so
+    # the residuals are (31, -36, -1, 0, 2, 4) / 34 ps and their squares sum to 2278/1156 ps^2.
+    # Over 4 degrees of freedom s^2 = 0.492647, so the slope's error is sqrt(s^2 / 34) =
+    # 0.120373 ps and the intercept's sqrt(s^2 (1/6 + 16/34)) = 0.560305 ps.
+    line = fit_line(on_line(100.0, 200.0, {1: 301.0, 2: 399.0}), "bumped")
+    print(f"slope {line.slope:.6f} +- {line.slope_error:.6f} ps, intercept "
+          f"{line.intercept:.6f} +- {line.intercept_error:.6f} ps")
+    assert line.slope == pytest.approx(100 - 1 / 34)
+    assert line.intercept == pytest.approx(200 + 4 / 34)
+    # the worst point is h = 1 (31/34 of 301 ps) and not the larger -36/34 of 399 ps at h = 2
+    assert line.residual == pytest.approx(31 / 34)
+    assert line.slope_error == pytest.approx(0.120373, abs=1e-6)
+    assert line.intercept_error == pytest.approx(0.560305, abs=1e-6)
+
+    # the same from the covariance matrix s^2 (X^T X)^-1
+    design = np.column_stack([H_STEPS, np.ones(len(H_STEPS))])
+    covariance = (2278 / 1156 / 4) * np.linalg.inv(design.T @ design)
+    assert line.slope_error == pytest.approx(math.sqrt(covariance[0, 0]))
+    assert line.intercept_error == pytest.approx(math.sqrt(covariance[1, 1]))
+
+
+@pytest.mark.parametrize("intercept", [-10.0, -0.01, 0.0])
+def test_a_line_that_does_not_meet_h_0_above_zero_stops(intercept):
+    # d = 20 h - 10 gave p = -10 ps; a line through the origin has no parasitic delay at all
+    with pytest.raises(BuildError, match="so p is not positive"):
+        fit_line(on_line(20.0, intercept), "inverter")
+
+
+def test_a_line_just_above_zero_at_h_0_passes():
+    assert fit_line(on_line(20.0, 0.01), "inverter").intercept == pytest.approx(0.01)
 
 
 def test_tau_and_p_inv_come_from_both_edges_of_the_inverter():
@@ -129,6 +179,18 @@ def test_tau_and_p_inv_come_from_both_edges_of_the_inverter():
 def test_a_flat_inverter_gives_no_tau():
     with pytest.raises(BuildError, match="tau is not positive"):
         Unit.of({"rise": Line(0.0, 18.0, 0.0), "fall": Line(0.0, 20.0, 0.0)})
+
+
+@pytest.mark.parametrize("fall", [-11.0, -10.01, -10.0])
+def test_an_inverter_without_a_positive_intercept_gives_no_p_inv(fall):
+    # intercepts of 10 ps and fall average 0 ps or less; -32 ps against 10 ps gave p_inv -0.52
+    with pytest.raises(BuildError, match="p_inv is not positive"):
+        Unit.of({"rise": Line(20.0, 10.0, 0.0), "fall": Line(22.0, fall, 0.0)})
+
+
+def test_an_inverter_just_above_zero_p_inv_passes():
+    unit = Unit.of({"rise": Line(20.0, 10.0, 0.0), "fall": Line(22.0, -9.98, 0.0)})
+    assert unit.p_inv == pytest.approx(0.01 / 21)
 
 
 # the cross-check
@@ -159,10 +221,18 @@ def test_a_ring_just_past_the_limit_fails(which, edge, factor):
     assert failed and all(item.edge == edge for item in failed)
 
 
+@pytest.mark.parametrize("which", ["plain", "loaded"])
+@pytest.mark.parametrize("edge", EDGES)
 @pytest.mark.parametrize("factor", [1 + RING_LIMIT * 0.95, 1 - RING_LIMIT * 0.95])
-def test_a_ring_just_inside_the_limit_passes(factor):
-    checks = cross_check(LINES, rings_from(LINES, ("plain", "rise", factor)))
-    assert all(item.holds for item in checks if "plain" in item.what)
+def test_a_ring_just_inside_the_limit_passes(which, edge, factor):
+    # the moved ring's own comparison and every comparison of the other edge hold; moving the
+    # loaded ring also moves the rings' difference over 3 by more than the limit, so that
+    # comparison is left out of the loaded case
+    checks = cross_check(LINES, rings_from(LINES, (which, edge, factor)))
+    own = "plain ring against g + p" if which == "plain" else "loaded ring against the fit at h = 4"
+    assert all(item.holds for item in checks if item.edge != edge or item.what == own)
+    if which == "plain":
+        assert all(item.holds for item in checks)
 
 
 def test_swapped_lines_fail_the_cross_check():
@@ -303,12 +373,41 @@ def test_a_last_stage_that_has_not_settled_fails(level):
         read_chains(logic, chains, TT, chain_measures(logic, chains, (name, level)), "INV_X1")
 
 
-def test_a_last_stage_just_inside_its_rail_passes():
+@pytest.mark.parametrize("level", [1.8 * SETTLED - 0.01, -1.8 * SETTLED + 0.01,
+                                   1.8 * (1 - SETTLED) + 0.01, 1.8 * (1 + SETTLED) - 0.01])
+def test_a_last_stage_just_inside_its_rail_passes(level):
     logic = logic_of("INV_X1")
     chains = chains_of(logic)
     name = measure_name("e", 0, "Y", "end", 3)
-    read_chains(logic, chains, TT, chain_measures(logic, chains, (name, 1.8 * SETTLED - 0.01)),
-                "INV_X1")
+    read_chains(logic, chains, TT, chain_measures(logic, chains, (name, level)), "INV_X1")
+
+
+@pytest.mark.parametrize("level", [-1.0, -1.8 * SETTLED - 0.01, 3.6, 1.8 * (1 + SETTLED) + 0.01])
+def test_a_last_stage_outside_its_rails_fails(level):
+    logic = logic_of("INV_X1")
+    chains = chains_of(logic)
+    name = measure_name("e", 0, "Y", "mid", 4)
+    with pytest.raises(BuildError, match="outside its rails"):
+        read_chains(logic, chains, TT, chain_measures(logic, chains, (name, level)), "INV_X1")
+
+
+@pytest.mark.parametrize("transition", [0.0, -50e-12, math.nan, math.inf])
+def test_an_input_transition_that_is_not_positive_fails(transition):
+    logic = logic_of("INV_X1")
+    chains = chains_of(logic)
+    name = measure_name("s", 0, "Y", "rise", 4)
+    with pytest.raises(BuildError, match="input transition of Y rise"):
+        read_chains(logic, chains, TT, chain_measures(logic, chains, (name, transition)),
+                    "INV_X1")
+
+
+def test_the_least_positive_input_transition_passes():
+    logic = logic_of("INV_X1")
+    chains = chains_of(logic)
+    name = measure_name("s", 0, "Y", "fall", 4)
+    sweeps = read_chains(logic, chains, TT, chain_measures(logic, chains, (name, 1e-15)),
+                         "INV_X1")
+    assert sweeps[(0, "Y", "fall")].input_transition_ps == pytest.approx(0.001)
 
 
 # the scaled netlist

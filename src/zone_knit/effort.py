@@ -317,18 +317,25 @@ def read_chains(logic: Logic, chains: list[Chain], corner: Corner,
     sweeps = {}
     for index, chain in enumerate(chains):
         for output in chain.outputs:
-            # the last stage sits at its rail before each edge
+            # the last stage sits at one of its rails before each edge
             for h in H_STEPS:
                 for moment in ("mid", "end"):
                     level = value(measure_name("e", index, output, moment, h))
-                    if min(level, corner.vdd - level) > SETTLED * corner.vdd:
-                        raise BuildError(f"{where}: {output} of the last stage of chain "
-                                         f"{chain.pin} ({chain.side_words()}) sits at "
-                                         f"{level:.3g} V at h = {h:g}; the window is too short")
+                    margin = SETTLED * corner.vdd
+                    stage = (f"{where}: {output} of the last stage of chain {chain.pin} "
+                             f"({chain.side_words()}) sits at {level:.3g} V at h = {h:g}")
+                    if level < -margin or level > corner.vdd + margin:
+                        raise BuildError(f"{stage}, outside its rails")
+                    if min(level, corner.vdd - level) > margin:
+                        raise BuildError(f"{stage}; the window is too short")
             for edge in EDGES:
                 delays = {h: value(measure_name("d", index, output, edge, h)) * 1e12
                           for h in H_STEPS}
                 transition = value(measure_name("s", index, output, edge, H_REFERENCE)) * 1e12
+                if not math.isfinite(transition) or transition <= 0:
+                    raise BuildError(f"{where}: the input transition of {output} {edge} in "
+                                     f"chain {chain.pin} ({chain.side_words()}) is "
+                                     f"{transition:g} ps")
                 sweeps[(index, output, edge)] = Sweep(delays, transition)
     return sweeps
 
@@ -337,21 +344,25 @@ def read_chains(logic: Logic, chains: list[Chain], corner: Corner,
 
 @dataclass(frozen=True)
 class Line:
-    """d = slope h + intercept, in ps, with the residual of largest size."""
+    """d = slope h + intercept, in ps, with the residual of the point that lies farthest from
+    the line for its own delay, and the standard errors of slope and intercept."""
 
     slope: float
     intercept: float
     residual: float
+    residual_share: float = 0.0
+    slope_error: float = 0.0
+    intercept_error: float = 0.0
 
     def at(self, h: float) -> float:
         return self.slope * h + self.intercept
 
 
-def worst_residual(residuals: list[float]) -> float:
-    """The residual of largest size, with its sign; the first of a tie."""
-    if not residuals:
-        raise BuildError("a fit has no residual")
-    return max(residuals, key=abs)
+def worst_point(residuals: dict[float, float], delays: dict[float, float]) -> float:
+    """The h whose residual is largest for its own delay; the first of a tie."""
+    if not residuals or set(residuals) != set(delays):
+        raise BuildError("a fit needs a residual and a delay at every point")
+    return max(residuals, key=lambda h: abs(residuals[h]) / delays[h])
 
 
 def fit_line(delays: dict[float, float], where: str) -> Line:
@@ -376,15 +387,27 @@ def fit_line(delays: dict[float, float], where: str) -> Line:
     count = len(H_STEPS)
     mean_h = sum(H_STEPS) / count
     mean_d = sum(values) / count
-    slope = (sum((h - mean_h) * (d - mean_d) for h, d in zip(H_STEPS, values))
-             / sum((h - mean_h) ** 2 for h in H_STEPS))
+    spread = sum((h - mean_h) ** 2 for h in H_STEPS)
+    slope = sum((h - mean_h) * (d - mean_d) for h, d in zip(H_STEPS, values)) / spread
     intercept = mean_d - slope * mean_h
-    worst = worst_residual([d - (slope * h + intercept) for h, d in zip(H_STEPS, values)])
-    limit = RESIDUAL_LIMIT * max(values)
-    if abs(worst) > limit:
-        raise BuildError(f"{where}: a residual of {worst:+.2f} ps is over {limit:.2f} ps, "
-                         f"{RESIDUAL_LIMIT * 100:g} % of the largest delay")
-    return Line(slope, intercept, worst)
+    if intercept <= 0:
+        raise BuildError(f"{where}: the line meets h = 0 at {intercept:.2f} ps, so p is not "
+                         f"positive")
+
+    # judge each point against its own delay
+    residuals = {h: delays[h] - (slope * h + intercept) for h in H_STEPS}
+    worst = worst_point(residuals, delays)
+    share = residuals[worst] / delays[worst]
+    if abs(share) > RESIDUAL_LIMIT:
+        raise BuildError(f"{where}: the point at h = {worst:g} lies {residuals[worst]:+.2f} ps "
+                         f"({share:+.1%}) from the line, over {RESIDUAL_LIMIT:.0%} of its delay "
+                         f"of {delays[worst]:.2f} ps")
+
+    # standard errors of slope and intercept, with four degrees of freedom
+    variance = sum(value ** 2 for value in residuals.values()) / (count - 2)
+    slope_error = math.sqrt(variance / spread)
+    intercept_error = math.sqrt(variance * (1 / count + mean_h ** 2 / spread))
+    return Line(slope, intercept, residuals[worst], share, slope_error, intercept_error)
 
 
 def fit_edges(sweeps: dict[str, dict[float, float]], where: str) -> dict[str, Line]:
@@ -405,6 +428,9 @@ class Unit:
         parasitic = sum(lines[edge].intercept for edge in EDGES) / len(EDGES)
         if tau <= 0:
             raise BuildError(f"the inverter's slope is {tau:.3g} ps, so tau is not positive")
+        if parasitic <= 0:
+            raise BuildError(f"the inverter's intercept is {parasitic:.3g} ps, so p_inv is not "
+                             f"positive")
         return cls(tau, parasitic / tau)
 
 
