@@ -188,6 +188,30 @@ def test_a_bridge_pulldown_is_solved_exactly():
     assert result.p == pytest.approx(7 / 4.2)
 
 
+# two paths from the pin to the output
+
+@pytest.mark.parametrize("first, second", [("n1", "n2"), ("A1", "A2")])
+def test_the_longer_of_two_paths_is_counted_in_either_order(first, second):
+    # P reaches Y directly and through two inverters, P -> first -> second -> NAND2 -> Y. The
+    # names put second after P in the sorted causes, or before it. When P rises, Y falls
+    # through 2 in series with 2, C_eq 3; C_in(P) = 1 + 2 + 2 + 2 = 7, so g = 7/3.
+    # C_diff(Y) = 2 + 2 + 2 over 3 gives 2 on either path. The longer one adds first falling
+    # (C_in 3 + C_diff 3 over C_eq 3 = 2) and second rising (4 + 3 over 3 = 7/3): p = 19/3,
+    # where the direct path alone gives 2.
+    chain = circuit("TWO_PATHS", "P Y", [("XMN0", first, "P", "VGND", "n", 1),
+                                         ("XMP0", first, "P", "VPWR", "p", 2),
+                                         ("XMN1", second, first, "VGND", "n", 1),
+                                         ("XMP1", second, first, "VPWR", "p", 2),
+                                         ("XMN2", "Y", "P", "m0", "n", 2),
+                                         ("XMN3", "m0", second, "VGND", "n", 2),
+                                         ("XMP2", "Y", "P", "VPWR", "p", 2),
+                                         ("XMP3", "Y", second, "VPWR", "p", 2)])
+    result = edge(chain, "P", "Y", {"P": False}, {"P": True}, LECTURE)
+    assert result.path == (first, second, "Y")
+    assert result.g == pytest.approx(7 / 3)
+    assert result.p == pytest.approx(19 / 3)
+
+
 # refused inputs
 
 def test_an_output_that_does_not_change_is_refused():

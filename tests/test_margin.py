@@ -142,6 +142,25 @@ def test_a_figure_below_the_highest_case_raises(tmp_path, monkeypatch):
         stub_run(tmp_path, monkeypatch, stub_levels(levels, "6.0e-01"))
 
 
+@pytest.mark.parametrize("offset", [1.01 * margin.FIGURE_TOLERANCE,
+                                    -1.01 * margin.FIGURE_TOLERANCE])
+def test_a_figure_just_past_the_tolerance_raises(tmp_path, monkeypatch, offset):
+    levels = {number: "5.0e-01" for number in range(8)}
+    levels[5] = "7.0e-01"
+    print(f"a figure {offset:+.2e} from the highest case")
+    with pytest.raises(BuildError, match="highest level"):
+        stub_run(tmp_path, monkeypatch, stub_levels(levels, f"{0.7 + offset:.9e}"))
+
+
+@pytest.mark.parametrize("offset", [0.99 * margin.FIGURE_TOLERANCE,
+                                    -0.99 * margin.FIGURE_TOLERANCE])
+def test_a_figure_just_inside_the_tolerance_passes(tmp_path, monkeypatch, offset):
+    levels = {number: "5.0e-01" for number in range(8)}
+    levels[5] = "7.0e-01"
+    figures, _ = stub_run(tmp_path, monkeypatch, stub_levels(levels, f"{0.7 + offset:.9e}"))
+    assert figures[FIGURE] == pytest.approx(0.7 + offset, abs=1e-12)
+
+
 def test_a_case_with_no_level_raises(tmp_path, monkeypatch):
     levels = {number: "5.0e-01" for number in range(8) if number != 3}
     with pytest.raises(BuildError, match="case 3 printed no level"):

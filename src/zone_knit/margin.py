@@ -203,6 +203,8 @@ def write_margin_bench(tomls: list[str | Path], output: str | Path = DECK) -> No
     print(f"wrote {output}")
 
 
+# the figure and its highest case level are printed apart, each to the bench's precision
+FIGURE_TOLERANCE = 1e-6
 FIGURE_LINE = re.compile(r"^(\w+_gate_fraction) = (\S+)$")
 CASE_LINE = re.compile(r"^(\w+) case (\d+) level = (\S+)$")
 
@@ -256,7 +258,7 @@ def simulate(bench: str | Path, netlists: list[str | Path], process: str, vdd: f
         if name not in figures:
             raise BuildError(f"{label}: no value printed for {name}")
         highest = highest_level([levels[case][1] for case in numbers])
-        if abs(figures[name] - highest) > 1e-6:
+        if abs(figures[name] - highest) > FIGURE_TOLERANCE:
             raise BuildError(f"{label}: {name} = {figures[name]:g}, but the highest level of "
                              f"{spec.name}'s cases is {highest:g}")
         first = numbers.stop
