@@ -6,16 +6,19 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
+from zone_knit.build import build_cell
 from zone_knit.cell import BuildError, Device
 from zone_knit.fold import fold
 from zone_knit.netlist import (MAX_ROW_FINGERS, MAX_STACK, VERILOG_KEYWORDS, deep_stack,
                                finger_count, parse_netlist, read_netlist, spice_number)
 from zone_knit.rules import load_rules
 from zone_knit.template import make_template
+from zone_knit.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
-RULES = load_rules(ROOT / "rules" / "sky130.rules")
+RULES_PATH = ROOT / "rules" / "sky130.rules"
+RULES = load_rules(RULES_PATH)
 
 NFET = "sky130_fd_pr__nfet_01v8"
 SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
@@ -399,6 +402,124 @@ def test_stack_search_is_fast_on_40_devices(nets, deep):
     if deep:
         assert len(chain) == MAX_STACK + 1
     assert seconds < 2
+
+
+# nets on one terminal
+
+def test_misspelt_rail_is_named_at_its_own_line():
+    message = refused_file("misspelt_rail.spice", "XMN1", "net VGDN", "not a port",
+                           "source of XMN1")
+    assert "complementary" not in message
+
+
+@pytest.mark.parametrize("terminal, card, device", [
+    ("drain", f"XN1 n9 A VGND VNB {NFET} w=0.42 l=0.15", "XN1"),
+    ("source", f"XN1 Y A n9 VNB {NFET} w=0.42 l=0.15", "XN1"),
+    ("gate", f"XP1 Y n9 VPWR VPB {PFET} w=0.42 l=0.15", "XP1")])
+def test_net_on_one_terminal(terminal, card, device):
+    refused_text(inverter(card=card), 5, device, "net n9", f"{terminal} of {device}")
+
+
+def test_gate_net_misspelt_on_one_gate():
+    text = inverter().replace("XN0 Y A VGND", "XN0 Y AA VGND")
+    refused_text(text, 4, "XN0", "net AA", "gate of XN0")
+
+
+@pytest.mark.parametrize("first, second", [("n8", "n9"), ("n9", "n8")])
+def test_first_net_on_one_terminal_in_file_order(first, second):
+    card = (f"XN1 {first} A VGND VNB {NFET} w=0.42 l=0.15\n"
+            f"XN2 {second} A VGND VNB {NFET} w=0.42 l=0.15")
+    message = refused_text(inverter(card=card), 5, "XN1", f"net {first}")
+    assert second not in message
+
+
+def test_misspelt_rail_on_two_terminals_is_left_to_the_verilog_writer():
+    # two terminals on VGDN pass the reader, and Y then has no pull-down
+    text = (CASES / "misspelt_rail.spice").read_text().replace("XMN0 Y A VGND", "XMN0 Y A VGDN")
+    circuit = parse_netlist(text, "inline.spice", RULES)
+    with pytest.raises(BuildError) as caught:
+        write_verilog(circuit)
+    print(caught.value)
+    assert "output Y has no static CMOS stage" in str(caught.value)
+
+
+def test_tie_outputs_on_a_single_drain():
+    circuit = read_netlist(CASES / "tie_single_drain.spice", RULES)
+    print(circuit.ports)
+    assert [(port.name, port.direction) for port in circuit.signal_ports] == [
+        ("HI", "output"), ("LO", "output")]
+
+
+def test_tie_with_a_diode_connected_node():
+    circuit = read_netlist(CASES / "tie_diode.spice", RULES)
+    print(circuit.ports)
+    assert [(port.name, port.direction) for port in circuit.signal_ports] == [("HI", "output")]
+
+
+def test_drain_and_gate_of_one_device_are_two_terminals():
+    text = (CASES / "tie_diode.spice").read_text().replace(
+        ".ends", f"XN1 net2 net2 VGND VNB {NFET} w=0.42 l=0.15\n.ends")
+    circuit = parse_netlist(text, "inline.spice", RULES)
+    assert [device.name for device in circuit.devices] == ["XN0", "XP0", "XN1"]
+
+
+# stage outputs
+
+def test_nor2_without_its_output():
+    refused_file("nor2_no_output.spice", "net Y", "stage output", ".subckt NOR2 (line 2)",
+                 "nor the gate of a device")
+
+
+def test_nor2_without_its_output_writes_nothing(tmp_path):
+    with pytest.raises(BuildError) as caught:
+        build_cell(CASES / "nor2_no_output.spice", tmp_path, RULES_PATH, log=print)
+    print(caught.value)
+    assert "stage output" in str(caught.value)
+    assert list(tmp_path.rglob("*")) == []
+
+
+def test_stage_output_read_by_a_gate():
+    text = (ROOT / "tests" / "cases" / "gates" / "BUF2.spice").read_text()
+    text = text.replace(".subckt BUF2 A X Y", ".subckt BUF2 A Y")
+    circuit = parse_netlist(text, "inline.spice", RULES)
+    print(circuit.ports)
+    assert [(port.name, port.direction) for port in circuit.signal_ports] == [
+        ("A", "input"), ("Y", "output")]
+
+
+@pytest.mark.parametrize("first, second", [("Y1", "Y2"), ("Y2", "Y1")])
+def test_first_unread_stage_output_in_file_order(first, second):
+    lines = [".subckt TWO A VGND VNB VPB VPWR"]
+    for net in (first, second):
+        lines += [f"XP{net} {net} A VPWR VPB {PFET} w=0.42 l=0.15",
+                  f"XN{net} {net} A VGND VNB {NFET} w=0.42 l=0.15"]
+    text = "\n".join(lines + [".ends"]) + "\n"
+    message = refused_text(text, 2, f"net {first}", "stage output")
+    assert second not in message
+
+
+def test_stage_output_walk_stops_at_the_other_rail():
+    # Q reaches VGND through nfets only by way of VPWR, so no pull-down reaches it
+    text = (".subckt ODD A VGND VNB VPB VPWR\n"
+            f"XP0 Q A VPWR VPB {PFET} w=0.42 l=0.15\n"
+            f"XN0 Q A VPWR VNB {NFET} w=0.42 l=0.15\n"
+            f"XN1 VPWR A n1 VNB {NFET} w=0.42 l=0.15\n"
+            f"XN2 n1 A VGND VNB {NFET} w=0.42 l=0.15\n"
+            ".ends\n")
+    circuit = parse_netlist(text, "inline.spice", RULES)
+    assert len(circuit.devices) == 4
+
+
+LIBRARY_NETLISTS = sorted(path.relative_to(ROOT) for folder in ("cells", "tests/cases/gates",
+                                                                "tests/cases/order")
+                          for path in (ROOT / folder).glob("*.spice"))
+
+
+@pytest.mark.parametrize("name", LIBRARY_NETLISTS, ids=str)
+def test_every_library_and_gate_netlist_reads(name):
+    circuit = read_netlist(ROOT / name, RULES)
+    print(f"{name}: {len(circuit.devices)} devices, ports {circuit.port_names}")
+    assert circuit.name
 
 
 # refusals from case files

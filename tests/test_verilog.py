@@ -79,12 +79,14 @@ def test_a_cross_coupled_load_is_solved_with_its_feedback():
 
 
 def test_a_cell_whose_output_never_settles_is_refused():
-    # a cross-coupled pair with no tree: it only holds its state
+    # a cross-coupled pair with no tree: it only holds its state; the loop of two devices on
+    # A gives the cell an input without a net on one terminal
     latch = circuit("HOLD", "A Y", [("XMP0", "Y", "X", "VPWR", "p", 0.42),
                                     ("XMN0", "Y", "X", "VGND", "n", 0.42),
                                     ("XMP1", "X", "Y", "VPWR", "p", 0.42),
                                     ("XMN1", "X", "Y", "VGND", "n", 0.42),
-                                    ("XMN2", "n9", "A", "n8", "n", 0.42)])
+                                    ("XMN2", "n9", "A", "n8", "n", 0.42),
+                                    ("XMN3", "n8", "A", "n9", "n", 0.42)])
     with pytest.raises(BuildError, match="output Y settles to no level"):
         write_verilog(latch)
 

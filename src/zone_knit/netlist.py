@@ -124,12 +124,16 @@ def parse_netlist(text: str, path: str | Path, rules: RuleTable) -> Circuit:
             raise fail(header_line, f".subckt {name} has no {supply} port; "
                                     f"{SUPPLY_REASONS[supply]}")
 
-    # check for floating gates
+    # check for nets that join nothing
+    _check_lone_nets(devices, port_names, fail)
     diffusion = {device.drain for device in devices} | {device.source for device in devices}
     for device in devices:
         if device.gate not in port_names and device.gate not in diffusion:
             raise fail(device.line, f"the gate of {device.name} is on {device.gate}, which is "
                                     f"floating: neither a port nor the drain or source of a device")
+
+    # check that a port or a gate reads every stage output
+    _check_stage_outputs(devices, port_names, header_line, name, fail)
 
     # give each port a direction
     gates = {device.gate for device in devices}
@@ -291,6 +295,43 @@ def _check_nets(device: Device, spellings: dict[str, tuple[str, int]], fail) -> 
         raise fail(device.line, f"{device.name}: drain and source are both on {device.drain}")
     if {device.drain, device.source} == set(RAILS):
         raise fail(device.line, f"{device.name} connects VPWR to VGND through its channel")
+
+
+def _check_lone_nets(devices: list[Device], port_names: list[str], fail) -> None:
+    """Refuse a net that is not a port and touches a single drain, gate or source."""
+    touches: dict[str, list[tuple[Device, str]]] = {}
+    for device in devices:
+        for terminal, net in (("drain", device.drain), ("gate", device.gate),
+                              ("source", device.source)):
+            touches.setdefault(net, []).append((device, terminal))
+    for net, found in touches.items():
+        if len(found) == 1 and net not in port_names:
+            device, terminal = found[0]
+            raise fail(device.line, f"{device.name}: net {net} is not a port and no other "
+                                    f"terminal touches it, so the {terminal} of {device.name} "
+                                    f"connects to nothing; check the spelling of {net}")
+
+
+def _check_stage_outputs(devices: list[Device], port_names: list[str], header_line: int,
+                         name: str, fail) -> None:
+    """Refuse a net that a pull-up and a pull-down both reach, unless a port or a gate reads it."""
+    # walk each rail's channels, stopping at the other rail
+    reached = {}
+    for kind, rail in STACK_RAILS.items():
+        graph = nx.Graph()
+        graph.add_edges_from((device.drain, device.source)
+                             for device in devices if device.kind == kind)
+        graph.remove_nodes_from([other for other in RAILS if other != rail])
+        reached[kind] = nx.node_connected_component(graph, rail) if rail in graph else set()
+
+    readers = set(port_names) | {device.gate for device in devices}
+    for device in devices:
+        for net in (device.drain, device.source):
+            if net in reached["n"] and net in reached["p"] and net not in readers:
+                raise fail(device.line, f"net {net} is a stage output, reached by a pull-up "
+                                        f"and a pull-down, but neither a port of .subckt "
+                                        f"{name} (line {header_line}) nor the gate of a "
+                                        f"device, so nothing reads it")
 
 
 def finger_count(width: float, budget: float) -> int:
