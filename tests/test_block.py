@@ -214,6 +214,29 @@ def test_a_missing_or_garbled_lef_fails(tmp_path, capsys, case, reason):
     assert captured.err.startswith("tap_distance.py: ") and reason in captured.err
 
 
+@pytest.mark.parametrize("side", ["width", "height"])
+@pytest.mark.parametrize("value, reason", [
+    ("nan", "nan is not a finite number"),
+    ("inf", "inf is not a finite number"),
+    ("-1.38", "which is not positive"),
+    ("0", "which is not positive"),
+])
+def test_a_garbled_size_fails_the_15_01_um_placement(tmp_path, capsys, side, value, reason):
+    gate = "  SIZE 1.38 BY 4.08 ;\nEND GATE"
+    text = FIXTURE_LEF.read_text()
+    assert gate in text
+    size = f"SIZE {value} BY 4.08" if side == "width" else f"SIZE 1.38 BY {value}"
+    lef = tmp_path / "cells.lef"
+    lef.write_text(text.replace(gate, f"  {size} ;\nEND GATE"))
+
+    code = tap_distance.main([str(write_def(tmp_path, "far")), "--lef", str(lef)])
+    captured = capsys.readouterr()
+    print(f"far.def with GATE {size}: {captured.out}{captured.err}")
+    assert code == 1 and captured.out == ""
+    assert captured.err.startswith(f"tap_distance.py: {lef}: MACRO GATE ")
+    assert size in captured.err and reason in captured.err
+
+
 def test_no_lef_at_all_fails():
     with pytest.raises(tap_distance.DistanceError, match="no LEF file given"):
         tap_distance.read_macros([])

@@ -122,3 +122,33 @@ def test_the_size_reader_needs_no_class_and_refuses_a_garbled_size(tmp_path):
     path.write_text(TWO_MACROS["WIDE"].replace("SIZE 1.38", "SIZE 1,38"))
     with pytest.raises(BuildError, match="unreadable SIZE 1,38 BY 2.72"):
         lef_size(path)
+
+
+@pytest.mark.parametrize("side", ["width", "height"])
+@pytest.mark.parametrize("value, reason", [
+    ("nan", "nan is not a finite number"),
+    ("inf", "inf is not a finite number"),
+    ("-1.38", "which is not positive"),
+    ("0", "which is not positive"),
+    ("0.1.4", "'0.1.4' is not a number"),
+])
+def test_a_size_that_is_not_finite_and_positive_is_refused(tmp_path, side, value, reason):
+    size = f"SIZE {value} BY 2.72" if side == "width" else f"SIZE 1.38 BY {value}"
+    path = tmp_path / "cell.lef"
+    path.write_text(TWO_MACROS["WIDE"].replace("SIZE 1.38 BY 2.72", size))
+    print(f"WIDE with {size}: expecting {reason!r}")
+    for reader in (lef_size, lef_macros):
+        with pytest.raises(BuildError) as error:
+            reader(path)
+        print(f"  {reader.__name__}: {error.value}")
+        assert str(error.value).startswith(f"{path}: MACRO WIDE ")
+        assert size in str(error.value) and reason in str(error.value)
+
+
+def test_the_least_size_on_the_grid_is_read(tmp_path):
+    # one 5 nm grid step past the refused 0
+    path = tmp_path / "cell.lef"
+    path.write_text(TWO_MACROS["THIN"].replace("SIZE 0.46 BY 2.72", "SIZE 0.005 BY 0.005"))
+    size = lef_size(path)
+    print(f"THIN with SIZE 0.005 BY 0.005: {size}")
+    assert size == (0.005, 0.005)

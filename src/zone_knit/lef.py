@@ -10,6 +10,7 @@ from pathlib import Path
 import gdstk
 
 from .cell import BuildError, Circuit, Placement, Rect, Route
+from .spice import number as finite_number
 from .template import HEIGHT, SITE_NAME, SITE_WIDTH, WELL_EDGE
 
 LEF_LAYERS = ("li1", "met1")
@@ -158,11 +159,11 @@ def read_abstract(path: Path, name: str, body: str, need_class: bool = True) -> 
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
     if size is None:
         raise BuildError(f"{path}: MACRO {name} has no SIZE line")
-    try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise BuildError(f"{path}: MACRO {name} has an unreadable SIZE "
-                         f"{size.group(1)} BY {size.group(2)}") from None
+    where = f"{path}: MACRO {name} has an unreadable SIZE {size.group(1)} BY {size.group(2)}"
+    width, height = (finite_number(text, where) for text in size.groups())
+    if width <= 0 or height <= 0:
+        raise BuildError(f"{path}: MACRO {name} has a SIZE {size.group(1)} BY {size.group(2)}, "
+                         "which is not positive")
 
     # take CLASS from ahead of the pins, since a PORT may state a CLASS of its own
     header = re.split(r"^\s*(?:PIN|OBS)\b", body, maxsplit=1, flags=re.M)[0]

@@ -24,6 +24,7 @@ class Metal:
     spacing: str
     wide: str | None
     area: str
+    hole: str | None = None  # least area that the metal may enclose
 
 
 @dataclass(frozen=True)
@@ -44,8 +45,10 @@ def metals() -> list[Metal]:
         # li1 runs both ways inside the cells: on the pin columns and on the met1 tracks
         Metal("li1", "VERTICAL", (column, track), (first_column, first_track), "li.1", "li.3",
               None, "li.6"),
-        Metal("met1", "HORIZONTAL", (track,), (first_track,), "m1.1", "m1.2", "m1.3b", "m1.6"),
-        Metal("met2", "VERTICAL", (column,), (first_column,), "m2.1", "m2.2", "m2.3b", "m2.6"),
+        Metal("met1", "HORIZONTAL", (track,), (first_track,), "m1.1", "m1.2", "m1.3b", "m1.6",
+              "m1.7"),
+        Metal("met2", "VERTICAL", (column,), (first_column,), "m2.1", "m2.2", "m2.3b", "m2.6",
+              "m2.7"),
         Metal("met3", "HORIZONTAL", (2 * track,), (2 * first_track,), "m3.1", "m3.2", "m3.3d",
               "m3.6"),
         Metal("met4", "VERTICAL", (2 * column,), (2 * first_column,), "m4.1", "m4.2", "m4.5b",
@@ -78,7 +81,10 @@ def metal_lines(metal: Metal, rules: RuleTable) -> list[str]:
     lines[-1] += " ;"
     # areas need a fourth decimal: li.6 is 0.0561 um2
     area = f"{rules[metal.area]:.4f}".rstrip("0").rstrip(".")
-    lines += [f"  AREA {area} ;", f"END {metal.name}", ""]
+    lines.append(f"  AREA {area} ;")
+    if metal.hole:
+        lines.append(f"  MINENCLOSEDAREA {number(rules[metal.hole])} ;")
+    lines += [f"END {metal.name}", ""]
     return lines
 
 
