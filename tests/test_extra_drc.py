@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import gdstk
@@ -18,6 +19,7 @@ SCRIPT = ROOT / "rules" / "extra.drc"
 RUNNER = ROOT / "rules" / "run_extra_drc.py"
 GENERATOR = ROOT / "rules" / "write_layers.py"
 TABLE = ROOT / "rules" / "sky130.rules"
+SIGNOFF = ROOT / "signoff" / "zone_knit.toml"
 
 NWELL = LAYERS["nwell"]
 DIFF = LAYERS["diff"]
@@ -31,6 +33,7 @@ MET1 = LAYERS["met1"]
 
 # limits of the SkyWater SKY130 periphery rules, written apart from the script to check it
 LIMITS = {
+    "nwell.1": 0.84,
     "licon.9": 0.11,
     "licon.14": 0.19,
     "licon.15": 0.10,
@@ -91,7 +94,8 @@ def implanted(layer, implant, box, margins):
     ]
 
 
-def well(box, margin=0.18):
+def well(box, margin=0.21):
+    # The 0.21 um margin gives a 0.42 um high box a well of the nwell.1 width
     x0, y0, x1, y1 = box
     return [(NWELL, (x0 - margin, y0 - margin), (x1 + margin, y1 + margin))]
 
@@ -153,6 +157,17 @@ def bare(layer, nwell):
     return [(layer, (0, 0), (0.6, 0.42))] + (well(box) if nwell else [])
 
 
+def cell_well(width, height=2.23, left=0.0):
+    """n-well of a lone cell, width um across and as high as a cell's."""
+    return [(NWELL, (left, 0), (left + width, height))]
+
+
+def abutting_wells(width):
+    """n-wells of two one-site cells side by side, each width um across and centred on its site."""
+    overhang = round((width - 0.46) / 2, 3)
+    return cell_well(width, left=-overhang) + cell_well(width, left=0.46 - overhang)
+
+
 def corner_pad():
     """psdm off the licon's corner, clear only with euclidian measurement."""
     step = round(LIMITS["licon.9"] / 2 ** 0.5 + 0.002, 3)
@@ -164,6 +179,11 @@ SIDE = 0.125
 # name: (shapes, the one rule that must fire or None)
 CASES = {
     "clean_metal": ([(MET1, (0, 0), (1, 1))], None),
+    "nwell1_limit": (cell_well(LIMITS["nwell.1"]), None),
+    "nwell1_near": (cell_well(under("nwell.1")), "nwell.1"),
+    "nwell1_low": (cell_well(3.0, height=under("nwell.1")), "nwell.1"),
+    "nwell1_abutting": (abutting_wells(0.67), None),
+    "nwell1_cut_cell": (cell_well(0.67), "nwell.1"),
     "licon9_limit": (gate_pad(LIMITS["licon.9"]), None),
     "licon9_corner": (corner_pad(), None),
     "licon9_near": (gate_pad(under("licon.9")), "licon.9"),
@@ -301,11 +321,11 @@ def test_script_never_reads_the_table():
 
 @pytest.mark.tools
 def test_table_cut_does_not_weaken_the_script(tmp_path):
-    # Copy the project's rule files with licon.9 and nsd.5b cut
+    # Copy the project's rule files with nwell.1, licon.9 and nsd.5b cut
     (tmp_path / "rules").mkdir()
     for path in (SCRIPT, RUNNER):
         shutil.copy(path, tmp_path / "rules" / path.name)
-    cuts = {"licon.9": "0.09", "nsd.5b": "0.10"}
+    cuts = {"nwell.1": "0.67", "licon.9": "0.09", "nsd.5b": "0.10"}
     lines = []
     for line in TABLE.read_text().splitlines(keepends=True):
         fields = line.split()
@@ -317,12 +337,13 @@ def test_table_cut_does_not_weaken_the_script(tmp_path):
     table = tmp_path / "rules" / "sky130.rules"
     table.write_text("".join(lines))
     rules = load_rules(table)
-    print("cut table: licon.9", rules["licon.9"], "nsd.5b", rules["nsd.5b"])
+    print("cut table:", *(f"{name} {rules[name]}" for name in ("nwell.1", "licon.9", "nsd.5b")))
 
     # Draw the geometry that the cut table allows
     shapes = gate_pad(rules["licon.9"])
     shapes += [(layer, (x0 + 3, y0), (x1 + 3, y1)) for layer, (x0, y0), (x1, y1)
                in enclosed(TAP, NSDM, (SIDE, SIDE, SIDE, rules["nsd.5b"]), nwell=True)]
+    shapes += cell_well(rules["nwell.1"], left=6)
     layout = write_layout(tmp_path / "cut.gds", shapes)
 
     result = run("cut.gds", "--out", "reports", cwd=tmp_path,
@@ -332,6 +353,45 @@ def test_table_cut_does_not_weaken_the_script(tmp_path):
     print(layout.name, counts)
     assert counts["licon.9"] == 1
     assert counts["nsd.5b"] >= 1
+    assert counts["nwell.1"] >= 1
+
+
+# planted table cuts, each registered with the summary line it must print
+TABLE_CUTS = {
+    "licon9_table_cut": {"licon.9": 0.09},
+    "nsd5b_table_cut": {"nsd.5b": 0.10, "psd.7": 0.10},
+    "nwell1_table_cut": {"nwell.1": 0.67},
+}
+SAYS = {"licon9_table_cut": "licon.9", "nsd5b_table_cut": "nsd.5b", "nwell1_table_cut": "nwell.1"}
+
+
+@pytest.mark.parametrize("name", TABLE_CUTS)
+def test_each_table_cut_patch_applies_to_the_table(tmp_path, name):
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    print(f"planting {patch.name} in a copy of the rule table")
+    assert patch.read_text().startswith("Deliberate test bug")
+    (tmp_path / "rules").mkdir()
+    shutil.copy(TABLE, tmp_path / "rules" / "sky130.rules")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+
+    # Compare every rule with the project's table
+    clean = {(rule.name, rule.scope): rule.value for rule in load_rules(TABLE)}
+    cut = {(rule.name, rule.scope): rule.value for rule in load_rules(tmp_path / "rules" / "sky130.rules")}
+    changed = {rule: value for (rule, scope), value in cut.items() if value != clean[(rule, scope)]}
+    print("changed:", changed)
+    assert cut.keys() == clean.keys()
+    assert changed == TABLE_CUTS[name]
+    assert all(clean[(rule, "all")] > value for rule, value in changed.items())
+
+
+@pytest.mark.parametrize("name", TABLE_CUTS)
+def test_each_table_cut_is_registered_with_its_summary_line(name):
+    faults = tomllib.loads(SIGNOFF.read_text())["fault"]
+    registered = [fault for fault in faults if fault["name"] == name]
+    print(name, registered)
+    assert registered == [{"name": name, "patch": f"tests/faults/{name}.patch", "build": "make cells",
+                           "command": "make drc-extra", "says": f"{SAYS[name]} fails"}]
+    assert SAYS[name] in LIMITS
 
 
 # script and runner failures
