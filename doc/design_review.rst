@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the design review of the plan, and of its second and third reviews, through the project. Each row gives the failing case in short, its severity, what the project does about it, and the test or run that covers it. Where the part is not built yet, the row names the step of the work order that brings it and the row of ``signoff/pending`` that keeps it open.
+This table follows the findings of the design review of the plan, and of its second, third and fourth reviews, through the project. Each row gives the failing case in short, its severity, what the project does about it, and the test or run that covers it. Where the part is not built yet, the row names the step of the work order that brings it and the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -151,3 +151,51 @@ Third review
      - blocks the release
      - Planned: ``reports/kit_cells.md`` from the project's characteriser and benches on each kit match, reports from the margin and driven benches, and ``make datasheets`` with its test as the last step of CI.
      - Step 9; ``plan:doc:datasheets``.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Outside a checkout the corners and TAP cannot be found, so a plain install stops before its first simulation.
+     - blocks the release
+     - Planned: the corner table and the sources of TAP and FILL as package data, and TAP and FILL built into the user's folder.
+     - Step 9; ``plan:flow:user_cell``.
+   * - 23
+     - A user's configuration that includes the locked limits inherits the library's DCVSL margin rows, and has no block for the routed check, so it can never pass.
+     - blocks the release
+     - Planned: kind, kit and corners written from a packaged copy of the locked limits, and a small routed block of the user's cell.
+     - Step 9; ``plan:flow:user_cell``.
+   * - 24
+     - A broken netlist rebuilt into a folder leaves that folder's earlier views empty.
+     - wrong result
+     - Planned: the flow works in a staging folder and replaces the user's files after its last step.
+     - Step 9; ``plan:flow:user_cell``.
+   * - 25
+     - A one-terminal rule for misspelt nets would refuse a tie cell's output port on a single drain and a diode-connected node.
+     - blocks the release
+     - ``netlist.py`` refuses a net that is not a port and touches a single drain, gate or source, counting terminals and not devices, at the line of that terminal (a misspelt rail such as VGDN). A port on one drain stays legal, and a diode-connected node has two terminals on its own device. The reader also refuses a stage output, a net that both a pull-up and a pull-down reach, that is neither a port nor the gate of a device, so a NOR2 that lost Y from its ``.subckt`` line no longer builds a cell without an output.
+     - ``tests/test_netlist.py``: ``test_misspelt_rail_is_named_at_its_own_line``, ``test_net_on_one_terminal`` (a drain, a source and a gate), ``test_tie_outputs_on_a_single_drain``, ``test_tie_with_a_diode_connected_node``, ``test_drain_and_gate_of_one_device_are_two_terminals``, ``test_nor2_without_its_output`` and ``test_nor2_without_its_output_writes_nothing``, ``test_stage_output_read_by_a_gate`` (BUF2 without its internal net as a port), and ``test_every_library_and_gate_netlist_reads`` over every library cell, unseen gate and order case. Both tie forms pass the reader; neither builds yet, because the Verilog writer finds no static CMOS stage for a tie output (``plan:cell:TIE``).
+   * - 26
+     - A datasheet page with g and p takes far more than 30 s of one core (NAND2_X1's chains alone 23 s, a DCVSL cell's 481 s).
+     - costly
+     - Planned: a user's page takes the Liberty and layout figures, g and p come behind an option that states its cost, and the goal is 45 s of one core for a static two-input gate with its routed block.
+     - Step 9; ``plan:flow:user_cell``.
+   * - 27
+     - A second cell built into the same folder replaced the first in its Liberty.
+     - wrong result
+     - Planned: one Liberty a corner and one configuration a folder, rewritten from every cell that the folder holds.
+     - Step 9; ``plan:flow:user_cell``.
+   * - 28
+     - A user's NAND2_X1 with other widths got the library's specify block, because the lookup goes by name.
+     - wrong result
+     - Planned: the project's Liberty serves only a netlist equal to the library cell's schematic, with ``--liberty`` or the folder's own Liberty otherwise.
+     - Step 9; ``plan:flow:user_cell``.

@@ -20,7 +20,7 @@ The other commands need the tools of the flow:
 | Command | Needs |
 |---|---|
 | `make`, `make test`, `zone-knit build`, `zone-knit template` | Python only |
-| `make test-tools` (the tests that run ngspice or KLayout) | ngspice and KLayout |
+| `make test-tools` (the tests that run ngspice, KLayout or OpenROAD, or read the PDK) | ngspice, KLayout, OpenROAD, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command |
 | `make ratio` | ngspice and the SKY130 PDK under `$PDK_ROOT` |
 | `make drc-extra`, `make drc-extra-gates` | KLayout |
 | `make liberty`, `make views` | ngspice, Magic, Netgen, the PDK and the `signoff` command |
@@ -110,7 +110,7 @@ The Verilog models carry a specify block whose delays are read from the tt Liber
 |---|---|
 | Bench | a chain of five copies of the cell; stage k stands for h^(k-1) copies, so every copy drives h copies of the same pin in turn, and the side inputs sit at a level that passes the edge; the third stage is timed |
 | Sweep | h = 1, 2, 3, 4, 6 and 8, rising and falling outputs apart, every side state that passes the edge (the report gives the slowest at h = 4) |
-| Fit | d = g h + p by least squares, in units of tau, the mean slope of INV_X1's two lines at the corner; a sweep with a missing or non-finite point, a delay that does not rise with h, or a residual over 2 % of its largest delay gives no fit |
+| Fit | d = g h + p by least squares, in units of tau, the mean slope of INV_X1's two lines at the corner, with the standard error of g and of p; every side state's sweep is fitted, and a sweep with a missing or non-finite point, a delay that does not rise with h, a point farther from the line than 2 % of its own delay, or a line that meets h = 0 at or below zero gives no fit and is a miss of the cell |
 | DCVSL | each output edge is timed from the input of its pair that moves the same way, and the delay at h = 4 is printed beside the Liberty arc from that input |
 | Cross-check | a five-stage INV_X1 ring whose stages also drive three dummies (the chain at h = 4) and a plain one (h = 1), each edge within 3 % of the fit, and the rings' difference over 3 against the slope |
 
@@ -118,7 +118,7 @@ Every copy in the chain is loaded in turn, as a gate in a real fanout is; a copy
 
 ## Technology LEF and row cells
 
-`make cells` also writes `build/lef/zk_tech.lef`, the technology LEF that a placer and router read, from the rule table: li1 to met5 with their widths, spacings (and the wider spacing of metal over 3 um), areas, pitches and offsets, mcon to via4 with their enclosures, a fixed via and a generated via rule for each cut, and the site zk_site. The tracks lie on the pin grid: li1 and met2 at x = 0.23 + 0.46 j, met1 at y = 0.17 + 0.34 k, met3 to met5 on multiples of those. `make views` copies it to `lef/`.
+`make cells` also writes `build/lef/zk_tech.lef`, the technology LEF that a placer and router read, from the rule table: li1 to met5 with their widths, spacings (and the wider spacing of metal over 3 um), areas, pitches and offsets, mcon to via4 with their enclosures, a fixed via and a generated via rule for each cut, and the site zk_site. None of its widths, spacings, areas and enclosures may fall under those of the kit's own technology LEF (`sky130_fd_sc_hd__nom.tlef` under `$PDK_ROOT`), and `make test-tools` compares both the committed file and one written from the rule table with it, so a cut in the table fails there and not only in the sign-off's rebuilt check. The tracks lie on the pin grid: li1 and met2 at x = 0.23 + 0.46 j, met1 at y = 0.17 + 0.34 k, met3 to met5 on multiples of those. `make views` copies it to `lef/`.
 
 TAP (LEF class CORE WELLTAP) ties the n-well to VPWR and the substrate to VGND, and the logic cells carry VPB and VNB as ports. FILL_X1, FILL_X2 and FILL_X4 (CORE SPACER) fill gaps of 1, 2 and 4 sites with the rails, the n-well and both implant bands, so that two cells a few sites apart do not leave n-well gaps under nwell.2a. A fill cell is described in `cells/NAME.toml` by `kind = "fill"` and `sites`.
 
@@ -134,13 +134,13 @@ A single netlist can be built with `zone-knit build my_gate.spice`, which writes
 |---|---|
 | `make` or `make cells` | draws every cell of `signoff/cells.toml` into `build/` |
 | `make test` | runs the tests that need only Python |
-| `make test-tools` | runs the tests that run ngspice or KLayout |
+| `make test-tools` | runs the tests that run ngspice, KLayout or OpenROAD, or read the PDK |
 | `make views` | copies the rebuilt Liberty, LEF and Verilog over the committed `liberty/`, `lef/` and `verilog/` |
 | `make schematics` | rewrites `cells/NAME.spice` from `cells/NAME.toml` and the committed P/N ratio |
 | `make bench` | rewrites `benches/dcvsl_margin.sp` from the DCVSL cells' descriptions |
 | `make liberty` | extracts the cells and characterises them into `build/liberty/` |
 | `make ratio` | measures the P/N ratio again in ngspice at tt and rewrites `cells/sizing.toml` |
-| `make drc-extra` | runs `rules/extra.drc`, the project's KLayout script for rules that the kit's decks do not code |
+| `make drc-extra` | runs `rules/extra.drc` on each cell alone, the project's KLayout script for rules that the kit's decks do not code or do not check on a lone cell (nwell.1, which a placed row meets by merging the n-well of neighbours) |
 | `make drc-extra-gates` | runs the same script on the unseen-gate set in `build/gates/` |
 | `make block` | places and routes the proving block into `build/block/` |
 | `make logical-effort` | extracts the cells and their kit matches, fits g and p, checks the fit with two rings and rewrites `reports/logical_effort.md` |
@@ -154,7 +154,7 @@ The library is judged by `signoff run signoff/zone_knit.toml`, run from the proj
 
 ## Writing a netlist
 
-A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Cell, port and net names are plain identifiers (letters, digits and underscores, not starting with a digit, and no Verilog keyword), and since SPICE ignores case, two names that differ only in case are refused. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. W and L are SPICE numbers in micrometres, as in the kit's netlists, so `w=4.2e-1` and `w=0.42` are both 0.42 um, and a scale suffix multiplies (`w=1e+06u` is 1 um). Every stage output must have a pull-up that conducts exactly when its pull-down does not, unless it sits in a feedback loop such as a cross-coupled load, where the Verilog model gives each output the level of every stable state and X where the states disagree. A device whose drain and source are one net, or whose drain and source are VPWR and VGND, is refused.
+A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Cell, port and net names are plain identifiers (letters, digits and underscores, not starting with a digit, and no Verilog keyword), and since SPICE ignores case, two names that differ only in case are refused. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. W and L are SPICE numbers in micrometres, as in the kit's netlists, so `w=4.2e-1` and `w=0.42` are both 0.42 um, and a scale suffix multiplies (`w=1e+06u` is 1 um). A stage output, a net that both a pull-up and a pull-down reach, must be a port or the gate of a device. A net that is not a port must touch at least two device terminals, gates counted, so a misspelt rail such as VGDN is refused at its own line. A port may touch a single terminal, as the output of a tie cell does. Every stage output must have a pull-up that conducts exactly when its pull-down does not, unless it sits in a feedback loop such as a cross-coupled load, where the Verilog model gives each output the level of every stable state and X where the states disagree. A device whose drain and source are one net, or whose drain and source are VPWR and VGND, is refused.
 
 A netlist that cannot be built stops with the file, line and reason, and nothing is written.
 
