@@ -125,3 +125,82 @@ def test_the_chain_edges_match_the_liberty_transitions(inverter, tmp_path):
     assert falling_input == pytest.approx(expected_fall, rel=0.05)
     assert rising_input == pytest.approx(expected_rise, rel=0.05)
     assert abs(expected_fall - expected_rise) / expected_rise > 0.10
+
+
+# a compound cell's row against a chain of separate instances
+
+SEPARATE_H = 4
+SEPARATE_STAGES = 5
+SEPARATE_WINDOW_NS = 2.0
+
+
+@pytest.fixture(scope="module")
+def nand2(tmp_path_factory) -> Path:
+    project = tmp_path_factory.mktemp("extracted_nand2")
+    return extract_cells(["NAND2_X1"], project)["NAND2_X1"]
+
+
+def separate_chain_deck(netlist: Path, pin: str, side: dict[str, bool]) -> str:
+    """A chain of NAND2_X1 in which stage k holds h^(k-1) instances of their own, each driving
+    h instances of the next stage, with no multiplier anywhere; stage 3 is timed."""
+    ports = ports_of(netlist)
+    start, ramp = 0.1, 0.02
+    stop = start + 2 * SEPARATE_WINDOW_NS
+    lines = ["* NAND2_X1 chain of separate instances", *corner_lines(TT.process),
+             f".temp {TT.temp:g}", f'.include "{netlist}"', "vvpwr vpwr 0 1.8",
+             f"vsource s1_0 0 pulse(0 1.8 {start}n {ramp}n {ramp}n {SEPARATE_WINDOW_NS}n "
+             f"{4 * SEPARATE_WINDOW_NS}n)"]
+
+    # stage k, instance j takes its input from instance j // h of stage k - 1
+    for stage in range(1, SEPARATE_STAGES + 1):
+        for copy in range(SEPARATE_H ** (stage - 1)):
+            into = f"s{stage}_{copy}" if stage == 1 else f"y{stage - 1}_{copy // SEPARATE_H}"
+            nets = []
+            for port in ports:
+                if port in SUPPLY_NODES:
+                    nets.append(SUPPLY_NODES[port])
+                elif port == pin:
+                    nets.append(into)
+                elif port == "Y":
+                    nets.append(f"y{stage}_{copy}")
+                else:
+                    nets.append("vpwr" if side[port] else "0")
+            lines.append(f"x{stage}_{copy} {' '.join(nets)} NAND2_X1")
+
+    # stage 3 falls after the first source edge and rises after the second; KLU solves the
+    # 341 instances in about 60 % of the default solver's time
+    lines += [".save v(y2_0) v(y3_0) v(y5_0)", ".option klu", ".control", "set num_threads=1",
+              f"tran 1p {stop + start:.6g}n 0 5p",
+              "meas tran fall trig v(y2_0) val=0.9 rise=1 targ v(y3_0) val=0.9 fall=1",
+              "meas tran rise trig v(y2_0) val=0.9 fall=1 targ v(y3_0) val=0.9 rise=1",
+              f"meas tran settled_mid find v(y5_0) at={start + SEPARATE_WINDOW_NS:.6g}n",
+              f"meas tran settled_end find v(y5_0) at={stop:.6g}n", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_compound_row_agrees_with_a_chain_of_separate_instances(nand2, tmp_path):
+    # the study's bench stands for h^(k-1) copies by a multiplier on one copy; here every copy
+    # is an instance of its own, so the row's g h + p must hold without the multiplier
+    from zone_knit.characterise import cell_logic
+    from zone_knit.effort import EDGES, chains_of, fit_line, run_chains
+    from zone_knit.netlist import read_netlist
+    from zone_knit.rules import load_rules
+
+    logic = cell_logic(read_netlist(ROOT / "cells" / "NAND2_X1.spice", load_rules()))
+    chains = [chain for chain in chains_of(logic)
+              if chain.pin == "B" and chain.side == (("A", True),)]
+    assert len(chains) == 1
+    print("sweeping NAND2_X1 pin B at A=1 with the study's chain")
+    sweeps = run_chains(logic, nand2, chains, TT, tmp_path / "study")
+    print(f"timing NAND2_X1 pin B at A=1 in a chain of {sum(4 ** k for k in range(5))} "
+          f"separate instances at h = {SEPARATE_H}")
+    measures = run_ngspice(separate_chain_deck(nand2, "B", {"A": True}), tmp_path / "separate")
+    for moment in ("mid", "end"):
+        level = measures[f"settled_{moment}"]
+        assert min(level, 1.8 - level) < 0.05 * 1.8, f"the last stage sits at {level:.3f} V"
+    for edge in EDGES:
+        line = fit_line(sweeps[(0, "Y", edge)].delays_ps, f"NAND2_X1 B {edge}")
+        row_ps, separate_ps = line.at(SEPARATE_H), measures[edge] * 1e12
+        print(f"  {edge}: g h + p {row_ps:.2f} ps, separate instances {separate_ps:.2f} ps, "
+              f"{(separate_ps - row_ps) / row_ps:+.2%}")
+        assert separate_ps == pytest.approx(row_ps, rel=0.03)
