@@ -29,7 +29,7 @@ First review
      - A plain ring oscillator compares FO1 edges with the fit's FO4 edges and hides a swapped edge.
      - blocks the release
      - ``studies/logical_effort.py`` runs a five-stage INV_X1 ring in which every stage also drives three dummies, loaded in turn as the chain's copies are, so each stage is the chain at h = 4, and compares each edge at each corner with the fit's own line at h = 4. The 15 % and 25 % of the first plan gave way to 3 % after finding 14.
-     - ``make logical-effort`` in CI, which fails when the cross-check fails: the loaded ring agreed with the fit within 0.2 % on each edge at both corners in the study run at commit faea779 (``reports/logical_effort.md``). ``tests/test_effort_tools.py::test_a_planted_fit_bug_fails_the_cross_check`` plants effort_edges_swapped: the plain ring then differs from g + p by -8.3 % and +9.4 % at tt and by -19.9 % and +25.3 % at ss, and the study fails.
+     - ``make logical-effort`` in CI, which fails when the cross-check fails: the loaded ring agreed with the fit within 0.2 % on each edge at both corners in the study run at commit faea779 (``reports/logical_effort.md``). ``tests/test_effort_tools.py::test_a_planted_fit_bug_fails_the_cross_check`` plants effort_edges_swapped: the plain ring then differs from g + p by -8.3 % and +9.4 % at tt and by -19.9 % and +25.3 % at ss, and the study fails (test run at commit 8c5cd48).
    * - 4
      - Lowering only the true inputs never weakens a complement-driven path of the DCVSL margin bench.
      - wrong result
@@ -99,15 +99,15 @@ Second review
      - ``zone_knit.characterise`` shares the internal energy of an event that switches both outputs evenly between the Y and Y_N tables, so that the two sum to the event once.
      - ``tests/test_characterise.py``: for DCVSL_XOR2 at tt (A rising with A_N falling, B = 0, at the FO4 point), the two shares plus the load and leakage energy come to 73.4 fJ against 73.2 fJ from a separate supply-energy run, and counting the event twice (114.1 fJ) fails the comparison, in the test run at commit e2ce0cc.
    * - 14
-     - With the chain method the loaded ring and the chain at h = 4 are one circuit, so a swapped edge (13.5 % apart at ss) and a doubled p (14 to 18 % at h = 4) pass a 25 % check.
+     - With the chain method the loaded ring and the chain at h = 4 are one circuit, so a swapped edge (13.5 % apart at ss) and a doubled p (14 to 18 % at h = 4) pass a 25 % check. These figures come from the second review of the plan.
      - wrong result
      - Each edge at each corner within 3 %: the loaded ring against the fit at h = 4, the plain ring (h = 1) against g + p, where p is about 40 % of the stage delay, and the rings' difference over 3 against the slope. The patches effort_edges_swapped and effort_p_doubled in ``tests/faults/`` are planted in a copy of the project.
-     - ``tests/test_effort_tools.py::test_a_planted_fit_bug_fails_the_cross_check`` on INV_X1 extracted by ``signoff extract``: swapped lines fail the plain ring on both edges at both corners, and a doubled p puts the plain ring 30 to 34 % under g + p; the clean fit holds (``::test_the_cross_check_holds_on_the_clean_fit``). ``tests/test_effort.py`` moves each ring figure 3.15 % up and down on each edge and finds that edge alone failing, and 2.85 % passing.
+     - ``tests/test_effort_tools.py::test_a_planted_fit_bug_fails_the_cross_check`` on INV_X1 extracted by ``signoff extract``: swapped lines fail the plain ring on both edges at both corners, and a doubled p puts the plain ring 30.4 to 33.8 % under g + p; the clean fit holds (``::test_the_cross_check_holds_on_the_clean_fit``), all in the test run at commit 8c5cd48. ``tests/test_effort.py`` moves each of the four ring figures (plain and loaded, rise and fall) 3.15 % up and down and finds only that edge failing. Moved by 2.85 %, a plain ring keeps every comparison within 3 %; a loaded ring keeps its own comparison and every comparison of the other edge, while the rings' difference over 3 moves by 4.6 to 4.8 % with it and is not asserted.
    * - 15
-     - Driving every point of the sweep with one FO4 ramp puts the input-slope term into p: INV_X1 p_inv 3.06 against 0.87 from a chain.
+     - Driving every point of the sweep with one FO4 ramp puts the input-slope term into p: INV_X1 p_inv 3.06 against 0.87 from a chain, with C-only extraction, in the second review of the plan.
      - wrong result
      - The chain method: the timed stage's input comes from a copy of the same cell at the same h, and every copy drives h copies in turn. Stage k of the chain stands for h^(k-1) copies through a multiplier on every element of a copy of the extracted netlist.
-     - The study run at commit faea779: INV_X1 at tt has tau 21.08 ps and p_inv 0.90, and the plain ring agrees with g + p within 0.3 % on each edge at both corners. ``tests/test_effort_tools.py::test_a_scaled_copy_loads_like_separate_copies`` times INV_X1 into three copies as one scaled instance and as three instances (59.95 ps and 61.20 ps both ways).
+     - The study run at commit faea779: INV_X1 at tt has tau 21.08 ps and p_inv 0.90, and the plain ring agrees with g + p within 0.3 % on each edge at both corners. ``tests/test_effort_tools.py::test_a_scaled_copy_loads_like_separate_copies`` times INV_X1 into three copies as one scaled instance and as three instances (59.95 ps rising and 61.20 ps falling both ways, in the test run at commit 8c5cd48). ``::test_a_compound_row_agrees_with_a_chain_of_separate_instances`` times NAND2_X1's B row (A = 1) at h = 4 in a chain of 341 separate instances: 125.48 ps against g h + p of 125.87 ps rising (-0.31 %) and 107.94 ps against 107.44 ps falling (+0.47 %), within the 3 % it requires, in the same run.
    * - 16
      - C-only extraction hides the cells' li1 and poly resistance, about 10 % of INV_X1's FO4 delay.
      - wrong result
@@ -116,8 +116,8 @@ Second review
    * - 17
      - A draw that lowered licon.9 in the table to 0.09 um moved the pad licon under psdm, and ``make drc-extra`` passed because it read its limit from the same table. nsd.5b cut to 0.10 um moved TAP's n tap, and no deck fired.
      - wrong result
-     - ``rules/extra.drc`` states every value itself, from the rule manual, and never opens the table. It checks licon.9, licon.14, licon.15, npc.4, the implant enclosures nsd.5a, nsd.5b, psd.5a and psd.5b, the opposite-implant spacings nsd.7 and psd.7, and diffusion without implant (nsd.9, psd.9). nsd.7 and psd.7 found TAP's taps 0.125 um from the other implant; TAP now keeps the larger of each tap's enclosure and the other implant's spacing, so an nsd.5b cut alone no longer moves a shape.
-     - The faults licon9_table_cut and nsd5b_table_cut (which also lowers psd.7, the rule that now governs that edge) fail ``make drc-extra`` in the ``signoff run`` faults check; ``tests/test_extra_drc.py`` runs the script on the cut geometry with a cut copy of the table beside it. Every table entry is read by the generator (``tests/test_rules.py::test_every_entry_is_read_by_the_generator``), and ``make drc-extra`` also runs on the unseen-gate set in CI.
+     - ``rules/extra.drc`` states every value itself, from the rule manual, and never opens the table. It checks licon.9, licon.14, licon.15, npc.4, the implant enclosures nsd.5a, nsd.5b, psd.5a and psd.5b, the opposite-implant spacings nsd.7 and psd.7, diffusion without implant (nsd.9, psd.9), and the n-well width nwell.1 on each cell alone, which a placed row hides by merging the n-well of neighbours (a table cut of nwell.1 to 0.67 um left TAP and FILL_X1 alone 0.67 um of n-well). nsd.7 and psd.7 found TAP's taps 0.125 um from the other implant; TAP now keeps the larger of each tap's enclosure and the other implant's spacing, so an nsd.5b cut alone no longer moves a shape.
+     - The faults licon9_table_cut, nsd5b_table_cut (which also lowers psd.7, the rule that now governs that edge) and nwell1_table_cut fail ``make drc-extra`` in the ``signoff run`` faults check; ``tests/test_extra_drc.py`` runs the script on the cut geometry with a cut copy of the table beside it. Every table entry is read by the generator (``tests/test_rules.py::test_every_entry_is_read_by_the_generator``), and ``make drc-extra`` also runs on the unseen-gate set in CI.
    * - 18
      - Two cells a site apart leave their n-well overhangs 0.08 um apart, under nwell.2a, so the block cannot be clean without a fill cell.
      - blocks the release
