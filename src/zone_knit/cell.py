@@ -166,8 +166,8 @@ class Rect:
     net: str | None = None
 
     def __post_init__(self):
-        self.x0, self.y0, self.x1, self.y1 = (round(value, 4) for value in
-                                              (self.x0, self.y0, self.x1, self.y1))
+        self.x0, self.y0 = round(self.x0, 4), round(self.y0, 4)
+        self.x1, self.y1 = round(self.x1, 4), round(self.y1, 4)
         if self.x0 > self.x1:
             self.x0, self.x1 = self.x1, self.x0
         if self.y0 > self.y1:
@@ -190,8 +190,15 @@ class Rect:
                 and self.y0 < other.y1 and other.y0 < self.y1)
 
     def distance(self, other: "Rect") -> float:
-        dx = max(other.x0 - self.x1, self.x0 - other.x1, 0.0)
-        dy = max(other.y0 - self.y1, self.y0 - other.y1, 0.0)
+        # plain comparisons, as max() is slow in the router's inner loop
+        dx = other.x0 - self.x1
+        if self.x0 - other.x1 > dx:
+            dx = self.x0 - other.x1
+        dy = other.y0 - self.y1
+        if self.y0 - other.y1 > dy:
+            dy = self.y0 - other.y1
+        dx = dx if dx > 0.0 else 0.0
+        dy = dy if dy > 0.0 else 0.0
         return (dx * dx + dy * dy) ** 0.5
 
 

@@ -35,11 +35,10 @@ class Geometry:
         self.routed: dict[str, list[Rect]] = defaultdict(list)
         self.fixed_verdicts: dict[tuple, bool] = {}
 
-    def keys(self, rect: Rect, margin: float):
-        for i in range(int((rect.x0 - margin) // BUCKET), int((rect.x1 + margin) // BUCKET) + 1):
-            for j in range(int((rect.y0 - margin) // BUCKET),
-                           int((rect.y1 + margin) // BUCKET) + 1):
-                yield (rect.layer, i, j)
+    def keys(self, rect: Rect, margin: float) -> list[tuple[str, int, int]]:
+        columns = range(int((rect.x0 - margin) // BUCKET), int((rect.x1 + margin) // BUCKET) + 1)
+        rows = range(int((rect.y0 - margin) // BUCKET), int((rect.y1 + margin) // BUCKET) + 1)
+        return [(rect.layer, i, j) for i in columns for j in rows]
 
     def add(self, rect: Rect, fixed: bool) -> None:
         for key in self.keys(rect, 0.0):
@@ -57,12 +56,13 @@ class Geometry:
             for key in self.keys(rect, 0.0):
                 buckets[key] = [item for item in buckets[key] if id(item) not in doomed]
 
-    def near(self, rect: Rect, fixed: bool):
-        """Fixed or routed shapes of the layer within spacing of a rectangle, each once."""
+    def near(self, rect: Rect, fixed: bool, keys=None):
+        """Fixed or routed shapes of the layer within spacing of a rectangle, each once;
+        keys, where given, are the rectangle's buckets with that margin."""
         spacing = self.spacing[rect.layer]
         buckets = self.buckets[fixed]
         seen = set()
-        for key in self.keys(rect, spacing):
+        for key in self.keys(rect, spacing) if keys is None else keys:
             for other in buckets.get(key, ()):
                 if id(other) in seen:
                     continue
@@ -80,19 +80,21 @@ class Geometry:
 
     def check(self, rect: Rect) -> tuple[bool, set[str]]:
         """Whether a rectangle may be drawn, and the other nets' routed shapes it crowds."""
-        key = (rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, owner(rect.net))
+        net = owner(rect.net)
+        key = (rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, net)
+        spacing = self.spacing[rect.layer]
+        keys = self.keys(rect, spacing)
         legal = self.fixed_verdicts.get(key)
         if legal is None:
-            spacing = self.spacing[rect.layer]
             legal = (spacing / 2 - EPSILON <= rect.x0 and
                      rect.x1 <= self.width - spacing / 2 + EPSILON and
-                     not any(self.clash(rect, other) for other in self.near(rect, True)))
+                     not any(self.clash(rect, other) for other in self.near(rect, True, keys)))
             self.fixed_verdicts[key] = legal
         if not legal:
             return False, set()
         crowded = set()
-        for other in self.near(rect, False):
-            if owner(other.net) == owner(rect.net):
+        for other in self.near(rect, False, keys):
+            if owner(other.net) == net:
                 if self.clash(rect, other):
                     return False, set()
                 continue
@@ -208,8 +210,8 @@ class Router:
     def segment(self, layer: str, a, b, net: str) -> Rect:
         half = self.li_half if layer == LI else self.met_half
         (x0, y0), (x1, y1) = a, b
-        return Rect(layer, round(min(x0, x1) - half, 4), round(min(y0, y1) - half, 4),
-                    round(max(x0, x1) + half, 4), round(max(y0, y1) + half, 4), net)
+        return Rect(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half,
+                    max(y0, y1) + half, net)
 
     def via(self, point, net: str, landing: float | None = None,
             wide: bool = False) -> list[Rect]:
@@ -220,29 +222,62 @@ class Router:
         """
         x, y = point
         contact, li = self.contact_half, self.cover_half
+        return [Rect(MCON, x - contact, y - contact, x + contact, y + contact, net),
+                self.pad(point, net, landing, wide),
+                Rect(LI, x - li, y - li, x + li, y + li, net)]
+
+    def pad(self, point, net: str, landing: float | None = None, wide: bool = False) -> Rect:
+        """The met1 landing of a via."""
+        x, y = point
         across, along = (self.pad_half, self.side_half) if wide else (self.side_half,
                                                                       self.pad_half)
         if landing is not None:
             across = along = landing
-        return [Rect(MCON, x - contact, y - contact, x + contact, y + contact, net),
-                Rect(MET1, x - across, y - along, x + across, y + along, net),
-                Rect(LI, x - li, y - li, x + li, y + li, net)]
+        return Rect(MET1, x - across, y - along, x + across, y + along, net)
 
     def point(self, node):
         return (self.xs[node[0]], self.ys[node[1]])
 
-    def price(self, rects: list[Rect], node, geometry: Geometry) -> float | None:
-        """Cost of drawing a step's shapes: None where a fixed shape forbids it."""
+    def crowding(self, rects: list[Rect], geometry: Geometry) -> set[str] | None:
+        """Other nets that a step's shapes crowd: None where a fixed shape forbids them."""
         crowded = set()
         for rect in rects:
             legal, nets = geometry.check(rect)
             if not legal:
                 return None
             crowded |= nets
+        return crowded
+
+    def surcharge(self, crowded: set[str], node) -> float:
+        """Cost of a step beyond its length: the node's history and the nets it crowds."""
         return self.history[node] + self.present * len(crowded) * 4.0
 
-    def neighbours(self, node, net: str, geometry: Geometry, earlier=lambda: ()):
-        """Steps from a node; earlier() gives the mcons already on the path to it."""
+    def price(self, rects: list[Rect], node, geometry: Geometry) -> float | None:
+        """Cost of drawing a step's shapes: None where a fixed shape forbids it."""
+        crowded = self.crowding(rects, geometry)
+        return None if crowded is None else self.surcharge(crowded, node)
+
+    def via_choices(self, point, net: str, geometry: Geometry) -> list[tuple]:
+        """The tall and the wide via that may go at a point, each with the nets it crowds."""
+        # share the mcon and li1 cover, and price them once
+        tall = self.via(point, net)
+        wide = [tall[0], self.pad(point, net, wide=True), tall[2]]
+        shared = self.crowding([tall[0], tall[2]], geometry)
+        if shared is None:
+            return []
+        choices = []
+        for is_wide, rects in ((False, tall), (True, wide)):
+            crowded = self.crowding([rects[1]], geometry)
+            if crowded is not None:
+                choices.append((is_wide, rects, shared | crowded))
+        return choices
+
+    def neighbours(self, node, net: str, geometry: Geometry, known: dict, earlier=lambda: ()):
+        """Steps from a node; earlier() gives the mcons already on the path to it.
+
+        known keeps the shapes and crowding of every segment and via met in one search, since
+        each is met again from its other end while the shapes stay the same.
+        """
         i, j, layer = node
         here = self.point(node)
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
@@ -251,19 +286,21 @@ class Router:
                 continue
             there = (self.xs[ni], self.ys[nj])
             step = (ni, nj, layer)
-            rects = [self.segment(layer, here, there, net)]
-            extra = self.price(rects, step, geometry)
-            if extra is not None:
+            ends = (node, step) if node < step else (step, node)
+            if ends not in known:
+                rects = [self.segment(layer, here, there, net)]
+                known[ends] = rects, self.crowding(rects, geometry)
+            rects, crowded = known[ends]
+            if crowded is not None:
                 length = abs(there[0] - here[0]) + abs(there[1] - here[1])
-                yield step, length * (1.0 if layer == LI else MET1_COST) + extra, rects
+                yield (step, length * (1.0 if layer == LI else MET1_COST)
+                       + self.surcharge(crowded, step), rects)
         other = MET1 if layer == LI else LI
         step = (i, j, other)
-        choices = []
-        for wide in (False, True):
-            rects = self.via(here, net, wide=wide)
-            extra = self.price(rects, step, geometry)
-            if extra is not None:
-                choices.append((extra, wide, rects))
+        if (i, j) not in known:
+            known[(i, j)] = self.via_choices(here, net, geometry)
+        choices = [(self.surcharge(crowded, step), wide, rects)
+                   for wide, rects, crowded in known[(i, j)]]
         if choices:
             extra, _, rects = min(choices, key=lambda choice: choice[:2])
             spacing = geometry.spacing[MCON]
@@ -278,6 +315,7 @@ class Router:
         heapq.heapify(frontier)
         came = {node: (None, []) for node in sources}
         cost = {node: 0.0 for node in sources}
+        known = {}
         while frontier:
             spent, _, node = heapq.heappop(frontier)
             if spent > cost[node] + 1e-9:
@@ -297,7 +335,7 @@ class Router:
                     node = previous
                 return found
 
-            for step, price, rects in self.neighbours(node, net, geometry, earlier):
+            for step, price, rects in self.neighbours(node, net, geometry, known, earlier):
                 total = spent + price
                 if total < cost.get(step, float("inf")) - 1e-9:
                     cost[step] = total
@@ -313,14 +351,17 @@ class Router:
         """The square mcon landing that a block router needs at a pin's access point."""
         return self.via(point, net, landing=self.pad_half)
 
-    def access_nodes(self, net: str, geometry: Geometry):
-        """Access points where an mcon and its met1 landing may go, with their cost."""
+    def access_nodes(self, net: str, geometry: Geometry, among=None):
+        """Access points where an mcon and its met1 landing may go, with their cost; only
+        those among the given nodes where asked."""
         found = {}
         for j in range(int(round(self.width / SITE_WIDTH))):
             x = access_x(j)
             i = self.xs.index(x)
             for k in PIN_TRACKS:
                 node = (i, self.ys.index(track_y(k)), LI)
+                if among is not None and node not in among:
+                    continue
                 rects = self.landing((x, track_y(k)), net)
                 extra = self.price(rects, node, geometry)
                 if extra is not None:
@@ -355,11 +396,11 @@ class Router:
             return self.grown(net, shapes, geometry), None
 
         # land the pin where it costs least, reaching for one if none lies on the net
-        landings = self.access_nodes(net, geometry)
-        reachable = [node for node in tree if node in landings]
-        if reachable:
-            chosen = min(reachable, key=lambda node: (landings[node][1], node[1], node[0]))
+        landings = self.access_nodes(net, geometry, among=tree)
+        if landings:
+            chosen = min(landings, key=lambda node: (landings[node][1], node[1], node[0]))
         else:
+            landings = self.access_nodes(net, geometry)
             path = self.search({node for node in tree if node[2] == LI}, set(landings),
                                net, geometry)
             if path is None:
