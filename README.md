@@ -170,8 +170,8 @@ A netlist past a limit is refused when it is read, with the limit and the line o
 
 ## Benchmarks
 
-`.venv/bin/python benchmarks/order_speed.py` prints the processor time of `zone-knit build` on AOI21_X1 and on the 10-column test netlist NAND5, and of the exhaustive break search on the largest row, against the goal of 1 s a cell on one core.
+`.venv/bin/python benchmarks/order_speed.py` prints the processor time of `zone-knit build` on AOI21_X1 and on the 10-column test netlist NAND5, and of the exhaustive break search on the largest row, against the goal of 1 s a cell on one core. At commit fb57085, five runs pinned to one core of a shared machine gave NAND5 0.548 s, 0.596 s, 0.874 s, 0.901 s and 1.238 s, so the goal is not met in every run, and the row `plan:speed:build_nand5` in signoff/pending stays open.
 
 `.venv/bin/python benchmarks/characterise_speed.py` draws and extracts the logic cells in a temporary copy of the project, characterises each at both corners with one worker, and prints the processor seconds a cell and a corner, the ratio to one FO4 transient of INV_X1 in the same run, and each cell's total against the goal of 20 s of one core. In three runs on 2026-12-20 at commit 5f76174, each pinned to one core (the first while CI ran on two others), DCVSL_XOR2 took 28.1 s, 27.7 s and 23.9 s, over the goal; INV_X1, NAND2_X1 and AOI21_X1 took at most 1.6 s, 3.5 s and 17.0 s. The unmet goal is the row `plan:speed:characterise_dcvsl_xor2` in signoff/pending.
 
-`benchmarks/logical_effort.md`, which the study writes, gives the seconds of each ngspice process, one cell at one corner on one thread, and the study's wall time. In the run at commit f5c8956 on two workers pinned to two cores (while CI ran on two others), DCVSL_XOR2 took 322 s at ss and 159 s at tt, and the whole study 593 s.
+`benchmarks/logical_effort.md`, which the study writes, gives the seconds of each ngspice process, one cell at one corner on one thread, and the study's wall time. In the run at commit 8c5cd48 on two workers pinned to two cores (while other tests ran on the machine's other cores), DCVSL_XOR2 took 410 s at ss and 244 s at tt, and the whole study 802 s.
