@@ -145,7 +145,7 @@ Third review
      - The skew between a DCVSL pair grows at every stage, so a delay from one fixed pin of the pair has no fixed value (+236 ps at stage 3 and -114 ps at stage 4 from pin A).
      - wrong result
      - The logical effort chain of a DCVSL cell times each output edge from the input of its pair that moves the same way (the rising output from the rising input), which repeats at every stage, and prints the delay at h = 4 beside the Liberty arc from the same input. The driven bench and the skew at the parity tree's output come with step 7.
-     - ``tests/test_effort.py::test_a_dcvsl_edge_is_timed_from_the_input_that_moves_the_same_way`` (both sides, both outputs, both edges of DCVSL_XOR2's A input); the DCVSL rows of ``reports/logical_effort.md`` from the study run at commit faea779, where the chain's falling outputs are 34 to 42 % faster than the Liberty arc, which ramps both inputs together. The study found the rising outputs' delay bent in h, so two sweeps miss the fit's 2 % residual limit at each corner (``plan:effort:DCVSL_XOR2``). The driven bench and the block's skew figure: step 7, ``plan:bench:dcvsl_driven``.
+     - ``tests/test_effort.py::test_a_dcvsl_edge_is_timed_from_the_input_that_moves_the_same_way`` (both sides, both outputs, both edges of DCVSL_XOR2's A input); the DCVSL rows of ``reports/logical_effort.md`` from the study run at commit faea779, where the chain's falling outputs are 34 to 42 % faster than the Liberty arc, which ramps both inputs together. The study found the rising outputs' delay bent in h. Since each point is judged against 2 % of its own delay, every rising-output sweep of every side state misses at both corners, and one falling sweep at tt, in the study run at commit 8c5cd48 (``plan:effort:DCVSL_XOR2``); the kit's xor2_1 misses at h = 1 as well (``plan:effort:sky130_fd_sc_hd__xor2_1``). The driven bench and the block's skew figure: step 7, ``plan:bench:dcvsl_driven``.
    * - 21
      - Some datasheet figures have no committed source, and no CI step builds the datasheets.
      - blocks the release

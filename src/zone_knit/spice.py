@@ -202,7 +202,8 @@ def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
 
 
 def number(text: str, where: str) -> float:
-    """A number that ngspice printed; garbled, infinite and NaN values are refused."""
+    """A number that a tool wrote (ngspice, a LEF or a Liberty file); garbled, infinite and NaN
+    values are refused."""
     try:
         value = float(text)
     except ValueError:
