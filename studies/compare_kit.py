@@ -15,7 +15,8 @@ from zone_knit.cell import BuildError, write_file  # noqa: E402
 from zone_knit.characterise import Corner, load_corners  # noqa: E402
 from zone_knit.lef import lef_size  # noqa: E402
 from zone_knit.liberty import parse_numbers, read_liberty  # noqa: E402
-from zone_knit.spice import SUPPLY_NODES, corner_lines, ports_of, run_ngspice  # noqa: E402
+from zone_knit.spice import (SUPPLY_NODES, corner_lines, pdk_file, ports_of,  # noqa: E402
+                             run_ngspice)
 
 COMMAND = "python studies/compare_kit.py"
 REPORT = ROOT / "reports" / "characterisation.md"
@@ -92,10 +93,7 @@ PAIRS = [
 
 
 def kit_path(relative: str) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set, so the kit views cannot be found")
-    return Path(root) / KIT_FOLDER / relative
+    return pdk_file(f"{KIT_FOLDER}/{relative}", "kit view")
 
 
 def extract():

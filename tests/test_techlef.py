@@ -427,8 +427,8 @@ def test_a_missing_kit_file_or_pdk_root_fails(tmp_path, monkeypatch):
         kit_tech_lef()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     print(f"PDK_ROOT at {tmp_path / 'nokit'}")
-    with pytest.raises(BuildError, match="sky130_fd_sc_hd__nom.tlef: cannot read"):
-        read_tech_lef(kit_tech_lef())
+    with pytest.raises(BuildError, match="sky130_fd_sc_hd__nom.tlef: kit's technology LEF not found"):
+        kit_tech_lef()
 
 
 def kit_comparison(lef):

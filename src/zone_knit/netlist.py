@@ -318,9 +318,7 @@ def _check_stage_outputs(devices: list[Device], port_names: list[str], header_li
     # walk each rail's channels, stopping at the other rail
     reached = {}
     for kind, rail in STACK_RAILS.items():
-        graph = nx.Graph()
-        graph.add_edges_from((device.drain, device.source)
-                             for device in devices if device.kind == kind)
+        graph = channels(devices, kind)
         graph.remove_nodes_from([other for other in RAILS if other != rail])
         reached[kind] = nx.node_connected_component(graph, rail) if rail in graph else set()
 
@@ -355,12 +353,18 @@ def _check_rows(devices: list[Device], rules: RuleTable, fail) -> None:
                                     f"limit of {MAX_ROW_FINGERS} per row")
 
 
+def channels(devices: list[Device], kind: str) -> nx.MultiGraph:
+    """The channels of one kind of device, an edge from drain to source each."""
+    graph = nx.MultiGraph()
+    for device in devices:
+        if device.kind == kind:
+            graph.add_edge(device.drain, device.source, device=device)
+    return graph
+
+
 def _check_stacks(devices: list[Device], fail) -> None:
     for kind, rail in STACK_RAILS.items():
-        graph = nx.MultiGraph()
-        for device in devices:
-            if device.kind == kind:
-                graph.add_edge(device.drain, device.source, device=device)
+        graph = channels(devices, kind)
         if rail not in graph:
             continue
         chain = deep_stack(graph, rail)

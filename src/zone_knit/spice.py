@@ -28,14 +28,19 @@ SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|\bignored\b|not a valid|\bcannot\b|\bfatal\b", re.I)
 
 
-def library_path() -> Path:
+def pdk_file(relative: str, what: str) -> Path:
+    """A file of the kit under PDK_ROOT; an unset PDK_ROOT or a missing file raises."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise BuildError("PDK_ROOT is not set, so the SKY130 models cannot be found")
-    path = Path(root) / LIBRARY
+        raise BuildError(f"PDK_ROOT is not set, so the {what} cannot be found")
+    path = Path(root) / relative
     if not path.is_file():
-        raise BuildError(f"{path}: model library not found")
+        raise BuildError(f"{path}: {what} not found")
     return path
+
+
+def library_path() -> Path:
+    return pdk_file(LIBRARY, "SKY130 models")
 
 
 def corner_lines(process: str) -> list[str]:

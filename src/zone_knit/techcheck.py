@@ -3,13 +3,12 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cell import BuildError
-from .spice import number
+from .spice import number, pdk_file
 
 KIT_TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
@@ -297,10 +296,7 @@ def read_tech_lef(path: Path | str) -> TechLef:
 
 def kit_tech_lef() -> Path:
     """The kit's nominal technology LEF under PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set, so the kit's technology LEF cannot be found")
-    return Path(root) / KIT_TECH_LEF
+    return pdk_file(KIT_TECH_LEF, "kit's technology LEF")
 
 
 def spacing_at(layer: Layer, width: float, run: float) -> tuple[float, int] | None:
