@@ -199,3 +199,48 @@ Fourth review
      - wrong result
      - Planned: the project's Liberty serves only a netlist equal to the library cell's schematic, with ``--liberty`` or the folder's own Liberty otherwise.
      - Step 9; ``plan:flow:user_cell``.
+
+Unseen library review
+---------------------
+
+Rows 29 and 30 come from the review that fed the generator a public 32-cell generic-process library, its widths scaled to SKY130 and its devices renamed, kept outside the project. Rows 31 to 34 were found by the cases and probe netlists written for those two repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A 2:1 multiplexer, XOR2 and XNOR2 whose second stage pairs each data input with S or S_N (or with A_N and B_N) in both networks were refused as not complementary in the state S=1, S_N=1, which the inverter never gives.
+     - blocks the release
+     - ``verilog.check_stages`` walks every input state (an input X_N beside X is its complement) through the stages in order, with each gate that an earlier stage drives at that stage's level, as bit-parallel words; a stage that floats or fights in such a state is still refused, with the state and the levels of its internal gates. The sizer judges a written pull-up the same way, and now lets a pfet conduct with its gate low: before, a correct written pull-up such as ``A | B`` under ``A & B`` was refused.
+     - ``tests/cases/gates``: MUX2I_PAIRED, MUX2_PAIRED, XOR2 and XNOR2_PAIRED, in the break test and in ``signoff/gates.toml`` (drc, lvs, lef and abutment); ``tests/test_verilog.py`` (their truth tables, EINV refused, a swapped pairing refused, X_N pairs); ``tests/test_sizing.py`` (MUX2I_PAIRED.toml, NAND2_PULLUP.toml, bad_pullup_swapped.toml).
+   * - 30
+     - A latch built as a combinational cell whose Verilog forgot the stored value with its clock low.
+     - wrong result
+     - A loop of stages (a stage output that reaches a gate of its own stage) is refused with its nets and the cycle when it holds more than one state or settles to none in some input state, or when its stages are all complementary; the message says that sequential cells are not built yet. A loop through a ratioed stage that settles to one state in every input state, as a DCVSL cell's cross-coupled load does, is still built.
+     - ``tests/cases/gates/refused.toml`` (DLATCH, EINV, DFF_TG), ``tests/test_build.py::test_a_gate_that_must_be_refused_is_refused_with_its_reason``, ``tests/test_breaks.py``; ``tests/test_verilog.py`` (a cross-coupled pair, a ring at EN=1, ten and eleven inverters in a ring, a loop of complementary stages that settles).
+   * - 31
+     - The hand-drawn multiplexer's order with the fewest breaks does not route, though the same order read from the other end does.
+     - blocks the release
+     - Each order is tried as found and then mirrored before an order that weighs routing against breaks.
+     - ``tests/test_build.py::test_an_order_that_does_not_route_is_tried_mirrored_first``, ``tests/test_order.py::test_a_mirrored_order_reads_the_same_columns_from_the_other_end``.
+   * - 32
+     - XNOR2_PAIRED built with a met1 fill 0.045 um wide between two via pads that met at a corner, which the sign-off's drc and abutment checks refused.
+     - wrong result
+     - Once the same-net gaps are filled, a fill that leaves a part that no square of the layer's width reaches is replaced by a join reaching the width into each shape, or the route fails and the next order is tried. Every cell that built before builds byte for byte as before.
+     - ``tests/test_route.py`` (three joins in both orders, with KLayout's width and space checks on the result as a second measure; a join that another net blocks; ``thin_area`` just under and at the width).
+   * - 33
+     - A flip-flop of transmission gates was refused for a stage output that nothing reads, which is not its fault.
+     - misleading message
+     - The reader refuses a device whose channel joins two nets that each touch an nfet and a pfet, naming it as a pass gate.
+     - ``tests/test_netlist.py::test_transmission_gate``, ``test_a_pass_device_is_named_only_where_both_ends_touch_both_kinds``; DFF_TG in ``tests/cases/gates/refused.toml``.
+   * - 34
+     - The truth table of a cell with a feedback loop and ten inputs takes minutes to minimise, since the states where X = X_N are free rows.
+     - costly
+     - Not fixed; the eleven-input refusal has a test, the ten-input case does not.
+     - Open; named in the closing note of this repair.

@@ -2,17 +2,25 @@
 
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from zone_knit.build import build_cell, load_cell_list
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "rules" / "sky130.rules"
+GATES = ROOT / "tests" / "cases" / "gates"
 
 
 def library_cells() -> list[str]:
     """The cells of signoff/cells.toml, the list that the Makefile and the sign-off read."""
     return load_cell_list(ROOT / "signoff" / "cells.toml")
+
+
+def refused_gates() -> dict[str, str]:
+    """The gates of tests/cases/gates that must be refused, each with a part of its message."""
+    with open(GATES / "refused.toml", "rb") as handle:
+        return {name: entry["message"] for name, entry in tomllib.load(handle).items()}
 
 
 def extract_cells(cells, project: Path, log=print) -> dict[str, Path]:

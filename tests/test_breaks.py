@@ -11,8 +11,9 @@ from zone_knit.fold import fold
 from zone_knit.netlist import read_netlist
 from zone_knit.rules import load_rules
 from zone_knit.template import make_template
+from zone_knit.verilog import stage_functions
 
-from library import library_cells, pending_rows
+from library import library_cells, pending_rows, refused_gates
 from layout_probe import diffusion_pieces, transistors, width_signature
 from oracle import closed_form_breaks, dual_rows, least_breaks
 
@@ -26,10 +27,11 @@ LIBRARY = [ROOT / "cells" / f"{name}.spice" for name in library_cells()]
 ORDER_CASES = sorted((ROOT / "tests" / "cases" / "order").glob("*.spice"))
 GATES = sorted((ROOT / "tests" / "cases" / "gates").glob("*.spice"))
 
-# Gates that the netlist reader refuses at a limit are no break cases. None of the set is
+# Gates that the netlist reader or the stage check refuses are no break cases: the latch,
+# three-state inverter and flip-flop of tests/cases/gates/refused.toml. None of the set is
 # past a limit: INV_P32 (20 p fingers) and NAND6 (six nfets in series) sit exactly at the
 # row and stack limits and are drawn.
-REFUSED_GATES: set[str] = set()
+REFUSED_GATES = refused_gates()
 
 # Rows whose n and p devices do not pair by gate net, because a cross-coupled pfet load sits
 # over nfets gated by the inputs. Their columns must pair unlike gates, so the closed form
@@ -47,12 +49,12 @@ def scored(results, listed):
 
 
 def reader_refusals(netlists):
-    """Messages of the netlists that the netlist reader refuses, by name."""
+    """Messages of the netlists that the netlist reader or the stage check refuses, by name."""
     rules = load_rules(TABLE)
     refused = {}
     for netlist in netlists:
         try:
-            read_netlist(netlist, rules)
+            stage_functions(read_netlist(netlist, rules))
         except BuildError as error:
             refused[netlist.stem] = str(error)
     return refused
@@ -100,7 +102,9 @@ def test_gates_past_a_limit_are_the_listed_ones(refusals):
     for name, message in refusals.items():
         print(f"{name}: refused: {message}")
     assert GATES, "no gate netlists in tests/cases/gates"
-    assert set(refusals) == REFUSED_GATES, "refused gates differ from the listed ones"
+    assert set(refusals) == set(REFUSED_GATES), "refused gates differ from the listed ones"
+    for name, message in REFUSED_GATES.items():
+        assert message in refusals[name], name
 
 
 def test_closed_form_gives_the_least_breaks_on_dual_rows(cases):

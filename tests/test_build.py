@@ -14,7 +14,7 @@ from zone_knit.cell import BuildError, run_name
 from zone_knit.rules import load_rules
 from zone_knit.template import LAYERS, PIN_TRACKS, access_x, make_template, track_y
 
-from library import library_cells
+from library import GATES, library_cells, refused_gates
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "rules" / "sky130.rules"
@@ -263,6 +263,30 @@ def test_a_router_failure_names_the_file_and_line(tmp_path, monkeypatch):
         build("NAND2_X1", tmp_path / "out")
 
 
+def test_an_order_that_does_not_route_is_tried_mirrored_first(tmp_path, monkeypatch):
+    from zone_knit import route
+
+    real = route.route
+    tried = []
+
+    def refuse_first(placement, circuit, rules, log=print):
+        tried.append(placement)
+        if len(tried) == 1:
+            raise route.RouteError(f"{placement.name}: cannot route net n0", nets=("n0",))
+        return real(placement, circuit, rules, log=log)
+
+    monkeypatch.setattr(route, "route", refuse_first)
+    lines = []
+    build_cell(ROOT / "cells" / "NAND2_X1.spice", tmp_path / "out", TABLE, log=lines.append)
+    print("\n".join(lines))
+    assert len(tried) == 2
+    assert "  place: 1.38 x 4.08 um, order as found" in lines
+    assert "  place: 1.38 x 4.08 um, order mirrored" in lines
+    first, second = ([(column.n and column.n.gate, column.p and column.p.gate)
+                      for column in placement.columns] for placement in tried)
+    assert second == first[::-1]
+
+
 def test_build_finds_the_rule_table_from_another_folder(tmp_path):
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     done = subprocess.run([sys.executable, "-m", "zone_knit.cli", "build",
@@ -316,3 +340,28 @@ def test_a_report_names_its_commit(tmp_path):
     assert name.startswith(f"run {commit}")
     with pytest.raises(BuildError, match="git gives no commit"):
         run_name(tmp_path)
+
+
+# the unseen-gate set
+
+@pytest.mark.parametrize("name", sorted(refused_gates()))
+def test_a_gate_that_must_be_refused_is_refused_with_its_reason(name, tmp_path):
+    netlist = GATES / f"{name}.spice"
+    with pytest.raises(BuildError) as error:
+        build_cell(netlist, tmp_path, TABLE, log=lambda text: None)
+    print(error.value)
+    assert str(error.value).startswith(f"{netlist}:")
+    assert refused_gates()[name] in str(error.value)
+    assert not list(tmp_path.rglob(f"{name}.*"))
+
+
+def test_every_gate_is_signed_off_or_refused():
+    import tomllib
+
+    with open(ROOT / "signoff" / "gates.toml", "rb") as handle:
+        signed = set(tomllib.load(handle)["library"]["cells"]) - {"TAP"}
+    netlists = {path.stem for path in GATES.glob("*.spice")}
+    refused = set(refused_gates())
+    print(f"{len(signed)} signed off, {len(refused)} refused, {len(netlists)} netlists")
+    assert not signed & refused
+    assert signed | refused == netlists

@@ -15,6 +15,8 @@ from zone_knit.rules import load_rules
 from zone_knit.template import make_template
 from zone_knit.verilog import write_verilog
 
+from library import refused_gates
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
 RULES_PATH = ROOT / "rules" / "sky130.rules"
@@ -510,9 +512,11 @@ def test_stage_output_walk_stops_at_the_other_rail():
     assert len(circuit.devices) == 4
 
 
+# the gates that must be refused are read in the break test and built in the build test
 LIBRARY_NETLISTS = sorted(path.relative_to(ROOT) for folder in ("cells", "tests/cases/gates",
                                                                 "tests/cases/order")
-                          for path in (ROOT / folder).glob("*.spice"))
+                          for path in (ROOT / folder).glob("*.spice")
+                          if path.stem not in refused_gates())
 
 
 @pytest.mark.parametrize("name", LIBRARY_NETLISTS, ids=str)
@@ -534,6 +538,28 @@ def test_length_016():
 
 def test_nfet_0355():
     refused_file("nfet_0355.spice", "XN0", "0.355", "0.36")
+
+
+def test_transmission_gate():
+    refused_file("transmission_gate.spice", "XMN1 joins Y and A0", "transmission gate",
+                 "does not build yet")
+
+
+def test_a_pass_device_is_named_only_where_both_ends_touch_both_kinds():
+    # an nfet from Y to A0, where A0 also touches a pfet: refused; without that pfet, A0
+    # touches an nfet alone, as a node inside a stack does, and the reader lets it by
+    def mux(with_pfet):
+        lines = [".subckt PASS A0 S Y VPWR VGND VPB VNB",
+                 f"XMN0 Y S A0 VNB {NFET} w=0.42 l=0.15",
+                 f"XMN1 A0 S VGND VNB {NFET} w=0.42 l=0.15",
+                 f"XMP0 Y S VPWR VPB {PFET} w=0.84 l=0.15"]
+        if with_pfet:
+            lines.append(f"XMP1 A0 S VPWR VPB {PFET} w=0.84 l=0.15")
+        return "\n".join(lines + [".ends", ""])
+
+    with pytest.raises(BuildError, match="XMN0 joins Y and A0"):
+        parse_netlist(mux(True), "inline.spice", RULES)
+    assert len(parse_netlist(mux(False), "inline.spice", RULES).devices) == 3
 
 
 def test_pfet_0415():

@@ -88,6 +88,21 @@ def test_aoi21_with_folded_pullup_has_no_break():
                for column in columns if column.n is not None)
 
 
+def test_a_mirrored_order_reads_the_same_columns_from_the_other_end():
+    fingers = aoi21_fingers()
+    columns = order_columns(fingers, log=quiet)
+    mirror = order.mirrored(columns)
+    n_row, p_row = rows(mirror)
+    print("n:", [f and (f.left, f.gate, f.right) for f in n_row])
+    check_columns(mirror, fingers)
+    assert column_cost(mirror) == column_cost(columns)
+    assert [column.p.gate for column in mirror] == [column.p.gate for column in columns][::-1]
+    # each finger turns round, so neighbours still share their diffusion
+    first, last = columns[0].p, mirror[-1].p
+    assert (last.left, last.right) == (first.right, first.left)
+    assert order.mirrored(mirror) == columns
+
+
 def test_folded_series_devices_mirror_the_stack():
     # each series nfet of a NAND5 folded in two: Y A n0 B n1 C n2 D n3 E VGND E n3 ... A Y
     nets = ["Y", "n0", "n1", "n2", "n3", "VGND"]

@@ -121,6 +121,8 @@ def test_port_order():
     ("bad_unused_input", "input B is used in no network"),
     ("bad_expression", "stage 1 pulldown"),
     ("bad_pullup", "not complementary"),
+    ("bad_pullup_swapped", "stage 2: pullup and pulldown are not complementary at A0=0, A1=1, "
+                           "S=0 (so S_N=1)"),
 ])
 def test_bad_toml_refused(tmp_path, case, reason):
     path = CASES / f"{case}.toml"
@@ -129,6 +131,28 @@ def test_bad_toml_refused(tmp_path, case, reason):
     assert str(path) in str(error.value)
     assert reason in str(error.value)
     assert not (tmp_path / f"{case}.spice").exists()
+
+
+def test_a_pullup_is_judged_where_earlier_stages_give_its_gates_their_levels(tmp_path):
+    # S_N = 1 with S = 1 would leave neither network on, but the first stage never gives it
+    path = CASES / "MUX2I_PAIRED.toml"
+    size_cell(path, tmp_path / "MUX2I_PAIRED.spice", SIZING)
+    devices = devices_of(path)
+    print(sorted((device.name, device.gate, device.drain, device.source)
+                 for device in devices.values()))
+    pfet_gates = sorted(device.gate for device in devices.values() if device.kind == "p")
+    assert pfet_gates == ["A0", "A1", "S", "S", "S_N"]
+
+
+def test_a_written_pullup_conducts_with_its_gates_low():
+    # the dual written out sizes as the library's NAND2, whose pull-up the sizer derives
+    def pfets(path):
+        return sorted((device.gate, device.width_nm, {device.drain, device.source} == {"Y", "VPWR"})
+                      for device in devices_of(path).values() if device.kind == "p")
+
+    print(pfets(CASES / "NAND2_PULLUP.toml"))
+    assert pfets(CASES / "NAND2_PULLUP.toml") == pfets(CELLS / "NAND2_X1.toml")
+    assert [gate for gate, _, _ in pfets(CASES / "NAND2_PULLUP.toml")] == ["A", "B"]
 
 
 # P/N ratio

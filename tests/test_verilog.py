@@ -7,7 +7,7 @@ import pytest
 from zone_knit.build import build_cell
 from zone_knit.cell import BuildError
 from zone_knit.liberty import SPECIFY_LIBERTY
-from zone_knit.netlist import parse_netlist
+from zone_knit.netlist import parse_netlist, read_netlist
 from zone_knit.rules import load_rules
 from zone_knit.verilog import minimised, write_verilog
 
@@ -78,7 +78,7 @@ def test_a_cross_coupled_load_is_solved_with_its_feedback():
                      "assign Y_N = ((~A & A_N) | (A & ~A_N)) ? (~A_N) : 1'bx;"]
 
 
-def test_a_cell_whose_output_never_settles_is_refused():
+def test_a_cross_coupled_pair_that_only_holds_is_refused_as_a_loop():
     # a cross-coupled pair with no tree: it only holds its state; the loop of two devices on
     # A gives the cell an input without a net on one terminal
     latch = circuit("HOLD", "A Y", [("XMP0", "Y", "X", "VPWR", "p", 0.42),
@@ -87,8 +87,206 @@ def test_a_cell_whose_output_never_settles_is_refused():
                                     ("XMN1", "X", "Y", "VGND", "n", 0.42),
                                     ("XMN2", "n9", "A", "n8", "n", 0.42),
                                     ("XMN3", "n8", "A", "n9", "n", 0.42)])
-    with pytest.raises(BuildError, match="output Y settles to no level"):
+    with pytest.raises(BuildError, match=r"HOLD.spice:2: the stages driving X, Y form a loop "
+                                         r"\(X -> Y -> X\) that holds 2 states at A=0"):
         write_verilog(latch)
+
+
+# stages judged in the states that the earlier stages allow
+
+GATES = ROOT / "tests" / "cases" / "gates"
+
+
+def gate(name):
+    return read_netlist(GATES / f"{name}.spice", load_rules(TABLE))
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("MUX2I_PAIRED", ["assign S_N = ~(S);", "assign Y = ~((A0 & S_N) | (A1 & S));"]),
+    ("XOR2", ["assign A_N = ~(A);", "assign B_N = ~(B);",
+              "assign Y = ~((A & B) | (A_N & B_N));"]),
+])
+def test_a_stage_that_takes_a_signal_and_its_complement_is_built(name, expected):
+    # with the inverters' outputs free, S=1 with S_N=1 (or A=1 with A_N=1) leaves neither
+    # network on; that state never occurs
+    lines = assigns(write_verilog(gate(name)))
+    print(lines)
+    assert lines == expected
+
+
+def evaluate(lines, inputs):
+    """The levels of every assigned net, from assign lines of ~, & and | only."""
+    values = dict(inputs)
+    for line in lines:
+        net, expression = line[len("assign "):].rstrip(";").split(" = ")
+        python = expression.replace("~", " not ").replace("&", " and ").replace("|", " or ")
+        values[net] = bool(eval(python, {}, dict(values)))
+    return values
+
+
+@pytest.mark.parametrize("name, output, function", [
+    ("MUX2I_PAIRED", "Y", lambda v: not (v["A1"] if v["S"] else v["A0"])),
+    ("MUX2_PAIRED", "X", lambda v: v["A1"] if v["S"] else v["A0"]),
+    ("XOR2", "Y", lambda v: v["A"] != v["B"]),
+    ("XNOR2_PAIRED", "Y", lambda v: v["A"] == v["B"]),
+])
+def test_the_model_of_a_paired_gate_gives_its_truth_table(name, output, function):
+    circuit = gate(name)
+    lines = assigns(write_verilog(circuit))
+    inputs = [port.name for port in circuit.signal_ports if port.direction == "input"]
+    for bits in range(1 << len(inputs)):
+        state = {pin: bool(bits >> index & 1) for index, pin in enumerate(inputs)}
+        assert evaluate(lines, state)[output] == function(state), (name, state)
+
+
+def test_a_stage_that_floats_in_a_reachable_state_is_refused():
+    with pytest.raises(BuildError, match=r"EINV.spice:6: the pull-up and pull-down of Z are not "
+                                         r"complementary: neither conducts at A=0, TE=0 "
+                                         r"\(so TE_N=1\), so Z floats"):
+        write_verilog(gate("EINV"))
+
+
+def test_a_pairing_mistake_is_still_refused():
+    # the multiplexer with S and S_N swapped in the pull-up: at A0=0, A1=1, S=1 both conduct
+    swapped = circuit("SWAP", "A0 A1 S Y", [
+        ("XMN0", "S_N", "S", "VGND", "n", 0.42), ("XMP0", "S_N", "S", "VPWR", "p", 1.2),
+        ("XMN1", "Y", "A1", "n0", "n", 0.84), ("XMN2", "n0", "S", "VGND", "n", 0.84),
+        ("XMN3", "Y", "A0", "n1", "n", 0.84), ("XMN4", "n1", "S_N", "VGND", "n", 0.84),
+        ("XMP1", "Y", "A1", "p0", "p", 2.4), ("XMP2", "p0", "S", "VPWR", "p", 2.4),
+        ("XMP3", "Y", "A0", "p1", "p", 2.4), ("XMP4", "p1", "S_N", "VPWR", "p", 2.4)])
+    with pytest.raises(BuildError, match=r"of Y are not complementary: neither conducts at "
+                                         r"A0=0, A1=1, S=0 \(so S_N=1\), so Y floats"):
+        write_verilog(swapped)
+
+
+def dual_rail_xor(true, false):
+    """A static XOR2 taking each input and its complement as ports."""
+    a, b = true
+    a_n, b_n = false
+    return circuit("XORD", f"{a} {a_n} {b} {b_n} Y", [
+        ("XMN0", "Y", a, "n0", "n", 0.84), ("XMN1", "n0", b, "VGND", "n", 0.84),
+        ("XMN2", "Y", a_n, "n1", "n", 0.84), ("XMN3", "n1", b_n, "VGND", "n", 0.84),
+        ("XMP0", "Y", a, "p0", "p", 2.4), ("XMP1", "p0", b_n, "VPWR", "p", 2.4),
+        ("XMP2", "Y", a_n, "p1", "p", 2.4), ("XMP3", "p1", b, "VPWR", "p", 2.4)])
+
+
+def test_complement_ports_named_x_n_are_judged_only_where_they_differ():
+    lines = assigns(write_verilog(dual_rail_xor(("A", "B"), ("A_N", "B_N"))))
+    print(lines)
+    assert lines == ["assign Y = ~((A & B) | (A_N & B_N));"]
+    # named otherwise, A=0 with its complement at 0 is judged, and neither network conducts
+    with pytest.raises(BuildError, match=r"neither conducts at A=0, AB=0, B=1, BB=1"):
+        write_verilog(dual_rail_xor(("A", "B"), ("AB", "BB")))
+
+
+def test_a_gate_on_a_node_inside_a_stack_is_refused():
+    # W's inverter is gated by n0, which has a pull-down but no pull-up of its own
+    inside = circuit("INSIDE", "A B Y W", [
+        ("XMN0", "Y", "A", "n0", "n", 0.84), ("XMN1", "n0", "B", "VGND", "n", 0.84),
+        ("XMP0", "Y", "A", "VPWR", "p", 1.2), ("XMP1", "Y", "B", "VPWR", "p", 1.2),
+        ("XMN2", "W", "n0", "VGND", "n", 0.42), ("XMP2", "W", "n0", "VPWR", "p", 1.2)])
+    with pytest.raises(BuildError, match=r"n0 gates the stage driving W, but no stage drives n0"):
+        write_verilog(inside)
+
+
+# loops
+
+def test_a_latch_is_refused_with_its_loop_named():
+    with pytest.raises(BuildError, match=r"DLATCH.spice:7: the stages driving Q, X form a loop "
+                                         r"\(Q -> X -> Q\) that holds 2 states at D=0, GATE=0: "
+                                         r"it is a latch or another sequential cell; zone-knit "
+                                         r"does not build sequential cells yet"):
+        write_verilog(gate("DLATCH"))
+
+
+def ring(count, enable):
+    """A ring of count stages: a NAND of EN and the last stage, or an inverter without EN,
+    then inverters; Y reads the last stage."""
+    nets = [f"X{index}" for index in range(count)]
+    devices = []
+    first = nets[0]
+    if enable:
+        devices += [("XMNE", first, "EN", "ne", "n", 0.84), ("XMN0", "ne", nets[-1], "VGND", "n", 0.84),
+                    ("XMPE", first, "EN", "VPWR", "p", 1.2), ("XMP0", first, nets[-1], "VPWR", "p", 1.2)]
+    else:
+        devices += [("XMN0", first, nets[-1], "VGND", "n", 0.42),
+                    ("XMP0", first, nets[-1], "VPWR", "p", 1.2)]
+    for index in range(1, count):
+        devices += [(f"XMN{index}", nets[index], nets[index - 1], "VGND", "n", 0.42),
+                    (f"XMP{index}", nets[index], nets[index - 1], "VPWR", "p", 1.2)]
+    devices += [("XMNY", "Y", nets[-1], "VGND", "n", 0.42), ("XMPY", "Y", nets[-1], "VPWR", "p", 1.2)]
+    return circuit("RING", ("EN Y" if enable else "Y"), devices)
+
+
+def test_a_ring_that_oscillates_is_refused():
+    # with EN low the NAND holds X0 high and the ring settles; with EN high it has no state
+    with pytest.raises(BuildError, match=r"the stages driving X0, X1, X2 form a loop "
+                                         r"\(X0 -> X1 -> X2 -> X0\) that settles to no state "
+                                         r"at EN=1, so it oscillates"):
+        write_verilog(ring(3, enable=True))
+
+
+def test_a_loop_just_past_the_feedback_limit_is_refused_at_the_limit():
+    # ten inverters in a ring are judged, and hold two states; eleven are over the limit
+    with pytest.raises(BuildError, match=r"form a loop \(X0 -> X1 -> .* -> X9 -> X0\) that "
+                                         r"holds 2 states"):
+        write_verilog(ring(10, enable=False))
+    with pytest.raises(BuildError, match=r"11 nets settle only together, over the 10"):
+        write_verilog(ring(11, enable=False))
+
+
+def test_a_loop_of_complementary_stages_that_settles_is_still_refused():
+    # X = ~(A & W) and W = ~(A | X): W is 0 at either level of A, so X = 1, yet X reaches its
+    # own stage through W
+    looped = circuit("CYCLE", "A X", [
+        ("XMN0", "X", "A", "n0", "n", 0.84), ("XMN1", "n0", "W", "VGND", "n", 0.84),
+        ("XMP0", "X", "A", "VPWR", "p", 1.2), ("XMP1", "X", "W", "VPWR", "p", 1.2),
+        ("XMN2", "W", "A", "VGND", "n", 0.42), ("XMN3", "W", "X", "VGND", "n", 0.42),
+        ("XMP2", "W", "A", "p0", "p", 2.4), ("XMP3", "p0", "X", "VPWR", "p", 2.4)])
+    with pytest.raises(BuildError, match=r"the stages driving W, X form a loop \(W -> X -> W\) "
+                                         r"of complementary stages"):
+        write_verilog(looped)
+
+
+def test_a_loop_cell_just_past_the_truth_table_count_is_refused():
+    # the differential buffer of the cross-coupled test with inverters on further inputs: with
+    # eleven inputs it is refused before any state is tried. (With ten its table is written,
+    # but the minimiser takes minutes over the 512 states with A = A_N, so that case is left
+    # out of the quick tests.)
+    def buffer(extra):
+        devices = [
+            ("XMN0", "X", "A", "VGND", "n", 0.84), ("XMN1", "X_N", "A_N", "VGND", "n", 0.84),
+            ("XMN2", "Y_N", "X", "VGND", "n", 0.42), ("XMN3", "Y", "X_N", "VGND", "n", 0.42),
+            ("XMP0", "X", "X_N", "VPWR", "p", 0.42), ("XMP1", "X_N", "X", "VPWR", "p", 0.42),
+            ("XMP2", "Y_N", "X", "VPWR", "p", 1.2), ("XMP3", "Y", "X_N", "VPWR", "p", 1.2)]
+        for index in range(extra):
+            devices += [(f"XMN{index + 4}", f"Z{index}", f"B{index}", "VGND", "n", 0.42),
+                        (f"XMP{index + 4}", f"Z{index}", f"B{index}", "VPWR", "p", 1.2)]
+        ports = "A A_N Y Y_N " + " ".join(f"B{index} Z{index}" for index in range(extra))
+        return circuit("DIFFB", ports, devices)
+
+    lines = assigns(write_verilog(buffer(1)))
+    print(lines)
+    assert lines == ["assign Y = ((~A & A_N) | (A & ~A_N)) ? (~A) : 1'bx;",
+                     "assign Y_N = ((~A & A_N) | (A & ~A_N)) ? (~A_N) : 1'bx;",
+                     "assign Z0 = ((~A & A_N) | (A & ~A_N)) ? (~B0) : 1'bx;"]
+    with pytest.raises(BuildError, match=r"11 inputs, over the 10 that a truth table covers"):
+        write_verilog(buffer(9))
+
+
+def test_inputs_just_past_the_walked_count_are_refused():
+    # sixteen inverters are walked through every input state; seventeen are refused
+    def inverters(count):
+        devices = []
+        for index in range(count):
+            devices += [(f"XMN{index}", f"Y{index}", f"A{index}", "VGND", "n", 0.42),
+                        (f"XMP{index}", f"Y{index}", f"A{index}", "VPWR", "p", 1.2)]
+        ports = " ".join(f"A{index} Y{index}" for index in range(count))
+        return circuit(f"INV{count}", ports, devices)
+
+    assert len(assigns(write_verilog(inverters(16)))) == 16
+    with pytest.raises(BuildError, match=r"17 inputs, over the 16"):
+        write_verilog(inverters(17))
 
 
 @pytest.mark.parametrize("ones, free, expected", [

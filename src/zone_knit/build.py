@@ -36,7 +36,8 @@ def cell_kind(spice: Path) -> str:
     return spec.kind if spec else "logic"
 
 
-# orders tried in turn while routing fails: fewest breaks first, then routing weighed in
+# orders tried in turn while routing fails: fewest breaks first, then routing weighed in;
+# each order is tried as found and then read from the other end
 ORDER_WEIGHTS = (None, (3, 2, 1), (1, 1, 1))
 
 
@@ -45,14 +46,17 @@ def place_and_route(circuit, fingers, template, rules, log):
     failures = []
     for weights in ORDER_WEIGHTS:
         # the placer draws one pad level, so no column mixes an n and a p gate yet
-        columns = order.order_columns(fingers, split_width=None, weights=weights, log=log)
-        placement = place.place(circuit, columns, template, rules)
-        log(f"  place: {placement.width:.2f} x {placement.height:.2f} um")
-        try:
-            return placement, route.route(placement, circuit, rules, log=log)
-        except route.RouteError as error:
-            log(f"  route: {error}; trying an order that weighs routing against breaks")
-            failures.append(error)
+        found = order.order_columns(fingers, split_width=None, weights=weights, log=log)
+        for columns, how in ((found, "as found"), (order.mirrored(found), "mirrored")):
+            placement = place.place(circuit, columns, template, rules)
+            log(f"  place: {placement.width:.2f} x {placement.height:.2f} um, order {how}")
+            try:
+                return placement, route.route(placement, circuit, rules, log=log)
+            except route.RouteError as error:
+                following = ("the same order mirrored" if how == "as found" else
+                             "an order that weighs routing against breaks")
+                log(f"  route: {error}; trying {following}")
+                failures.append(error)
     raise BuildError(f"{failures[-1]}, and no other order routes", failures[-1].nets)
 
 

@@ -16,7 +16,7 @@ from .lef import lef_size
 from .liberty import CellView, liberty_function, library_text
 from .netlist import read_netlist
 from .rules import load_rules
-from .sizing import complement_pairs
+from .sizing import complement_pairs, input_states
 from .spice import check_output, corner_lines, number, ports_of, run_batch
 from .verilog import Networks, minimised, stage_functions
 
@@ -101,10 +101,8 @@ def cell_logic(circuit: Circuit) -> Logic:
         complement[name], complement[other] = other, name
     networks = Networks(circuit)
     table = {}
-    for bits in product((False, True), repeat=len(inputs)):
-        state = dict(zip(inputs, bits))
-        if any(state[name] == state[other] for name, other in complement.items()):
-            continue
+    for state in input_states(inputs):
+        bits = tuple(state.values())
         stable = networks.settle(state)
         levels = {}
         for name in outputs:

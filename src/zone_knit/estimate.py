@@ -10,9 +10,7 @@ import numpy as np
 
 from .cell import BuildError, Circuit, Device
 from .sizing import complement_pairs
-from .verilog import Networks
-
-SUPPLY_LEVELS = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
+from .verilog import SUPPLY_LEVELS, Networks
 
 
 @dataclass(frozen=True)

@@ -132,7 +132,8 @@ def parse_netlist(text: str, path: str | Path, rules: RuleTable) -> Circuit:
             raise fail(device.line, f"the gate of {device.name} is on {device.gate}, which is "
                                     f"floating: neither a port nor the drain or source of a device")
 
-    # check that a port or a gate reads every stage output
+    # check for pass gates, then that a port or a gate reads every stage output
+    _check_pass_devices(devices, fail)
     _check_stage_outputs(devices, port_names, header_line, name, fail)
 
     # give each port a direction
@@ -310,6 +311,23 @@ def _check_lone_nets(devices: list[Device], port_names: list[str], fail) -> None
             raise fail(device.line, f"{device.name}: net {net} is not a port and no other "
                                     f"terminal touches it, so the {terminal} of {device.name} "
                                     f"connects to nothing; check the spelling of {net}")
+
+
+def _check_pass_devices(devices: list[Device], fail) -> None:
+    """Refuse a device whose channel joins two nets that each touch both an nfet and a pfet
+    channel: in a static or DCVSL stage one end of every channel is a rail or a node inside
+    one kind's stack, so such a device passes a signal, as a transmission gate does."""
+    kinds: dict[str, set[str]] = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            kinds.setdefault(net, set()).add(device.kind)
+    mixed = {net for net, found in kinds.items() if found == {"n", "p"} and net not in RAILS}
+    for device in devices:
+        if device.drain in mixed and device.source in mixed:
+            raise fail(device.line, f"{device.name} joins {device.drain} and {device.source} "
+                                    f"through its channel, and both touch an nfet and a pfet: "
+                                    f"a pass gate or transmission gate, which zone-knit does "
+                                    f"not build yet")
 
 
 def _check_stage_outputs(devices: list[Device], port_names: list[str], header_line: int,

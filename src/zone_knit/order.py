@@ -355,6 +355,15 @@ def align(n_row: list[Finger], p_row: list[Finger], split_width: float | None) -
     return columns
 
 
+def mirrored(columns: list[Column]) -> list[Column]:
+    """The same order read from the other end: its breaks, width and routing are the same,
+    but the router meets its nets the other way round."""
+    def flip(finger: Finger | None) -> Finger | None:
+        return finger.flipped() if finger is not None else None
+
+    return [Column(flip(column.n), flip(column.p)) for column in reversed(columns)]
+
+
 def order_columns(fingers: list[Finger], split_width: float | None = None,
                   weights: tuple[int, int, int] | None = None, log=print) -> list[Column]:
     """Columns with the fewest breaks, then the narrowest, then the shortest routing.

@@ -7,6 +7,7 @@ import itertools
 from collections import defaultdict
 
 import gdstk
+import numpy as np
 
 from .cell import RAILS, BuildError, Circuit, Placement, Rect, Route
 from .rules import RuleTable
@@ -22,6 +23,7 @@ PRESENT_GROWTH = 1.6
 HISTORY_STEP = 1.0
 BUCKET = 0.5
 EPSILON = 1e-6
+GRID = 0.005
 
 
 class Geometry:
@@ -30,6 +32,7 @@ class Geometry:
     def __init__(self, width: float, rules: RuleTable):
         self.width = width
         self.spacing = {LI: rules["li.3"], MET1: rules["m1.2"], MCON: rules["ct.2"]}
+        self.widths = {LI: rules["li.1"], MET1: rules["m1.1"]}
         self.buckets: dict[bool, dict[tuple[str, int, int], list[Rect]]] = {
             True: defaultdict(list), False: defaultdict(list)}
         self.routed: dict[str, list[Rect]] = defaultdict(list)
@@ -111,13 +114,17 @@ class Geometry:
                         found.append((net, owner(other.net), rect))
         return found
 
-    def bridges(self, shapes: list[Rect]) -> list[Rect]:
-        """Fill the gaps between same-net shapes that are closer than their spacing."""
+    def bridges(self, shapes: list[Rect], name: str) -> list[Rect]:
+        """Fill the gaps between same-net shapes that are closer than their spacing. Once all
+        are filled, a fill that leaves a part narrower than the layer's width, as across a
+        short face or at a corner, gives way to a join reaching that width into each shape;
+        where no such join may be drawn the route fails, so that another order is tried."""
         added = []
         for layer in (LI, MET1):
             spacing = self.spacing[layer]
+            width = self.widths[layer]
             layer_shapes = [rect for rect in shapes if rect.layer == layer]
-            layer_added = []
+            fills: list[tuple[Rect, Rect, Rect]] = []
             for index, first in enumerate(layer_shapes):
                 for second in layer_shapes[index + 1:]:
                     if first.net != second.net or "#" in (first.net or ""):
@@ -125,26 +132,113 @@ class Geometry:
                     distance = first.distance(second)
                     if not EPSILON < distance < spacing - EPSILON:
                         continue
-                    bridge = Rect(layer, max(min(first.x1, second.x1), min(first.x0, second.x0)),
-                                  max(min(first.y1, second.y1), min(first.y0, second.y0)),
-                                  min(max(first.x0, second.x0), max(first.x1, second.x1)),
-                                  min(max(first.y0, second.y0), max(first.y1, second.y1)),
-                                  first.net)
-                    legal, crowded = self.check(bridge)
+                    fill = self.bridge(first, second, reach=False)
+                    legal, crowded = self.check(fill)
                     if legal and not crowded:
-                        layer_added.append(bridge)
-                        self.add(bridge, fixed=True)
-            added.extend(layer_added)
+                        fills.append((fill, first, second))
+                        self.add(fill, fixed=True)
+
+            # widen the fills that leave a narrow part among all the others
+            drawn = [fill for fill, _, _ in fills]
+            for index, (fill, first, second) in enumerate(fills):
+                if fill.width < EPSILON or fill.height < EPSILON:
+                    continue
+                own = [rect for rect in layer_shapes + drawn[:index] + drawn[index + 1:]
+                       if rect.net == fill.net]
+                if not narrow(fill, own, width):
+                    continue
+                join = self.bridge(first, second, reach=True)
+                legal, crowded = self.check(join)
+                if not legal or crowded or narrow(join, own, width):
+                    raise RouteError(f"{name}: cannot join two {layer} shapes of net "
+                                     f"{fill.net} near ({fill.x0:.3f}, {fill.y0:.3f}) without "
+                                     f"a part narrower than {width} um",
+                                     nets=(owner(fill.net),))
+                drawn[index] = join
+                self.add(join, fixed=True)
+            added.extend(drawn)
         return added
+
+    def bridge(self, first: Rect, second: Rect, reach: bool) -> Rect:
+        """The gap between two shapes, across it where they face each other and at the
+        corner where they do not; with reach, where they face each other along less than the
+        layer's width, a rectangle reaching that width into each shape, as tall as the width
+        and kept within the two shapes' span."""
+        width = self.widths[first.layer]
+        spans = (((first.x0, first.x1), (second.x0, second.x1)),
+                 ((first.y0, first.y1), (second.y0, second.y1)))
+        shared = [min(a[1], b[1]) - max(a[0], b[0]) for a, b in spans]
+        short = reach and max(shared) < width - EPSILON
+        edges = []
+        for axis, (a, b) in enumerate(spans):
+            low, high = sorted((a, b))
+            if shared[axis] >= -EPSILON:
+                # the axis along which the shapes face each other
+                if not short:
+                    edges.append((max(a[0], b[0]), min(a[1], b[1])))
+                    continue
+                middle = (max(a[0], b[0]) + min(a[1], b[1])) / 2
+                begin = min(max(_snap(middle - width / 2), min(a[0], b[0])),
+                            max(a[1], b[1]) - width)
+                edges.append((begin, begin + width))
+            elif short:
+                edges.append((low[1] - width, high[0] + width))
+            else:
+                edges.append((low[1], high[0]))
+        (x0, x1), (y0, y1) = edges
+        return Rect(first.layer, x0, y0, x1, y1, first.net)
 
 
 class RouteError(BuildError):
     """Nets that the router could not finish; another gate order may route."""
 
 
+def _snap(value: float) -> float:
+    """A coordinate on the 5 nm grid, rounded down."""
+    return round(GRID * (value // GRID + (value % GRID > GRID - EPSILON)), 4)
+
+
 def merged_area(rects: list[Rect]) -> float:
     polygons = [gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1)) for rect in rects]
     return sum(polygon.area() for polygon in gdstk.boolean(polygons, [], "or", precision=1e-4))
+
+
+def thin_area(rects: list[Rect], width: float, window: Rect) -> float:
+    """The area, within a window, of the merged rectangles that no square of the width inside
+    them reaches: the opening by that square, counted on the 5 nm grid."""
+    left, bottom = window.x0 - width, window.y0 - width
+    columns = round((window.x1 + width - left) / GRID)
+    rows = round((window.y1 + width - bottom) / GRID)
+    covered = np.zeros((rows, columns), dtype=bool)
+    for rect in rects:
+        i0, i1 = (min(max(round((x - left) / GRID), 0), columns) for x in (rect.x0, rect.x1))
+        j0, j1 = (min(max(round((y - bottom) / GRID), 0), rows) for y in (rect.y0, rect.y1))
+        covered[j0:j1, i0:i1] = True
+    side = round(width / GRID)
+
+    def box_sums(cells):
+        """Sums of every side x side box, by its lowest corner."""
+        table = np.zeros((cells.shape[0] + 1, cells.shape[1] + 1), dtype=np.int64)
+        table[1:, 1:] = cells.astype(np.int64).cumsum(0).cumsum(1)
+        return (table[side:, side:] - table[:-side, side:] - table[side:, :-side]
+                + table[:-side, :-side])
+
+    # the squares that fit, then every cell that one of them covers
+    fits = np.zeros_like(covered)
+    fits[:rows - side + 1, :columns - side + 1] = box_sums(covered) == side * side
+    shifted = np.zeros((rows + side - 1, columns + side - 1), dtype=bool)
+    shifted[side - 1:, side - 1:] = fits
+    reached = box_sums(shifted) > 0
+    thin = covered & ~reached
+    inner = round(width / GRID)
+    return float(thin[inner:rows - inner, inner:columns - inner].sum()) * GRID * GRID
+
+
+def narrow(rect: Rect, shapes: list[Rect], width: float) -> bool:
+    """Whether adding the rectangle to shapes of its net leaves more of them, near it, narrower
+    than the width than there was without it."""
+    window = rect.grown(width)
+    return thin_area(shapes + [rect], width, window) > thin_area(shapes, width, window) + 1e-6
 
 
 def touching_groups(rects: list[Rect]) -> list[list[Rect]]:
@@ -510,7 +604,8 @@ class Router:
                 wires = [rect for net in order for rect in shapes[net] if "#" not in rect.net]
                 drawn = rails + self.placement.shapes
                 wires.extend(geometry.bridges(wires + [rect for rect in drawn
-                                                       if rect.layer in (LI, MET1)]))
+                                                       if rect.layer in (LI, MET1)],
+                                              self.placement.name))
                 log(f"  route: {len(order)} nets in {number} pass(es), "
                     f"{sum(1 for rect in wires if rect.layer == MET1)} met1 shapes")
                 return self.finish(rails, wires, access)

@@ -241,7 +241,7 @@ def load_cell(path: str | Path) -> CellSpec:
         pulldown = _network(table["pulldown"], f"{where} pulldown", known, fail)
         if "pullup" in table:
             pullup = _network(table["pullup"], f"{where} pullup", known, fail)
-            _check_complement(pulldown, pullup, f"{where}", fail)
+            _check_complement(pulldown, pullup, where, inputs, stages, fail)
         else:
             pullup = dual(pulldown)
         stage_drive = _drive(table.get("drive", drive), f"{where} drive", fail)
@@ -266,6 +266,15 @@ def load_cell(path: str | Path) -> CellSpec:
 def complement_pairs(inputs: list[str]) -> list[tuple[str, str]]:
     """Inputs paired with their complements, written X and X_N."""
     return [(name, f"{name}_N") for name in inputs if f"{name}_N" in inputs]
+
+
+def input_states(inputs: list[str]):
+    """Every state of the inputs in which each pair X, X_N differs, in counting order."""
+    pairs = complement_pairs(inputs)
+    for bits in product((False, True), repeat=len(inputs)):
+        state = dict(zip(inputs, bits))
+        if all(state[true] != state[false] for true, false in pairs):
+            yield state
 
 
 def legal_states(inputs: list[str]):
@@ -347,13 +356,23 @@ def _network(text, where: str, known: set[str], fail) -> Network:
     return network
 
 
-def _check_complement(pulldown: Network, pullup: Network, where: str, fail) -> None:
-    names = sorted(set(pulldown.leaves()) | set(pullup.leaves()))
-    for bits in product((False, True), repeat=len(names)):
-        values = dict(zip(names, bits))
-        if pulldown.conducts(values) == pullup.conducts(values):
-            state = ", ".join(f"{name}={int(value)}" for name, value in values.items())
-            raise fail(f"{where}: pullup and pulldown are not complementary at {state}")
+def _check_complement(pulldown: Network, pullup: Network, where: str, inputs: list[str],
+                      earlier: list[Stage], fail) -> None:
+    """Refuse a pull-up that does not conduct exactly when the pull-down does not, in every
+    input state (each pair X, X_N differing) with the earlier stages at the levels that state
+    gives them. A pfet conducts with its gate low."""
+    for state in input_states(inputs):
+        values = dict(state)
+        for stage in earlier:
+            values[stage.output] = not stage.pulldown.conducts(values)
+        low = {name: not value for name, value in values.items()}
+        if pulldown.conducts(values) == pullup.conducts(low):
+            used = set(pulldown.leaves()) | set(pullup.leaves())
+            inner = ", ".join(f"{stage.output}={int(values[stage.output])}"
+                              for stage in earlier if stage.output in used)
+            levels = ", ".join(f"{name}={int(value)}" for name, value in state.items())
+            raise fail(f"{where}: pullup and pulldown are not complementary at {levels}"
+                       + (f" (so {inner})" if inner else ""))
 
 
 # sizing table

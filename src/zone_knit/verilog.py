@@ -7,10 +7,14 @@ from itertools import product
 import networkx as nx
 
 from .cell import SUPPLY_PORTS, BuildError, Circuit
+from .sizing import complement_pairs
 
 
 LARGEST_TABLE = 10
 LARGEST_FEEDBACK = 10
+# the inputs whose every state the stage check walks
+LARGEST_INPUTS = 16
+SUPPLY_LEVELS = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
 
 
 class Networks:
@@ -49,35 +53,43 @@ class Networks:
                 found.append(gates)
         return sorted(found)
 
-    def counterexample(self, net: str) -> dict[str, bool] | None:
-        """A gate state in which the pull-up and the pull-down both conduct or both do not."""
-        down, up = self.down[net], self.up[net]
-        names = sorted({name for path in down + up for name in path})
-        if len(names) > LARGEST_TABLE:
-            raise BuildError(f"{self.circuit.at(net)}: the stage driving {net} "
-                             f"has {len(names)} gate nets, over the {LARGEST_TABLE} that the "
-                             f"Verilog writer checks")
-        for bits in product((False, True), repeat=len(names)):
-            values = dict(zip(names, bits))
-            pulled_down, pulled_up = self.pulls(net, values)
-            if pulled_down == pulled_up:
-                return values
-        return None
-
     def pulls(self, net: str, values: dict[str, bool]) -> tuple[bool, bool]:
         """Whether the pull-down and the pull-up of a net conduct in a gate state."""
         pulled_down = any(all(values[gate] for gate in path) for path in self.down[net])
         pulled_up = any(all(not values[gate] for gate in path) for path in self.up[net])
         return pulled_down, pulled_up
 
-    def looped(self) -> set[str]:
-        """Driven nets that reach themselves through the gates of other stages."""
+    def gates(self, net: str) -> set[str]:
+        """The gate nets of the stage that drives a net."""
+        return {gate for path in self.down[net] + self.up[net] for gate in path}
+
+    def stage_graph(self) -> nx.DiGraph:
+        """An edge from each driven net to every stage that it gates."""
         graph = nx.DiGraph()
+        graph.add_nodes_from(self.driven)
         for net in self.driven:
-            for gate in {gate for path in self.down[net] + self.up[net] for gate in path}:
+            for gate in self.gates(net):
                 if gate in self.down:
                     graph.add_edge(gate, net)
-        return {net for cycle in nx.simple_cycles(graph) for net in cycle}
+        return graph
+
+    def stages(self) -> list[tuple[list[str], bool]]:
+        """Driven nets in an order where each stage follows those that drive its gates. The
+        nets of a feedback loop come as one entry; the flag says whether an entry is a loop."""
+        graph = self.stage_graph()
+        condensed = nx.condensation(graph)
+        members = {node: sorted(condensed.nodes[node]["members"]) for node in condensed}
+        order = []
+        for node in nx.lexicographical_topological_sort(condensed, key=lambda n: members[n]):
+            nets = members[node]
+            order.append((nets, len(nets) > 1 or graph.has_edge(nets[0], nets[0])))
+        return order
+
+    def loop_path(self, nets: list[str]) -> list[str]:
+        """One cycle through a loop's nets, from its first net back to it."""
+        graph = self.stage_graph().subgraph(nets)
+        cycle = nx.find_cycle(graph, source=nets[0])
+        return [first for first, _ in cycle] + [cycle[0][0]]
 
     def settle(self, inputs: dict[str, bool]) -> list[dict[str, bool]]:
         """Every stable state of the driven nets for one input state.
@@ -139,29 +151,156 @@ def expression(paths: list[list[str]]) -> str:
 
 def stage_functions(circuit: Circuit) -> dict[str, str] | None:
     """Each driven net as the complement of its pull-down, or None where stages form a
-    feedback loop (a cross-coupled load, say).
-
-    A stage outside any loop whose networks both conduct or both stay off in some gate state
-    is refused.
-    """
+    feedback loop (a cross-coupled load, say); check_stages refuses what is not a cell."""
     networks = Networks(circuit)
-    looped = networks.looped()
-    static = True
-    for net in networks.driven:
-        state = networks.counterexample(net)
-        if state is None:
-            continue
-        if net not in looped:
-            fault = "both conduct" if networks.pulls(net, state)[0] else "neither conducts"
-            where = ", ".join(f"{name}={int(value)}" for name, value in state.items())
-            raise BuildError(f"{circuit.at(net)}: the pull-up and pull-down "
-                             f"of {net} are not complementary: {fault} at {where}")
-        static = False
-
-    # a loop of static stages holds state, which an assign cannot describe
-    if not static or looped:
+    if check_stages(circuit, networks):
         return None
     return {net: expression(networks.down[net]) for net in networks.driven}
+
+
+def _levels(state: dict[str, bool]) -> str:
+    return ", ".join(f"{name}={int(value)}" for name, value in state.items())
+
+
+def check_stages(circuit: Circuit, networks: Networks) -> bool:
+    """Walk every input state (each pair X, X_N differing) through the stages in order, with
+    each stage's gates at the levels that the earlier stages give them, and refuse:
+    - a stage outside a loop whose networks both conduct or both stay off in such a state;
+    - a loop that holds more than one state, or settles to none, in such a state, since
+      that is a latch or an oscillator;
+    - a loop whose stages are all complementary, which can only keep or lose a state.
+    A loop through a ratioed stage that settles to one state in every input state (the
+    cross-coupled load of a DCVSL cell) stands. Returns whether the cell has such a loop."""
+    inputs = [port.name for port in circuit.signal_ports if port.direction == "input"]
+    if len(inputs) > LARGEST_INPUTS:
+        raise BuildError(f"{circuit.path}: {len(inputs)} inputs, over the {LARGEST_INPUTS} "
+                         f"whose every state the stage check walks")
+    order = networks.stages()
+    for nets, looped in order:
+        if looped and len(nets) > LARGEST_FEEDBACK:
+            raise BuildError(f"{circuit.at(*nets)}: {len(nets)} nets settle only together, "
+                             f"over the {LARGEST_FEEDBACK} that the Verilog writer resolves")
+    # every gate is an input, a rail, or driven by this stage or an earlier one
+    known = set(inputs) | set(SUPPLY_LEVELS)
+    for nets, _ in order:
+        known.update(nets)
+        for net in nets:
+            for gate in sorted(networks.gates(net) - known):
+                raise BuildError(f"{circuit.at(gate)}: {gate} gates the stage driving {net}, "
+                                 f"but no stage drives {gate}: it lacks a pull-up or a "
+                                 f"pull-down of its own and is not an input")
+    # walk every state at once: bit s of a net's word is its level in input state s, which
+    # counts with the first input as the highest bit
+    count = 1 << len(inputs)
+    full = (1 << count) - 1
+    values = {name: _column(index, len(inputs)) for index, name in enumerate(inputs)}
+    values.update({name: full if level else 0 for name, level in SUPPLY_LEVELS.items()})
+    legal = full
+    for true, false in complement_pairs(inputs):
+        legal &= values[true] ^ values[false]
+
+    def pulls(net: str, words: dict[str, int]) -> tuple[int, int]:
+        down = up = 0
+        for path in networks.down[net]:
+            down |= _all(words[gate] for gate in path) & full
+        for path in networks.up[net]:
+            up |= _all(~words[gate] for gate in path) & full
+        return down, up
+
+    def state_of(index: int) -> dict[str, bool]:
+        return {name: bool(index >> (len(inputs) - 1 - place) & 1)
+                for place, name in enumerate(inputs)}
+
+    has_loop = False
+    for nets, looped in order:
+        if not looped:
+            net = nets[0]
+            down, up = pulls(net, values)
+            bad = ~(down ^ up) & legal
+            if bad:
+                index = (bad & -bad).bit_length() - 1
+                state = state_of(index)
+                levels = {name: bool(word >> index & 1) for name, word in values.items()}
+                raise _stage_error(circuit, networks, net, state, levels, bool(down >> index & 1))
+            values[net] = up
+            continue
+        # try each level of the loop's nets, and keep those that every stage holds
+        holds = []
+        fights = 0
+        settled = {net: 0 for net in nets}
+        for bits in product((False, True), repeat=len(nets)):
+            trial = dict(values, **{net: full if bit else 0 for net, bit in zip(nets, bits)})
+            hold = legal
+            for net in nets:
+                down, up = pulls(net, trial)
+                fights |= ~(down ^ up) & legal
+                hold &= (down ^ up) & ~(trial[net] ^ up)
+            holds.append(hold)
+            for net in nets:
+                settled[net] |= hold & trial[net]
+        once = twice = 0
+        for hold in holds:
+            twice |= once & hold
+            once |= hold
+        bad = (legal & ~once | twice) & full
+        if bad:
+            index = (bad & -bad).bit_length() - 1
+            found = sum(hold >> index & 1 for hold in holds)
+            raise _loop_error(circuit, networks, nets, state_of(index), found)
+        if not fights:
+            path = " -> ".join(networks.loop_path(nets))
+            raise BuildError(f"{circuit.at(*nets)}: the stages driving {', '.join(nets)} form "
+                             f"a loop ({path}) of complementary stages, which keeps or loses "
+                             f"a state rather than computing one; zone-knit builds "
+                             f"combinational cells and does not build sequential cells yet",
+                             tuple(nets))
+        values.update(settled)
+        has_loop = True
+    return has_loop
+
+
+def _column(index: int, size: int) -> int:
+    """The word of input index of size inputs: bit s is that input's level in state s."""
+    half = 1 << (size - 1 - index)
+    word, length = ((1 << half) - 1) << half, 2 * half
+    while length < 1 << size:
+        word |= word << length
+        length *= 2
+    return word
+
+
+def _all(words) -> int:
+    result = -1
+    for word in words:
+        result &= word
+    return result
+
+
+def _stage_error(circuit: Circuit, networks: Networks, net: str, state: dict[str, bool],
+                 levels: dict[str, bool], pulled_down: bool) -> BuildError:
+    """A stage outside a loop with both networks, or neither, conducting in a state."""
+    fault = "both conduct" if pulled_down else "neither conducts"
+    effect = "shorting VPWR to VGND" if pulled_down else f"so {net} floats"
+    inner = {gate: levels[gate] for gate in sorted(networks.gates(net)) if gate not in state
+             and gate not in SUPPLY_LEVELS}
+    where = _levels(state) + (f" (so {_levels(inner)})" if inner else "")
+    return BuildError(f"{circuit.at(net)}: the pull-up and pull-down of {net} are not "
+                      f"complementary: {fault} at {where}, {effect}", (net,))
+
+
+def _loop_error(circuit: Circuit, networks: Networks, nets: list[str],
+                state: dict[str, bool], count: int) -> BuildError:
+    path = " -> ".join(networks.loop_path(nets))
+    if count:
+        what = (f"holds {count} states at {_levels(state)}: it is a latch or another "
+                f"sequential cell")
+    else:
+        what = (f"settles to no state at {_levels(state)}, so it oscillates or its "
+                f"networks fight (an input that is always another's complement is named "
+                f"X_N, so that states with both at one level are not judged)")
+    return BuildError(f"{circuit.at(*nets)}: the stages driving {', '.join(nets)} form a "
+                      f"loop ({path}) that {what}; zone-knit does not build sequential "
+                      f"cells yet", tuple(nets))
 
 
 def minimised(names: list[str], ones: set[int], free: set[int]) -> str:

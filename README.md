@@ -65,7 +65,7 @@ verilog = "verilog/TAP.v"
 
 A device wider than its row's finger budget (1.335 um for an nfet, 1.625 um for a pfet, printed by `zone-knit template`) is folded into the fewest fingers that fit, each on the 5 nm grid and the widths summing exactly to W. The gate columns are then ordered by an A* search over both rows at once: the fewest diffusion breaks first, then the narrowest cell, then the least routing. An empty column between two fingers of one net is bridged by diffusion, so a folded pull-up does not break the pull-down row. The search is exact up to 12 fingers a row. Above that it still finds the fewest breaks and the narrowest cell, but takes a routing estimate within twice the least, and the build log says so; if it runs past its count of search nodes, an Euler heuristic orders each row instead.
 
-The router joins each net on li1 and met1, negotiating between nets that compete for the same space, and keeps one li1 track over each row (track 3 over the n row, track 7 over the p row) free of diffusion contacts for wires that run along the row. If the order with the fewest breaks cannot be routed, the build tries orders that weigh routing against breaks, and logs the breaks it pays. The test `tests/test_breaks.py` compares the breaks drawn in every cell with an exhaustive search, and lists each case that pays more in `signoff/pending`.
+The router joins each net on li1 and met1, negotiating between nets that compete for the same space, and keeps one li1 track over each row (track 3 over the n row, track 7 over the p row) free of diffusion contacts for wires that run along the row. If the order with the fewest breaks cannot be routed, the build tries the same order mirrored, which has the same breaks and width but meets the router the other way round, and then orders that weigh routing against breaks (each as found and mirrored), and logs the breaks it pays. The gap between two shapes of one net closer than their spacing is filled. Once every gap is filled, a fill that leaves a part of the merged shape that no square of the layer's width reaches (counted on the 5 nm grid), as a fill across a short face or between two corners does, gives way to a join that reaches that width into each shape; where another net's shape forbids that join, the route fails and the next order is tried. The test `tests/test_breaks.py` compares the breaks drawn in every cell with an exhaustive search, and lists each case that pays more in `signoff/pending`.
 
 ## DCVSL cells
 
@@ -154,7 +154,7 @@ The library is judged by `signoff run signoff/zone_knit.toml`, run from the proj
 
 ## Writing a netlist
 
-A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Cell, port and net names are plain identifiers (letters, digits and underscores, not starting with a digit, and no Verilog keyword), and since SPICE ignores case, two names that differ only in case are refused. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. W and L are SPICE numbers in micrometres, as in the kit's netlists, so `w=4.2e-1` and `w=0.42` are both 0.42 um, and a scale suffix multiplies (`w=1e+06u` is 1 um). A stage output, a net that both a pull-up and a pull-down reach, must be a port or the gate of a device. A net that is not a port must touch at least two device terminals, gates counted, so a misspelt rail such as VGDN is refused at its own line. A port may touch a single terminal, as the output of a tie cell does. Every stage output must have a pull-up that conducts exactly when its pull-down does not, unless it sits in a feedback loop such as a cross-coupled load, where the Verilog model gives each output the level of every stable state and X where the states disagree. A device whose drain and source are one net, or whose drain and source are VPWR and VGND, is refused.
+A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Cell, port and net names are plain identifiers (letters, digits and underscores, not starting with a digit, and no Verilog keyword), and since SPICE ignores case, two names that differ only in case are refused. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. W and L are SPICE numbers in micrometres, as in the kit's netlists, so `w=4.2e-1` and `w=0.42` are both 0.42 um, and a scale suffix multiplies (`w=1e+06u` is 1 um). A stage output, a net that both a pull-up and a pull-down reach, must be a port or the gate of a device. A net that is not a port must touch at least two device terminals, gates counted, so a misspelt rail such as VGDN is refused at its own line. A port may touch a single terminal, as the output of a tie cell does. Every stage output must have exactly one of its networks conducting in every state that the inputs can take, with each gate that an earlier stage drives at the level that stage gives it. So a stage that pairs each data input with S in one network and with S_N, an inverter's output, in the other is judged only where S_N is the complement of S, and an input named X_N beside an input X is taken as its complement, so that states with both at one level are not judged. A stage that floats or fights in such a state, such as a three-state output, is refused with the state. Every gate must be on an input or a stage output; a gate on a node inside a stack is refused. A device whose channel joins two nets that each touch both an nfet and a pfet, as in a transmission gate, is refused when the netlist is read, since zone-knit builds no pass-gate cells yet. A stage output that reaches a gate of its own stage through further stages forms a feedback loop. A loop through a ratioed stage, such as the cross-coupled load of a DCVSL cell, is built when it settles to exactly one state in every input state, and the Verilog model gives each output the level of every stable state and X where the states disagree (only where X and X_N are equal). A loop that holds more than one state (a latch), settles to none (a ring oscillator) or is made of complementary stages alone is refused with its nets, since zone-knit builds no sequential cells yet. A device whose drain and source are one net, or whose drain and source are VPWR and VGND, is refused.
 
 A netlist that cannot be built stops with the file, line and reason, and nothing is written.
 
@@ -164,9 +164,10 @@ A netlist that cannot be built stops with the file, line and reason, and nothing
 |---|---|---|
 | Fingers in each row, after folding | 20 | the largest row built clean in the unseen-gate set (INV_P32) |
 | Devices in series between a net and its rail | 6 | the deepest stack built clean in the set (NAND6) |
-| Gate nets of one stage, and inputs of a cell whose Verilog needs a truth table | 10 | each is checked over all 2^N states |
+| Inputs of a cell | 16 | the stage check walks all 2^N input states, as bit-parallel words |
+| Inputs of a cell whose Verilog needs a truth table, and nets of one feedback loop | 10 | each is tried over all 2^N states one by one |
 
-A netlist past a limit is refused when it is read, with the limit and the line of the device that passes it. Folding follows from the first limit, so a device can have at most 20 fingers.
+A netlist past the first two limits is refused when it is read, with the limit and the line of the device that passes it, and one past the others when its Verilog model is written, before it is drawn. Folding follows from the first limit, so a device can have at most 20 fingers.
 
 ## Benchmarks
 
