@@ -64,13 +64,16 @@ def test_both_networks_conducting_is_refused_too():
         write_verilog(fight)
 
 
+# a differential buffer: each tree pulls one side down, the loads hold the other up
+DIFF_BUFFER = [
+    ("XMN0", "X", "A", "VGND", "n", 0.84), ("XMN1", "X_N", "A_N", "VGND", "n", 0.84),
+    ("XMN2", "Y_N", "X", "VGND", "n", 0.42), ("XMN3", "Y", "X_N", "VGND", "n", 0.42),
+    ("XMP0", "X", "X_N", "VPWR", "p", 0.42), ("XMP1", "X_N", "X", "VPWR", "p", 0.42),
+    ("XMP2", "Y_N", "X", "VPWR", "p", 1.2), ("XMP3", "Y", "X_N", "VPWR", "p", 1.2)]
+
+
 def test_a_cross_coupled_load_is_solved_with_its_feedback():
-    # a differential buffer: each tree pulls one side down, the loads hold the other up
-    buffer = circuit("DIFF", "A A_N Y Y_N", [
-        ("XMN0", "X", "A", "VGND", "n", 0.84), ("XMN1", "X_N", "A_N", "VGND", "n", 0.84),
-        ("XMN2", "Y_N", "X", "VGND", "n", 0.42), ("XMN3", "Y", "X_N", "VGND", "n", 0.42),
-        ("XMP0", "X", "X_N", "VPWR", "p", 0.42), ("XMP1", "X_N", "X", "VPWR", "p", 0.42),
-        ("XMP2", "Y_N", "X", "VPWR", "p", 1.2), ("XMP3", "Y", "X_N", "VPWR", "p", 1.2)])
+    buffer = circuit("DIFF", "A A_N Y Y_N", DIFF_BUFFER)
     lines = assigns(write_verilog(buffer))
     print(lines)
     # with complementary inputs Y = ~A; with A = A_N the pair holds or fights, so X
@@ -254,11 +257,7 @@ def test_a_loop_cell_just_past_the_truth_table_count_is_refused():
     # but the minimiser takes minutes over the 512 states with A = A_N, so that case is left
     # out of the quick tests.)
     def buffer(extra):
-        devices = [
-            ("XMN0", "X", "A", "VGND", "n", 0.84), ("XMN1", "X_N", "A_N", "VGND", "n", 0.84),
-            ("XMN2", "Y_N", "X", "VGND", "n", 0.42), ("XMN3", "Y", "X_N", "VGND", "n", 0.42),
-            ("XMP0", "X", "X_N", "VPWR", "p", 0.42), ("XMP1", "X_N", "X", "VPWR", "p", 0.42),
-            ("XMP2", "Y_N", "X", "VPWR", "p", 1.2), ("XMP3", "Y", "X_N", "VPWR", "p", 1.2)]
+        devices = list(DIFF_BUFFER)
         for index in range(extra):
             devices += [(f"XMN{index + 4}", f"Z{index}", f"B{index}", "VGND", "n", 0.42),
                         (f"XMP{index + 4}", f"Z{index}", f"B{index}", "VPWR", "p", 1.2)]

@@ -10,7 +10,7 @@ import numpy as np
 
 from .cell import BuildError, Circuit, Device
 from .sizing import complement_pairs
-from .verilog import SUPPLY_LEVELS, Networks
+from .verilog import SUPPLY_LEVELS, Networks, levels_text
 
 
 @dataclass(frozen=True)
@@ -68,7 +68,7 @@ def estimate(circuit: Circuit, pin: str, output: str, before: dict[str, bool],
     start, end = (_settle(networks, state, where) for state in (before, after))
     if start[output] == end[output]:
         raise BuildError(f"{where}: {output} stays {int(end[output])} when {pin} changes "
-                         f"from {_levels(before)} to {_levels(after)}", (output,))
+                         f"from {levels_text(before)} to {levels_text(after)}", (output,))
 
     # follow the edge back to the pin
     stages: dict[str, list[Device]] = {}
@@ -93,7 +93,7 @@ def estimate(circuit: Circuit, pin: str, output: str, before: dict[str, bool],
 
     path = trace(output, frozenset())
     if path is None:
-        raise BuildError(f"{circuit.at(output)}: the edge of {output} at {_levels(after)} "
+        raise BuildError(f"{circuit.at(output)}: the edge of {output} at {levels_text(after)} "
                          f"does not lead back to {pin}", (output,))
 
     # weigh each stage against an unskewed inverter
@@ -129,14 +129,10 @@ def _unit(unit, where: str) -> tuple[float, float]:
     return float(widths[0]), float(widths[1])
 
 
-def _levels(state: dict[str, bool]) -> str:
-    return ", ".join(f"{name}={int(level)}" for name, level in state.items())
-
-
 def _settle(networks: Networks, state: dict[str, bool], where: str) -> dict[str, bool]:
     stable = networks.settle(dict(state, **SUPPLY_LEVELS))
     if len(stable) != 1:
-        raise BuildError(f"{where}: at {_levels(state)} the driven nets settle to "
+        raise BuildError(f"{where}: at {levels_text(state)} the driven nets settle to "
                          f"{len(stable)} states, not exactly one")
     return stable[0]
 

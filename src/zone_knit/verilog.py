@@ -158,7 +158,8 @@ def stage_functions(circuit: Circuit) -> dict[str, str] | None:
     return {net: expression(networks.down[net]) for net in networks.driven}
 
 
-def _levels(state: dict[str, bool]) -> str:
+def levels_text(state: dict[str, bool]) -> str:
+    """A state as NAME=0, NAME=1, ... for a message."""
     return ", ".join(f"{name}={int(value)}" for name, value in state.items())
 
 
@@ -283,7 +284,7 @@ def _stage_error(circuit: Circuit, networks: Networks, net: str, state: dict[str
     effect = "shorting VPWR to VGND" if pulled_down else f"so {net} floats"
     inner = {gate: levels[gate] for gate in sorted(networks.gates(net)) if gate not in state
              and gate not in SUPPLY_LEVELS}
-    where = _levels(state) + (f" (so {_levels(inner)})" if inner else "")
+    where = levels_text(state) + (f" (so {levels_text(inner)})" if inner else "")
     return BuildError(f"{circuit.at(net)}: the pull-up and pull-down of {net} are not "
                       f"complementary: {fault} at {where}, {effect}", (net,))
 
@@ -292,10 +293,10 @@ def _loop_error(circuit: Circuit, networks: Networks, nets: list[str],
                 state: dict[str, bool], count: int) -> BuildError:
     path = " -> ".join(networks.loop_path(nets))
     if count:
-        what = (f"holds {count} states at {_levels(state)}: it is a latch or another "
+        what = (f"holds {count} states at {levels_text(state)}: it is a latch or another "
                 f"sequential cell")
     else:
-        what = (f"settles to no state at {_levels(state)}, so it oscillates or its "
+        what = (f"settles to no state at {levels_text(state)}, so it oscillates or its "
                 f"networks fight (an input that is always another's complement is named "
                 f"X_N, so that states with both at one level are not judged)")
     return BuildError(f"{circuit.at(*nets)}: the stages driving {', '.join(nets)} form a "
