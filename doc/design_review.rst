@@ -223,7 +223,7 @@ Rows 29 and 30 come from the review that fed the generator a public 32-cell gene
      - A latch built as a combinational cell whose Verilog forgot the stored value with its clock low.
      - wrong result
      - A loop of stages (a stage output that reaches a gate of its own stage) is refused with its nets and the cycle when it holds more than one state or settles to none in some input state, or when its stages are all complementary; the message says that sequential cells are not built yet. A loop through a ratioed stage that settles to one state in every input state, as a DCVSL cell's cross-coupled load does, is still built.
-     - ``tests/cases/gates/refused.toml`` (DLATCH, EINV, DFF_TG), ``tests/test_build.py::test_a_gate_that_must_be_refused_is_refused_with_its_reason``, ``tests/test_breaks.py``; ``tests/test_verilog.py`` (a cross-coupled pair, a ring at EN=1, ten and eleven inverters in a ring, a loop of complementary stages that settles).
+     - ``tests/cases/gates/refused.toml`` (DLATCH, EINV, DFF_TG), ``tests/test_build.py::test_a_gate_that_must_be_refused_is_refused_with_its_reason``, ``tests/test_breaks.py``; ``tests/test_verilog.py`` (a cross-coupled pair, a keeper whose node floats in one of its two states, a ring at EN=1, ten and eleven inverters in a ring, a loop of complementary stages that settles).
    * - 31
      - The hand-drawn multiplexer's order with the fewest breaks does not route, though the same order read from the other end does.
      - blocks the release

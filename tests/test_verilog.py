@@ -229,6 +229,18 @@ def test_a_ring_that_oscillates_is_refused():
         write_verilog(ring(3, enable=True))
 
 
+def test_a_keeper_whose_node_floats_in_one_state_is_refused_as_holding():
+    # a ratioed NOR node X with a pfet keeper gated by Y = !X: at A=0, B=0 the keeper holds X
+    # high, or, with X low, Y keeps the keeper off and X floats low on its charge
+    keeper = circuit("KEEP", "A B Y", [
+        ("XMN0", "X", "A", "VGND", "n", 0.84), ("XMN1", "X", "B", "VGND", "n", 0.84),
+        ("XMP0", "X", "Y", "VPWR", "p", 0.42),
+        ("XMN2", "Y", "X", "VGND", "n", 0.42), ("XMP1", "Y", "X", "VPWR", "p", 1.2)])
+    with pytest.raises(BuildError, match=r"the stages driving X, Y form a loop \(X -> Y -> X\) "
+                                         r"that holds 2 states at A=0, B=0"):
+        write_verilog(keeper)
+
+
 def test_a_loop_just_past_the_feedback_limit_is_refused_at_the_limit():
     # ten inverters in a ring are judged, and hold two states; eleven are over the limit
     with pytest.raises(BuildError, match=r"form a loop \(X0 -> X1 -> .* -> X9 -> X0\) that "

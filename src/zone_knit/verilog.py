@@ -168,7 +168,7 @@ def check_stages(circuit: Circuit, networks: Networks) -> bool:
     each stage's gates at the levels that the earlier stages give them, and refuse:
     - a stage outside a loop whose networks both conduct or both stay off in such a state;
     - a loop that holds more than one state, or settles to none, in such a state, since
-      that is a latch or an oscillator;
+      that is a latch or an oscillator (a loop net with neither network on keeps its level);
     - a loop whose stages are all complementary, which can only keep or lose a state.
     A loop through a ratioed stage that settles to one state in every input state (the
     cross-coupled load of a DCVSL cell) stands. Returns whether the cell has such a loop."""
@@ -225,7 +225,9 @@ def check_stages(circuit: Circuit, networks: Networks) -> bool:
                 raise _stage_error(circuit, networks, net, state, levels, bool(down >> index & 1))
             values[net] = up
             continue
-        # try each level of the loop's nets, and keep those that every stage holds
+        # try each level of the loop's nets, and keep those that every stage holds: a net
+        # holds a level that its one conducting network drives, or, with neither conducting,
+        # any level, as its charge keeps it
         holds = []
         fights = 0
         settled = {net: 0 for net in nets}
@@ -235,7 +237,7 @@ def check_stages(circuit: Circuit, networks: Networks) -> bool:
             for net in nets:
                 down, up = pulls(net, trial)
                 fights |= ~(down ^ up) & legal
-                hold &= (down ^ up) & ~(trial[net] ^ up)
+                hold &= (down ^ up) & ~(trial[net] ^ up) | ~(down | up)
             holds.append(hold)
             for net in nets:
                 settled[net] |= hold & trial[net]

@@ -154,7 +154,7 @@ The library is judged by `signoff run signoff/zone_knit.toml`, run from the proj
 
 ## Writing a netlist
 
-A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Cell, port and net names are plain identifiers (letters, digits and underscores, not starting with a digit, and no Verilog keyword), and since SPICE ignores case, two names that differ only in case are refused. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. W and L are SPICE numbers in micrometres, as in the kit's netlists, so `w=4.2e-1` and `w=0.42` are both 0.42 um, and a scale suffix multiplies (`w=1e+06u` is 1 um). A stage output, a net that both a pull-up and a pull-down reach, must be a port or the gate of a device. A net that is not a port must touch at least two device terminals, gates counted, so a misspelt rail such as VGDN is refused at its own line. A port may touch a single terminal, as the output of a tie cell does. Every stage output must have exactly one of its networks conducting in every state that the inputs can take, with each gate that an earlier stage drives at the level that stage gives it. So a stage that pairs each data input with S in one network and with S_N, an inverter's output, in the other is judged only where S_N is the complement of S, and an input named X_N beside an input X is taken as its complement, so that states with both at one level are not judged. A stage that floats or fights in such a state, such as a three-state output, is refused with the state. Every gate must be on an input or a stage output; a gate on a node inside a stack is refused. A device whose channel joins two nets that each touch both an nfet and a pfet, as in a transmission gate, is refused when the netlist is read, since zone-knit builds no pass-gate cells yet. A stage output that reaches a gate of its own stage through further stages forms a feedback loop. A loop through a ratioed stage, such as the cross-coupled load of a DCVSL cell, is built when it settles to exactly one state in every input state, and the Verilog model gives each output the level of every stable state and X where the states disagree (only where X and X_N are equal). A loop that holds more than one state (a latch), settles to none (a ring oscillator) or is made of complementary stages alone is refused with its nets, since zone-knit builds no sequential cells yet. A device whose drain and source are one net, or whose drain and source are VPWR and VGND, is refused.
+A netlist holds one `.subckt` with ports VPWR, VGND, VPB and VNB beside the signal ports. Cell, port and net names are plain identifiers (letters, digits and underscores, not starting with a digit, and no Verilog keyword), and since SPICE ignores case, two names that differ only in case are refused. Devices are `sky130_fd_pr__nfet_01v8` (or `sky130_fd_pr__special_nfet_01v8`) and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um and W in um on the 5 nm grid. An nfet must be at least 0.36 um wide and a pfet 0.42 um. zone-knit renames an nfet under 0.42 um to `special_nfet_01v8`, because ngspice has no `nfet_01v8` bin there. W and L are SPICE numbers in micrometres, as in the kit's netlists, so `w=4.2e-1` and `w=0.42` are both 0.42 um, and a scale suffix multiplies (`w=1e+06u` is 1 um). A stage output, a net that both a pull-up and a pull-down reach, must be a port or the gate of a device. A net that is not a port must touch at least two device terminals, gates counted, so a misspelt rail such as VGDN is refused at its own line. A port may touch a single terminal, as the output of a tie cell does. Every stage output must have exactly one of its networks conducting in every state that the inputs can take, with each gate that an earlier stage drives at the level that stage gives it. So a stage that pairs each data input with S in one network and with S_N, an inverter's output, in the other is judged only where S_N is the complement of S, and an input named X_N beside an input X is taken as its complement, so that states with both at one level are not judged. A stage that floats or fights in such a state, such as a three-state output, is refused with the state. Every gate must be on an input or a stage output; a gate on a node inside a stack is refused. A device whose channel joins two nets that each touch both an nfet and a pfet, as in a transmission gate, is refused when the netlist is read, since zone-knit builds no pass-gate cells yet. A stage output that reaches a gate of its own stage through further stages forms a feedback loop. A loop through a ratioed stage, such as the cross-coupled load of a DCVSL cell, is built when it settles to exactly one state in every input state, and the Verilog model gives each output the level of every stable state and X where the states disagree (only where X and X_N are equal). A loop that holds more than one state (a latch, or a keeper whose node floats on its charge in one of them, since a net in a loop with neither network conducting keeps its level), settles to none (a ring oscillator) or is made of complementary stages alone is refused with its nets, since zone-knit builds no sequential cells yet. A device whose drain and source are one net, or whose drain and source are VPWR and VGND, is refused.
 
 A netlist that cannot be built stops with the file, line and reason, and nothing is written.
 
