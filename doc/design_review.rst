@@ -232,7 +232,7 @@ Rows 29 and 30 come from the review that fed the generator a public 32-cell gene
    * - 32
      - XNOR2_PAIRED built with a met1 fill 0.045 um wide between two via pads that met at a corner, which the sign-off's drc and abutment checks refused.
      - wrong result
-     - Once the same-net gaps are filled, a fill that leaves a part that no square of the layer's width reaches is replaced by a join reaching the width into each shape, or the route fails and the next order is tried. Every cell that built before builds byte for byte as before.
+     - Once the same-net gaps are filled, a fill that leaves a part that no square of the layer's width reaches is replaced by a join reaching the width into each shape, or the route fails and the next order is tried. Each library cell, unseen gate and order case that built before writes the same GDS, byte for byte, as before the change.
      - ``tests/test_route.py`` (three joins in both orders, with KLayout's width and space checks on the result as a second measure; a join that another net blocks; ``thin_area`` just under and at the width).
    * - 33
      - A flip-flop of transmission gates was refused for a stage output that nothing reads, which is not its fault.

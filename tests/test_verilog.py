@@ -150,7 +150,7 @@ def test_a_stage_that_floats_in_a_reachable_state_is_refused():
 
 
 def test_a_pairing_mistake_is_still_refused():
-    # the multiplexer with S and S_N swapped in the pull-up: at A0=0, A1=1, S=1 both conduct
+    # the multiplexer with S and S_N swapped in the pull-up: at A0=0, A1=1, S=0 neither conducts
     swapped = circuit("SWAP", "A0 A1 S Y", [
         ("XMN0", "S_N", "S", "VGND", "n", 0.42), ("XMP0", "S_N", "S", "VPWR", "p", 1.2),
         ("XMN1", "Y", "A1", "n0", "n", 0.84), ("XMN2", "n0", "S", "VGND", "n", 0.84),
