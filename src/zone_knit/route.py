@@ -4,12 +4,14 @@ from __future__ import annotations
 
 import heapq
 import itertools
+import math
 from collections import defaultdict
 
 import gdstk
 import numpy as np
 
 from .cell import RAILS, BuildError, Circuit, Placement, Rect, Route
+from .netlist import GRID_NM
 from .rules import RuleTable
 from .template import (HEIGHT, PIN_TRACKS, RAIL_WIDTH, SITE_WIDTH, access_x, snap_up,
                        track_y)
@@ -23,7 +25,7 @@ PRESENT_GROWTH = 1.6
 HISTORY_STEP = 1.0
 BUCKET = 0.5
 EPSILON = 1e-6
-GRID = 0.005
+GRID = GRID_NM / 1000
 
 
 class Geometry:
@@ -195,7 +197,7 @@ class RouteError(BuildError):
 
 def _snap(value: float) -> float:
     """A coordinate on the 5 nm grid, rounded down."""
-    return round(GRID * (value // GRID + (value % GRID > GRID - EPSILON)), 4)
+    return round(math.floor(value / GRID + EPSILON) * GRID, 4)
 
 
 def merged_area(rects: list[Rect]) -> float:
@@ -230,8 +232,7 @@ def thin_area(rects: list[Rect], width: float, window: Rect) -> float:
     shifted[side - 1:, side - 1:] = fits
     reached = box_sums(shifted) > 0
     thin = covered & ~reached
-    inner = round(width / GRID)
-    return float(thin[inner:rows - inner, inner:columns - inner].sum()) * GRID * GRID
+    return float(thin[side:rows - side, side:columns - side].sum()) * GRID * GRID
 
 
 def narrow(rect: Rect, shapes: list[Rect], width: float) -> bool:

@@ -11,11 +11,10 @@ from itertools import product
 from pathlib import Path
 
 from .cell import SUPPLY_PORTS, BuildError, device_model, write_file
-from .netlist import identifier_problem
+from .netlist import GRID_NM, identifier_problem
 from .rules import RuleTable, load_rules
 from .spice import bench_deck, run_ngspice
 
-GRID_NM = 5
 
 BENCH = "benches/pn_ratio.sp"
 SIZING_PATH = "cells/sizing.toml"
