@@ -10,8 +10,9 @@ ZK = PYTHONPATH=src $(PYTHON) -m zone_knit.cli
 CELLS := $(shell python3 -c "import tomllib; print(*tomllib.load(open('signoff/cells.toml', 'rb'))['library']['cells'])")
 
 GATES := $(wildcard tests/cases/gates/*.spice)
+SYNTH_CASES := $(wildcard tests/cases/synth/*.v)
 
-.PHONY: all cells gates liberty views schematics ratio bench test test-tools drc-extra drc-extra-gates signoff signoff-gates clean logical-effort
+.PHONY: all cells gates liberty views schematics ratio bench test test-tools drc-extra drc-extra-gates signoff signoff-gates clean logical-effort synth
 
 all: cells
 
@@ -59,6 +60,11 @@ test: | $(INSTALLED)
 
 test-tools: | $(INSTALLED)
 	$(PYTHON) -m pytest -q -m tools
+
+# map each design of tests/cases/synth onto the typical Liberty and prove it equal to its source
+synth: | $(INSTALLED)
+	@test -n "$(SYNTH_CASES)" || { echo "no designs in tests/cases/synth"; exit 1; }
+	for design in $(SYNTH_CASES); do $(PYTHON) synth/check.py $$design --out build/synth || exit 1; done
 
 drc-extra: | $(INSTALLED)
 	$(PYTHON) rules/run_extra_drc.py $(CELLS:%=build/gds/%.gds)

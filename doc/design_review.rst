@@ -183,7 +183,7 @@ Fourth review
      - A one-terminal rule for misspelt nets would refuse a tie cell's output port on a single drain and a diode-connected node.
      - blocks the release
      - ``netlist.py`` refuses a net that is not a port and touches a single drain, gate or source, counting terminals and not devices, at the line of that terminal (a misspelt rail such as VGDN). A port on one drain stays legal, and a diode-connected node has two terminals on its own device. The reader also refuses a stage output, a net that both a pull-up and a pull-down reach, that is neither a port nor the gate of a device, so a NOR2 that lost Y from its ``.subckt`` line no longer builds a cell without an output.
-     - ``tests/test_netlist.py``: ``test_misspelt_rail_is_named_at_its_own_line``, ``test_net_on_one_terminal`` (a drain, a source and a gate), ``test_tie_outputs_on_a_single_drain``, ``test_tie_with_a_diode_connected_node``, ``test_drain_and_gate_of_one_device_are_two_terminals``, ``test_nor2_without_its_output`` and ``test_nor2_without_its_output_writes_nothing``, ``test_stage_output_read_by_a_gate`` (BUF2 without its internal net as a port), and ``test_every_library_and_gate_netlist_reads`` over every library cell, unseen gate and order case. Both tie forms pass the reader; neither builds yet, because the Verilog writer finds no static CMOS stage for a tie output (``plan:cell:TIE``).
+     - ``tests/test_netlist.py``: ``test_misspelt_rail_is_named_at_its_own_line``, ``test_net_on_one_terminal`` (a drain, a source and a gate), ``test_tie_outputs_on_a_single_drain``, ``test_tie_with_a_diode_connected_node``, ``test_drain_and_gate_of_one_device_are_two_terminals``, ``test_nor2_without_its_output`` and ``test_nor2_without_its_output_writes_nothing``, ``test_stage_output_read_by_a_gate`` (BUF2 without its internal net as a port), and ``test_every_library_and_gate_netlist_reads`` over every library cell, unseen gate and order case. Both tie forms pass the reader and build (row 38).
    * - 26
      - A datasheet page with g and p takes far more than 30 s of one core (NAND2_X1's chains alone 23 s, a DCVSL cell's 481 s).
      - costly
@@ -244,3 +244,38 @@ Rows 29 and 30 come from the review that fed the generator a public 32-cell gene
      - costly
      - Not fixed; the eleven-input refusal has a test, the ten-input case does not.
      - Open; named in the closing note of this repair.
+
+First release I
+---------------
+
+Row 35 comes from the third review's mapping of a real netlist onto the library. Rows 36 to 38 were found while the drivers, the buffer and the tie cell were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Yosys's abc crashed on the library's Liberty with its default script, because the library had no buffer, and nothing faster than an X1 gate could drive a fanout of 16.
+     - blocks the release
+     - INV_X4, BUF_X4 (a unit inverter driving a four-unit one), AOI22_X1 and TIE join the library, each signed off at both corners. ``synth/check.py`` maps a design with abc's default script (DCVSL cells excluded, constants on TIE), refuses any cell that the library cannot place, and proves the netlist equal to its source in Yosys.
+     - ``tests/test_synth.py`` (a 4-bit adder and a comparator of ``tests/cases/synth`` map and prove; a Liberty without BUF_X4 crashes abc and fails; DCVSL, generic and unknown cells and a flip-flop are refused; a wrong gate and a swapped cell fail the proof); ``make synth`` in CI.
+   * - 36
+     - BUF_X4's Liberty function named its internal net (``!(X)``), which abc could not read and Yosys's ``read_liberty`` accepted without a warning.
+     - wrong result
+     - An output whose stage reads a net that is not a pin takes its function from the settled truth table over the pins.
+     - ``tests/test_characterise.py::test_liberty_functions_name_only_pins`` (BUF_X4, TIE, INV_X1); ``tests/test_synth.py`` reads every function of the committed Liberty.
+   * - 37
+     - BUF_X4's falling transition into 16 times its input load at ss was 12 % above a fine-step simulation, because the transient's largest step was sized from the buffer's input, a quarter of its output stage.
+     - wrong result
+     - The loads of the tables and the expected transition that sizes each step scale with the larger of the widest input's gate and the widest gate of an output's own stage, so BUF_X4's tables also reach the loads that its output stage drives (to 311 fF, as INV_X4's do, where they had stopped at 78 fF).
+     - ``tests/test_characterise.py::test_a_buffer_edge_into_a_heavy_load_agrees_with_a_fine_step`` (within 3 %; 12.5 % with loads and step scaled from the input) and ``test_a_buffer_is_stepped_for_its_output_stage``; the sign-off's arcs check on BUF_X4 at both corners.
+   * - 38
+     - A tie cell could not be built, because its outputs have a network to one rail only and the Verilog writer found no stage for them.
+     - blocks the release
+     - A net that an output or a gate reads, with a network to one rail only, whose gates are rails or other such nets, is a constant at its rail's level; the build stops if its network is then off, or if an output is held only by a device gated by itself, a threshold from its rail. A diode-held node inside the cell may still bias a gate. The size stage writes TIE from ``kind = "tie"``, and characterisation gives a cell with no input its one leakage state and no timing group.
+     - ``tests/test_verilog.py`` (TIE, a node held by a tie pair inside a NAND2, a diode-held tie-high, an output gated by itself, a tie net that nothing turns on, an open-drain output); ``tests/test_sizing.py`` (TIE's devices, three bad tie descriptions); ``tests/test_characterise.py::test_a_tie_cell_has_one_leakage_state_and_no_arc``; ``tests/test_liberty.py::test_a_tie_cell_reads_back_with_constant_outputs_and_one_leakage``; TIEHI_DIODE, TIE_RAIL and TIE_X2 in ``signoff/gates.toml``.

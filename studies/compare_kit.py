@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from zone_knit.cell import BuildError, write_file  # noqa: E402
+from zone_knit.cell import BuildError, run_name, write_file  # noqa: E402
 from zone_knit.characterise import Corner, load_corners  # noqa: E402
 from zone_knit.lef import lef_size  # noqa: E402
 from zone_knit.liberty import parse_numbers, read_liberty  # noqa: E402
@@ -47,6 +47,9 @@ CAPACITANCE_STOP_NS = 5.5
 # leakage bench junction conductance floor (S)
 LEAKAGE_GMIN = 1e-15
 
+# how far past a rail a tie output may read before its operating point is refused (V)
+RAIL_SLACK_V = 1e-3
+
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 
@@ -80,16 +83,39 @@ class Gate:
 
 
 DCVSL_PAIRS = {"A": "A_N", "B": "B_N", "Y": "Y_N"}
+AOI22_SIDES = {"A2": True, "B1": True, "B2": False}
 PAIRS = [
     (Gate("INV_X1", "A", "Y", {}, True, ("A",)),
      Gate(f"{KIT}__inv_1", "A", "Y", {}, True, ("A",))),
+    (Gate("INV_X4", "A", "Y", {}, True, ("A",)),
+     Gate(f"{KIT}__inv_4", "A", "Y", {}, True, ("A",))),
+    (Gate("BUF_X4", "A", "Y", {}, False, ("A",)),
+     Gate(f"{KIT}__buf_4", "A", "X", {}, False, ("A",))),
     (Gate("NAND2_X1", "A", "Y", {"B": True}, True, ("A", "B")),
      Gate(f"{KIT}__nand2_1", "A", "Y", {"B": True}, True, ("A", "B"))),
     (Gate("AOI21_X1", "A1", "Y", {"A2": True, "B": False}, True, ("A1", "A2", "B")),
      Gate(f"{KIT}__a21oi_1", "A1", "Y", {"A2": True, "B1": False}, True, ("A1", "A2", "B1"))),
+    (Gate("AOI22_X1", "A1", "Y", AOI22_SIDES, True, ("A1", "A2", "B1", "B2")),
+     Gate(f"{KIT}__a22oi_1", "A1", "Y", AOI22_SIDES, True, ("A1", "A2", "B1", "B2"))),
     (Gate("DCVSL_XOR2", "A", "Y", {"B": False}, False, ("A", "B"), DCVSL_PAIRS),
      Gate(f"{KIT}__xor2_1", "A", "X", {"B": False}, False, ("A", "B"))),
 ]
+
+
+@dataclass(frozen=True)
+class Tie:
+    """A cell with no input, whose outputs hold vdd and ground."""
+
+    name: str
+    high: str
+    low: str
+
+    @property
+    def netlist(self) -> Path:
+        return EXTRACTED / f"{self.name}.spice"
+
+
+TIES = [(Tie("TIE", "HI", "LO"), Tie(f"{KIT}__conb_1", "HI", "LO"))]
 
 
 def kit_path(relative: str) -> Path:
@@ -98,11 +124,12 @@ def kit_path(relative: str) -> Path:
 
 def extract():
     """Extract both sets of cells with RC, as the sign-off does for characterisation."""
-    missing = [own.name for own, _ in PAIRS
-               if not (ROOT / "build" / "gds" / f"{own.name}.gds").is_file()]
+    own_cells = [own.name for own, _ in PAIRS + TIES]
+    missing = [name for name in own_cells
+               if not (ROOT / "build" / "gds" / f"{name}.gds").is_file()]
     if missing:
         raise BuildError(f"no layout of {', '.join(missing)}; run make cells first")
-    commands = [["signoff", "extract", OWN_CONFIG, *(own.name for own, _ in PAIRS)],
+    commands = [["signoff", "extract", OWN_CONFIG, *own_cells],
                 ["signoff", "extract", KIT_CONFIG]]
     for command in commands:
         print(f"running {' '.join(command)}", flush=True)
@@ -113,7 +140,7 @@ def extract():
 
 # decks
 
-def instance(name: str, gate: Gate, signals: dict[str, str], supplies=None) -> str:
+def instance(name: str, gate: Gate | Tie, signals: dict[str, str], supplies=None) -> str:
     """One instance line; unnamed ports get an open node of their own."""
     supplies = supplies or SUPPLY_NODES
     nodes = []
@@ -144,7 +171,7 @@ def driven(gate: Gate, node: str, output: str | None = None) -> dict[str, str]:
     return signals
 
 
-def header(title: str, gate: Gate, corner: Corner) -> list[str]:
+def header(title: str, gate: Gate | Tie, corner: Corner) -> list[str]:
     return [f"* {title}", *corner_lines(corner.process), f".temp {corner.temp:g}",
             f'.include "{gate.netlist}"', f"vvpwr vpwr 0 {corner.vdd:g}"]
 
@@ -238,6 +265,23 @@ def leakage_deck(gate: Gate, corner: Corner) -> str:
     return "\n".join(lines) + "\n"
 
 
+def tie_deck(tie: Tie, corner: Corner) -> str:
+    """The cell alone with its outputs open, read at the operating point."""
+    lines = header(f"{tie.name} levels and leakage at {corner.name}", tie, corner)
+    lines.append(f"vvpb vpb 0 {corner.vdd:g}")
+    supplies = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "0", "VNB": "0"}
+    lines.append(instance("xcell", tie, {tie.high: "high", tie.low: "low"}, supplies))
+
+    # read the high output as its drop below vdd, which the printed digits of v(high) lose
+    lines += [f".option gmin={LEAKAGE_GMIN:g}", ".tran 1p 10p",
+              ".meas tran pwr find i(vvpwr) at=5p",
+              ".meas tran pb find i(vvpb) at=5p",
+              ".meas tran drop find par('v(vpwr)-v(high)') at=5p",
+              ".meas tran low find v(low) at=5p",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 @dataclass
 class Figures:
     rise_ps: float
@@ -275,6 +319,44 @@ def measure(gate: Gate, corner: Corner) -> Figures:
           f"(rise {figures.rise_ps:.1f}, fall {figures.fall_ps:.1f}), "
           f"{gate.pin} {figures.capacitance_ff:.2f} fF, leakage {figures.leakage_pw:.1f} pW",
           flush=True)
+    return figures
+
+
+@dataclass
+class TieFigures:
+    drop_v: float
+    low_v: float
+    leakage_pw: float
+    vdd: float
+
+    @property
+    def high_v(self) -> float:
+        return self.vdd - self.drop_v
+
+
+def tie_figures(tie: Tie, corner: Corner, measures: dict[str, float], where: str) -> TieFigures:
+    """Levels and leakage from the operating point; a missing, non-finite or off-rail value
+    raises, because no operating point of the cell alone can give one."""
+    for name in ("pwr", "pb", "drop", "low"):
+        if name not in measures:
+            raise BuildError(f"{where}: the operating point has no {name}")
+        if not math.isfinite(measures[name]):
+            raise BuildError(f"{where}: {name} is {measures[name]}, not a finite number")
+    figures = TieFigures(measures["drop"], measures["low"],
+                         -(measures["pwr"] + measures["pb"]) * corner.vdd * 1e12, corner.vdd)
+    for pin, level in ((tie.high, figures.high_v), (tie.low, figures.low_v)):
+        if not -RAIL_SLACK_V <= level <= corner.vdd + RAIL_SLACK_V:
+            raise BuildError(f"{where}: {pin} at {level:g} V lies outside the supplies "
+                             f"(0 to {corner.vdd:g} V)")
+    return figures
+
+
+def measure_tie(tie: Tie, corner: Corner) -> TieFigures:
+    folder = WORK / corner.name / tie.name / "tie"
+    measures = run_ngspice(tie_deck(tie, corner), folder)
+    figures = tie_figures(tie, corner, measures, f"{folder / 'deck.sp'} ({tie.name})")
+    print(f"  {tie.name} at {corner.name}: {tie.high} {figures.drop_v:.1g} V below vdd, "
+          f"{tie.low} {figures.low_v:.1g} V, leakage {figures.leakage_pw:.1g} pW", flush=True)
     return figures
 
 
@@ -372,6 +454,29 @@ def liberty_figures(path: Path, gate: Gate, figures: Figures) -> LibertyFigures:
                           capacitance * 1e3, leakage * 1e3)
 
 
+@dataclass
+class TieLiberty:
+    functions: dict[str, str]
+    leakage_pw: float
+
+
+def tie_liberty(path: Path, tie: Tie) -> TieLiberty:
+    """The function of each output and the cell leakage of a cell with no input."""
+    cells = read_liberty(path, {tie.name})
+    if tie.name not in cells:
+        raise BuildError(f"{path}: no cell {tie.name}")
+    cell = cells[tie.name]
+    functions = {}
+    for pin in (tie.high, tie.low):
+        if pin not in cell.pins:
+            raise BuildError(f"{path}: {tie.name} has no pin {pin}")
+        if "function" not in cell.pins[pin]:
+            raise BuildError(f"{path}: {tie.name} {pin} has no function")
+        functions[pin] = cell.pins[pin]["function"].strip()
+    leakage = single(cell.attributes, "cell_leakage_power", f"{path}: {tie.name}")
+    return TieLiberty(functions, leakage * 1e3)
+
+
 # layout views
 
 def pfet_models(gate: Gate) -> set[str]:
@@ -389,12 +494,16 @@ def short(name: str) -> str:
     return name.removeprefix(f"{KIT}__")
 
 
+def unsigned_zero(text: str) -> str:
+    return text.lstrip("-") if float(text) == 0 else text
+
+
 def figure(value: float) -> str:
     if abs(value) >= 100:
-        return f"{value:.0f}"
+        return unsigned_zero(f"{value:.0f}")
     if abs(value) >= 10:
-        return f"{value:.1f}"
-    return f"{value:.2f}"
+        return unsigned_zero(f"{value:.1f}")
+    return unsigned_zero(f"{value:.2f}")
 
 
 def listing(names: list[str]) -> str:
@@ -460,6 +569,48 @@ def results_sentences(corner: Corner, results: dict) -> str:
     return (f"{sentence}. The zone-knit leakage is {factor_range(leakages)} the kit cell's.")
 
 
+def tiny(value: float) -> str:
+    return "0" if value == 0 else f"{value:.0e}"
+
+
+def tie_table(corner: Corner, ties: dict) -> list[str]:
+    high, low = TIES[0][0].high, TIES[0][0].low
+    lines = [f"| Cell | Kit cell | {high}, zone-knit (V) | {high}, kit (V) | {low}, zone-knit (V) "
+             f"| {low}, kit (V) | Leakage, zone-knit (pW) | Leakage, kit (pW) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for own, kit in TIES:
+        mine, theirs = ties[corner.name, own.name], ties[corner.name, kit.name]
+        levels = [unsigned_zero(f"{value:.4f}")
+                  for value in (mine.high_v, theirs.high_v, mine.low_v, theirs.low_v)]
+        lines.append(f"| {own.name} | {kit.name} | {' | '.join(levels)} "
+                     f"| {figure(mine.leakage_pw)} | {figure(theirs.leakage_pw)} |")
+    return lines
+
+
+def rail_distances(figures: list[TieFigures]) -> tuple[float, float, float]:
+    """The greatest distance of a high output from vdd, of a low output from ground, and of
+    the leakage from zero."""
+    if not figures:
+        raise BuildError("no tie figures to summarise")
+    return (max(abs(found.drop_v) for found in figures),
+            max(abs(found.low_v) for found in figures),
+            max(abs(found.leakage_pw) for found in figures))
+
+
+def tie_sentences(corners: list[Corner], ties: dict) -> str:
+    cells = [tie.name for pair in TIES for tie in pair]
+    high, low, leakage = rail_distances([ties[corner.name, name]
+                                         for corner in corners for name in cells])
+    pin_high, pin_low = TIES[0][0].high, TIES[0][0].low
+    every = "both" if len(corners) == 2 else "all"
+    return (f"At {every} corners {pin_high} of {listing([short(name) for name in cells])} lies "
+            f"within {tiny(high)} V of vdd and {pin_low} within {tiny(low)} V of ground, so "
+            f"both ties hold their levels. The supply current is at most {tiny(leakage)} pW in "
+            "magnitude, which is the residue of the solver. TIE has no transistor that is off "
+            "with a voltage across it, conb_1 has no transistor at all, and the extracted "
+            "netlists hold no well diode, so the bench finds no leakage path in either cell.")
+
+
 def cross_check_table(corner: Corner, results: dict, liberty: dict) -> list[str]:
     lines = ["| Cells | Output edge | zone-knit bench (ps) | zone-knit Liberty (ps) "
              "| Table point | Kit bench (ps) | Kit Liberty (ps) | Kit table point |",
@@ -479,17 +630,40 @@ def cross_check_table(corner: Corner, results: dict, liberty: dict) -> list[str]
 
 
 def static_table(corners: list[Corner], results: dict, liberty: dict, quantity: str) -> list[str]:
+    """Bench beside Liberty for each pair; the leakage table also takes the tie cells, whose
+    figures sit in the same dictionaries under their own names."""
     unit = "fF" if quantity == "capacitance_ff" else "pW"
     lines = [f"| Corner | Cells | zone-knit bench ({unit}) | zone-knit Liberty ({unit}) "
              f"| Kit bench ({unit}) | Kit Liberty ({unit}) |",
              "|---|---|---|---|---|---|"]
+    pairs = PAIRS + TIES if quantity == "leakage_pw" else PAIRS
     for corner in corners:
-        for own, kit in PAIRS:
+        for own, kit in pairs:
             values = [getattr(table[corner.name, gate.name], quantity)
                       for gate in (own, kit) for table in (results, liberty)]
             lines.append(f"| {corner.name} | {own.name} / {short(kit.name)} | "
                          + " | ".join(figure(value) for value in values) + " |")
     return lines
+
+
+def function_words(corners: list[Corner], tie_tables: dict) -> str:
+    """What the Liberty files give as the functions of the tie outputs."""
+    found = {}
+    for own, kit in TIES:
+        for source, tie in (("zone-knit", own), ("kit's", kit)):
+            for corner in corners:
+                functions = listing([f"{pin} = {function}" for pin, function
+                                     in tie_tables[corner.name, tie.name].functions.items()])
+                found.setdefault(functions, []).append(f"the {source} Liberty of "
+                                                       f"{short(tie.name)} at {corner.name}")
+    if len(found) == 1:
+        return (f"Every Liberty file gives the tie outputs the functions "
+                f"{next(iter(found))}.")
+    sentences = []
+    for functions, places in found.items():
+        subject = listing(places)
+        sentences.append(f"{subject[0].upper()}{subject[1:]} gives {functions}.")
+    return " ".join(sentences)
 
 
 def cross_check_sentences(corners: list[Corner], results: dict, liberty: dict) -> list[str]:
@@ -529,20 +703,62 @@ def cross_check_sentences(corners: list[Corner], results: dict, liberty: dict) -
     return sentences
 
 
-def report_text(corners: list[Corner], results: dict, liberty: dict) -> str:
+def pair_of(name: str) -> tuple[Gate, Gate]:
+    found = [pair for pair in PAIRS if pair[0].name == name]
+    if len(found) != 1:
+        raise BuildError(f"{name} is not one of the compared cells")
+    return found[0]
+
+
+def drive_words(typical: Corner, results: dict) -> str:
+    """What the FO4 load means for the 4x inverter and the buffer."""
+    unit, kit_unit = pair_of("INV_X1")
+    inverter, kit_inverter = pair_of("INV_X4")
+    own_buffer, kit_buffer = pair_of("BUF_X4")
+
+    # compare input capacitances and delays at the typical corner
+    def capacitance(gate: Gate) -> float:
+        return results[typical.name, gate.name].capacitance_ff
+
+    def delay(gate: Gate) -> str:
+        return f"{results[typical.name, gate.name].fo4_ps:.1f} ps"
+
+    return (
+        f"The FO4 bench keeps its definition for the 4x cells, so each one drives four copies "
+        f"of itself. At {typical.name} the input of {inverter.name} takes "
+        f"{capacitance(inverter) / capacitance(unit):.1f} times the capacitance of "
+        f"{unit.name}'s, and that of {short(kit_inverter.name)} "
+        f"{capacitance(kit_inverter) / capacitance(kit_unit):.1f} times "
+        f"{short(kit_unit.name)}'s, so the load of a 4x inverter grows with its drive. The FO4 "
+        f"delay of {inverter.name} is {delay(inverter)} against {delay(unit)} for {unit.name}, "
+        f"and that of {short(kit_inverter.name)} {delay(kit_inverter)} against "
+        f"{delay(kit_unit)} for {short(kit_unit.name)}. {own_buffer.name} and "
+        f"{short(kit_buffer.name)} present only their first stage at A "
+        f"({capacitance(own_buffer):.2f} fF and {capacitance(kit_buffer):.2f} fF), so each "
+        "drives four inputs of about a unit inverter's size, and its FO4 delay is mostly the "
+        "delay through its two stages at a light load. Neither figure shows what a 4x output "
+        "stage gains at a fixed load. A non-inverting cell is timed from the rising input to "
+        "the rising output and from the falling input to the falling output.")
+
+
+def report_text(run: str, corners: list[Corner], results: dict, liberty: dict, ties: dict,
+                tie_tables: dict) -> str:
     own_cells = [own.name for own, _ in PAIRS]
     kit_cells = [kit.name for _, kit in PAIRS]
+    own_ties = [own.name for own, _ in TIES]
+    kit_ties = [kit.name for _, kit in TIES]
     dcvsl = next(own for own, _ in PAIRS if own.pin in own.complements)
     xor = next(kit for own, kit in PAIRS if own is dcvsl)
+    aoi22, a22oi = pair_of("AOI22_X1")
     typical = corners[0]
 
     # name the pull-up devices
     own_pfets = set().union(*(pfet_models(gate) for gate in (own for own, _ in PAIRS)))
     hvt = [kit.name for _, kit in PAIRS if any("hvt" in model for model in pfet_models(kit))]
     if len(hvt) == len(PAIRS):
-        hvt_words = "all four kit cells use sky130_fd_pr__pfet_01v8_hvt"
+        hvt_words = "every kit gate uses sky130_fd_pr__pfet_01v8_hvt"
     else:
-        hvt_words = f"{', '.join(hvt)} use sky130_fd_pr__pfet_01v8_hvt"
+        hvt_words = f"{listing(hvt)} use sky130_fd_pr__pfet_01v8_hvt"
     leakage_ratios = [results[typical.name, own.name].leakage_pw
                       / results[typical.name, kit.name].leakage_pw for own, kit in PAIRS]
     inverter, kit_inverter = (results[typical.name, gate.name] for gate in PAIRS[0])
@@ -568,8 +784,15 @@ def report_text(corners: list[Corner], results: dict, liberty: dict) -> str:
         sides.append(f"| {own.name} | {own_pin} | {side_words(own)} | {kit.name} | {kit.pin} "
                      f"| {side_words(kit)} |")
 
-    heights = {lef_size(ROOT / OWN_LEF.format(cell=own.name))[1] for own, _ in PAIRS}
-    kit_heights = {lef_size(kit_path(KIT_LEF), kit.name)[1] for _, kit in PAIRS}
+    # compare the tie leakage in the kit's Liberty with the bench
+    conb = TIES[0][1]
+    conb_liberty = " and ".join(f"{figure(tie_tables[corner.name, conb.name].leakage_pw)} pW "
+                                f"at {corner.name}" for corner in corners)
+
+    # size every cell from its LEF
+    every = PAIRS + TIES
+    heights = {lef_size(ROOT / OWN_LEF.format(cell=own.name))[1] for own, _ in every}
+    kit_heights = {lef_size(kit_path(KIT_LEF), kit.name)[1] for _, kit in every}
     height_words = ""
     if len(heights) == 1 and len(kit_heights) == 1:
         height, kit_height = heights.pop(), kit_heights.pop()
@@ -578,7 +801,7 @@ def report_text(corners: list[Corner], results: dict, liberty: dict) -> str:
                         f"{height / kit_height:.2f} in area at equal width.")
     areas = ["| Cell | Size (um) | Area (um²) | Kit cell | Size (um) | Area (um²) "
              "| Area ratio |", "|---|---|---|---|---|---|---|"]
-    for own, kit in PAIRS:
+    for own, kit in every:
         width, height = lef_size(ROOT / OWN_LEF.format(cell=own.name))
         kit_width, kit_height = lef_size(kit_path(KIT_LEF), kit.name)
         areas.append(f"| {own.name} | {width:g} x {height:g} | {width * height:.2f} "
@@ -591,19 +814,21 @@ def report_text(corners: list[Corner], results: dict, liberty: dict) -> str:
         "",
         "# Characterisation against the kit cells",
         "",
-        f"The characterised zone-knit cells ({', '.join(own_cells)}) are set beside the "
-        f"{KIT} cells of the same function ({', '.join(short(name) for name in kit_cells)}). "
-        "Both sets are measured by the same benches on netlists extracted the same way, at "
+        f"The characterised zone-knit gates ({', '.join(own_cells)}) and the tie cell "
+        f"{listing(own_ties)} are set beside the {KIT} cells of the same function "
+        f"({', '.join(short(name) for name in kit_cells)}, and the tie cell "
+        f"{listing([short(name) for name in kit_ties])}). Both sets are measured by the same "
+        "benches on netlists extracted the same way, at "
         + " and ".join(corner_words(corner) for corner in corners) + ". Every bench figure "
-        f"in this report comes from `{COMMAND}`, run from the repository root after "
-        "`make cells`.",
+        f"in this report comes from {run}, made with `{COMMAND}` from the repository root "
+        "after `make cells`.",
         "",
         "## Netlists",
         "",
         "Every cell is simulated from the flat netlist that `signoff extract` writes to "
         "build/extracted/, with RC parasitics, which is the extraction that the sign-off "
         "requires for characterisation. The script extracts the zone-knit cells with "
-        f"`signoff extract {OWN_CONFIG} {' '.join(own_cells)}`, whose library sets "
+        f"`signoff extract {OWN_CONFIG} {' '.join(own_cells + own_ties)}`, whose library sets "
         f"parasitics = \"rc\", and the kit cells with `signoff extract {KIT_CONFIG}`, which "
         "lists them with parasitics = \"rc\" as well. Note that a kit cell named on the "
         f"command line of {OWN_CONFIG} is extracted with capacitance only, because it is not "
@@ -625,6 +850,15 @@ def report_text(corners: list[Corner], results: dict, liberty: dict) -> str:
         "",
         *sides,
         "",
+        f"{aoi22.name} and {short(a22oi.name)} hold B1 = {int(aoi22.sides['B1'])} and "
+        f"B2 = {int(aoi22.sides['B2'])}. B1 is the input next to Y in both pull-downs, so "
+        "this joins the stack node of the B pair to Y, and it leaves one pfet of the B pair "
+        "conducting. Of the three side states that let Y follow A1 it is therefore expected "
+        "to be the slowest, which is the kind of state that the zone-knit characteriser "
+        "writes in its tables (the slowest side state at each point).",
+        "",
+        drive_words(typical, results),
+        "",
         f"In {dcvsl.name} the driver's Y and Y_N feed A and A_N, so the pair switches in the "
         "same event, and each load copy takes Y on A and Y_N on A_N. Y is loaded with four A "
         "inputs and Y_N with four A_N inputs. The driver's outputs do not cross at the same "
@@ -645,20 +879,35 @@ def report_text(corners: list[Corner], results: dict, liberty: dict) -> str:
         "reverse-biased junction, which is more than the whole supply current of a kit cell at "
         "tt.",
         "",
+        f"{listing(own_ties + [short(name) for name in kit_ties])} have no input, so the FO4 "
+        "bench and the input capacitance do not apply to them. There is no input to drive "
+        "with an edge and no input pin to charge, and each output only holds a level. TIE "
+        "pulls HI up through a pfet gated by LO and LO down through an nfet gated by HI, and "
+        "conb_1 ties HI to VPWR and LO to VGND through a poly resistor each. Their bench "
+        "places one cell with its outputs open and reads at the operating point the supply "
+        "current (VPWR and VPB) times vdd and the levels of HI and LO, with the gmin of the "
+        "leakage bench. HI is read as its drop below vdd, because the printed digits of its "
+        f"level cannot show that drop. A level more than {RAIL_SLACK_V * 1000:g} mV outside "
+        "the supplies stops the run, because no operating point of the cell alone can give "
+        "one.",
+        "",
         "## Results",
         "",
         "Each FO4 entry gives the mean, followed by the rising and the falling output delay in "
-        "parentheses.",
+        "parentheses. The second table of each corner holds the tie cells, with the levels of "
+        "their open outputs at the operating point.",
         "",
     ]
     for corner in corners:
         lines += [f"### {corner_words(corner)}", "", *results_table(corner, results), "",
-                  results_sentences(corner, results), ""]
+                  results_sentences(corner, results), "", *tie_table(corner, ties), ""]
     lines += [
         f"The pull-ups of the zone-knit cells are {', '.join(sorted(own_pfets))}, where "
-        f"{hvt_words}. This explains the higher leakage of the zone-knit cells, "
+        f"{hvt_words}. This explains the higher leakage of the zone-knit gates, "
         f"{factor_range(leakage_ratios)} that of the kit cell at {typical.name}. "
         f"{states_words}",
+        "",
+        tie_sentences(corners, ties),
         "",
         "## Liberty cross-check",
         "",
@@ -688,7 +937,11 @@ def report_text(corners: list[Corner], results: dict, liberty: dict) -> str:
         "",
         *static_table(corners, results, liberty, "capacitance_ff"),
         "",
-        *static_table(corners, results, liberty, "leakage_pw"),
+        *static_table(corners, {**results, **ties}, {**liberty, **tie_tables}, "leakage_pw"),
+        "",
+        f"The leakage table ends with the tie cells. The kit's Liberty gives {short(conb.name)} "
+        f"{conb_liberty}, where the bench finds no leakage path in its extracted netlist. "
+        + function_words(corners, tie_tables),
         "",
         "## Area",
         "",
@@ -702,12 +955,15 @@ def report_text(corners: list[Corner], results: dict, liberty: dict) -> str:
 
 def main() -> int:
     os.chdir(ROOT)
+    run = run_name(ROOT)
     corners = load_corners(ROOT / "signoff" / "zone_knit.limits.toml")
     extract()
 
     # measure both sets at every corner, one ngspice run at a time
     results: dict[tuple[str, str], Figures] = {}
     liberty: dict[tuple[str, str], LibertyFigures] = {}
+    ties: dict[tuple[str, str], TieFigures] = {}
+    tie_tables: dict[tuple[str, str], TieLiberty] = {}
     for corner in corners:
         print(f"{corner_words(corner)}", flush=True)
         own_liberty = ROOT / OWN_LIBERTY.format(corner=corner.name)
@@ -718,10 +974,16 @@ def main() -> int:
                 liberty[corner.name, gate.name] = liberty_figures(
                     path, gate, results[corner.name, gate.name])
 
-    write_file(REPORT, report_text(corners, results, liberty), generated_by=COMMAND)
+        # measure the cells with no input on their own bench
+        for own, kit in TIES:
+            for tie, path in ((own, own_liberty), (kit, kit_liberty)):
+                ties[corner.name, tie.name] = measure_tie(tie, corner)
+                tie_tables[corner.name, tie.name] = tie_liberty(path, tie)
+
+    write_file(REPORT, report_text(run, corners, results, liberty, ties, tie_tables),
+               generated_by=COMMAND)
     print(f"wrote {REPORT.relative_to(ROOT)}")
     return 0
-
 
 if __name__ == "__main__":
     try:

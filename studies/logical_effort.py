@@ -44,6 +44,10 @@ MATCHES = {
     "NAND2_X1": ("nand2_1", {"A": "A", "B": "B", "Y": "Y"}),
     "AOI21_X1": ("a21oi_1", {"A1": "A1", "A2": "A2", "B": "B1", "Y": "Y"}),
     "DCVSL_XOR2": ("xor2_1", {"A": "A", "B": "B", "Y": "X"}),
+    "INV_X4": ("inv_4", {"A": "A", "Y": "Y"}),
+    "BUF_X4": ("buf_4", {"A": "A", "Y": "X"}),
+    "AOI22_X1": ("a22oi_1", {"A1": "A1", "A2": "A2", "B1": "B1", "B2": "B2", "Y": "Y"}),
+    "TIE": ("conb_1", {"HI": "HI", "LO": "LO"}),
 }
 
 
@@ -89,6 +93,9 @@ def subjects(cells: list[str], netlists: Path, with_kit: bool = True) -> list[tu
             raise BuildError(f"{name} has no kit match in {COMMAND.split()[-1]}; add the "
                              f"{KIT} cell of the same function")
         logic = cell_logic(read_netlist(schematic, rules))
+        if not logic.inputs:
+            # a tie cell has no input to sweep
+            continue
         own = Subject("zone-knit", name, logic, netlists / f"{name}.spice", schematic,
                       {pin: pin for pin in logic.inputs + logic.outputs})
         short, names = MATCHES[name]
@@ -114,6 +121,8 @@ def subjects(cells: list[str], netlists: Path, with_kit: bool = True) -> list[tu
 
 @dataclass
 class Job:
+    """The chains of one cell at one corner, or its rings; each chain runs alone."""
+
     subject: Subject
     corner: Corner
     rings: bool = False
@@ -124,37 +133,60 @@ class Job:
         return WORK / kind / self.subject.name / self.corner.name
 
     @property
-    def cost(self) -> float:
+    def chains(self) -> list[Chain]:
+        return [] if self.rings else chains_of(self.subject.logic)
+
+    def cost(self, chains: int = 1) -> float:
         """A rough order for the pool: the largest runs first."""
-        chains = 1 if self.rings else len(chains_of(self.subject.logic))
         return self.subject.netlist.stat().st_size * chains * (2 if "ss" in self.corner.name
                                                                else 1)
 
 
-def run_job(job: Job):
+def run_part(job: Job, index: int | None):
+    """One ngspice process: the rings, or one chain, which runs in a deck of its own because
+    a deck of every chain takes longer than the chains apart, all of them stepping at the
+    pace of the fastest edge."""
     started = time.monotonic()
-    if job.rings:
+    if index is None:
         result = run_rings(job.subject.logic, job.subject.netlist, job.corner, job.folder)
     else:
-        chains = chains_of(job.subject.logic)
-        result = (chains, run_chains(job.subject.logic, job.subject.netlist, chains, job.corner,
-                                     job.folder))
+        chain = job.chains[index]
+        sweeps = run_chains(job.subject.logic, job.subject.netlist, [chain], job.corner,
+                            job.folder / f"chain{index}")
+        result = {(index, output, edge): sweep for (_, output, edge), sweep in sweeps.items()}
     return result, time.monotonic() - started
 
 
 def run_all(jobs: list[Job], workers: int) -> list[tuple[object, float]]:
-    order = sorted(range(len(jobs)), key=lambda index: -jobs[index].cost)
-    print(f"logical effort: {len(jobs)} runs on {workers} workers", flush=True)
-    results: list = [None] * len(jobs)
+    """Every job's result (its chains and sweeps, or its rings) and the seconds of its runs."""
+    parts = []
+    for number, job in enumerate(jobs):
+        if job.rings:
+            parts.append((number, None, job.cost()))
+        else:
+            parts += [(number, index, job.cost()) for index in range(len(job.chains))]
+    parts.sort(key=lambda part: -part[2])
+    print(f"logical effort: {len(parts)} ngspice runs for {len(jobs)} cells and corners on {workers} "
+          f"workers", flush=True)
+    sweeps: list[dict] = [{} for _ in jobs]
+    rings: list = [None] * len(jobs)
+    seconds = [0.0] * len(jobs)
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {index: pool.submit(run_job, jobs[index]) for index in order}
-        for index in order:
-            results[index] = futures[index].result()
-            job = jobs[index]
-            kind = "rings" if job.rings else "chains"
-            print(f"  {job.subject.name} {kind} at {job.corner.name}: "
-                  f"{results[index][1]:.1f} s", flush=True)
-    return results
+        futures = [pool.submit(run_part, jobs[number], index) for number, index, _ in parts]
+        for (number, index, _), future in zip(parts, futures):
+            result, spent = future.result()
+            job = jobs[number]
+            seconds[number] += spent
+            if index is None:
+                rings[number] = result
+                print(f"  {job.subject.name} rings at {job.corner.name}: {spent:.1f} s",
+                      flush=True)
+            else:
+                sweeps[number].update(result)
+                print(f"  {job.subject.name} chain {index} at {job.corner.name}: {spent:.1f} s",
+                      flush=True)
+    return [(rings[number] if job.rings else (job.chains, sweeps[number]), seconds[number])
+            for number, job in enumerate(jobs)]
 
 
 # rows of the report
@@ -305,7 +337,8 @@ def number(value: float, digits: int = 2) -> str:
 
 
 def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tables: dict,
-                dcvsl: dict, misses: list[tuple[str, str, str]], example: str) -> str:
+                dcvsl: dict, misses: list[tuple[str, str, str]], example: str,
+                untimed: list[str] = ()) -> str:
     lines = [
         "# Logical effort of the zone-knit cells",
         "",
@@ -349,6 +382,13 @@ def report_text(run: str, corners: list[Corner], units: dict, checks: dict, tabl
         "output of an inverting stage follows a rising input), multiply g by the stage's h and "
         "add p, and convert with the tau of the corner. " + example,
         "",
+    ]
+    if untimed:
+        names = ", ".join(untimed)
+        kit = ", ".join(MATCHES[name][0] for name in untimed if name in MATCHES)
+        lines += [f"{names} and {kit} have no input, so they have no g and p and are not "
+                  "swept.", ""]
+    lines += [
         "## Units",
         "",
         f"From {run}.",
@@ -436,8 +476,9 @@ def times_text(run: str, workers: int, wall: float, jobs: list[Job], seconds: li
         "",
         f"Generated by `{COMMAND}`. Do not edit; rerun the command.",
         "",
-        f"From {run}, on {workers} workers: {wall:.0f} s of wall time in all. Each run is one "
-        "ngspice process on one thread.",
+        f"From {run}, on {workers} workers: {wall:.0f} s of wall time in all. Each chain and "
+        "each pair of rings is one ngspice process on one thread, and the seconds of a cell "
+        "are the sum over its chains.",
         "",
         "| Cell | Runs | Corner | Seconds |",
         "|---|---|---|---|",
@@ -555,8 +596,10 @@ def main() -> int:
         # report and times; a run on some cells writes them to its own folder
         report, times = (REPORT, TIMES) if not arguments.cells else (
             WORK / REPORT.name, WORK / f"times_{TIMES.name}")
+        untimed = [name for name in cells if name not in {own.name for own, _ in pairs}
+                   and cell_kind(ROOT / "cells" / f"{name}.spice") not in ("tap", "fill")]
         write_file(report, report_text(run, corners, units, checks, tables, dcvsl, misses,
-                                       example_text(examples, corners[0], units)),
+                                       example_text(examples, corners[0], units), untimed),
                    generated_by=COMMAND)
         print(f"logical effort: wrote {report.relative_to(ROOT)}")
         wall = time.monotonic() - started

@@ -1,7 +1,9 @@
 """Proving block netlist and tap distance"""
 
+import math
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -281,6 +283,18 @@ def instances(text):
     return found
 
 
+def output_ports(text):
+    ports = []
+    for high, name in re.findall(r"^\s*output\s+(?:\[(\d+):0\]\s+)?(\w+)", text, re.M):
+        ports += [name] if not high else [f"{name}[{bit}]" for bit in range(int(high) + 1)]
+    return ports
+
+
+def drivers(netlist):
+    """The (cell, instance) that drives each net of a netlist."""
+    return {net: (cell, name) for cell, name, pins in netlist for pin, net in pins.items() if pin in OUTPUTS}
+
+
 def lef_class(cell):
     return re.search(r"^\s*CLASS\s+([^;]+);", (ROOT / "lef" / f"{cell}.lef").read_text(), re.M)[1].split()
 
@@ -291,16 +305,114 @@ def test_block_v_uses_every_logic_cell():
     print(f"logic cells {logic}; block uses {sorted(used)}")
     assert logic and set(logic) <= used
     assert used <= set(library_cells())
+    assert {"INV_X4", "BUF_X4", "AOI22_X1", "TIE"} <= set(logic)
+
+
+def test_block_v_drives_words_with_inv_x4_and_outputs_with_buf_x4():
+    text = NETLIST.read_text()
+    netlist = instances(text)
+    driven = drivers(netlist)
+    pins = {name: pins for _, name, pins in netlist}
+    for word in range(16):
+        cell, name = driven[f"word[{word}]"]
+        assert cell == "INV_X4" and driven[pins[name]["A"]][0] == "NAND2_X1"
+    for port, gate in (("parity_n", "AOI21_X1"), ("mux_n", "AOI22_X1")):
+        cell, name = driven[port]
+        print(f"{port}: {cell} {name}, fed by {driven[pins[name]['A']]}")
+        assert cell == "BUF_X4" and driven[pins[name]["A"]][0] == gate
+    assert set(output_ports(text)) == {f"word[{word}]" for word in range(16)} | {"parity_n", "mux_n"}
+
+
+def test_every_tie_output_drives_only_gate_inputs():
+    text = NETLIST.read_text()
+    netlist = instances(text)
+    ties = [pins for cell, _, pins in netlist if cell == "TIE"]
+    assert ties
+    for pins in ties:
+        for level in ("HI", "LO"):
+            net = pins[level]
+            sinks = [(cell, pin) for cell, _, other in netlist for pin, on in other.items() if on == net and pin not in OUTPUTS]
+            print(f"TIE {level} on {net} drives {sinks}")
+            assert sinks and net not in output_ports(text)
+            for cell, pin in sinks:
+                touching = [device for device in make_block.devices(cell) if pin in (device.gate, device.drain, device.source)]
+                assert touching and all(device.gate == pin and pin not in (device.drain, device.source) for device in touching)
+
+    # check that no pin is on a constant or a rail
+    nets = {net for _, _, pins in netlist for net in pins.values()}
+    assert not [net for net in nets if "'" in net or net in ("VPWR", "VGND", "VPB", "VNB")]
+
+
+def test_the_generated_block_has_every_input_driven():
+    problems = make_block.connection_problems(make_block.build())
+    print(problems or "no connection problems")
+    assert problems == []
+
+
+def small(pins, outputs=("y",), wires=("tie_high", "tie_low", "spare")):
+    netlist = make_block.Netlist()
+    netlist.inputs, netlist.outputs, netlist.wires = ["a"], list(outputs), list(wires)
+    netlist.instance("TIE", "tie", {"HI": "tie_high", "LO": "tie_low"})
+    netlist.instance("NAND2_X1", "gate", pins)
+    return netlist
+
+
+@pytest.mark.parametrize("case, pins, outputs, message", [
+    ("open", {"A": "a", "Y": "y"}, ("y",), "gate.B (NAND2_X1) is left open"),
+    ("constant", {"A": "a", "B": "1'b1", "Y": "y"}, ("y",), "gate.B is on 1'b1, which is neither a port nor a wire"),
+    ("rail", {"A": "a", "B": "VPWR", "Y": "y"}, ("y",), "gate.B is on VPWR, which is neither a port nor a wire"),
+    ("floating", {"A": "a", "B": "spare", "Y": "y"}, ("y",), "spare is read by gate.B and driven by nothing"),
+    ("two drivers", {"A": "a", "B": "tie_high", "Y": "tie_low"}, ("y",), "tie_low is driven by tie.LO and gate.Y"),
+    ("undriven output", {"A": "a", "B": "tie_high", "Y": "y"}, ("y", "z"), "the output port z is driven by nothing"),
+    ("tie on a port", {"A": "a", "B": "tie_high", "Y": "y"}, ("y", "tie_low"), "the TIE level tie_low reaches the output port"),
+])
+def test_a_bad_connection_is_refused(case, pins, outputs, message):
+    wires = ["tie_high", "spare"] + ([] if "tie_low" in outputs else ["tie_low"])
+    problems = make_block.connection_problems(small(pins, outputs, wires))
+    print(f"{case}: {problems}")
+    assert any(message in problem for problem in problems)
+    assert make_block.connection_problems(small({"A": "a", "B": "tie_high", "Y": "y"})) == []
+
+
+@pytest.mark.parametrize("cell, kind, width", [("INV_X4", "p", 4.805), ("INV_X4", "n", 1.675), ("NAND2_X1", "n", 0.845)])
+def test_a_driver_off_its_inverter_multiple_stops_the_path_effort(monkeypatch, cell, kind, width):
+    drawn = make_block.devices
+
+    def patched(name):
+        found = drawn(name)
+        if name != cell:
+            return found
+        first = next(device for device in found if device.kind == kind)
+        return [replace(device, w=width) if device is first else device for device in found]
+
+    monkeypatch.setattr(make_block, "devices", patched)
+    with pytest.raises(SystemExit, match=f"^{cell} "):
+        make_block.path_effort()
+    print(f"{cell} with one {kind}fet at {width} um is refused")
+
+
+def test_the_decoder_stage_efforts_give_the_path_effort():
+    effort = make_block.path_effort()
+    sized = [stage.effort for stage in effort.stages]
+    print(f"stage efforts {sized}, F as sized {effort.figures['F'][1]:.3f}, delays {effort.delay:.2f} and {effort.single_delay:.2f}")
+    assert math.prod(sized) == pytest.approx(effort.figures["F"][1])
+    assert math.prod(stage.single for stage in effort.stages) == pytest.approx(effort.figures["F"][1])
+    assert effort.driver == pytest.approx(4) and sized[-1] == pytest.approx(8)
+    assert effort.figures["D"][1] <= effort.delay < effort.single_delay
 
 
 # cell functions for a netlist evaluation
 FUNCTIONS = {
     "INV_X1": lambda pins: {"Y": not pins["A"]},
+    "INV_X4": lambda pins: {"Y": not pins["A"]},
+    "BUF_X4": lambda pins: {"Y": pins["A"]},
     "NAND2_X1": lambda pins: {"Y": not (pins["A"] and pins["B"])},
     "AOI21_X1": lambda pins: {"Y": not (pins["A1"] and pins["A2"] or pins["B"])},
+    "AOI22_X1": lambda pins: {"Y": not (pins["A1"] and pins["A2"] or pins["B1"] and pins["B2"])},
     "DCVSL_XOR2": lambda pins: {"Y": pins["A"] != pins["B"], "Y_N": pins["A"] == pins["B"]},
+    "TIE": lambda pins: {"HI": True, "LO": False},
 }
-OUTPUTS = {"Y", "Y_N"}
+OUTPUTS = {"Y", "Y_N", "HI", "LO"}
 
 
 def evaluate(netlist, values):
@@ -325,18 +437,27 @@ def bus(name, width, number):
     return {f"{name}[{bit}]": bool(number >> bit & 1) for bit in range(width)}
 
 
-def test_block_v_decodes_and_gates_the_parity():
+def quiet(address=0, data=0, select=False, choice=0):
+    """Input levels of the block with the given address, data, select and multiplexer data."""
+    bits = make_block.DATA_BITS
+    return (bus("address", 4, address) | bus("address_n", 4, ~address) | bus("data", bits, data)
+            | bus("data_n", bits, ~data) | bus("mux_data", 2, choice) | {"enable": True, "clear": False, "select": select})
+
+
+def test_block_v_decodes_gates_the_parity_and_selects():
     netlist = instances(NETLIST.read_text())
     print(f"{len(netlist)} instances")
     for address in range(16):
-        values = bus("address", 4, address) | bus("address_n", 4, ~address) | bus("data", 8, 0) | bus("data_n", 8, ~0)
-        values |= {"enable": True, "clear": False}
-        values = evaluate(netlist, values)
+        values = evaluate(netlist, quiet(address=address))
         assert [values[f"word[{word}]"] for word in range(16)] == [word == address for word in range(16)]
-    for data in range(256):
+    words = 1 << make_block.DATA_BITS
+    for data in range(words):
         for enable, clear in ((False, False), (True, False), (True, True)):
-            values = bus("data", 8, data) | bus("data_n", 8, ~data) | bus("address", 4, 0) | bus("address_n", 4, ~0)
-            values = evaluate(netlist, values | {"enable": enable, "clear": clear})
+            values = evaluate(netlist, quiet(data=data) | {"enable": enable, "clear": clear})
             odd = bin(data).count("1") % 2 == 1
-            assert values["parity_n"] == (not (odd and enable or clear)), f"data {data:08b}"
-    print("16 addresses and 256 data words with enable and clear agree")
+            assert values["parity_n"] == (not (odd and enable or clear)), f"data {data:0{make_block.DATA_BITS}b}"
+    for select in (False, True):
+        for choice in range(4):
+            values = evaluate(netlist, quiet(select=select, choice=choice))
+            assert values["mux_n"] == (not bool(choice >> select & 1)), f"select {select}, mux_data {choice:02b}"
+    print(f"16 addresses, {words} data words with enable and clear, and 8 multiplexer states agree")

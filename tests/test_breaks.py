@@ -34,9 +34,12 @@ GATES = sorted((ROOT / "tests" / "cases" / "gates").glob("*.spice"))
 REFUSED_GATES = refused_gates()
 
 # Rows whose n and p devices do not pair by gate net, because a cross-coupled pfet load sits
-# over nfets gated by the inputs. Their columns must pair unlike gates, so the closed form
-# is asserted on dual rows only, and these rows are checked against the search alone.
-NOT_DUAL = {("DCVSL_XOR2", "n"), ("DCVSL_XOR2", "p"), ("DIFFBUF", "n"), ("DIFFBUF", "p")}
+# over nfets gated by the inputs, or a tie cell's pfet and nfet are gated by each other's
+# output or by the opposite rails. Their columns must pair unlike gates, so the closed form is asserted on dual rows
+# only, and these rows are checked against the search alone.
+NOT_DUAL = {("DCVSL_XOR2", "n"), ("DCVSL_XOR2", "p"), ("DIFFBUF", "n"), ("DIFFBUF", "p"),
+            ("TIE", "n"), ("TIE", "p"), ("TIE_X2", "n"), ("TIE_X2", "p"), ("TIE_RAIL", "n"),
+            ("TIE_RAIL", "p")}
 
 
 def scored(results, listed):

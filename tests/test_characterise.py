@@ -9,8 +9,11 @@ from zone_knit import characterise
 from zone_knit.cell import BuildError
 from zone_knit.characterise import (FO4_LOAD, FO4_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS,
                                     START_NS, Deck, Event, Group, Logic, characterise_cell,
+                                    drive_scale_pf, functions_of, input_scale_pf,
                                     load_corners, number, run_deck, table_point,
-                                    timing_groups, unit_tau_ns)
+                                    timing_groups, unit_tau_ns, cell_logic)
+from zone_knit.netlist import read_netlist
+from zone_knit.rules import load_rules
 from zone_knit.spice import corner_lines, ports_of, run_ngspice
 
 from library import extract_cells
@@ -21,7 +24,7 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 CORNERS = {corner.name: corner
            for corner in load_corners(ROOT / "signoff" / "zone_knit.limits.toml")}
 TYPICAL = CORNERS["tt_025C_1v80"]
-EXTRACTED_CELLS = ("INV_X1", "AOI21_X1", "DCVSL_XOR2")
+EXTRACTED_CELLS = ("INV_X1", "AOI21_X1", "DCVSL_XOR2", "BUF_X4", "TIE")
 INVERTING = {(False,): {"Y": True}, (True,): {"Y": False}}
 PORTS = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
 
@@ -29,6 +32,8 @@ PORTS = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
 FINE_STEP_PS = 0.1
 FAST_AGREEMENT_PS = 1.0
 FAST_AGREEMENT_SHARE = 0.02
+# a buffer's heavy-load edge against a fine step; a step sized for its input missed by 12 %
+HEAVY_AGREEMENT_SHARE = 0.03
 # energy of one DCVSL event against its own supply simulation
 ENERGY_STEP_PS = 1.0
 ENERGY_AGREEMENT = 0.10
@@ -300,24 +305,27 @@ def test_the_slowest_side_state_is_kept_in_either_order(extracted, tmp_path):
 
 # the fastest entry against a fine step
 
-def inverter_edge_deck(netlist: Path, slew_ns: float, load_pf: float, stop_ns: float) -> str:
-    """INV_X1 with its input falling once, run at a fine largest step."""
-    vdd = TYPICAL.vdd
+def edge_deck(netlist: Path, cell: str, corner, slew_ns: float, load_pf: float, stop_ns: float,
+              output_rises: bool) -> str:
+    """A one-input cell with its input falling once, run at a fine largest step."""
+    vdd = corner.vdd
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
     nodes = {"A": "a", "Y": "y", "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    edge = "rise" if output_rises else "fall"
+    first, second = (SLEW_LOW, SLEW_HIGH) if output_rises else (SLEW_HIGH, SLEW_LOW)
     return "\n".join([
-        f"* INV_X1 fastest entry at a {FINE_STEP_PS} ps largest step",
-        *corner_lines(TYPICAL.process),
-        f".temp {TYPICAL.temp:g}",
+        f"* {cell} falling input at a {FINE_STEP_PS} ps largest step",
+        *corner_lines(corner.process),
+        f".temp {corner.temp:g}",
         f'.include "{netlist}"',
         f"vsupply vpwr 0 {vdd:g}",
         f"vin a 0 pulse({vdd:g} 0 {START_NS}n {ramp:.6g}n {ramp:.6g}n 1u 2u)",
         f"cload y 0 {load_pf * 1e-12:.6e}",
-        f"xdut {' '.join(nodes[port] for port in ports_of(netlist))} INV_X1",
+        f"xdut {' '.join(nodes[port] for port in ports_of(netlist))} {cell}",
         f".tran {FINE_STEP_PS / 10:g}p {stop_ns:.6g}n 0 {FINE_STEP_PS:g}p",
-        f".meas tran delay trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} rise=1",
-        f".meas tran transition trig v(y) val={vdd * SLEW_LOW:g} rise=1 "
-        f"targ v(y) val={vdd * SLEW_HIGH:g} rise=1",
+        f".meas tran delay trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} {edge}=1",
+        f".meas tran transition trig v(y) val={vdd * first:g} {edge}=1 "
+        f"targ v(y) val={vdd * second:g} {edge}=1",
         ".end"]) + "\n"
 
 
@@ -334,7 +342,8 @@ def test_the_fastest_entry_agrees_with_a_fine_step(extracted, tmp_path):
     print(f"table run {run.key}: slew {run.slew_ns} ns, load {run.load_pf} pF, "
           f"largest step {run.step_ps:g} ps, stop {run.stop_ns:.6g} ns")
 
-    deck_text = inverter_edge_deck(extracted["INV_X1"], run.slew_ns, run.load_pf, run.stop_ns)
+    deck_text = edge_deck(extracted["INV_X1"], "INV_X1", TYPICAL, run.slew_ns, run.load_pf,
+                          run.stop_ns, output_rises=True)
     fine = run_ngspice(deck_text, tmp_path / "fine")
     for name, table_ns, fine_s in (("cell_rise", arc.cell_rise.at(0, 0), fine["delay"]),
                                    ("rise_transition", arc.rise_transition.at(0, 0),
@@ -419,3 +428,53 @@ def test_the_dcvsl_event_energy_is_counted_once(extracted, tmp_path):
     assert abs(once - supply) <= ENERGY_AGREEMENT * supply
     assert abs(twice - supply) > ENERGY_AGREEMENT * supply, \
         "counting the event twice must not agree with its supply energy"
+
+
+# a buffer's output stage and a tie cell
+
+def test_a_buffer_is_stepped_for_its_output_stage():
+    rules = load_rules(RULES)
+    buffer = read_netlist(ROOT / "cells" / "BUF_X4.spice", rules)
+    inverter = read_netlist(ROOT / "cells" / "INV_X1.spice", rules)
+    assert drive_scale_pf(buffer) == pytest.approx(4 * input_scale_pf(buffer))
+    assert drive_scale_pf(inverter) == pytest.approx(input_scale_pf(inverter))
+
+
+def test_liberty_functions_name_only_pins():
+    rules = load_rules(RULES)
+    for name, expected in (("BUF_X4", {"Y": "A"}), ("TIE", {"HI": "1", "LO": "0"}),
+                           ("INV_X1", {"Y": "!(A)"})):
+        circuit = read_netlist(ROOT / "cells" / f"{name}.spice", rules)
+        assert functions_of(circuit, cell_logic(circuit)) == expected
+
+
+@pytest.mark.tools
+def test_a_buffer_edge_into_a_heavy_load_agrees_with_a_fine_step(extracted, tmp_path):
+    # 16 times the load scale; with loads and steps scaled from the buffer's input, this
+    # point (then 38.9 fF) missed the slew by 12 %
+    slow = CORNERS["ss_100C_1v60"]
+    data, deck, _ = characterised(extracted, "BUF_X4", slow, tmp_path / "table")
+    arc, = data.arcs
+    run = run_of(deck, Event("A", False, ()), 2, 5)
+    print(f"table run {run.key}: slew {run.slew_ns} ns, load {run.load_pf} pF, "
+          f"largest step {run.step_ps:g} ps, stop {run.stop_ns:.6g} ns")
+    fine = run_ngspice(edge_deck(extracted["BUF_X4"], "BUF_X4", slow, run.slew_ns, run.load_pf,
+                                 run.stop_ns, output_rises=False), tmp_path / "fine")
+    for name, table_ns, fine_s in (("cell_fall", arc.cell_fall.at(2, 5), fine["delay"]),
+                                   ("fall_transition", arc.fall_transition.at(2, 5),
+                                    fine["transition"])):
+        table_ps, fine_ps = table_ns * 1000, fine_s * 1e12
+        print(f"  {name} at 2,5: table {table_ps:.3f} ps, fine {fine_ps:.3f} ps "
+              f"({(table_ps - fine_ps) / fine_ps:+.2%})")
+        assert abs(table_ps - fine_ps) <= HEAVY_AGREEMENT_SHARE * fine_ps, \
+            f"{name} at 2,5 is off by more than {HEAVY_AGREEMENT_SHARE:.0%}"
+
+
+@pytest.mark.tools
+def test_a_tie_cell_has_one_leakage_state_and_no_arc(extracted, tmp_path):
+    data, deck, printed = characterised(extracted, "TIE", TYPICAL, tmp_path / "tie")
+    print(f"TIE leakage: {data.leakage}")
+    assert data.arcs == [] and data.capacitance == {}
+    (state, leakage), = data.leakage
+    # both devices conduct and only gates hang on the outputs, so no channel leaks
+    assert state == {} and abs(leakage) < 1e-3

@@ -1,11 +1,13 @@
 """Kit comparison table reading"""
 
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
 
 from zone_knit.cell import BuildError
+from zone_knit.characterise import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "studies" / "compare_kit.py"
@@ -230,3 +232,178 @@ def test_interpolate_is_bilinear_inside_and_linear_past_the_edge():
     assert compare_kit.interpolate(table, 2.0, 15.0, "plane") == pytest.approx(152.0)
     assert compare_kit.interpolate(table, 4.0, 25.0, "plane") == pytest.approx(254.0)
     assert compare_kit.interpolate(table, 1.0, 10.0, "plane") == pytest.approx(101.0)
+
+
+# the tie bench's reading of an operating point
+
+TIE = compare_kit.Tie("ZK_TIE", "HI", "LO")
+TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+SLACK = compare_kit.RAIL_SLACK_V
+
+
+def operating_point(**changes):
+    measures = {"pwr": -1.0e-12, "pb": -0.5e-12, "drop": 2e-9, "low": 3e-9}
+    measures.update(changes)
+    return {name: value for name, value in measures.items() if value is not None}
+
+
+def test_tie_figures_of_an_operating_point():
+    # 1.5 pA from the two vdd supplies at 1.8 V is 2.7 pW
+    found = compare_kit.tie_figures(TIE, TYPICAL, operating_point(), "a test deck")
+    print(f"HI {found.high_v!r} V, LO {found.low_v!r} V, leakage {found.leakage_pw!r} pW")
+    assert found.high_v == pytest.approx(1.8 - 2e-9, abs=1e-15)
+    assert found.low_v == pytest.approx(3e-9)
+    assert found.leakage_pw == pytest.approx(2.7)
+
+
+@pytest.mark.parametrize("changes", [{"drop": -SLACK * 0.999}, {"drop": 1.8 + SLACK * 0.999},
+                                     {"low": -SLACK * 0.999}, {"low": 1.8 + SLACK * 0.999}])
+def test_tie_levels_just_inside_the_rails_are_taken(changes):
+    print(f"operating point with {changes}")
+    compare_kit.tie_figures(TIE, TYPICAL, operating_point(**changes), "a test deck")
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({"drop": -SLACK * 1.001}, "HI at 1.801"),
+    ({"drop": 1.8 + SLACK * 1.001}, "HI at -0.001"),
+    ({"low": -SLACK * 1.001}, "LO at -0.001"),
+    ({"low": 1.8 + SLACK * 1.001}, "LO at 1.801"),
+    ({"low": None}, "has no low"),
+    ({"pwr": None}, "has no pwr"),
+    ({"pb": None}, "has no pb"),
+    ({"drop": None}, "has no drop"),
+    ({"low": math.nan}, "low is nan"),
+    ({"pb": math.inf}, "pb is inf"),
+])
+def test_a_garbled_operating_point_is_refused(changes, expected):
+    print(f"operating point with {changes}")
+    message = failure(lambda: compare_kit.tie_figures(TIE, TYPICAL, operating_point(**changes),
+                                                      "a test deck"))
+    assert message.startswith("a test deck:") and expected in message
+
+
+def tie_result(drop, low, leakage):
+    return compare_kit.TieFigures(drop, low, leakage, 1.8)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rail_distances_take_the_greatest_of_each(order):
+    figures = [tie_result(2e-14, -5e-15, 1e-5), tie_result(-7e-14, 1e-15, -3e-5)][::order]
+    distances = compare_kit.rail_distances(figures)
+    print(f"greatest distances of {figures}: {distances}")
+    assert distances == (pytest.approx(7e-14), pytest.approx(5e-15), pytest.approx(3e-5))
+
+
+def test_rail_distances_refuse_no_figures():
+    assert "no tie figures" in failure(lambda: compare_kit.rail_distances([]))
+
+
+def test_a_value_that_rounds_to_zero_has_no_sign():
+    for value, expected in [(-4e-5, "0.00"), (-0.004, "0.00"), (-0.006, "-0.01"),
+                            (-0.4, "-0.40"), (-12.34, "-12.3"), (-0.4e3, "-400")]:
+        print(f"{value} is shown as {compare_kit.figure(value)}")
+        assert compare_kit.figure(value) == expected
+
+
+# tie figures read from a small Liberty
+
+TIE_LIBRARY = ('library ("small") {\n'
+               '  cell ("ZK_TIE") {\n'
+               "    cell_leakage_power : 0.003000;\n"
+               '    pin ("HI") {\n'
+               '      direction : "output";\n'
+               '      function : "1";\n'
+               "    }\n"
+               '    pin ("LO") {\n'
+               '      direction : "output";\n'
+               '      function : "0";\n'
+               "    }\n"
+               "  }\n"
+               "}\n")
+
+
+def test_the_tie_figures_of_a_small_liberty(tmp_path):
+    path = written(tmp_path, TIE_LIBRARY)
+    found = compare_kit.tie_liberty(path, TIE)
+    print(f"ZK_TIE in {path}: {found}")
+    assert found.functions == {"HI": "1", "LO": "0"}
+    assert found.leakage_pw == pytest.approx(3.0)
+
+
+TIE_SPOILED = {
+    "no high pin": ('pin ("HI")', 'pin ("H")', "has no pin HI"),
+    "no low function": ('function : "0"', 'max_transition : 1.0', "LO has no function"),
+    "no leakage": ("cell_leakage_power : 0.003000", "area : 1.38", "has no cell_leakage_power"),
+    "garbled leakage": ("cell_leakage_power : 0.003000", 'cell_leakage_power : "3 pW"',
+                        "is not a number"),
+    "other cell": ('cell ("ZK_TIE")', 'cell ("ZK_CONB")', "no cell ZK_TIE"),
+}
+
+
+@pytest.mark.parametrize("change", TIE_SPOILED)
+def test_a_spoiled_tie_liberty_is_refused(tmp_path, change):
+    old, new, expected = TIE_SPOILED[change]
+    assert TIE_LIBRARY.count(old) == 1
+    path = written(tmp_path, TIE_LIBRARY.replace(old, new))
+    print(f"reading ZK_TIE from a small Liberty with {change}")
+    message = failure(lambda: compare_kit.tie_liberty(path, TIE))
+    assert str(path) in message and expected in message
+
+
+def test_the_tie_functions_are_said_once_when_every_file_agrees():
+    kit = compare_kit.TIES[0][1]
+    agreed = {"HI": "1", "LO": "0"}
+    tables = {(corner.name, tie.name): compare_kit.TieLiberty(dict(agreed), 0.0)
+              for corner in (TYPICAL,) for tie in compare_kit.TIES[0]}
+    words = compare_kit.function_words([TYPICAL], tables)
+    print(words)
+    assert words == "Every Liberty file gives the tie outputs the functions HI = 1 and LO = 0."
+
+    # a file that swaps them is named apart
+    tables[TYPICAL.name, kit.name] = compare_kit.TieLiberty({"HI": "0", "LO": "1"}, 0.0)
+    words = compare_kit.function_words([TYPICAL], tables)
+    print(words)
+    assert "The zone-knit Liberty of TIE at tt_025C_1v80 gives HI = 1 and LO = 0." in words
+    assert "The kit's Liberty of conb_1 at tt_025C_1v80 gives HI = 0 and LO = 1." in words
+
+
+def test_an_unknown_pair_is_refused():
+    assert "not one of the compared cells" in failure(lambda: compare_kit.pair_of("NOR2_X1"))
+
+
+# the tie bench in ngspice, against a hand calculation
+
+# HI and LO hang between the supplies on 1 kohm, 1 Gohm and 1 kohm, and VPB leaks to VNB
+# through 2 Gohm, so at 1.8 V VPWR gives 1.8 nA (3240 pW), VPB 0.9 nA (1620 pW), and HI and
+# LO sit 1.8 uV from their rails
+RESISTOR_TIE = (".subckt ZK_TIE HI LO VPWR VGND VPB VNB\n"
+                "rhigh VPWR HI 1k\n"
+                "rmiddle HI LO 1e9\n"
+                "rlow LO VGND 1k\n"
+                "rwell VPB VNB 2e9\n"
+                ".ends\n")
+
+
+@pytest.mark.tools
+def test_the_tie_bench_meets_a_hand_calculation(tmp_path, monkeypatch):
+    (tmp_path / "ZK_TIE.spice").write_text(RESISTOR_TIE)
+    monkeypatch.setattr(compare_kit, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(compare_kit, "WORK", tmp_path / "work")
+    found = compare_kit.measure_tie(TIE, TYPICAL)
+    print(f"HI {found.drop_v:.4g} V below vdd, LO {found.low_v:.4g} V, "
+          f"leakage {found.leakage_pw:.5g} pW")
+    assert found.leakage_pw == pytest.approx(3240 * (1e9 / (1e9 + 2e3)) + 1620, rel=1e-4)
+    assert found.drop_v == pytest.approx(1.8e-6, rel=1e-3)
+    assert found.low_v == pytest.approx(1.8e-6, rel=1e-3)
+
+
+@pytest.mark.tools
+def test_the_drawn_tie_holds_its_rails(tmp_path, monkeypatch):
+    # the schematic of TIE, so the test needs no extraction
+    (tmp_path / "TIE.spice").write_text((ROOT / "cells" / "TIE.spice").read_text())
+    monkeypatch.setattr(compare_kit, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(compare_kit, "WORK", tmp_path / "work")
+    found = compare_kit.measure_tie(compare_kit.TIES[0][0], TYPICAL)
+    print(f"HI {found.high_v!r} V against vdd {TYPICAL.vdd} V, LO {found.low_v!r} V")
+    assert abs(found.high_v - TYPICAL.vdd) < 1e-6 and abs(found.low_v) < 1e-6
+    assert abs(found.leakage_pw) < 0.01

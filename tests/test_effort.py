@@ -373,6 +373,64 @@ def test_a_last_stage_that_has_not_settled_fails(level):
         read_chains(logic, chains, TT, chain_measures(logic, chains, (name, level)), "INV_X1")
 
 
+@pytest.mark.parametrize("settles", [(False, True), (True,)])
+def test_a_chain_that_settles_late_runs_again_with_the_long_window(tmp_path, monkeypatch,
+                                                                 settles):
+    from zone_knit import effort
+    logic = logic_of("INV_X1")
+    chains = chains_of(logic)
+    unsettled = (measure_name("e", 0, "Y", "mid", 8), 0.9)
+    decks = []
+
+    def fake_run(deck, folder):
+        decks.append(deck)
+        return chain_measures(logic, chains, None if settles[len(decks) - 1] else unsettled)
+
+    monkeypatch.setattr(effort, "run_ngspice", fake_run)
+    netlist = ROOT / "cells" / "INV_X1.spice"
+    sweeps = effort.run_chains(logic, netlist, chains, TT, tmp_path)
+    assert len(decks) == len(settles)
+    # the window at h = 8 is that of the units of the last run
+    units = effort.WINDOW_UNITS[len(settles) - 1]
+    assert f"{effort.window_ns(TT, 8, units):.6g}n" in decks[-1]
+    assert sweeps[(0, "Y", "rise")].delays_ps[8] == pytest.approx(180.0)
+
+
+def test_a_measure_missing_in_the_short_window_runs_again(tmp_path, monkeypatch):
+    from zone_knit import effort
+    from zone_knit.spice import MeasureMissing
+    logic = logic_of("INV_X1")
+    chains = chains_of(logic)
+    runs = []
+
+    def fake_run(deck, folder):
+        runs.append(folder)
+        if len(runs) == 1:
+            raise MeasureMissing(f"{folder}: measure d0_y_rise_h8 printed no value")
+        return chain_measures(logic, chains)
+
+    monkeypatch.setattr(effort, "run_ngspice", fake_run)
+    sweeps = effort.run_chains(logic, ROOT / "cells" / "INV_X1.spice", chains, TT, tmp_path)
+    assert [folder.name for folder in runs] == [f"window{units:g}"
+                                                for units in effort.WINDOW_UNITS]
+    assert sweeps[(0, "Y", "fall")].delays_ps[8] == pytest.approx(180.0)
+
+
+def test_a_chain_unsettled_in_the_long_window_fails(tmp_path, monkeypatch):
+    from zone_knit import effort
+    logic = logic_of("INV_X1")
+    chains = chains_of(logic)
+    unsettled = (measure_name("e", 0, "Y", "end", 1), 0.9)
+    runs = []
+    monkeypatch.setattr(effort, "run_ngspice",
+                        lambda deck, folder: runs.append(folder) or chain_measures(
+                            logic, chains, unsettled))
+    netlist = ROOT / "cells" / "INV_X1.spice"
+    with pytest.raises(BuildError, match="the window is too short"):
+        effort.run_chains(logic, netlist, chains, TT, tmp_path)
+    assert len(runs) == len(effort.WINDOW_UNITS)
+
+
 @pytest.mark.parametrize("level", [1.8 * SETTLED - 0.01, -1.8 * SETTLED + 0.01,
                                    1.8 * (1 - SETTLED) + 0.01, 1.8 * (1 + SETTLED) - 0.01])
 def test_a_last_stage_just_inside_its_rail_passes(level):

@@ -10,7 +10,7 @@ import pytest
 
 from zone_knit.cell import BuildError
 from zone_knit.characterise import SLEWS_NS, Arc, CellData, Corner, Logic, Table
-from zone_knit.liberty import (SPECIFY_LOAD, SPECIFY_SLEW, CellView, library_text,
+from zone_knit.liberty import (SPECIFY_LOAD, SPECIFY_SLEW, CellView, library_text, liberty_function,
                                read_liberty, specify_delays)
 
 from library import library_cells, pending_rows
@@ -394,3 +394,18 @@ def test_the_rows_of_uncharacterised_cells_are_read_and_scored():
     assert unlisted_and_stale(cells, {"INV_X1", "NAND2_X1"}, listed) == (["BUF_X4"], ["NAND2_X1"])
     assert unlisted_and_stale(cells, {"INV_X1"}, listed) == (["BUF_X4"], [])
     assert unlisted_and_stale(cells, {"INV_X1", "NAND2_X1", "INV_X4", "BUF_X4"}, set()) == ([], [])
+
+
+def test_a_tie_cell_reads_back_with_constant_outputs_and_one_leakage(tmp_path):
+    tie = Logic("ZK_TIE", [], ["HI", "LO"], {}, {(): {"HI": True, "LO": False}})
+    library = {"ZK_TIE": CellView(1.38, "ZK_TIE", {"HI": "1", "LO": "0"},
+                                  CellData("ZK_TIE", CORNER, tie, [], {}, [({}, 0.002)]), "tie")}
+    text = written(library)
+    # one state needs no condition
+    assert "when" not in text and "cell_leakage_power : 0.002000;" in text
+    path = tmp_path / "tie.lib"
+    path.write_text(text)
+    cell = read_liberty(path)["ZK_TIE"]
+    assert (cell.pins["HI"]["function"], cell.pins["LO"]["function"]) == ("1", "0")
+    assert cell.timing == {}
+    assert liberty_function("1'b1") == "1" and liberty_function("1'b0") == "0"

@@ -96,6 +96,15 @@ def test_tap_has_no_devices(tmp_path):
     assert body == [".subckt TAP VPWR VGND", ".ends"]
 
 
+def test_a_tie_cell_gates_each_output_device_with_the_other_output(tmp_path):
+    text = size_cell(CELLS / "TIE.toml", tmp_path / "TIE.spice", SIZING)
+    body = [line.split()[:5] for line in text.splitlines() if line.startswith("X")]
+    assert ".subckt TIE HI LO VPWR VGND VPB VNB" in text.splitlines()
+    assert body == [["XMN0", "LO", "HI", "VGND", "VNB"], ["XMP0", "HI", "LO", "VPWR", "VPB"]]
+    tie = devices_of(CELLS / "TIE.toml")
+    assert (tie["XMN0"].width_nm, tie["XMP0"].width_nm) == (420, 1050)
+
+
 def test_rerun_is_identical(tmp_path):
     for name in library_cells():
         print(f"sizing {name} twice")
@@ -123,6 +132,9 @@ def test_port_order():
     ("bad_pullup", "not complementary"),
     ("bad_pullup_swapped", "stage 2: pullup and pulldown are not complementary at A0=0, A1=1, "
                            "S=0 (so S_N=1)"),
+    ("bad_tie_same", "high and low are both T"),
+    ("bad_tie_rail", "high must name the high output"),
+    ("bad_tie_inputs", "unknown key 'inputs' in a tie cell"),
 ])
 def test_bad_toml_refused(tmp_path, case, reason):
     path = CASES / f"{case}.toml"

@@ -385,3 +385,57 @@ def test_a_build_beside_a_garbled_liberty_fails(tmp_path, monkeypatch):
         build_logged(tmp_path)
     print(f"  raised: {error.value}")
     assert not (tmp_path / "out" / "verilog" / "INV_X1.v").exists()
+
+
+def tie_circuit(high_gate="LO", low_gate="HI"):
+    return circuit("TIE", "HI LO", [("XMN0", "LO", low_gate, "VGND", "n", 0.42),
+                                    ("XMP0", "HI", high_gate, "VPWR", "p", 1.2)])
+
+
+def test_a_tie_cell_drives_constants():
+    assert assigns(write_verilog(tie_circuit())) == ["assign HI = 1'b1;", "assign LO = 1'b0;"]
+
+
+@pytest.mark.parametrize("high_gate, low_gate, net", [("HI", "HI", "HI"), ("LO", "LO", "LO")])
+def test_a_tie_output_gated_by_itself_is_refused(high_gate, low_gate, net):
+    # a device gated by its own output holds it a threshold from the rail
+    with pytest.raises(BuildError, match=rf"TIE.spice:\d: output {net} is held only by a "
+                                         rf"device gated by {net} itself"):
+        write_verilog(tie_circuit(high_gate, low_gate))
+
+
+def test_a_tie_net_that_nothing_turns_on_floats():
+    # the pfet's gate is the high output of another pfet that the nfet's output gates
+    floating = circuit("TIE", "HI LO", [("XMN0", "LO", "LO2", "VGND", "n", 0.42),
+                                        ("XMN1", "LO2", "HI", "VGND", "n", 0.42),
+                                        ("XMP0", "HI", "VPWR", "VPWR", "p", 1.2)])
+    with pytest.raises(BuildError, match=r"HI has only a pull-up, .* so HI floats"):
+        write_verilog(floating)
+
+
+def test_a_diode_held_node_biases_a_tie_high():
+    # the diode-connected nfet holds its node a threshold above VGND, which turns the pfet on
+    diode = parse_netlist((ROOT / "tests" / "cases" / "netlist" / "tie_diode.spice").read_text(),
+                          "tie_diode.spice", load_rules(TABLE))
+    assert assigns(write_verilog(diode)) == ["assign net1 = 1'b0;", "assign HI = 1'b1;"]
+
+
+def test_a_gate_held_by_a_tie_net_inside_the_cell_is_a_constant():
+    # a NAND2 whose B is held high by a tie pair inside the cell acts as an inverter
+    held = circuit("HELD", "A Y", [("XMN0", "Y", "A", "n0", "n", 0.84),
+                                   ("XMN1", "n0", "hi", "VGND", "n", 0.84),
+                                   ("XMN2", "lo", "hi", "VGND", "n", 0.42),
+                                   ("XMP0", "Y", "A", "VPWR", "p", 1.2),
+                                   ("XMP1", "Y", "hi", "VPWR", "p", 1.2),
+                                   ("XMP2", "hi", "lo", "VPWR", "p", 1.2)])
+    assert assigns(write_verilog(held)) == ["assign hi = 1'b1;", "assign lo = 1'b0;",
+                                            "assign Y = ~(A & hi);"]
+
+
+def test_an_output_with_one_network_on_an_input_is_refused():
+    # an open-drain output floats while A is low, so it is no tie
+    drain = circuit("OPEN", "A Y Z", [("XMN0", "Y", "A", "VGND", "n", 0.42),
+                                    ("XMN1", "Z", "A", "VGND", "n", 0.42),
+                                    ("XMP0", "Z", "A", "VPWR", "p", 1.2)])
+    with pytest.raises(BuildError, match=r"output Y has no static CMOS stage"):
+        write_verilog(drain)

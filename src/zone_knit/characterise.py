@@ -203,6 +203,21 @@ def input_scale_pf(circuit: Circuit) -> float:
     return max(widths.get(name, 0.0) for name in inputs) * GATE_FF_PER_UM / 1000
 
 
+def drive_scale_pf(circuit: Circuit) -> float:
+    """Gate capacitance of the widest net that gates an output's own stage, or of the widest
+    input where that is larger, which scales the loads and the steps. A buffer's output stage
+    is several times its input, so its tables reach the loads that it drives, and its edges
+    are timed with a step that the faster output stage needs."""
+    widths: dict[str, float] = {}
+    for device in circuit.devices:
+        widths[device.gate] = widths.get(device.gate, 0.0) + device.w
+    outputs = {port.name for port in circuit.signal_ports if port.direction == "output"}
+    stage = [device.gate for device in circuit.devices
+             if device.drain in outputs or device.source in outputs]
+    widest = max((widths[gate] for gate in stage), default=0.0) * GATE_FF_PER_UM / 1000
+    return max(widest, input_scale_pf(circuit))
+
+
 def unit_tau_ns(corner: Corner) -> float:
     """The unit time constant that sizes each transient; an unlisted process stops the run."""
     if corner.process not in UNIT_TAU_PS:
@@ -388,7 +403,8 @@ class CellData:
 
 
 def state_key(state: dict[str, bool], logic: Logic) -> str:
-    return "".join(str(int(state[name])) for name in logic.inputs)
+    """A run's name for an input state, such as s0110; a cell with no input has the one s."""
+    return "s" + "".join(str(int(state[name])) for name in logic.inputs)
 
 
 def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner,
@@ -398,7 +414,9 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
     circuit = read_netlist(schematic, load_rules(rules_path))
     logic = cell_logic(circuit)
     groups = timing_groups(logic)
-    scale = input_scale_pf(circuit)
+    # scale the loads to the output stage, which in a buffer is larger than the input; a
+    # cell with no input (a tie cell) has no table to scale
+    scale = drive_scale_pf(circuit) if logic.inputs else 0.0
     loads = tuple(round(scale * step, 7) for step in LOAD_STEPS)
     if not netlist.is_file():
         raise BuildError(f"{netlist}: extracted netlist not found; run signoff extract first")
@@ -541,12 +559,15 @@ def lef_area(name: str) -> float:
 
 
 def functions_of(circuit: Circuit, logic: Logic) -> dict[str, str]:
-    """Liberty functions: the stage expression of a static cell, else the settled table over
-    the primary inputs."""
+    """Liberty functions: the stage expression of an output whose stage reads only inputs,
+    else the settled table over the primary inputs (a buffer's second stage reads the
+    first stage's net, which Liberty does not know)."""
     static = stage_functions(circuit)
     result = {}
     for output in logic.outputs:
-        if static is not None and output in static:
+        if static is not None and output in static and set(
+                re.findall(r"\b[A-Za-z_]\w*\b", static[output].replace("1'b", ""))) <= set(
+                logic.inputs):
             result[output] = liberty_function(static[output])
             continue
         names = logic.primary

@@ -10,7 +10,7 @@ from pathlib import Path
 from .cell import BuildError
 from .characterise import Corner, Logic, unit_tau_ns
 from .sizing import complement_pairs
-from .spice import SUPPLY_NODES, corner_lines, number, ports_of, run_ngspice
+from .spice import SUPPLY_NODES, MeasureMissing, corner_lines, number, ports_of, run_ngspice
 
 # sweep and fit
 H_STEPS = (1, 2, 3, 4, 6, 8)
@@ -31,8 +31,10 @@ RING_LIMIT = 0.03
 # source, windows and steps
 START_NS = 0.1
 SOURCE_RAMP_NS = 0.02
-LARGEST_STEP_PS = 2.0
-WINDOW_UNITS = 8
+LARGEST_STEP_PS = 4.0
+# a chain runs with the short window first, and again with the long one where its last
+# stage had not settled
+WINDOW_UNITS = (5, 8)
 RING_STAGE_UNITS = 20
 RING_SETTLE_PERIODS = 3
 RING_PERIODS = 2
@@ -182,9 +184,13 @@ def causing_input(logic: Logic, chain: Chain, output: str, rises: bool) -> tuple
 
 # the chain deck of one cell at one corner
 
-def window_ns(corner: Corner, h: float) -> float:
+class Unsettled(BuildError):
+    """The last stage of a chain had not settled when the window ended."""
+
+
+def window_ns(corner: Corner, h: float, units: float = WINDOW_UNITS[-1]) -> float:
     """Time for every stage of the chain to settle after one source edge."""
-    return STAGES * (h + 4) * WINDOW_UNITS * unit_tau_ns(corner)
+    return STAGES * (h + 4) * units * unit_tau_ns(corner)
 
 
 def node(chain_index: int, stage: int, port: str) -> str:
@@ -196,7 +202,7 @@ def measure_name(kind: str, chain_index: int, output: str, edge: str, h: float) 
 
 
 def chain_deck(logic: Logic, netlist: Path, chains: list[Chain], corner: Corner,
-               subckt: Path) -> str:
+               subckt: Path, units: float = WINDOW_UNITS[-1]) -> str:
     """One deck that steps h with alterparam and times every chain at every step."""
     ports = ports_of(netlist)
     subckt.write_text(scaled_subckt(netlist, "zk_under_test"))
@@ -244,7 +250,7 @@ def chain_deck(logic: Logic, netlist: Path, chains: list[Chain], corner: Corner,
     half = vdd / 2
     commands = ["set num_threads=1"]
     for h in H_STEPS:
-        window = window_ns(corner, h)
+        window = window_ns(corner, h, units)
         stop = START_NS + 2 * window
         commands += [f"alterparam h={h}", "reset"]
         for index, chain in enumerate(chains):
@@ -298,13 +304,23 @@ class Sweep:
 
 def run_chains(logic: Logic, netlist: Path, chains: list[Chain], corner: Corner,
                folder: Path) -> dict[tuple[int, str, str], Sweep]:
-    """Run one cell's chains at one corner; the sweep of every chain, output and edge."""
+    """Run one cell's chains at one corner; the sweep of every chain, output and edge. Each
+    window of WINDOW_UNITS is tried in turn until every measure is found and the last stage
+    settles in every run; a slow cell can miss an edge in the short window."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = chain_deck(logic, netlist, chains, corner, folder / "cell.spice")
-    measures = run_ngspice(deck, folder)
-    where = f"{logic.name} at {corner.name} ({folder / 'deck.log'})"
-    return read_chains(logic, chains, corner, measures, where)
+    for units in WINDOW_UNITS:
+        run = folder / f"window{units:g}"
+        run.mkdir(parents=True, exist_ok=True)
+        deck = chain_deck(logic, netlist, chains, corner, run / "cell.spice", units)
+        where = f"{logic.name} at {corner.name} ({run / 'deck.log'})"
+        try:
+            return read_chains(logic, chains, corner, run_ngspice(deck, run), where)
+        except (Unsettled, MeasureMissing) as error:
+            if units == WINDOW_UNITS[-1]:
+                raise
+            print(f"  {error}; running again with a window of {WINDOW_UNITS[-1]:g} units",
+                  flush=True)
+    raise BuildError("no window to run")
 
 
 def read_chains(logic: Logic, chains: list[Chain], corner: Corner,
@@ -327,7 +343,7 @@ def read_chains(logic: Logic, chains: list[Chain], corner: Corner,
                     if level < -margin or level > corner.vdd + margin:
                         raise BuildError(f"{stage}, outside its rails")
                     if min(level, corner.vdd - level) > margin:
-                        raise BuildError(f"{stage}; the window is too short")
+                        raise Unsettled(f"{stage}; the window is too short")
             for edge in EDGES:
                 delays = {h: value(measure_name("d", index, output, edge, h)) * 1e12
                           for h in H_STEPS}

@@ -56,7 +56,7 @@ def shape_lines(rects: list[tuple]) -> list[str]:
 
 
 # LEF classes of the cell kinds; OpenROAD's tapcell and filler placement look for these
-CLASSES = {"logic": "CORE", "dcvsl": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASSES = {"logic": "CORE", "dcvsl": "CORE", "tie": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 def write_lef(circuit: Circuit, placement: Placement, route: Route, source="",

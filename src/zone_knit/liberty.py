@@ -46,7 +46,11 @@ def condition(state: dict[str, bool]) -> str:
 
 
 def liberty_function(expression: str) -> str:
-    """A Verilog expression such as ~((A & B) | C) in Liberty's form, !((A&B) | C)."""
+    """A Verilog expression such as ~((A & B) | C) in Liberty's form, !((A&B) | C); the
+    constants 1'b1 and 1'b0 of a tie cell as 1 and 0."""
+    constants = {"1'b1": "1", "1'b0": "0"}
+    if expression in constants:
+        return constants[expression]
     return expression.replace("~", "!").replace(" & ", "&")
 
 
@@ -114,8 +118,9 @@ def cell_lines(name: str, view: CellView) -> list[str]:
         average = sum(value for _, value in data.leakage) / len(data.leakage)
         lines.append(f"    cell_leakage_power : {fixed(average)};")
         for state, value in data.leakage:
-            lines += ["    leakage_power () {", f'      when : "{condition(state)}";',
-                      f"      value : {fixed(value)};", "    }"]
+            # a cell with no input has one state, and its group needs no condition
+            when = [f'      when : "{condition(state)}";'] if state else []
+            lines += ["    leakage_power () {", *when, f"      value : {fixed(value)};", "    }"]
 
     # supplies
     lines += ['    pg_pin ("VPWR") {', '      pg_type : "primary_power";',

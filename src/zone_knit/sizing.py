@@ -1,4 +1,4 @@
-"""Size stage: cells/NAME.toml (name, drive, inputs latest-arriving first, outputs, [[stage]] with output, pulldown in & | ( ), optional pullup and drive; or kind = "tap" or "fill") to cells/NAME.spice"""
+"""Size stage: cells/NAME.toml (name, drive, inputs latest-arriving first, outputs, [[stage]] with output, pulldown in & | ( ), optional pullup and drive; or kind = "tie", "tap" or "fill") to cells/NAME.spice"""
 
 from __future__ import annotations
 
@@ -32,6 +32,7 @@ TAP_KEYS = {"name", "kind"}
 FILL_KEYS = {"name", "kind", "sites"}
 FILL_SITES = (1, 2, 4)
 DCVSL_KEYS = {"name", "kind", "drive", "inputs", "outputs", "true", "false", "load_um"}
+TIE_KEYS = {"name", "kind", "drive", "high", "low"}
 # the two internal nodes of a DCVSL cell: pulled down when the function is true, or false
 DCVSL_NODES = ("nt", "nf")
 PFET_LEAST_UM = 0.42
@@ -156,6 +157,7 @@ class Stage:
     pullup: Network | None
     drive: int
     load: tuple[str, int] | None = None  # the load's gate net and its width in nm
+    tie: str = ""  # in a tie cell, the one device kind ("n" or "p") that drives the output
 
 
 @dataclass
@@ -189,9 +191,11 @@ def load_cell(path: str | Path) -> CellSpec:
 
     # name and kind
     kind = data.get("kind", "logic")
-    if kind not in ("logic", "tap", "fill", "dcvsl"):
-        raise fail(f"kind must be \"logic\", \"dcvsl\", \"tap\" or \"fill\", not {kind!r}")
-    allowed = {"tap": TAP_KEYS, "fill": FILL_KEYS, "dcvsl": DCVSL_KEYS}.get(kind, CELL_KEYS)
+    if kind not in ("logic", "tap", "fill", "dcvsl", "tie"):
+        raise fail(f"kind must be \"logic\", \"dcvsl\", \"tie\", \"tap\" or \"fill\", "
+                   f"not {kind!r}")
+    allowed = {"tap": TAP_KEYS, "fill": FILL_KEYS, "dcvsl": DCVSL_KEYS,
+               "tie": TIE_KEYS}.get(kind, CELL_KEYS)
     for key in data:
         if key not in allowed:
             raise fail(f"unknown key {key!r} in a {kind} cell")
@@ -209,6 +213,8 @@ def load_cell(path: str | Path) -> CellSpec:
 
     # drive and port lists
     drive = _drive(data.get("drive", 1), "drive", fail)
+    if kind == "tie":
+        return _tie(data, name, drive, fail)
     inputs = _names(data, "inputs", fail)
     outputs = _names(data, "outputs", fail)
     for net in inputs:
@@ -322,6 +328,23 @@ def _dcvsl(data: dict, name: str, drive: int, inputs: list[str], outputs: list[s
               Stage(outputs[0], Network("", true_node), Network("", true_node), drive),
               Stage(outputs[1], Network("", false_node), Network("", false_node), drive)]
     return CellSpec(name, "dcvsl", drive, inputs, outputs, stages)
+
+
+def _tie(data: dict, name: str, drive: int, fail) -> CellSpec:
+    """A tie cell: the high output through a pfet whose gate is the low output, and the low
+    output through an nfet whose gate is the high output, so that no gate sits on a rail."""
+    outputs = []
+    for key in ("high", "low"):
+        net = data.get(key)
+        if not isinstance(net, str) or identifier_problem(net) or net in SUPPLY_PORTS:
+            raise fail(f"{key} must name the {key} output, such as \"HI\" or \"LO\"")
+        outputs.append(net)
+    high, low = outputs
+    if high == low:
+        raise fail(f"high and low are both {high}")
+    stages = [Stage(high, Network("", low), None, drive, tie="p"),
+              Stage(low, Network("", high), None, drive, tie="n")]
+    return CellSpec(name, "tie", drive, [], outputs, stages)
 
 
 def _drive(value, where: str, fail) -> int:
@@ -471,6 +494,11 @@ def size_devices(spec: CellSpec, sizing: Sizing) -> list[SizedDevice]:
     for stage in spec.stages:
         unit_n = grid_nm(sizing.unit_nfet_um * stage.drive)
         unit_p = grid_nm(sizing.unit_pfet_um * stage.drive)
+        if stage.tie:
+            # one unit device from the output's own rail, gated by the other output
+            rail, unit = ("VPWR", unit_p) if stage.tie == "p" else ("VGND", unit_n)
+            place(stage.pulldown, stage.output, rail, stage.tie, unit, 0)
+            continue
         place(stage.pulldown, stage.output, "VGND", "n", unit_n, 0)
         if stage.load is not None:
             gate, width = stage.load

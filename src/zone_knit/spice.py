@@ -173,6 +173,10 @@ def ports_of(netlist: Path) -> list[str]:
     raise BuildError(f"{netlist}: no .subckt line")
 
 
+class MeasureMissing(BuildError):
+    """A measure of the deck failed or printed no value."""
+
+
 def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
     """Run one deck in batch mode in its own folder and return its measures."""
     deck_path = Path(folder) / "deck.sp"
@@ -184,7 +188,7 @@ def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
     for line in output.splitlines():
         failed = FAILED_MEASURE.match(line)
         if failed:
-            raise BuildError(f"{label}: measure {failed.group(1).lower()} failed")
+            raise MeasureMissing(f"{label}: measure {failed.group(1).lower()} failed")
     check_output(output, status, label)
 
     # read every declared measure
@@ -201,7 +205,7 @@ def run_ngspice(deck: str, folder: str | Path) -> dict[str, float]:
     measures = {}
     for name in declared:
         if name not in printed:
-            raise BuildError(f"{label}: measure {name} printed no value")
+            raise MeasureMissing(f"{label}: measure {name} printed no value")
         measures[name] = number(printed[name], f"{label}: measure {name}")
     return measures
 

@@ -29,6 +29,8 @@ class Networks:
         # a stage output has both networks; a node inside a stack has one
         self.down: dict[str, list[list[str]]] = {}
         self.up: dict[str, list[list[str]]] = {}
+        # a net with a network to one rail only: (pull-down paths, pull-up paths)
+        self.one_sided: dict[str, tuple[list[list[str]], list[list[str]]]] = {}
         seen = set()
         for device in circuit.devices:
             for net in (device.drain, device.source):
@@ -39,7 +41,39 @@ class Networks:
                 up = self.paths("p", net, "VPWR")
                 if down and up:
                     self.down[net], self.up[net] = down, up
+                elif down or up:
+                    self.one_sided[net] = (down, up)
         self.driven = list(self.down)
+        self.tied = self._tied(circuit)
+
+    def _tied(self, circuit: Circuit) -> dict[str, bool]:
+        """Nets that an output port or a gate reads, with a network to one rail only, whose
+        gates are rails or other such nets: the outputs of a tie cell. Each is taken at the
+        level of its own rail; check_stages refuses one whose network is then off."""
+        read = {port.name for port in circuit.signal_ports} | {device.gate
+                                                               for device in circuit.devices}
+        tied = {net for net in self.one_sided if net in read}
+        changed = True
+        while changed:
+            changed = False
+            for net in sorted(tied):
+                down, up = self.one_sided[net]
+                if any(gate not in SUPPLY_LEVELS and gate not in tied
+                       for path in down + up for gate in path):
+                    tied.discard(net)
+                    changed = True
+        return {net: bool(self.one_sided[net][1]) for net in sorted(tied)}
+
+    def tie_conducts(self, net: str, diode: bool = False) -> bool:
+        """Whether a tied net's one network conducts with every tied net at its level. With
+        diode, a device gated by the net itself conducts too: such a diode holds the net a
+        threshold from its rail, which biases a gate but is no full level for an output."""
+        values = dict(SUPPLY_LEVELS, **self.tied)
+        down, up = self.one_sided[net]
+        # an nfet conducts with its gate high, a pfet with its gate low
+        return any(all(values[gate] == (kind == "n") or (diode and gate == net)
+                       for gate in path)
+                   for kind, paths in (("n", down), ("p", up)) for path in paths)
 
     def paths(self, kind: str, node: str, rail: str) -> list[list[str]]:
         """Gate nets along every simple path of one device kind from a node to its rail."""
@@ -98,7 +132,7 @@ class Networks:
         are tried in every combination, and a combination stands where each net is driven
         to its own value by one network alone.
         """
-        known: dict[str, bool] = dict(inputs)
+        known: dict[str, bool] = dict(inputs, **self.tied)
 
         def on(path: list[str], kind: str, values: dict[str, bool]) -> bool | None:
             states = [values.get(gate) for gate in path]
@@ -155,7 +189,9 @@ def stage_functions(circuit: Circuit) -> dict[str, str] | None:
     networks = Networks(circuit)
     if check_stages(circuit, networks):
         return None
-    return {net: expression(networks.down[net]) for net in networks.driven}
+    functions = {net: "1'b1" if level else "1'b0" for net, level in networks.tied.items()}
+    functions.update({net: expression(networks.down[net]) for net in networks.driven})
+    return functions
 
 
 def levels_text(state: dict[str, bool]) -> str:
@@ -181,8 +217,22 @@ def check_stages(circuit: Circuit, networks: Networks) -> bool:
         if looped and len(nets) > LARGEST_FEEDBACK:
             raise BuildError(f"{circuit.at(*nets)}: {len(nets)} nets settle only together, "
                              f"over the {LARGEST_FEEDBACK} that the Verilog writer resolves")
-    # every gate is an input, a rail, or driven by this stage or an earlier one
-    known = set(inputs) | set(SUPPLY_LEVELS)
+    # a tied net must conduct to its rail with every tied net at its level; a net that only
+    # a diode holds may bias a gate inside the cell but not drive an output
+    outputs = {port.name for port in circuit.signal_ports if port.direction == "output"}
+    for net, level in networks.tied.items():
+        if networks.tie_conducts(net, diode=net not in outputs):
+            continue
+        kind, rail = ("pull-up", "VPWR") if level else ("pull-down", "VGND")
+        if networks.tie_conducts(net, diode=True):
+            raise BuildError(f"{circuit.at(net)}: output {net} is held only by a device gated "
+                             f"by {net} itself, a threshold from {rail}, which is no full "
+                             f"level for an output", (net,))
+        raise BuildError(f"{circuit.at(net)}: {net} has only a {kind}, whose gates are rails "
+                         f"or tie outputs, and it is off with {net} at {rail}, so {net} "
+                         f"floats", (net,))
+    # every gate is an input, a rail, a tie output, or driven by this stage or an earlier one
+    known = set(inputs) | set(SUPPLY_LEVELS) | set(networks.tied)
     for nets, _ in order:
         known.update(nets)
         for net in nets:
@@ -195,7 +245,8 @@ def check_stages(circuit: Circuit, networks: Networks) -> bool:
     count = 1 << len(inputs)
     full = (1 << count) - 1
     values = {name: _column(index, len(inputs)) for index, name in enumerate(inputs)}
-    values.update({name: full if level else 0 for name, level in SUPPLY_LEVELS.items()})
+    levels = dict(SUPPLY_LEVELS, **networks.tied)
+    values.update({name: full if level else 0 for name, level in levels.items()})
     legal = full
     for true, false in complement_pairs(inputs):
         legal &= values[true] ^ values[false]

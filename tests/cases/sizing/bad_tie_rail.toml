@@ -1,0 +1,4 @@
+name = "bad_tie_rail"
+kind = "tie"
+high = "VPWR"
+low = "LO"

@@ -1,0 +1,4 @@
+name = "bad_tie_same"
+kind = "tie"
+high = "T"
+low = "T"

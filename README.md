@@ -2,7 +2,7 @@
 
 zone-knit turns a sized transistor netlist into a finished SKY130 standard cell in a 12-track row of 4.08 um. It folds wide devices, orders the gate columns so that diffusion is shared, routes on li1 with met1 only where li1 cannot finish a net, and writes the GDS with gdstk, a LEF abstract and a Verilog model. Every geometric number comes from the design-rule table in `rules/sky130.rules` and the row template in `zone_knit.template`.
 
-The first cells are INV_X1, NAND2_X1, AOI21_X1, DCVSL_XOR2, TAP and FILL_X1, FILL_X2 and FILL_X4. The rest of the first release (INV_X4, BUF_X4, TIE, AOI22_X1 and DCVSL_AOI21) and the parts of the proving block that use them are listed in `signoff/pending` until they are built.
+The library holds INV_X1, INV_X4, BUF_X4, NAND2_X1, AOI21_X1, AOI22_X1, DCVSL_XOR2, TIE, TAP and FILL_X1, FILL_X2 and FILL_X4. The rest of the first release (DCVSL_AOI21) and the part of the proving block that uses it are listed in `signoff/pending` until they are built.
 
 ## Getting started
 
@@ -20,11 +20,12 @@ The other commands need the tools of the flow:
 | Command | Needs |
 |---|---|
 | `make`, `make test`, `zone-knit build`, `zone-knit template` | Python only |
-| `make test-tools` (the tests that run ngspice, KLayout or OpenROAD, or read the PDK) | ngspice, KLayout, OpenROAD, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command |
+| `make test-tools` (the tests that run ngspice, KLayout, OpenROAD or Yosys, or read the PDK) | ngspice, KLayout, OpenROAD, Yosys, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command |
 | `make ratio` | ngspice and the SKY130 PDK under `$PDK_ROOT` |
 | `make drc-extra`, `make drc-extra-gates` | KLayout |
 | `make liberty`, `make views` | ngspice, Magic, Netgen, the PDK and the `signoff` command |
 | `make block` | OpenROAD and the KLayout Python module of the venv |
+| `make synth` | Yosys with its abc (`yosys-abc`) |
 | `make logical-effort` | ngspice, Magic, the PDK and the `signoff` command |
 | `make signoff`, `make signoff-gates` | ngspice, KLayout, Magic, Netgen, the PDK and the `signoff` command |
 
@@ -61,11 +62,80 @@ verilog = "verilog/TAP.v"
 
 `make cells` draws TAP, and `signoff run signoff/mine.toml --only drc,lvs,lef,abutment` then checks your cell beside it. The `schematic` path names your netlist, which LVS compares with the layout.
 
+## Mapping a design onto the library
+
+You can map a combinational design of your own onto the library with Yosys and abc, and prove the mapped netlist equal to your source, with one command:
+
+```
+.venv/bin/python synth/check.py my_adder.v --top my_adder
+```
+
+It runs `synth/map.tcl` in Yosys, which reads your Verilog, runs `synth -flatten -top`, maps the result with `abc -liberty liberty/zk_tt_025C_1v80.lib` and abc's default script, ties constants to TIE cells (`hilomap -hicell TIE HI -locell TIE LO`), prints `stat -liberty` and writes `build/synth/my_adder.mapped.v`. The command then reads the netlist back and refuses any cell that the library cannot place, and any constant that reaches an output or a cell input without a TIE cell. Last, `synth/prove.tcl` reads your source as gold and the netlist over the cells' Verilog models in `verilog/` as gate, flattens both, and proves them equal with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`. The command exits with status 1 and names the cause when Yosys or abc fails, when a cell is refused, or when any output bit is not proven, so a proof that Yosys cannot close counts as a failure. `--out DIR` puts the netlist and the logs elsewhere, `--liberty` names another Liberty, and `make synth` runs the check on every design in `tests/cases/synth`.
+
+The two scripts take their inputs from the environment, so you can also run them in a flow of your own:
+
+```
+export TMPDIR=/tmp
+VERILOG_FILES="my_adder.v" TOP=my_adder LIBERTY=liberty/zk_tt_025C_1v80.lib \
+    NETLIST=my_adder.mapped.v yosys -c synth/map.tcl
+VERILOG_FILES="my_adder.v" TOP=my_adder NETLIST=my_adder.mapped.v \
+    CELL_MODELS="$(echo verilog/*.v)" yosys -c synth/prove.tcl
+```
+
+Set `TMPDIR` to a short path and `TERM` to a terminal other than `dumb` when you run Yosys yourself, because abc hangs otherwise. `synth/check.py` sets both.
+
+Note the following about the mapping:
+
+- The DCVSL cells are kept out of the mapping (`abc -dont_use DCVSL_*`), because every input of such a cell comes with its complement, which abc cannot supply. Instance them by hand, as the proving block does.
+- abc needs a buffer to read a library, and BUF_X4 is the library's only one. Without it, abc crashes and Yosys 0.69 stops with `ABC failed with status B` (abc run alone warns that its genlib reader cannot detect the buffer gate).
+- The library holds no flip-flop, so a sequential design keeps its `$_DFF_` cells and the check refuses it.
+- `map.tcl` turns off Yosys's on-disk cache of the Liberty that it converts for abc (`libcache -scl -disable`), because the cache can hand abc a stale copy when the Liberty is rewritten in place.
+
+The designs of `tests/cases/synth` map as follows (`make synth` at commit a366f49 with uncommitted changes):
+
+| Design | Cells | Area (um2) |
+|---|---|---|
+| adder4, a 4-bit adder with carry in and carry out | 27 NAND2_X1, 21 INV_X1 and 2 AOI21_X1 (50) | 296.534 |
+| compare4, a 4-bit magnitude comparator | 14 NAND2_X1, 14 INV_X1, 3 AOI21_X1 and 2 AOI22_X1 (33) | 230.846 |
+
 ## How a cell is laid out
 
 A device wider than its row's finger budget (1.335 um for an nfet, 1.625 um for a pfet, printed by `zone-knit template`) is folded into the fewest fingers that fit, each on the 5 nm grid and the widths summing exactly to W. The gate columns are then ordered by an A* search over both rows at once: the fewest diffusion breaks first, then the narrowest cell, then the least routing. An empty column between two fingers of one net is bridged by diffusion, so a folded pull-up does not break the pull-down row. The search is exact up to 12 fingers a row. Above that it still finds the fewest breaks and the narrowest cell, but takes a routing estimate within twice the least, and the build log says so; if it runs past its count of search nodes, an Euler heuristic orders each row instead.
 
 The router joins each net on li1 and met1, negotiating between nets that compete for the same space, and keeps one li1 track over each row (track 3 over the n row, track 7 over the p row) free of diffusion contacts for wires that run along the row. If the order with the fewest breaks cannot be routed, the build tries the same order mirrored, which has the same breaks and width but meets the router the other way round, and then orders that weigh routing against breaks (each as found and mirrored), and logs the breaks it pays. The gap between two shapes of one net closer than their spacing is filled. Once every gap is filled, a fill that leaves a part of the merged shape that no square of the layer's width reaches (counted on the 5 nm grid), as a fill across a short face or between two corners does, gives way to a join that reaches that width into each shape; where another net's shape forbids that join, the route fails and the next order is tried. The test `tests/test_breaks.py` compares the breaks drawn in every cell with an exhaustive search, and lists each case that pays more in `signoff/pending`.
+
+## Drivers, the buffer and the tie cell
+
+INV_X4 is INV_X1 at four times the width, and its 4.8 um pfet and 1.68 um nfet are folded into three and two fingers. BUF_X4 is two stages in one cell, a unit inverter driving a four-unit one, so the first stage works at a stage effort of 4 and the cell's input is as light as INV_X1's. Its description gives each stage its own drive:
+
+```
+name = "BUF_X4"
+drive = 4
+inputs = ["A"]
+outputs = ["Y"]
+
+[[stage]]
+output = "X"
+pulldown = "A"
+drive = 1
+
+[[stage]]
+output = "Y"
+pulldown = "X"
+```
+
+A stage without `drive` takes the cell's. The internal net `X` appears in the Verilog model as a wire, and the Liberty function is written over the pins alone (`Y = A`).
+
+TIE gives a constant 1 on HI and a constant 0 on LO. HI comes through a unit pfet from VPWR whose gate is LO, and LO through a unit nfet to VGND whose gate is HI, so no gate of the cell sits on a rail:
+
+```
+name = "TIE"
+kind = "tie"
+high = "HI"
+low = "LO"
+```
+
+Use HI and LO only to drive transistor gates, that is the inputs of other cells, as many as you like. A gate draws no current once charged, so the output stays at its rail, and the device's channel lies between a long tie net and the rail, so a glitch coupled onto the net or a discharge on the rail reaches the driven gate oxide through its on-resistance rather than directly. Never tie a supply, a well, a source or drain, or a net that another output drives to HI or LO. A net that draws current drops the level across the device, and a net forced to the other level turns off the device that holds the opposite output, after which neither output is driven. Each TIE output can also feed the other input of a DCVSL pair, because HI and LO are exact complements (the proving block ties one pair this way). The kit's conb_1, which TIE is compared with, uses two poly resistors instead. The netlist reader accepts such a cell from any netlist: a net that only a pull-up or only a pull-down reaches, whose gates are rails or other such nets, is taken at its own rail's level, and the build stops if its device is then off.
 
 ## DCVSL cells
 
@@ -92,15 +162,15 @@ Every input comes with its complement, written X_N. The `true` tree pulls the in
 | Item | Value |
 |---|---|
 | Corners | tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C) |
-| Tables | 7 x 7: input transition from 10 ps to 1.5 ns, geometric, by load from 0.5 to 32 times the cell's widest input, geometric |
+| Tables | 7 x 7: input transition from 10 ps to 1.5 ns, geometric, by load from 0.5 to 32 times the gate capacitance of the cell's widest input or, where it is wider, of the widest gate of an output's own stage (BUF_X4's second stage), geometric |
 | Thresholds | delay from 50 % to 50 %, transition from 20 % to 80 %, a straight input ramp |
 | Side states | each table point holds the delay of the slowest side state of its timing group, and the largest transition and the largest energy over the same side states; a pin whose output follows it in some states and opposes it in others gets a timing group for each sense |
 | Energy | internal energy from the supplies, less leakage and the C vdd² of an output that rises; an event that switches two outputs shares it between them, and a pin's internal_power group holds the larger energy of its senses |
 | Leakage | every input state, or every legal one of a DCVSL cell |
 
-One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient is sized to its own table point, with a largest step of 4 ps or a fifth of the expected output transition, whichever is larger. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
+One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient is sized to its own table point, with a largest step of 4 ps or a fifth of the expected output transition, whichever is larger. The expected transition is scaled by the same gate as the loads, because BUF_X4's output stage is four times its input and a step sized for the input missed its heavy-load transition by 12 %. A cell with no input (TIE) gets its leakage in its one state and no timing group. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
 
-The Verilog models carry a specify block whose delays are read from the tt Liberty at one table point, the input transition nearest an FO4 edge (index 3 of 7) and the load of four inputs (index 4 of 7), so the Verilog holds no number of its own. A cell that the typical Liberty does not hold yet, such as a netlist of your own before it is characterised, gets a Verilog model with a comment in place of the specify block, and the build log warns of it.
+The Verilog models carry a specify block whose delays are read from the tt Liberty at one table point, the input transition nearest an FO4 edge (index 3 of 7) and the load of four inputs (index 4 of 7; four inputs of BUF_X4's second stage for BUF_X4), so the Verilog holds no number of its own. A cell that the typical Liberty does not hold yet, such as a netlist of your own before it is characterised, gets a Verilog model with a comment in place of the specify block, and the build log warns of it.
 
 ## Logical effort
 
@@ -114,7 +184,7 @@ The Verilog models carry a specify block whose delays are read from the tt Liber
 | DCVSL | each output edge is timed from the input of its pair that moves the same way, and the delay at h = 4 is printed beside the Liberty arc from that input |
 | Cross-check | a five-stage INV_X1 ring whose stages also drive three dummies (the chain at h = 4) and a plain one (h = 1), each edge within 3 % of the fit, and the rings' difference over 3 against the slope |
 
-Every copy in the chain is loaded in turn, as a gate in a real fanout is; a copy that drives nothing moves its output faster while its input is still moving, so it draws more charge through its gate-drain capacitance and such a chain reads slower. A copy of a cell stands for many by a multiplier on each device, resistor and capacitor of its extracted netlist, which `zone_knit.effort.scaled_subckt` writes, because ngspice passes an instance's `m` to the resistors and capacitors of a subcircuit but not to its transistors. One ngspice process sweeps one cell at one corner, stepping h with `alterparam`, and `-j N` (or `make logical-effort JOBS=N`) sets how many run at once. The study fails when the ring cross-check fails, and when a fit misses for a cell, its own or the kit's, that has no row `plan:effort:CELL` in `signoff/pending`, or a cell under such a row has no miss. Each point times a gate that toggles with every edge of the chain, so its stack nodes hold the charge that the last edge left, and a gate that has sat idle can be a few percent slower on its first edge. The multiplier is checked beyond the inverter by `make test-tools`, which times NAND2_X1's B row (A = 1) at h = 4 in a chain of 341 separate instances and requires both edges within 3 % of g h + p. In the CI run of commit e3ed13c on a clean clone, pinned to two cores, the study took 796 s of the 1840 s that `.ci/run` took in all. `--cells NAME` sweeps some cells with INV_X1, writes the report under `build/logical_effort/` and leaves the pending rows unchecked, and `--cross-check-only` runs INV_X1 and the rings alone.
+Every copy in the chain is loaded in turn, as a gate in a real fanout is; a copy that drives nothing moves its output faster while its input is still moving, so it draws more charge through its gate-drain capacitance and such a chain reads slower. A copy of a cell stands for many by a multiplier on each device, resistor and capacitor of its extracted netlist, which `zone_knit.effort.scaled_subckt` writes, because ngspice passes an instance's `m` to the resistors and capacitors of a subcircuit but not to its transistors. One ngspice process sweeps one chain (a pin, an output and a side state) of one cell at one corner, stepping h with `alterparam`, and `-j N` (or `make logical-effort JOBS=N`) sets how many run at once. The chains run apart because a deck that holds them all steps every chain at the pace of the fastest edge among them, which took longer than the chains in decks of their own. TIE and conb_1 have no input and are not swept. The study fails when the ring cross-check fails, and when a fit misses for a cell, its own or the kit's, that has no row `plan:effort:CELL` in `signoff/pending`, or a cell under such a row has no miss. Each point times a gate that toggles with every edge of the chain, so its stack nodes hold the charge that the last edge left, and a gate that has sat idle can be a few percent slower on its first edge. The multiplier is checked beyond the inverter by `make test-tools`, which times NAND2_X1's B row (A = 1) at h = 4 in a chain of 341 separate instances and requires both edges within 3 % of g h + p. In the CI run of commit e3ed13c on a clean clone, pinned to two cores, the study took 796 s of the 1840 s that `.ci/run` took in all. `--cells NAME` sweeps some cells with INV_X1, writes the report under `build/logical_effort/` and leaves the pending rows unchecked, and `--cross-check-only` runs INV_X1 and the rings alone.
 
 ## Technology LEF and row cells
 
@@ -124,7 +194,7 @@ TAP (LEF class CORE WELLTAP) ties the n-well to VPWR and the substrate to VGND, 
 
 ## Proving block
 
-`make block` places and routes a small block of the library's cells with OpenROAD (`block/flow.tcl`, two threads) on the technology LEF: the lecture's 4:16 register-file decoder, an 8-input DCVSL parity tree and an AOI21_X1 enable, written as `block/block.v` by `block/make_block.py`. TAP goes in every 14 um, FILL fills the gaps, and `block/stream.py` merges the cell layouts with the routed DEF into `build/block/block.gds`, which the sign-off's routed check reads with `build/block/block.odb`. `block/tap_distance.py` checks that no cell lies more than 15 um from a tap in its row, and `reports/block.md` gives the block's figures.
+`make block` places and routes a small block of every row cell with OpenROAD (`block/flow.tcl`, two threads) on the technology LEF: the lecture's 4:16 register-file decoder with INV_X4 word-line drivers, a DCVSL parity tree of seven DCVSL_XOR2 cells whose eighth input pair is tied to 0 by a TIE, an AOI21_X1 enable, the lecture's 2:1 multiplexer of AOI22_X1 and INV_X1, and BUF_X4 on the parity and multiplexer outputs, written as `block/block.v` by `block/make_block.py`. TAP goes in every 14 um, FILL fills the gaps, and `block/stream.py` merges the cell layouts with the routed DEF into `build/block/block.gds`, which the sign-off's routed check reads with `build/block/block.odb`. `block/tap_distance.py` checks that no cell lies more than 15 um from a tap in its row, and `reports/block.md` gives the block's figures.
 
 ## Commands
 
@@ -143,6 +213,7 @@ A single netlist can be built with `zone-knit build my_gate.spice`, which writes
 | `make drc-extra` | runs `rules/extra.drc` on each cell alone, the project's KLayout script for rules that the kit's decks do not code or do not check on a lone cell (nwell.1, which a placed row meets by merging the n-well of neighbours) |
 | `make drc-extra-gates` | runs the same script on the unseen-gate set in `build/gates/` |
 | `make block` | places and routes the proving block into `build/block/` |
+| `make synth` | maps the designs of `tests/cases/synth` onto the typical Liberty and proves each equal to its source |
 | `make logical-effort` | extracts the cells and their kit matches, fits g and p, checks the fit with two rings and rewrites `reports/logical_effort.md` |
 | `make signoff` | runs `signoff run signoff/zone_knit.toml` |
 | `make gates` | draws the unseen-gate set of `tests/cases/gates` into `build/gates/` |

@@ -2,11 +2,11 @@
 
 # Characterisation against the kit cells
 
-The characterised zone-knit cells (INV_X1, NAND2_X1, AOI21_X1, DCVSL_XOR2) are set beside the sky130_fd_sc_hd cells of the same function (inv_1, nand2_1, a21oi_1, xor2_1). Both sets are measured by the same benches on netlists extracted the same way, at tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C). Every bench figure in this report comes from `python studies/compare_kit.py`, run from the repository root after `make cells`.
+The characterised zone-knit gates (INV_X1, INV_X4, BUF_X4, NAND2_X1, AOI21_X1, AOI22_X1, DCVSL_XOR2) and the tie cell TIE are set beside the sky130_fd_sc_hd cells of the same function (inv_1, inv_4, buf_4, nand2_1, a21oi_1, a22oi_1, xor2_1, and the tie cell conb_1). Both sets are measured by the same benches on netlists extracted the same way, at tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C). Every bench figure in this report comes from run a366f49 (uncommitted changes), made with `python studies/compare_kit.py` from the repository root after `make cells`.
 
 ## Netlists
 
-Every cell is simulated from the flat netlist that `signoff extract` writes to build/extracted/, with RC parasitics, which is the extraction that the sign-off requires for characterisation. The script extracts the zone-knit cells with `signoff extract signoff/zone_knit.toml INV_X1 NAND2_X1 AOI21_X1 DCVSL_XOR2`, whose library sets parasitics = "rc", and the kit cells with `signoff extract signoff/kit.toml`, which lists them with parasitics = "rc" as well. Note that a kit cell named on the command line of signoff/zone_knit.toml is extracted with capacitance only, because it is not one of that configuration's cells.
+Every cell is simulated from the flat netlist that `signoff extract` writes to build/extracted/, with RC parasitics, which is the extraction that the sign-off requires for characterisation. The script extracts the zone-knit cells with `signoff extract signoff/zone_knit.toml INV_X1 INV_X4 BUF_X4 NAND2_X1 AOI21_X1 AOI22_X1 DCVSL_XOR2 TIE`, whose library sets parasitics = "rc", and the kit cells with `signoff extract signoff/kit.toml`, which lists them with parasitics = "rc" as well. Note that a kit cell named on the command line of signoff/zone_knit.toml is extracted with capacitance only, because it is not one of that configuration's cells.
 
 The device models of each corner are the section of the combined library that zone_knit.spice.corner_lines loads, and every ngspice run is single-threaded. The decks and logs are kept in build/compare_kit/CORNER/CELL/.
 
@@ -17,9 +17,16 @@ The FO4 bench drives a copy of the cell from an ideal 100 ps ramp. That copy dri
 | Cell | Measured input | Side inputs | Kit cell | Measured input | Side inputs |
 |---|---|---|---|---|---|
 | INV_X1 | A | none | sky130_fd_sc_hd__inv_1 | A | none |
+| INV_X4 | A | none | sky130_fd_sc_hd__inv_4 | A | none |
+| BUF_X4 | A | none | sky130_fd_sc_hd__buf_4 | A | none |
 | NAND2_X1 | A | B = 1 | sky130_fd_sc_hd__nand2_1 | A | B = 1 |
 | AOI21_X1 | A1 | A2 = 1, B = 0 | sky130_fd_sc_hd__a21oi_1 | A1 | A2 = 1, B1 = 0 |
+| AOI22_X1 | A1 | A2 = 1, B1 = 1, B2 = 0 | sky130_fd_sc_hd__a22oi_1 | A1 | A2 = 1, B1 = 1, B2 = 0 |
 | DCVSL_XOR2 | A with A_N | B = 0, B_N = 1 | sky130_fd_sc_hd__xor2_1 | A | B = 0 |
+
+AOI22_X1 and a22oi_1 hold B1 = 1 and B2 = 0. B1 is the input next to Y in both pull-downs, so this joins the stack node of the B pair to Y, and it leaves one pfet of the B pair conducting. Of the three side states that let Y follow A1 it is therefore expected to be the slowest, which is the kind of state that the zone-knit characteriser writes in its tables (the slowest side state at each point).
+
+The FO4 bench keeps its definition for the 4x cells, so each one drives four copies of itself. At tt_025C_1v80 the input of INV_X4 takes 3.6 times the capacitance of INV_X1's, and that of inv_4 4.0 times inv_1's, so the load of a 4x inverter grows with its drive. The FO4 delay of INV_X4 is 95.6 ps against 106.3 ps for INV_X1, and that of inv_4 114.6 ps against 107.8 ps for inv_1. BUF_X4 and buf_4 present only their first stage at A (2.73 fF and 2.58 fF), so each drives four inputs of about a unit inverter's size, and its FO4 delay is mostly the delay through its two stages at a light load. Neither figure shows what a 4x output stage gains at a fixed load. A non-inverting cell is timed from the rising input to the rising output and from the falling input to the falling output.
 
 In DCVSL_XOR2 the driver's Y and Y_N feed A and A_N, so the pair switches in the same event, and each load copy takes Y on A and Y_N on A_N. Y is loaded with four A inputs and Y_N with four A_N inputs. The driver's outputs do not cross at the same time, because one internal node is pulled down by its tree and the other is pulled up afterwards by its load pfet. At tt_025C_1v80, A_N crosses half swing 185 ps after A when A rises, and 178 ps before A when A falls. The xor2_1 bench is the same with its A input, and its X is loaded with four A inputs.
 
@@ -27,33 +34,51 @@ The input capacitance is the charge into the measured input over a full-swing 20
 
 The leakage is the supply current (VPWR and VPB) times vdd at the operating point, averaged over every input state, and over the four legal states of DCVSL_XOR2 (A_N = !A, B_N = !B). The leakage bench sets gmin to 1e-15 S, because the default of 1e-12 S adds about 1.8 pA at every reverse-biased junction, which is more than the whole supply current of a kit cell at tt.
 
+TIE and conb_1 have no input, so the FO4 bench and the input capacitance do not apply to them. There is no input to drive with an edge and no input pin to charge, and each output only holds a level. TIE pulls HI up through a pfet gated by LO and LO down through an nfet gated by HI, and conb_1 ties HI to VPWR and LO to VGND through a poly resistor each. Their bench places one cell with its outputs open and reads at the operating point the supply current (VPWR and VPB) times vdd and the levels of HI and LO, with the gmin of the leakage bench. HI is read as its drop below vdd, because the printed digits of its level cannot show that drop. A level more than 1 mV outside the supplies stops the run, because no operating point of the cell alone can give one.
+
 ## Results
 
-Each FO4 entry gives the mean, followed by the rising and the falling output delay in parentheses.
+Each FO4 entry gives the mean, followed by the rising and the falling output delay in parentheses. The second table of each corner holds the tie cells, with the levels of their open outputs at the operating point.
 
 ### tt_025C_1v80 (tt, 1.80 V, 25 C)
 
 | Cell | Kit cell | FO4 delay, zone-knit (ps) | FO4 delay, kit (ps) | Input capacitance, zone-knit (fF) | Input capacitance, kit (fF) | Leakage, zone-knit (pW) | Leakage, kit (pW) |
 |---|---|---|---|---|---|---|---|
 | INV_X1 | sky130_fd_sc_hd__inv_1 | 106.3 (104.6 / 108.0) | 107.8 (124.9 / 90.6) | 2.51 | 2.42 | 268 | 1.46 |
+| INV_X4 | sky130_fd_sc_hd__inv_4 | 95.6 (96.6 / 94.6) | 114.6 (134.0 / 95.1) | 8.97 | 9.60 | 897 | 5.84 |
+| BUF_X4 | sky130_fd_sc_hd__buf_4 | 129.5 (131.3 / 127.8) | 140.2 (122.8 / 157.7) | 2.73 | 2.58 | 1165 | 7.29 |
 | NAND2_X1 | sky130_fd_sc_hd__nand2_1 | 118.0 (121.0 / 115.0) | 137.6 (155.7 / 119.6) | 3.19 | 2.48 | 268 | 1.45 |
 | AOI21_X1 | sky130_fd_sc_hd__a21oi_1 | 184.3 (187.7 / 180.9) | 234.6 (285.3 / 183.8) | 4.82 | 2.60 | 443 | 1.51 |
+| AOI22_X1 | sky130_fd_sc_hd__a22oi_1 | 199.9 (212.0 / 187.8) | 285.0 (364.4 / 205.6) | 4.81 | 2.52 | 564 | 1.90 |
 | DCVSL_XOR2 | sky130_fd_sc_hd__xor2_1 | 244.7 (227.6 / 261.9) | 380.7 (503.2 / 258.1) | 3.03 | 4.42 | 559 | 2.42 |
 
-At tt_025C_1v80 the zone-knit FO4 delay differs from the kit cell's by -36 % to -1 %, shorter for every pair. The zone-knit leakage is 184 to 293 times the kit cell's.
+At tt_025C_1v80 the zone-knit FO4 delay differs from the kit cell's by -36 % to -1 %, shorter for every pair. The zone-knit leakage is 154 to 297 times the kit cell's.
+
+| Cell | Kit cell | HI, zone-knit (V) | HI, kit (V) | LO, zone-knit (V) | LO, kit (V) | Leakage, zone-knit (pW) | Leakage, kit (pW) |
+|---|---|---|---|---|---|---|---|
+| TIE | sky130_fd_sc_hd__conb_1 | 1.8000 | 1.8000 | 0.0000 | 0.0000 | 0.00 | 0.00 |
 
 ### ss_100C_1v60 (ss, 1.60 V, 100 C)
 
 | Cell | Kit cell | FO4 delay, zone-knit (ps) | FO4 delay, kit (ps) | Input capacitance, zone-knit (fF) | Input capacitance, kit (fF) | Leakage, zone-knit (pW) | Leakage, kit (pW) |
 |---|---|---|---|---|---|---|---|
 | INV_X1 | sky130_fd_sc_hd__inv_1 | 158.7 (147.5 / 169.9) | 158.5 (176.5 / 140.5) | 2.48 | 2.37 | 1420 | 5.17 |
+| INV_X4 | sky130_fd_sc_hd__inv_4 | 132.6 (128.6 / 136.6) | 164.1 (182.9 / 145.3) | 8.85 | 9.39 | 4424 | 13.6 |
+| BUF_X4 | sky130_fd_sc_hd__buf_4 | 190.0 (202.3 / 177.7) | 206.5 (183.1 / 229.9) | 2.69 | 2.53 | 5844 | 18.8 |
 | NAND2_X1 | sky130_fd_sc_hd__nand2_1 | 171.4 (167.5 / 175.4) | 210.6 (232.5 / 188.6) | 3.14 | 2.43 | 1422 | 4.99 |
 | AOI21_X1 | sky130_fd_sc_hd__a21oi_1 | 268.3 (256.3 / 280.4) | 358.1 (418.9 / 297.4) | 4.76 | 2.55 | 2782 | 6.44 |
+| AOI22_X1 | sky130_fd_sc_hd__a22oi_1 | 290.4 (289.8 / 291.1) | 431.3 (529.1 / 333.6) | 4.75 | 2.47 | 3428 | 9.67 |
 | DCVSL_XOR2 | sky130_fd_sc_hd__xor2_1 | 358.2 (329.4 / 387.1) | 572.2 (751.6 / 392.8) | 3.00 | 4.32 | 3044 | 15.0 |
 
-At ss_100C_1v60 the zone-knit FO4 delay differs from the kit cell's by -37 % to 0 %, and it is shorter for NAND2_X1, AOI21_X1 and DCVSL_XOR2. The zone-knit leakage is 203 to 432 times the kit cell's.
+At ss_100C_1v60 the zone-knit FO4 delay differs from the kit cell's by -37 % to 0 %, and it is shorter for INV_X4, BUF_X4, NAND2_X1, AOI21_X1, AOI22_X1 and DCVSL_XOR2. The zone-knit leakage is 203 to 432 times the kit cell's.
 
-The pull-ups of the zone-knit cells are sky130_fd_pr__pfet_01v8, where all four kit cells use sky130_fd_pr__pfet_01v8_hvt. This explains the higher leakage of the zone-knit cells, 184 to 293 times that of the kit cell at tt_025C_1v80. In INV_X1 at tt_025C_1v80 the state with A high, where the pfet is off, leaks 536 pW, and the state with A low leaks 0.06 pW. In inv_1 the same states leak 2.71 pW and 0.21 pW.
+| Cell | Kit cell | HI, zone-knit (V) | HI, kit (V) | LO, zone-knit (V) | LO, kit (V) | Leakage, zone-knit (pW) | Leakage, kit (pW) |
+|---|---|---|---|---|---|---|---|
+| TIE | sky130_fd_sc_hd__conb_1 | 1.6000 | 1.6000 | 0.0000 | 0.0000 | 0.00 | 0.00 |
+
+The pull-ups of the zone-knit cells are sky130_fd_pr__pfet_01v8, where every kit gate uses sky130_fd_pr__pfet_01v8_hvt. This explains the higher leakage of the zone-knit gates, 154 to 297 times that of the kit cell at tt_025C_1v80. In INV_X1 at tt_025C_1v80 the state with A high, where the pfet is off, leaks 536 pW, and the state with A low leaks 0.06 pW. In inv_1 the same states leak 2.71 pW and 0.21 pW.
+
+At both corners HI of TIE and conb_1 lies within 4e-14 V of vdd and LO within 3e-15 V of ground, so both ties hold their levels. The supply current is at most 1e-04 pW in magnitude, which is the residue of the solver. TIE has no transistor that is off with a voltage across it, conb_1 has no transistor at all, and the extracted netlists hold no well diode, so the bench finds no leakage path in either cell.
 
 ## Liberty cross-check
 
@@ -65,12 +90,18 @@ The zone-knit Liberty (liberty/zk_CORNER.lib) was written by the project's chara
 |---|---|---|---|---|---|---|---|
 | INV_X1 / inv_1 | rise | 104.6 | 110.0 | 122 ps, 9.7 fF | 124.9 | 90.3 | 53 ps, 9.5 fF |
 | INV_X1 / inv_1 | fall | 108.0 | 114.3 | 122 ps, 9.7 fF | 90.6 | 87.3 | 122 ps, 9.5 fF |
+| INV_X4 / inv_4 | rise | 96.6 | 85.1 | 53 ps, 38.9 fF | 134.0 | 138.1 | 53 ps, 54.1 fF |
+| INV_X4 / inv_4 | fall | 94.6 | 109.6 | 122 ps, 38.9 fF | 95.1 | 100.2 | 122 ps, 54.1 fF |
+| BUF_X4 / buf_4 | rise | 131.3 | 129.4 | 53 ps, 9.7 fF | 122.8 | 125.8 | 53 ps, 16.8 fF |
+| BUF_X4 / buf_4 | fall | 127.8 | 132.0 | 53 ps, 9.7 fF | 157.7 | 152.7 | 53 ps, 16.8 fF |
 | NAND2_X1 / nand2_1 | rise | 121.0 | 127.2 | 122 ps, 12.2 fF | 155.7 | 128.0 | 122 ps, 9.1 fF |
 | NAND2_X1 / nand2_1 | fall | 115.0 | 110.0 | 122 ps, 12.2 fF | 119.6 | 103.9 | 122 ps, 9.1 fF |
 | AOI21_X1 / a21oi_1 | rise | 187.7 | 173.9 | 122 ps, 19.4 fF | 285.3 | 305.9 | 122 ps, 14.0 fF |
 | AOI21_X1 / a21oi_1 | fall | 180.9 | 207.4 | 282 ps, 19.4 fF | 183.8 | 191.7 | 282 ps, 14.0 fF |
-| DCVSL_XOR2 / xor2_1 | rise | 227.6 | 185.4 | 122 ps, 10.1 fF | 503.2 | 353.6 | 651 ps, 14.4 fF |
-| DCVSL_XOR2 / xor2_1 | fall | 261.9 | 372.5 | 122 ps, 10.1 fF | 258.1 | 232.6 | 122 ps, 14.4 fF |
+| AOI22_X1 / a22oi_1 | rise | 212.0 | 192.2 | 122 ps, 19.4 fF | 364.4 | 245.7 | 122 ps, 6.7 fF |
+| AOI22_X1 / a22oi_1 | fall | 187.8 | 210.6 | 282 ps, 19.4 fF | 205.6 | 168.3 | 282 ps, 6.7 fF |
+| DCVSL_XOR2 / xor2_1 | rise | 227.6 | 199.8 | 122 ps, 12.2 fF | 503.2 | 353.6 | 651 ps, 14.4 fF |
+| DCVSL_XOR2 / xor2_1 | fall | 261.9 | 388.5 | 122 ps, 12.2 fF | 258.1 | 232.6 | 122 ps, 14.4 fF |
 
 ### ss_100C_1v60
 
@@ -78,14 +109,20 @@ The zone-knit Liberty (liberty/zk_CORNER.lib) was written by the project's chara
 |---|---|---|---|---|---|---|---|
 | INV_X1 / inv_1 | rise | 147.5 | 127.7 | 122 ps, 9.7 fF | 176.5 | 180.6 | 79 ps, 14.3 fF |
 | INV_X1 / inv_1 | fall | 169.9 | 164.3 | 122 ps, 9.7 fF | 140.5 | 214.9 | 224 ps, 14.3 fF |
+| INV_X4 / inv_4 | rise | 128.6 | 129.3 | 122 ps, 38.9 fF | 182.9 | 134.8 | 79 ps, 24.7 fF |
+| INV_X4 / inv_4 | fall | 136.6 | 144.9 | 122 ps, 38.9 fF | 145.3 | 153.5 | 224 ps, 24.7 fF |
+| BUF_X4 / buf_4 | rise | 202.3 | 191.2 | 53 ps, 9.7 fF | 183.1 | 194.3 | 79 ps, 6.7 fF |
+| BUF_X4 / buf_4 | fall | 177.7 | 175.0 | 53 ps, 9.7 fF | 229.9 | 247.6 | 79 ps, 6.7 fF |
 | NAND2_X1 / nand2_1 | rise | 167.5 | 150.3 | 122 ps, 12.2 fF | 232.5 | 260.4 | 224 ps, 12.6 fF |
 | NAND2_X1 / nand2_1 | fall | 175.4 | 155.1 | 122 ps, 12.2 fF | 188.6 | 277.1 | 224 ps, 12.6 fF |
 | AOI21_X1 / a21oi_1 | rise | 256.3 | 269.1 | 282 ps, 19.4 fF | 418.9 | 408.5 | 224 ps, 8.8 fF |
 | AOI21_X1 / a21oi_1 | fall | 280.4 | 287.4 | 282 ps, 19.4 fF | 297.4 | 417.0 | 630 ps, 8.8 fF |
-| DCVSL_XOR2 / xor2_1 | rise | 329.4 | 322.2 | 282 ps, 10.1 fF | 751.6 | 866.5 | 630 ps, 23.6 fF |
-| DCVSL_XOR2 / xor2_1 | fall | 387.1 | 628.0 | 282 ps, 10.1 fF | 392.8 | 501.2 | 224 ps, 23.6 fF |
+| AOI22_X1 / a22oi_1 | rise | 289.8 | 291.5 | 282 ps, 19.4 fF | 529.1 | 495.9 | 224 ps, 9.9 fF |
+| AOI22_X1 / a22oi_1 | fall | 291.1 | 291.9 | 282 ps, 19.4 fF | 333.6 | 487.8 | 630 ps, 9.9 fF |
+| DCVSL_XOR2 / xor2_1 | rise | 329.4 | 340.7 | 282 ps, 12.2 fF | 751.6 | 866.5 | 630 ps, 23.6 fF |
+| DCVSL_XOR2 / xor2_1 | fall | 387.1 | 652.5 | 282 ps, 12.2 fF | 392.8 | 501.2 | 224 ps, 23.6 fF |
 
-At the nearest table point the zone-knit Liberty of INV_X1, NAND2_X1 and AOI21_X1 lies -13 % to +15 % from the bench, mostly because the table point can be far from the run. Interpolated bilinearly to the bench's own input transition and load, it lies -8 % to -1 % from the bench. Interpolated the same way, the kit's Liberty lies -28 % to -1 % from the bench for a rising output and -8 % to +20 % for a falling one, so the extracted kit cells, simulated with the models of this PDK release, pull up more slowly than the kit's own tables say. At ss_100C_1v60 the kit's Liberty gives 313 to 778 times the leakage that the bench finds for the same extracted kit cells.
+At the nearest table point the zone-knit Liberty of INV_X1, INV_X4, BUF_X4, NAND2_X1, AOI21_X1 and AOI22_X1 lies -13 % to +16 % from the bench, mostly because the table point can be far from the run. Interpolated bilinearly to the bench's own input transition and load, it lies -9 % to +1 % from the bench. Interpolated the same way, the kit's Liberty lies -28 % to +9 % from the bench for a rising output and -14 % to +30 % for a falling one. At ss_100C_1v60 the kit's Liberty gives 294 to 778 times the leakage that the bench finds for the same extracted kit cells.
 
 The DCVSL_XOR2 rows differ from the bench for another reason. The characteriser ramps A and A_N at the same time, and its positive-unate arc from A is the one with B at 0, whereas the bench takes the pair from a copy of the cell, with the skew given above.
 
@@ -94,24 +131,40 @@ The capacitance and leakage of the Liberty files sit beside the bench's below. T
 | Corner | Cells | zone-knit bench (fF) | zone-knit Liberty (fF) | Kit bench (fF) | Kit Liberty (fF) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | INV_X1 / inv_1 | 2.51 | 2.51 | 2.42 | 2.30 |
+| tt_025C_1v80 | INV_X4 / inv_4 | 8.97 | 8.97 | 9.60 | 9.00 |
+| tt_025C_1v80 | BUF_X4 / buf_4 | 2.73 | 2.73 | 2.58 | 2.40 |
 | tt_025C_1v80 | NAND2_X1 / nand2_1 | 3.19 | 3.19 | 2.48 | 2.31 |
 | tt_025C_1v80 | AOI21_X1 / a21oi_1 | 4.82 | 4.82 | 2.60 | 2.35 |
+| tt_025C_1v80 | AOI22_X1 / a22oi_1 | 4.81 | 4.81 | 2.52 | 2.36 |
 | tt_025C_1v80 | DCVSL_XOR2 / xor2_1 | 3.03 | 3.06 | 4.42 | 4.38 |
 | ss_100C_1v60 | INV_X1 / inv_1 | 2.48 | 2.48 | 2.37 | 2.24 |
+| ss_100C_1v60 | INV_X4 / inv_4 | 8.85 | 8.85 | 9.39 | 8.97 |
+| ss_100C_1v60 | BUF_X4 / buf_4 | 2.69 | 2.69 | 2.53 | 2.41 |
 | ss_100C_1v60 | NAND2_X1 / nand2_1 | 3.14 | 3.14 | 2.43 | 2.32 |
 | ss_100C_1v60 | AOI21_X1 / a21oi_1 | 4.76 | 4.76 | 2.55 | 2.36 |
+| ss_100C_1v60 | AOI22_X1 / a22oi_1 | 4.75 | 4.75 | 2.47 | 2.38 |
 | ss_100C_1v60 | DCVSL_XOR2 / xor2_1 | 3.00 | 3.01 | 4.32 | 4.41 |
 
 | Corner | Cells | zone-knit bench (pW) | zone-knit Liberty (pW) | Kit bench (pW) | Kit Liberty (pW) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | INV_X1 / inv_1 | 268 | 271 | 1.46 | 5.33 |
+| tt_025C_1v80 | INV_X4 / inv_4 | 897 | 905 | 5.84 | 4.46 |
+| tt_025C_1v80 | BUF_X4 / buf_4 | 1165 | 1176 | 7.29 | 4.80 |
 | tt_025C_1v80 | NAND2_X1 / nand2_1 | 268 | 273 | 1.45 | 2.12 |
 | tt_025C_1v80 | AOI21_X1 / a21oi_1 | 443 | 459 | 1.51 | 1.65 |
+| tt_025C_1v80 | AOI22_X1 / a22oi_1 | 564 | 579 | 1.90 | 2.58 |
 | tt_025C_1v80 | DCVSL_XOR2 / xor2_1 | 559 | 580 | 2.42 | 4.28 |
+| tt_025C_1v80 | TIE / conb_1 | 0.00 | 0.00 | 0.00 | 3.24 |
 | ss_100C_1v60 | INV_X1 / inv_1 | 1420 | 1423 | 5.17 | 4026 |
+| ss_100C_1v60 | INV_X4 / inv_4 | 4424 | 4430 | 13.6 | 6100 |
+| ss_100C_1v60 | BUF_X4 / buf_4 | 5844 | 5853 | 18.8 | 6940 |
 | ss_100C_1v60 | NAND2_X1 / nand2_1 | 1422 | 1427 | 4.99 | 2268 |
 | ss_100C_1v60 | AOI21_X1 / a21oi_1 | 2782 | 2795 | 6.44 | 2055 |
+| ss_100C_1v60 | AOI22_X1 / a22oi_1 | 3428 | 3440 | 9.67 | 2845 |
 | ss_100C_1v60 | DCVSL_XOR2 / xor2_1 | 3044 | 3061 | 15.0 | 4695 |
+| ss_100C_1v60 | TIE / conb_1 | 0.00 | 0.00 | 0.00 | 3.03 |
+
+The leakage table ends with the tie cells. The kit's Liberty gives conb_1 3.24 pW at tt_025C_1v80 and 3.03 pW at ss_100C_1v60, where the bench finds no leakage path in its extracted netlist. Every Liberty file gives the tie outputs the functions HI = 1 and LO = 0.
 
 ## Area
 
@@ -120,6 +173,10 @@ The zone-knit size is the SIZE of the cell's LEF in lef/, and the kit's is the S
 | Cell | Size (um) | Area (um²) | Kit cell | Size (um) | Area (um²) | Area ratio |
 |---|---|---|---|---|---|---|
 | INV_X1 | 1.38 x 4.08 | 5.63 | sky130_fd_sc_hd__inv_1 | 1.38 x 2.72 | 3.75 | 1.50 |
+| INV_X4 | 1.84 x 4.08 | 7.51 | sky130_fd_sc_hd__inv_4 | 2.3 x 2.72 | 6.26 | 1.20 |
+| BUF_X4 | 2.3 x 4.08 | 9.38 | sky130_fd_sc_hd__buf_4 | 2.76 x 2.72 | 7.51 | 1.25 |
 | NAND2_X1 | 1.38 x 4.08 | 5.63 | sky130_fd_sc_hd__nand2_1 | 1.38 x 2.72 | 3.75 | 1.50 |
 | AOI21_X1 | 3.22 x 4.08 | 13.14 | sky130_fd_sc_hd__a21oi_1 | 1.84 x 2.72 | 5.00 | 2.62 |
+| AOI22_X1 | 4.14 x 4.08 | 16.89 | sky130_fd_sc_hd__a22oi_1 | 2.76 x 2.72 | 7.51 | 2.25 |
 | DCVSL_XOR2 | 6.9 x 4.08 | 28.15 | sky130_fd_sc_hd__xor2_1 | 3.22 x 2.72 | 8.76 | 3.21 |
+| TIE | 1.38 x 4.08 | 5.63 | sky130_fd_sc_hd__conb_1 | 1.38 x 2.72 | 3.75 | 1.50 |

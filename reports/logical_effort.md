@@ -10,123 +10,149 @@ The estimate counts transistor widths in the schematic: g is the pin's gate widt
 
 Rising and falling outputs are fitted apart, because the two edges of a cell can have quite different g. A DCVSL cell's output edge is timed from the input of its pair that moves the same way (the rising output from the rising input), because the skew between the two inputs grows from stage to stage and only that delay repeats at every stage. The falling input of a pair arrives after the rising one has begun to turn the cell over, so the fitted p of a DCVSL falling output is well under the estimate, which counts the whole path from the rising input.
 
-To size a path, take the row of the edge that the path makes at each stage (a falling output of an inverting stage follows a rising input), multiply g by the stage's h and add p, and convert with the tau of the corner. For example, at tt_025C_1v80 the Y output of NAND2_X1 falls, after its A input rises, into a load of 4 copies in (1.02 x 4 + 1.06) x 21.08 ps = 108 ps.
+To size a path, take the row of the edge that the path makes at each stage (a falling output of an inverting stage follows a rising input), multiply g by the stage's h and add p, and convert with the tau of the corner. For example, at tt_025C_1v80 the Y output of INV_X4 falls, after its A input rises, into a load of 4 copies in (0.88 x 4 + 0.79) x 21.08 ps = 91 ps.
+
+TIE and conb_1 have no input, so they have no g and p and are not swept.
 
 ## Units
 
-From run 8c5cd48.
+From run a366f49 (uncommitted changes).
 
 | Corner | Library | Inverter | tau (ps) | p_inv (tau) |
 |---|---|---|---|---|
 | tt_025C_1v80 | zone-knit | INV_X1 | 21.08 | 0.90 |
 | tt_025C_1v80 | sky130_fd_sc_hd | sky130_fd_sc_hd__inv_1 | 21.36 | 0.92 |
-| ss_100C_1v60 | zone-knit | INV_X1 | 31.25 | 0.94 |
+| ss_100C_1v60 | zone-knit | INV_X1 | 31.26 | 0.94 |
 | ss_100C_1v60 | sky130_fd_sc_hd | sky130_fd_sc_hd__inv_1 | 31.20 | 0.97 |
 
 ## Ring-oscillator cross-check
 
 Two five-stage rings of INV_X1 check the fit edge by edge. In the loaded ring each stage also drives 3 dummies, which drive copies in turn, so each stage is the chain at h = 4; the plain ring is the chain at h = 1. Every figure must agree within 3 %, and the study fails otherwise.
 
-From run 8c5cd48.
+From run a366f49 (uncommitted changes).
 
 | Corner | Check | Edge | Ring (ps) | Fit (ps) | Difference |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | loaded ring against the fit at h = 4 | rise | 102.00 | 102.11 | -0.1% |
-| tt_025C_1v80 | plain ring against g + p | rise | 38.29 | 38.18 | +0.3% |
-| tt_025C_1v80 | ring difference over 3 against the slope | rise | 21.24 | 21.31 | -0.3% |
-| tt_025C_1v80 | loaded ring against the fit at h = 4 | fall | 104.15 | 104.30 | -0.1% |
+| tt_025C_1v80 | loaded ring against the fit at h = 4 | rise | 102.02 | 102.14 | -0.1% |
+| tt_025C_1v80 | plain ring against g + p | rise | 38.34 | 38.21 | +0.3% |
+| tt_025C_1v80 | ring difference over 3 against the slope | rise | 21.23 | 21.31 | -0.4% |
+| tt_025C_1v80 | loaded ring against the fit at h = 4 | fall | 104.15 | 104.29 | -0.1% |
 | tt_025C_1v80 | plain ring against g + p | fall | 41.75 | 41.76 | -0.0% |
 | tt_025C_1v80 | ring difference over 3 against the slope | fall | 20.80 | 20.85 | -0.2% |
-| ss_100C_1v60 | loaded ring against the fit at h = 4 | rise | 142.48 | 142.55 | -0.0% |
-| ss_100C_1v60 | plain ring against g + p | rise | 54.14 | 53.97 | +0.3% |
-| ss_100C_1v60 | ring difference over 3 against the slope | rise | 29.45 | 29.53 | -0.3% |
-| ss_100C_1v60 | loaded ring against the fit at h = 4 | fall | 166.52 | 166.56 | -0.0% |
-| ss_100C_1v60 | plain ring against g + p | fall | 67.64 | 67.61 | +0.0% |
-| ss_100C_1v60 | ring difference over 3 against the slope | fall | 32.96 | 32.98 | -0.1% |
+| ss_100C_1v60 | loaded ring against the fit at h = 4 | rise | 142.49 | 142.55 | -0.0% |
+| ss_100C_1v60 | plain ring against g + p | rise | 54.16 | 53.98 | +0.3% |
+| ss_100C_1v60 | ring difference over 3 against the slope | rise | 29.45 | 29.52 | -0.3% |
+| ss_100C_1v60 | loaded ring against the fit at h = 4 | fall | 166.52 | 166.58 | -0.0% |
+| ss_100C_1v60 | plain ring against g + p | fall | 67.64 | 67.60 | +0.1% |
+| ss_100C_1v60 | ring difference over 3 against the slope | fall | 32.96 | 33.00 | -0.1% |
 
 ## Cells at tt_025C_1v80
 
-From run 8c5cd48. g and p are in units of tau, each with its standard error, p/p_inv is in units of the inverter's own p, and the residual is that of the point farthest from its line for its own delay, in ps and as a share of that delay.
+From run a366f49 (uncommitted changes). g and p are in units of tau, each with its standard error, p/p_inv is in units of the inverter's own p, and the residual is that of the point farthest from its line for its own delay, in ps and as a share of that delay.
 
 | Cell | Pin | Output | Edge | Side inputs | Estimate g | Estimate p/p_inv | g | p | p/p_inv | Residual | Kit cell | Kit g | Kit p | Kit p/p_inv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INV_X1 | A | Y | rise | none | 1.00 | 1.00 | 1.01 ± 0.000 | 0.80 ± 0.002 | 0.89 | +0.08 ps (+0.2%) | inv_1 | 1.21 ± 0.000 | 1.05 ± 0.001 | 1.15 |
-| INV_X1 | A | Y | fall | none | 1.00 | 1.00 | 0.99 ± 0.000 | 0.99 ± 0.000 | 1.11 | +0.00 ps (+0.0%) | inv_1 | 0.79 ± 0.000 | 0.78 ± 0.000 | 0.85 |
-| NAND2_X1 | A | Y | rise | B=1 | 1.26 | 2.00 | 1.12 ± 0.000 | 1.12 ± 0.001 | 1.25 | +0.04 ps (+0.1%) | nand2_1 | 1.40 ± 0.000 | 1.49 ± 0.001 | 1.62 |
-| NAND2_X1 | A | Y | fall | B=1 | 1.26 | 2.00 | 1.02 ± 0.000 | 1.06 ± 0.002 | 1.18 | +0.06 ps (+0.1%) | nand2_1 | 1.01 ± 0.000 | 1.21 ± 0.002 | 1.32 |
-| NAND2_X1 | B | Y | rise | A=1 | 1.26 | 2.00 | 1.12 ± 0.003 | 1.50 ± 0.016 | 1.67 | +0.52 ps (+0.9%) | nand2_1 | 1.41 ± 0.003 | 1.93 ± 0.015 | 2.11 |
-| NAND2_X1 | B | Y | fall | A=1 | 1.26 | 2.00 | 0.93 ± 0.004 | 1.36 ± 0.020 | 1.52 | -0.59 ps (-1.2%) | nand2_1 | 0.93 ± 0.005 | 1.51 ± 0.022 | 1.65 |
-| AOI21_X1 | A1 | Y | rise | A2=1, B=0 | 2.00 | 3.74 | 1.72 ± 0.002 | 1.70 ± 0.007 | 1.90 | +0.28 ps (+0.4%) | a21oi_1 | 2.43 ± 0.001 | 3.55 ± 0.003 | 3.88 |
+| INV_X1 | A | Y | rise | none | 1.00 | 1.00 | 1.01 ± 0.000 | 0.80 ± 0.002 | 0.89 | +0.08 ps (+0.2%) | inv_1 | 1.21 ± 0.000 | 1.05 ± 0.002 | 1.15 |
+| INV_X1 | A | Y | fall | none | 1.00 | 1.00 | 0.99 ± 0.000 | 0.99 ± 0.000 | 1.11 | +0.01 ps (+0.0%) | inv_1 | 0.79 ± 0.000 | 0.78 ± 0.000 | 0.85 |
+| INV_X4 | A | Y | rise | none | 1.00 | 1.00 | 0.95 ± 0.001 | 0.62 ± 0.003 | 0.69 | +0.10 ps (+0.3%) | inv_4 | 1.31 ± 0.000 | 0.95 ± 0.001 | 1.04 |
+| INV_X4 | A | Y | fall | none | 1.00 | 1.00 | 0.88 ± 0.000 | 0.79 ± 0.001 | 0.88 | -0.03 ps (-0.1%) | inv_4 | 0.84 ± 0.000 | 0.70 ± 0.001 | 0.77 |
+| BUF_X4 | A | Y | rise | none | 0.25 | 6.00 | 0.35 ± 0.008 | 4.79 ± 0.036 | 5.34 | -1.20 ps (-1.1%) | buf_4 | 0.41 ± 0.006 | 4.08 ± 0.028 | 4.45 |
+| BUF_X4 | A | Y | fall | none | 0.25 | 6.00 | 0.33 ± 0.008 | 4.71 ± 0.038 | 5.25 | -1.24 ps (-1.2%) | buf_4 | 0.27 ± 0.008 | 6.26 ± 0.039 | 6.83 |
+| NAND2_X1 | A | Y | rise | B=1 | 1.26 | 2.00 | 1.12 ± 0.000 | 1.12 ± 0.001 | 1.25 | +0.05 ps (+0.1%) | nand2_1 | 1.40 ± 0.000 | 1.49 ± 0.001 | 1.62 |
+| NAND2_X1 | A | Y | fall | B=1 | 1.26 | 2.00 | 1.02 ± 0.000 | 1.06 ± 0.002 | 1.18 | +0.05 ps (+0.1%) | nand2_1 | 1.01 ± 0.000 | 1.21 ± 0.002 | 1.32 |
+| NAND2_X1 | B | Y | rise | A=1 | 1.26 | 2.00 | 1.12 ± 0.003 | 1.50 ± 0.015 | 1.68 | +0.49 ps (+0.9%) | nand2_1 | 1.40 ± 0.003 | 1.93 ± 0.014 | 2.11 |
+| NAND2_X1 | B | Y | fall | A=1 | 1.26 | 2.00 | 0.93 ± 0.004 | 1.36 ± 0.020 | 1.52 | -0.58 ps (-1.2%) | nand2_1 | 0.93 ± 0.005 | 1.51 ± 0.021 | 1.65 |
+| AOI21_X1 | A1 | Y | rise | A2=1, B=0 | 2.00 | 3.74 | 1.72 ± 0.002 | 1.71 ± 0.007 | 1.90 | +0.28 ps (+0.4%) | a21oi_1 | 2.43 ± 0.001 | 3.53 ± 0.004 | 3.85 |
 | AOI21_X1 | A1 | Y | fall | A2=1, B=0 | 2.00 | 3.74 | 1.51 ± 0.002 | 2.12 ± 0.008 | 2.37 | -0.29 ps (-0.4%) | a21oi_1 | 1.43 ± 0.003 | 2.28 ± 0.013 | 2.49 |
-| AOI21_X1 | A2 | Y | rise | A1=1, B=0 | 2.00 | 3.74 | 1.76 ± 0.003 | 2.18 ± 0.016 | 2.43 | +0.60 ps (+0.7%) | a21oi_1 | 2.37 ± 0.001 | 4.70 ± 0.003 | 5.13 |
-| AOI21_X1 | A2 | Y | fall | A1=1, B=0 | 2.00 | 3.74 | 1.39 ± 0.004 | 2.34 ± 0.021 | 2.61 | -0.74 ps (-1.0%) | a21oi_1 | 1.23 ± 0.004 | 2.52 ± 0.018 | 2.76 |
-| AOI21_X1 | B | Y | rise | A1=1, A2=0 | 1.74 | 3.74 | 1.63 ± 0.001 | 3.64 ± 0.004 | 4.06 | -0.12 ps (-0.1%) | a21oi_1 | 2.37 ± 0.001 | 3.64 ± 0.004 | 3.97 |
-| AOI21_X1 | B | Y | fall | A1=0, A2=0 | 1.74 | 3.74 | 1.48 ± 0.001 | 5.08 ± 0.006 | 5.67 | -0.21 ps (-0.1%) | a21oi_1 | 1.16 ± 0.002 | 1.37 ± 0.009 | 1.50 |
+| AOI21_X1 | A2 | Y | rise | A1=1, B=0 | 2.00 | 3.74 | 1.76 ± 0.003 | 2.18 ± 0.016 | 2.43 | +0.58 ps (+0.7%) | a21oi_1 | 2.37 ± 0.001 | 4.68 ± 0.003 | 5.11 |
+| AOI21_X1 | A2 | Y | fall | A1=1, B=0 | 2.00 | 3.74 | 1.40 ± 0.004 | 2.34 ± 0.021 | 2.60 | -0.74 ps (-0.9%) | a21oi_1 | 1.23 ± 0.004 | 2.52 ± 0.018 | 2.75 |
+| AOI21_X1 | B | Y | rise | A1=1, A2=0 | 1.74 | 3.74 | 1.63 ± 0.001 | 3.61 ± 0.003 | 4.03 | -0.10 ps (-0.1%) | a21oi_1 | 2.37 ± 0.001 | 3.63 ± 0.003 | 3.97 |
+| AOI21_X1 | B | Y | fall | A1=0, A2=0 | 1.74 | 3.74 | 1.48 ± 0.001 | 5.08 ± 0.006 | 5.66 | -0.22 ps (-0.2%) | a21oi_1 | 1.16 ± 0.002 | 1.37 ± 0.009 | 1.50 |
+| AOI22_X1 | A1 | Y | rise | A2=1, B1=1, B2=0 | 2.00 | 4.00 | 1.77 ± 0.001 | 2.74 ± 0.005 | 3.06 | +0.18 ps (+0.2%) | a22oi_1 | 2.57 ± 0.000 | 6.84 ± 0.001 | 7.47 |
+| AOI22_X1 | A1 | Y | fall | A2=1, B1=1, B2=0 | 2.00 | 4.00 | 1.54 ± 0.002 | 2.40 ± 0.011 | 2.68 | -0.38 ps (-0.5%) | a22oi_1 | 1.44 ± 0.003 | 3.42 ± 0.012 | 3.74 |
+| AOI22_X1 | A2 | Y | rise | A1=1, B1=1, B2=0 | 2.00 | 4.00 | 1.78 ± 0.002 | 3.18 ± 0.011 | 3.55 | +0.40 ps (+0.4%) | a22oi_1 | 2.42 ± 0.000 | 7.58 ± 0.002 | 8.28 |
+| AOI22_X1 | A2 | Y | fall | A1=1, B1=1, B2=0 | 2.00 | 4.00 | 1.42 ± 0.004 | 2.58 ± 0.020 | 2.88 | -0.71 ps (-0.9%) | a22oi_1 | 1.28 ± 0.002 | 3.47 ± 0.007 | 3.79 |
+| AOI22_X1 | B1 | Y | rise | A1=1, A2=0, B2=1 | 2.00 | 4.00 | 1.71 ± 0.001 | 3.97 ± 0.003 | 4.43 | -0.10 ps (-0.1%) | a22oi_1 | 2.53 ± 0.001 | 5.57 ± 0.004 | 6.08 |
+| AOI22_X1 | B1 | Y | fall | A1=0, A2=0, B2=1 | 2.00 | 4.00 | 1.40 ± 0.002 | 4.45 ± 0.011 | 4.96 | -0.38 ps (-0.3%) | a22oi_1 | 1.43 ± 0.001 | 2.63 ± 0.006 | 2.88 |
+| AOI22_X1 | B2 | Y | rise | A1=1, A2=0, B1=1 | 2.00 | 4.00 | 1.72 ± 0.001 | 4.46 ± 0.003 | 4.97 | -0.06 ps (-0.0%) | a22oi_1 | 2.47 ± 0.001 | 6.52 ± 0.006 | 7.12 |
+| AOI22_X1 | B2 | Y | fall | A1=0, A2=0, B1=1 | 2.00 | 4.00 | 1.29 ± 0.006 | 4.49 ± 0.026 | 5.00 | -0.88 ps (-0.7%) | a22oi_1 | 1.27 ± 0.001 | 2.83 ± 0.007 | 3.09 |
 | DCVSL_XOR2 | A | Y | rise | B=0 | 1.04 | 3.56 | missed | missed | missed | missed | xor2_1 | missed | missed | missed |
 | DCVSL_XOR2 | A | Y | fall | B=1 | 1.04 | 10.86 | missed | missed | missed | missed | xor2_1 | missed | missed | missed |
 | DCVSL_XOR2 | A | Y_N | rise | B=1 | 1.04 | 3.56 | missed | missed | missed | missed | none |  |  |  |
-| DCVSL_XOR2 | A | Y_N | fall | B=0 | 1.04 | 10.86 | 1.12 ± 0.025 | 7.56 ± 0.117 | 8.43 | +3.02 ps (+1.4%) | none |  |  |  |
+| DCVSL_XOR2 | A | Y_N | fall | B=0 | 1.04 | 10.86 | 1.12 ± 0.025 | 7.56 ± 0.117 | 8.42 | +3.03 ps (+1.4%) | none |  |  |  |
 | DCVSL_XOR2 | B | Y | rise | A=1 | 1.04 | 3.56 | missed | missed | missed | missed | xor2_1 | missed | missed | missed |
-| DCVSL_XOR2 | B | Y | fall | A=1 | 1.04 | 10.86 | 1.40 ± 0.008 | 7.56 ± 0.039 | 8.43 | +1.08 ps (+0.4%) | xor2_1 | 2.62 ± 0.005 | 2.68 ± 0.021 | 2.93 |
+| DCVSL_XOR2 | B | Y | fall | A=1 | 1.04 | 10.86 | 1.40 ± 0.008 | 7.56 ± 0.039 | 8.42 | +1.08 ps (+0.4%) | xor2_1 | 2.62 ± 0.005 | 2.68 ± 0.021 | 2.93 |
 | DCVSL_XOR2 | B | Y_N | rise | A=1 | 1.04 | 3.56 | missed | missed | missed | missed | none |  |  |  |
-| DCVSL_XOR2 | B | Y_N | fall | A=1 | 1.04 | 10.86 | 1.35 ± 0.017 | 7.90 ± 0.078 | 8.82 | -2.12 ps (-1.1%) | none |  |  |  |
+| DCVSL_XOR2 | B | Y_N | fall | A=1 | 1.04 | 10.86 | 1.35 ± 0.017 | 7.90 ± 0.078 | 8.81 | -2.11 ps (-1.1%) | none |  |  |  |
 
 ## Cells at ss_100C_1v60
 
-From run 8c5cd48. g and p are in units of tau, each with its standard error, p/p_inv is in units of the inverter's own p, and the residual is that of the point farthest from its line for its own delay, in ps and as a share of that delay.
+From run a366f49 (uncommitted changes). g and p are in units of tau, each with its standard error, p/p_inv is in units of the inverter's own p, and the residual is that of the point farthest from its line for its own delay, in ps and as a share of that delay.
 
 | Cell | Pin | Output | Edge | Side inputs | Estimate g | Estimate p/p_inv | g | p | p/p_inv | Residual | Kit cell | Kit g | Kit p | Kit p/p_inv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INV_X1 | A | Y | rise | none | 1.00 | 1.00 | 0.94 ± 0.000 | 0.78 ± 0.002 | 0.83 | +0.09 ps (+0.2%) | inv_1 | 1.17 ± 0.000 | 1.09 ± 0.001 | 1.12 |
-| INV_X1 | A | Y | fall | none | 1.00 | 1.00 | 1.06 ± 0.000 | 1.11 ± 0.000 | 1.17 | -0.03 ps (-0.0%) | inv_1 | 0.83 ± 0.000 | 0.85 ± 0.000 | 0.88 |
-| NAND2_X1 | A | Y | rise | B=1 | 1.26 | 2.00 | 1.03 ± 0.000 | 1.08 ± 0.001 | 1.14 | +0.07 ps (+0.1%) | nand2_1 | 1.41 ± 0.000 | 1.59 ± 0.001 | 1.64 |
+| INV_X1 | A | Y | rise | none | 1.00 | 1.00 | 0.94 ± 0.000 | 0.78 ± 0.002 | 0.83 | +0.09 ps (+0.2%) | inv_1 | 1.17 ± 0.000 | 1.09 ± 0.001 | 1.13 |
+| INV_X1 | A | Y | fall | none | 1.00 | 1.00 | 1.06 ± 0.000 | 1.11 ± 0.000 | 1.17 | +0.02 ps (+0.0%) | inv_1 | 0.83 ± 0.000 | 0.85 ± 0.000 | 0.87 |
+| INV_X4 | A | Y | rise | none | 1.00 | 1.00 | 0.85 ± 0.000 | 0.58 ± 0.002 | 0.61 | +0.09 ps (+0.2%) | inv_4 | 1.24 ± 0.000 | 0.96 ± 0.001 | 0.99 |
+| INV_X4 | A | Y | fall | none | 1.00 | 1.00 | 0.86 ± 0.000 | 0.80 ± 0.000 | 0.85 | -0.01 ps (-0.0%) | inv_4 | 0.87 ± 0.000 | 0.75 ± 0.001 | 0.77 |
+| BUF_X4 | A | Y | rise | none | 0.25 | 6.00 | 0.33 ± 0.008 | 5.12 ± 0.038 | 5.42 | -1.87 ps (-1.1%) | buf_4 | 0.40 ± 0.006 | 4.25 ± 0.027 | 4.37 |
+| BUF_X4 | A | Y | fall | none | 0.25 | 6.00 | 0.32 ± 0.007 | 4.39 ± 0.032 | 4.65 | -1.59 ps (-1.1%) | buf_4 | 0.27 ± 0.008 | 6.25 ± 0.035 | 6.43 |
+| NAND2_X1 | A | Y | rise | B=1 | 1.26 | 2.00 | 1.03 ± 0.000 | 1.08 ± 0.001 | 1.14 | +0.08 ps (+0.1%) | nand2_1 | 1.41 ± 0.000 | 1.59 ± 0.001 | 1.64 |
 | NAND2_X1 | A | Y | fall | B=1 | 1.26 | 2.00 | 1.05 ± 0.000 | 1.16 ± 0.001 | 1.22 | +0.08 ps (+0.1%) | nand2_1 | 1.09 ± 0.000 | 1.37 ± 0.002 | 1.41 |
-| NAND2_X1 | B | Y | rise | A=1 | 1.26 | 2.00 | 1.01 ± 0.002 | 1.43 ± 0.007 | 1.51 | +0.31 ps (+0.4%) | nand2_1 | 1.39 ± 0.002 | 2.02 ± 0.010 | 2.08 |
-| NAND2_X1 | B | Y | fall | A=1 | 1.26 | 2.00 | 0.99 ± 0.001 | 1.44 ± 0.007 | 1.52 | -0.25 ps (-0.3%) | nand2_1 | 1.04 ± 0.002 | 1.66 ± 0.011 | 1.71 |
-| AOI21_X1 | A1 | Y | rise | A2=1, B=0 | 2.00 | 3.74 | 1.55 ± 0.001 | 1.68 ± 0.006 | 1.78 | +0.33 ps (+0.3%) | a21oi_1 | 2.40 ± 0.001 | 3.77 ± 0.004 | 3.88 |
-| AOI21_X1 | A1 | Y | fall | A2=1, B=0 | 2.00 | 3.74 | 1.57 ± 0.001 | 2.34 ± 0.006 | 2.47 | -0.30 ps (-0.2%) | a21oi_1 | 1.58 ± 0.002 | 2.59 ± 0.009 | 2.66 |
-| AOI21_X1 | A2 | Y | rise | A1=1, B=0 | 2.00 | 3.74 | 1.57 ± 0.003 | 2.09 ± 0.015 | 2.21 | +0.75 ps (+0.7%) | a21oi_1 | 2.31 ± 0.004 | 4.80 ± 0.018 | 4.94 |
-| AOI21_X1 | A2 | Y | fall | A1=1, B=0 | 2.00 | 3.74 | 1.47 ± 0.003 | 2.54 ± 0.016 | 2.69 | -0.73 ps (-0.6%) | a21oi_1 | 1.39 ± 0.011 | 2.90 ± 0.053 | 2.99 |
-| AOI21_X1 | B | Y | rise | A1=1, A2=0 | 1.74 | 3.74 | 1.49 ± 0.002 | 3.55 ± 0.011 | 3.75 | -0.50 ps (-0.3%) | a21oi_1 | 2.25 ± 0.000 | 3.75 ± 0.001 | 3.85 |
-| AOI21_X1 | B | Y | fall | A1=0, A2=0 | 1.74 | 3.74 | 1.58 ± 0.000 | 5.77 ± 0.001 | 6.11 | -0.05 ps (-0.0%) | a21oi_1 | 1.29 ± 0.001 | 1.54 ± 0.006 | 1.59 |
+| NAND2_X1 | B | Y | rise | A=1 | 1.26 | 2.00 | 1.01 ± 0.001 | 1.43 ± 0.007 | 1.51 | +0.30 ps (+0.4%) | nand2_1 | 1.39 ± 0.002 | 2.02 ± 0.009 | 2.08 |
+| NAND2_X1 | B | Y | fall | A=1 | 1.26 | 2.00 | 0.99 ± 0.001 | 1.44 ± 0.006 | 1.52 | -0.23 ps (-0.3%) | nand2_1 | 1.04 ± 0.002 | 1.66 ± 0.010 | 1.71 |
+| AOI21_X1 | A1 | Y | rise | A2=1, B=0 | 2.00 | 3.74 | 1.55 ± 0.001 | 1.68 ± 0.006 | 1.78 | +0.34 ps (+0.3%) | a21oi_1 | 2.39 ± 0.001 | 3.74 ± 0.004 | 3.85 |
+| AOI21_X1 | A1 | Y | fall | A2=1, B=0 | 2.00 | 3.74 | 1.57 ± 0.001 | 2.34 ± 0.006 | 2.47 | -0.31 ps (-0.3%) | a21oi_1 | 1.58 ± 0.002 | 2.59 ± 0.009 | 2.66 |
+| AOI21_X1 | A2 | Y | rise | A1=1, B=0 | 2.00 | 3.74 | 1.57 ± 0.003 | 2.09 ± 0.015 | 2.22 | +0.74 ps (+0.6%) | a21oi_1 | 2.31 ± 0.004 | 4.77 ± 0.016 | 4.91 |
+| AOI21_X1 | A2 | Y | fall | A1=1, B=0 | 2.00 | 3.74 | 1.47 ± 0.003 | 2.54 ± 0.016 | 2.69 | -0.72 ps (-0.6%) | a21oi_1 | 1.39 ± 0.011 | 2.90 ± 0.053 | 2.99 |
+| AOI21_X1 | B | Y | rise | A1=1, A2=0 | 1.74 | 3.74 | 1.48 ± 0.002 | 3.51 ± 0.010 | 3.72 | -0.47 ps (-0.3%) | a21oi_1 | 2.25 ± 0.000 | 3.74 ± 0.001 | 3.85 |
+| AOI21_X1 | B | Y | fall | A1=0, A2=0 | 1.74 | 3.74 | 1.58 ± 0.000 | 5.77 ± 0.002 | 6.11 | -0.10 ps (-0.0%) | a21oi_1 | 1.29 ± 0.001 | 1.54 ± 0.006 | 1.59 |
+| AOI22_X1 | A1 | Y | rise | A2=1, B1=1, B2=0 | 2.00 | 4.00 | 1.58 ± 0.001 | 2.66 ± 0.003 | 2.81 | +0.16 ps (+0.1%) | a22oi_1 | 2.47 ± 0.001 | 7.07 ± 0.006 | 7.27 |
+| AOI22_X1 | A1 | Y | fall | A2=1, B1=1, B2=0 | 2.00 | 4.00 | 1.59 ± 0.002 | 2.66 ± 0.008 | 2.81 | -0.43 ps (-0.3%) | a22oi_1 | 1.59 ± 0.001 | 3.90 ± 0.007 | 4.01 |
+| AOI22_X1 | A2 | Y | rise | A1=1, B1=1, B2=0 | 2.00 | 4.00 | 1.59 ± 0.002 | 3.04 ± 0.012 | 3.22 | +0.55 ps (+0.4%) | a22oi_1 | 2.35 ± 0.002 | 7.77 ± 0.010 | 8.00 |
+| AOI22_X1 | A2 | Y | fall | A1=1, B1=1, B2=0 | 2.00 | 4.00 | 1.49 ± 0.004 | 2.83 ± 0.018 | 2.99 | -0.82 ps (-0.6%) | a22oi_1 | 1.41 ± 0.010 | 4.04 ± 0.046 | 4.16 |
+| AOI22_X1 | B1 | Y | rise | A1=1, A2=0, B2=1 | 2.00 | 4.00 | 1.53 ± 0.002 | 3.83 ± 0.008 | 4.05 | -0.39 ps (-0.2%) | a22oi_1 | 2.45 ± 0.000 | 5.81 ± 0.002 | 5.97 |
+| AOI22_X1 | B1 | Y | fall | A1=0, A2=0, B2=1 | 2.00 | 4.00 | 1.44 ± 0.001 | 4.96 ± 0.006 | 5.25 | -0.33 ps (-0.2%) | a22oi_1 | 1.59 ± 0.000 | 3.05 ± 0.002 | 3.14 |
+| AOI22_X1 | B2 | Y | rise | A1=1, A2=0, B1=1 | 2.00 | 4.00 | 1.53 ± 0.000 | 4.23 ± 0.002 | 4.48 | -0.07 ps (-0.0%) | a22oi_1 | 2.39 ± 0.005 | 6.69 ± 0.022 | 6.88 |
+| AOI22_X1 | B2 | Y | fall | A1=0, A2=0, B1=1 | 2.00 | 4.00 | 1.36 ± 0.003 | 5.01 ± 0.015 | 5.30 | -0.70 ps (-0.4%) | a22oi_1 | 1.42 ± 0.010 | 3.33 ± 0.045 | 3.43 |
 | DCVSL_XOR2 | A | Y | rise | B=0 | 1.04 | 3.56 | missed | missed | missed | missed | xor2_1 | missed | missed | missed |
 | DCVSL_XOR2 | A | Y | fall | B=1 | 1.04 | 10.86 | 1.07 ± 0.021 | 7.61 ± 0.098 | 8.05 | -5.64 ps (-1.3%) | xor2_1 | 2.52 ± 0.010 | 3.32 ± 0.046 | 3.41 |
 | DCVSL_XOR2 | A | Y_N | rise | B=1 | 1.04 | 3.56 | missed | missed | missed | missed | none |  |  |  |
-| DCVSL_XOR2 | A | Y_N | fall | B=0 | 1.04 | 10.86 | 1.04 ± 0.020 | 7.74 ± 0.092 | 8.19 | +3.65 ps (+1.2%) | none |  |  |  |
+| DCVSL_XOR2 | A | Y_N | fall | B=0 | 1.04 | 10.86 | 1.04 ± 0.020 | 7.74 ± 0.092 | 8.19 | +3.66 ps (+1.2%) | none |  |  |  |
 | DCVSL_XOR2 | B | Y | rise | A=1 | 1.04 | 3.56 | missed | missed | missed | missed | xor2_1 | missed | missed | missed |
-| DCVSL_XOR2 | B | Y | fall | A=1 | 1.04 | 10.86 | 1.32 ± 0.003 | 7.63 ± 0.016 | 8.08 | +0.78 ps (+0.3%) | xor2_1 | 2.92 ± 0.004 | 3.08 ± 0.017 | 3.17 |
+| DCVSL_XOR2 | B | Y | fall | A=1 | 1.04 | 10.86 | 1.32 ± 0.003 | 7.63 ± 0.016 | 8.08 | +0.77 ps (+0.3%) | xor2_1 | 2.92 ± 0.004 | 3.08 ± 0.017 | 3.17 |
 | DCVSL_XOR2 | B | Y_N | rise | A=1 | 1.04 | 3.56 | missed | missed | missed | missed | none |  |  |  |
-| DCVSL_XOR2 | B | Y_N | fall | A=1 | 1.04 | 10.86 | 1.26 ± 0.010 | 8.05 ± 0.047 | 8.52 | -2.01 ps (-0.7%) | none |  |  |  |
+| DCVSL_XOR2 | B | Y_N | fall | A=1 | 1.04 | 10.86 | 1.26 ± 0.010 | 8.05 ± 0.047 | 8.52 | -2.00 ps (-0.7%) | none |  |  |  |
 
 ## DCVSL cells beside their Liberty arcs
 
 Liberty times a DCVSL arc with both inputs of the pair ramping together, as the sign-off simulates it. In a chain of DCVSL cells the two inputs arrive apart, so the chain's delay from the causing input is printed beside the arc from the same input, at the chain's own input transition and a load of four copies of the driven pin.
 
-From run 8c5cd48, at tt_025C_1v80.
+From run a366f49 (uncommitted changes), at tt_025C_1v80.
 
 | Cell | Pin | Output | Edge | Side inputs | Timed from | Chain at h = 4 (ps) | Input transition (ps) | Load (fF) | Liberty arc (ps) | Difference |
 |---|---|---|---|---|---|---|---|---|---|---|
-| DCVSL_XOR2 | A | Y | rise | B=0 | A | 234.75 (measured; the fit missed) | 168.33 | 12.24 | 215.60 | +8.9% |
-| DCVSL_XOR2 | A | Y | fall | B=1 | A_N | 252.09 (measured; the fit missed) | 127.46 | 12.24 | 389.14 | -35.2% |
-| DCVSL_XOR2 | A | Y_N | rise | B=1 | A | 226.54 (measured; the fit missed) | 169.44 | 11.43 | 210.62 | +7.6% |
-| DCVSL_XOR2 | A | Y_N | fall | B=0 | A_N | 253.96 | 127.05 | 11.43 | 387.21 | -34.4% |
-| DCVSL_XOR2 | B | Y | rise | A=1 | B_N | 228.83 (measured; the fit missed) | 185.03 | 15.02 | 242.14 | -5.5% |
-| DCVSL_XOR2 | B | Y | fall | A=1 | B_N | 277.29 | 140.39 | 15.02 | 446.31 | -37.9% |
-| DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 235.30 (measured; the fit missed) | 187.80 | 15.99 | 249.43 | -5.7% |
-| DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 280.02 | 134.57 | 15.99 | 451.79 | -38.0% |
+| DCVSL_XOR2 | A | Y | rise | B=0 | A | 234.74 (measured; the fit missed) | 168.34 | 12.24 | 216.24 | +8.6% |
+| DCVSL_XOR2 | A | Y | fall | B=1 | A_N | 252.10 (measured; the fit missed) | 127.50 | 12.24 | 390.26 | -35.4% |
+| DCVSL_XOR2 | A | Y_N | rise | B=1 | A | 226.57 (measured; the fit missed) | 169.45 | 11.43 | 210.87 | +7.4% |
+| DCVSL_XOR2 | A | Y_N | fall | B=0 | A_N | 253.96 | 127.07 | 11.43 | 387.59 | -34.5% |
+| DCVSL_XOR2 | B | Y | rise | A=1 | B_N | 228.83 (measured; the fit missed) | 185.05 | 15.02 | 242.28 | -5.5% |
+| DCVSL_XOR2 | B | Y | fall | A=1 | B_N | 277.30 | 140.43 | 15.02 | 446.70 | -37.9% |
+| DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 235.31 (measured; the fit missed) | 187.82 | 15.99 | 249.36 | -5.6% |
+| DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 280.03 | 134.58 | 15.99 | 451.85 | -38.0% |
 
-From run 8c5cd48, at ss_100C_1v60.
+From run a366f49 (uncommitted changes), at ss_100C_1v60.
 
 | Cell | Pin | Output | Edge | Side inputs | Timed from | Chain at h = 4 (ps) | Input transition (ps) | Load (fF) | Liberty arc (ps) | Difference |
 |---|---|---|---|---|---|---|---|---|---|---|
-| DCVSL_XOR2 | A | Y | rise | B=0 | A | 342.16 (measured; the fit missed) | 208.12 | 12.06 | 304.40 | +12.4% |
-| DCVSL_XOR2 | A | Y | fall | B=1 | A_N | 371.79 | 193.16 | 12.06 | 608.44 | -38.9% |
-| DCVSL_XOR2 | A | Y_N | rise | B=1 | A | 333.36 (measured; the fit missed) | 209.92 | 11.25 | 299.75 | +11.2% |
-| DCVSL_XOR2 | A | Y_N | fall | B=0 | A_N | 371.61 | 194.16 | 11.25 | 604.54 | -38.5% |
-| DCVSL_XOR2 | B | Y | rise | A=1 | B_N | 329.37 (measured; the fit missed) | 228.70 | 14.70 | 345.79 | -4.7% |
-| DCVSL_XOR2 | B | Y | fall | A=1 | B_N | 403.64 | 217.75 | 14.70 | 700.42 | -42.4% |
-| DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 340.76 (measured; the fit missed) | 230.95 | 15.68 | 357.15 | -4.6% |
-| DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 409.63 | 210.09 | 15.68 | 707.44 | -42.1% |
+| DCVSL_XOR2 | A | Y | rise | B=0 | A | 342.17 (measured; the fit missed) | 208.14 | 12.06 | 304.88 | +12.2% |
+| DCVSL_XOR2 | A | Y | fall | B=1 | A_N | 371.80 | 193.19 | 12.06 | 608.93 | -38.9% |
+| DCVSL_XOR2 | A | Y_N | rise | B=1 | A | 333.36 (measured; the fit missed) | 209.94 | 11.25 | 299.72 | +11.2% |
+| DCVSL_XOR2 | A | Y_N | fall | B=0 | A_N | 371.62 | 194.18 | 11.25 | 604.30 | -38.5% |
+| DCVSL_XOR2 | B | Y | rise | A=1 | B_N | 329.04 (measured; the fit missed) | 228.47 | 14.70 | 345.83 | -4.9% |
+| DCVSL_XOR2 | B | Y | fall | A=1 | B_N | 403.64 | 217.77 | 14.70 | 700.22 | -42.4% |
+| DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 340.79 (measured; the fit missed) | 230.96 | 15.68 | 356.99 | -4.5% |
+| DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 409.57 | 210.11 | 15.68 | 706.89 | -42.1% |
 
 ## Fits that missed
 
@@ -134,26 +160,26 @@ A sweep with a point farther from its line than 2% of that point's own delay, or
 
 | Corner | Cell | Message |
 |---|---|---|
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=0): the point at h = 1 lies -8.43 ps (-6.7%) from the line, over 2% of its delay of 125.60 ps |
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=1): the point at h = 1 lies -5.34 ps (-4.4%) from the line, over 2% of its delay of 120.52 ps |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=0): the point at h = 1 lies -8.42 ps (-6.7%) from the line, over 2% of its delay of 125.64 ps |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=1): the point at h = 1 lies -5.34 ps (-4.4%) from the line, over 2% of its delay of 120.54 ps |
 | tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y fall (B=1): the point at h = 6 lies -6.12 ps (-2.1%) from the line, over 2% of its delay of 296.10 ps |
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=0): the point at h = 1 lies -4.76 ps (-4.0%) from the line, over 2% of its delay of 118.92 ps |
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=1): the point at h = 1 lies -8.10 ps (-6.6%) from the line, over 2% of its delay of 123.08 ps |
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 B to Y rise (A=0): the point at h = 1 lies -4.84 ps (-4.1%) from the line, over 2% of its delay of 117.26 ps |
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 B to Y rise (A=1): the point at h = 1 lies -4.82 ps (-4.1%) from the line, over 2% of its delay of 118.63 ps |
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 B to Y_N rise (A=0): the point at h = 1 lies -5.38 ps (-4.5%) from the line, over 2% of its delay of 118.44 ps |
-| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 B to Y_N rise (A=1): the point at h = 1 lies -4.96 ps (-4.1%) from the line, over 2% of its delay of 121.46 ps |
-| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 A to X rise (B=0): the point at h = 1 lies -7.56 ps (-3.5%) from the line, over 2% of its delay of 219.03 ps |
-| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 A to X fall (B=0): the point at h = 1 lies -3.76 ps (-2.1%) from the line, over 2% of its delay of 180.23 ps |
-| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 B to X rise (A=0): the point at h = 1 lies -5.78 ps (-2.6%) from the line, over 2% of its delay of 225.22 ps |
-| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 B to X fall (A=0): the point at h = 1 lies -3.50 ps (-2.1%) from the line, over 2% of its delay of 166.09 ps |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=0): the point at h = 1 lies -12.67 ps (-6.7%) from the line, over 2% of its delay of 189.88 ps |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=1): the point at h = 1 lies -8.37 ps (-4.6%) from the line, over 2% of its delay of 182.14 ps |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=0): the point at h = 1 lies -7.71 ps (-4.3%) from the line, over 2% of its delay of 181.00 ps |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=1): the point at h = 1 lies -12.09 ps (-6.4%) from the line, over 2% of its delay of 187.71 ps |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 B to Y rise (A=0): the point at h = 1 lies -6.62 ps (-3.7%) from the line, over 2% of its delay of 177.34 ps |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 B to Y rise (A=1): the point at h = 1 lies -6.50 ps (-3.6%) from the line, over 2% of its delay of 179.23 ps |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 B to Y_N rise (A=0): the point at h = 1 lies -7.34 ps (-4.1%) from the line, over 2% of its delay of 180.45 ps |
-| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 B to Y_N rise (A=1): the point at h = 1 lies -7.14 ps (-3.9%) from the line, over 2% of its delay of 185.05 ps |
-| ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 A to X rise (B=0): the point at h = 1 lies -10.37 ps (-3.1%) from the line, over 2% of its delay of 333.12 ps |
-| ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 B to X rise (A=0): the point at h = 1 lies -8.61 ps (-2.5%) from the line, over 2% of its delay of 345.17 ps |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=0): the point at h = 1 lies -4.74 ps (-4.0%) from the line, over 2% of its delay of 118.97 ps |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=1): the point at h = 1 lies -8.09 ps (-6.6%) from the line, over 2% of its delay of 123.10 ps |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 B to Y rise (A=0): the point at h = 1 lies -4.85 ps (-4.1%) from the line, over 2% of its delay of 117.28 ps |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 B to Y rise (A=1): the point at h = 1 lies -4.81 ps (-4.1%) from the line, over 2% of its delay of 118.66 ps |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 B to Y_N rise (A=0): the point at h = 1 lies -5.33 ps (-4.5%) from the line, over 2% of its delay of 118.34 ps |
+| tt_025C_1v80 | DCVSL_XOR2 | DCVSL_XOR2 B to Y_N rise (A=1): the point at h = 1 lies -4.94 ps (-4.1%) from the line, over 2% of its delay of 121.53 ps |
+| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 A to X rise (B=0): the point at h = 1 lies -7.55 ps (-3.4%) from the line, over 2% of its delay of 219.04 ps |
+| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 A to X fall (B=0): the point at h = 1 lies -3.76 ps (-2.1%) from the line, over 2% of its delay of 180.25 ps |
+| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 B to X rise (A=0): the point at h = 1 lies -5.77 ps (-2.6%) from the line, over 2% of its delay of 225.23 ps |
+| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 B to X fall (A=0): the point at h = 1 lies -3.50 ps (-2.1%) from the line, over 2% of its delay of 166.11 ps |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=0): the point at h = 1 lies -12.66 ps (-6.7%) from the line, over 2% of its delay of 189.90 ps |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y rise (B=1): the point at h = 1 lies -8.33 ps (-4.6%) from the line, over 2% of its delay of 181.89 ps |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=0): the point at h = 1 lies -7.66 ps (-4.2%) from the line, over 2% of its delay of 180.77 ps |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 A to Y_N rise (B=1): the point at h = 1 lies -12.09 ps (-6.4%) from the line, over 2% of its delay of 187.72 ps |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 B to Y rise (A=0): the point at h = 1 lies -6.63 ps (-3.7%) from the line, over 2% of its delay of 177.36 ps |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 B to Y rise (A=1): the point at h = 1 lies -6.49 ps (-3.6%) from the line, over 2% of its delay of 179.00 ps |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 B to Y_N rise (A=0): the point at h = 1 lies -7.33 ps (-4.1%) from the line, over 2% of its delay of 180.22 ps |
+| ss_100C_1v60 | DCVSL_XOR2 | DCVSL_XOR2 B to Y_N rise (A=1): the point at h = 1 lies -7.15 ps (-3.9%) from the line, over 2% of its delay of 185.05 ps |
+| ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 A to X rise (B=0): the point at h = 1 lies -10.38 ps (-3.1%) from the line, over 2% of its delay of 333.13 ps |
+| ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | sky130_fd_sc_hd__xor2_1 B to X rise (A=0): the point at h = 1 lies -8.57 ps (-2.5%) from the line, over 2% of its delay of 345.18 ps |
