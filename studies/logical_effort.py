@@ -136,10 +136,9 @@ class Job:
     def chains(self) -> list[Chain]:
         return [] if self.rings else chains_of(self.subject.logic)
 
-    def cost(self, chains: int = 1) -> float:
+    def cost(self) -> float:
         """A rough order for the pool: the largest runs first."""
-        return self.subject.netlist.stat().st_size * chains * (2 if "ss" in self.corner.name
-                                                               else 1)
+        return self.subject.netlist.stat().st_size * (2 if "ss" in self.corner.name else 1)
 
 
 def run_part(job: Job, index: int | None):

@@ -192,11 +192,17 @@ class Run:
     step_ps: float
 
 
-def input_scale_pf(circuit: Circuit) -> float:
-    """Gate capacitance of the widest input, from the schematic."""
+def gate_widths(circuit: Circuit) -> dict[str, float]:
+    """The total gate width on each net, in um."""
     widths: dict[str, float] = {}
     for device in circuit.devices:
         widths[device.gate] = widths.get(device.gate, 0.0) + device.w
+    return widths
+
+
+def input_scale_pf(circuit: Circuit) -> float:
+    """Gate capacitance of the widest input, from the schematic."""
+    widths = gate_widths(circuit)
     inputs = [port.name for port in circuit.signal_ports if port.direction == "input"]
     if not inputs:
         raise BuildError(f"{circuit.path}: {circuit.name} has no input to characterise")
@@ -208,9 +214,7 @@ def drive_scale_pf(circuit: Circuit) -> float:
     input where that is larger, which scales the loads and the steps. A buffer's output stage
     is several times its input, so its tables reach the loads that it drives, and its edges
     are timed with a step that the faster output stage needs."""
-    widths: dict[str, float] = {}
-    for device in circuit.devices:
-        widths[device.gate] = widths.get(device.gate, 0.0) + device.w
+    widths = gate_widths(circuit)
     outputs = {port.name for port in circuit.signal_ports if port.direction == "output"}
     stage = [device.gate for device in circuit.devices
              if device.drain in outputs or device.source in outputs]
