@@ -175,9 +175,12 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("name", DESIGNS)
 def test_case_maps_and_proves(tmp_path, name):
     result = check.check_design([CASES / f"{name}.v"], name, tmp_path)
-    allowed = check.mappable_cells(check.read_library(LIBERTY))
-    assert result.cells and set(result.cells) <= allowed
-    assert result.area_um2 > 0
+    library = check.read_library(LIBERTY)
+    assert result.cells and set(result.cells) <= check.mappable_cells(library)
+    # stat's area against the cell counts times the Liberty areas
+    summed = sum(count * library[cell].area for cell, count in result.cells.items())
+    print(f"{name}: stat gives {result.area_um2:.3f} um2, the counts give {summed:.3f} um2")
+    assert result.area_um2 == pytest.approx(summed, abs=1e-3)
 
 
 @pytest.mark.tools
