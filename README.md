@@ -184,7 +184,7 @@ The Verilog models carry a specify block whose delays are read from the tt Liber
 | DCVSL | each output edge is timed from the input of its pair that moves the same way, and the delay at h = 4 is printed beside the Liberty arc from that input |
 | Cross-check | a five-stage INV_X1 ring whose stages also drive three dummies (the chain at h = 4) and a plain one (h = 1), each edge within 3 % of the fit, and the rings' difference over 3 against the slope |
 
-Every copy in the chain is loaded in turn, as a gate in a real fanout is; a copy that drives nothing moves its output faster while its input is still moving, so it draws more charge through its gate-drain capacitance and such a chain reads slower. A copy of a cell stands for many by a multiplier on each device, resistor and capacitor of its extracted netlist, which `zone_knit.effort.scaled_subckt` writes, because ngspice passes an instance's `m` to the resistors and capacitors of a subcircuit but not to its transistors. One ngspice process sweeps one chain (a pin, an output and a side state) of one cell at one corner, stepping h with `alterparam`, and `-j N` (or `make logical-effort JOBS=N`) sets how many run at once. The chains run apart because a deck that holds them all steps every chain at the pace of the fastest edge among them, which took longer than the chains in decks of their own. TIE and conb_1 have no input and are not swept. The study fails when the ring cross-check fails, and when a fit misses for a cell, its own or the kit's, that has no row `plan:effort:CELL` in `signoff/pending`, or a cell under such a row has no miss. Each point times a gate that toggles with every edge of the chain, so its stack nodes hold the charge that the last edge left, and a gate that has sat idle can be a few percent slower on its first edge. The multiplier is checked beyond the inverter by `make test-tools`, which times NAND2_X1's B row (A = 1) at h = 4 in a chain of 341 separate instances and requires both edges within 3 % of g h + p. In the CI run of commit e3ed13c on a clean clone, pinned to two cores, the study took 796 s of the 1840 s that `.ci/run` took in all. `--cells NAME` sweeps some cells with INV_X1, writes the report under `build/logical_effort/` and leaves the pending rows unchecked, and `--cross-check-only` runs INV_X1 and the rings alone.
+Every copy in the chain is loaded in turn, as a gate in a real fanout is; a copy that drives nothing moves its output faster while its input is still moving, so it draws more charge through its gate-drain capacitance and such a chain reads slower. A copy of a cell stands for many by a multiplier on each device, resistor and capacitor of its extracted netlist, which `zone_knit.effort.scaled_subckt` writes, because ngspice passes an instance's `m` to the resistors and capacitors of a subcircuit but not to its transistors. One ngspice process sweeps one chain (a pin, an output and a side state) of one cell at one corner, stepping h with `alterparam`, and `-j N` (or `make logical-effort JOBS=N`) sets how many run at once. The chains run apart because a deck that holds them all steps every chain at the pace of the fastest edge among them, which took longer than the chains in decks of their own. Each chain runs first in a short window (5 units of the corner's time constant for each stage and each step of h + 4) and, where a measure is missing or the last stage has not settled, once more in a window of 8 units, with a largest step of 4 ps. TIE and conb_1 have no input and are not swept. The study fails when the ring cross-check fails, and when a fit misses for a cell, its own or the kit's, that has no row `plan:effort:CELL` in `signoff/pending`, or a cell under such a row has no miss. Each point times a gate that toggles with every edge of the chain, so its stack nodes hold the charge that the last edge left, and a gate that has sat idle can be a few percent slower on its first edge. The multiplier is checked beyond the inverter by `make test-tools`, which times NAND2_X1's B row (A = 1) at h = 4 in a chain of 341 separate instances and requires both edges within 3 % of g h + p. In the CI run of commit 8509db0 on a clean clone, pinned to two cores, the study took 456 s of the 1395 s that `.ci/run` took in all. `--cells NAME` sweeps some cells with INV_X1, writes the report under `build/logical_effort/` and leaves the pending rows unchecked, and `--cross-check-only` runs INV_X1 and the rings alone.
 
 ## Technology LEF and row cells
 
