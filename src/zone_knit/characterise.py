@@ -27,7 +27,7 @@ WORK = "build/char"
 # table axes: input transition (20 % to 80 %) in ns, and load as a multiple of the cell's input
 SLEWS_NS = tuple(round(0.01 * (150 ** (index / 6)), 6) for index in range(7))
 LOAD_STEPS = (0.5, 1, 2, 4, 8, 16, 32)
-FO4_LOAD = 3  # index of the load of four inputs
+FO4_LOAD = 3  # index of four times the load scale
 FO4_SLEW = 2  # index of the transition nearest an FO4 edge
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 

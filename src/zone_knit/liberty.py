@@ -329,7 +329,7 @@ def parse_table(path: Path, cell: str, body) -> tuple[list[float], list[float], 
 # the Verilog delays, from one point of the typical Liberty
 SPECIFY_LIBERTY = "liberty/zk_tt_025C_1v80.lib"
 SPECIFY_SLEW = 2  # index_1: the transition nearest an FO4 edge
-SPECIFY_LOAD = 3  # index_2: the load of four inputs
+SPECIFY_LOAD = 3  # index_2: four times the load scale
 
 
 def specify_delays(cell: str, path: str | Path = SPECIFY_LIBERTY
