@@ -135,7 +135,7 @@ high = "HI"
 low = "LO"
 ```
 
-Use HI and LO only to drive transistor gates, that is the inputs of other cells, as many as you like. A gate draws no current once charged, so the output stays at its rail, and the device's channel lies between a long tie net and the rail, so a glitch coupled onto the net or a discharge on the rail reaches the driven gate oxide through its on-resistance rather than directly. Never tie a supply, a well, a source or drain, or a net that another output drives to HI or LO. A net that draws current drops the level across the device, and a net forced to the other level turns off the device that holds the opposite output, after which neither output is driven. HI and LO together can tie a DCVSL input pair, because they are exact complements (the proving block ties one pair this way). The kit's conb_1, which TIE is compared with, uses two poly resistors instead. The netlist reader accepts such a cell from any netlist: a net that only a pull-up or only a pull-down reaches, whose gates are rails or other such nets, is taken at its own rail's level, and the build stops if its device is then off.
+Use HI and LO only to drive transistor gates, that is the inputs of other cells, as many as you like. A gate draws no current once charged, so the output stays at its rail, and the device's channel lies between a long tie net and the rail, so a glitch coupled onto the net or a discharge on the rail reaches the driven gate oxide through its on-resistance rather than directly. Never tie a supply, a well, a source or drain, or a net that another output drives to HI or LO. A net that draws current drops the level across the device, and a net forced to the other level turns off the device that holds the opposite output, after which neither output is driven. HI and LO together can tie a DCVSL input pair, because they are exact complements (the proving block ties one pair this way). The kit's conb_1, which TIE is compared with, uses two poly resistors instead. `zone-knit build` takes a tie of any shape from a netlist. A net that only a pull-up or only a pull-down reaches, whose gates are rails or other such nets, is taken at its own rail's level, and the build stops if its device is then off. A node held by a diode-connected device may bias a gate inside the cell, as in a tie-high whose pfet gate sits a threshold above VGND, but an output held only that way is refused.
 
 ## DCVSL cells
 
