@@ -13,6 +13,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from zone_knit.cell import BuildError  # noqa: E402
+from zone_knit.liberty import read_liberty  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 LIBERTY = ROOT / "liberty" / "zk_tt_025C_1v80.lib"
 MODELS = ROOT / "verilog"
@@ -57,70 +62,29 @@ class Result:
 
 # Liberty reading
 
-LIBERTY_TOKEN = re.compile(r"""
-    (?P<space>\s+|\\[ \t]*\n)
-  | (?P<open>(?P<group>\w+)\s*\((?P<argument>[^()]*)\)\s*\{)
-  | (?P<close>\})
-  | (?P<simple>(?P<key>\w+)\s*:\s*(?P<value>"[^"]*"|[^;"\n]*?)\s*;)
-  | (?P<complex>\w+\s*\([^()]*\)\s*;)
-""", re.VERBOSE)
-
-
 def read_library(path: Path) -> dict[str, LibraryCell]:
     """The cells of a Liberty file with their areas, input pins and output functions."""
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise SynthError(f"cannot read the Liberty {path}: {error.strerror}") from None
-
-    # blank out comments, keeping their lines so that messages give the right line
-    text = re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group().count("\n"), text,
-                  flags=re.DOTALL)
-
-    cells: dict[str, LibraryCell] = {}
-    groups: list[str] = []
-    cell = pin = None
-    position = 0
-    while position < len(text):
-        match = LIBERTY_TOKEN.match(text, position)
-        if match is None:
-            line = text.count("\n", 0, position) + 1
-            words = text[position:].splitlines()[0].strip()
-            raise SynthError(f"{path}:{line}: cannot parse '{words[:60]}'")
-        position = match.end()
-        if match["open"]:
-            groups.append(match["group"])
-            argument = match["argument"].strip().strip('"')
-            if groups == ["library", "cell"]:
-                cell = cells[argument] = LibraryCell(argument)
-            elif groups == ["library", "cell", "pin"]:
-                pin = argument
-        elif match["close"]:
-            if not groups:
-                line = text.count("\n", 0, position) + 1
-                raise SynthError(f"{path}:{line}: a brace closes no group")
-            groups.pop()
-        elif match["simple"]:
-            key, value = match["key"], match["value"].strip('"')
-            if groups == ["library", "cell"]:
-                if key == "area":
-                    cell.area = float(value)
-                elif key == "is_physical_only":
-                    cell.physical_only = value == "true"
-                elif key == "dont_use":
-                    cell.dont_use = value == "true"
-            elif groups == ["library", "cell", "pin"]:
-                if key == "direction" and value == "input":
-                    cell.inputs.append(pin)
-                elif key == "function":
-                    cell.functions[pin] = value
-
-    if groups:
-        raise SynthError(f"{path}: the group {groups[-1]} is not closed")
+        cells = read_liberty(path)
+    except BuildError as error:
+        raise SynthError(str(error)) from None
     if not cells:
         raise SynthError(f"{path} holds no cells")
-    return cells
+
+    library = {}
+    for name, cell in cells.items():
+        attributes = cell.attributes
+        try:
+            area = float(attributes.get("area", "0"))
+        except ValueError:
+            raise SynthError(f"{path}: cell {name} has the area {attributes['area']!r}") from None
+        library[name] = LibraryCell(
+            name, area, attributes.get("is_physical_only") == "true",
+            attributes.get("dont_use") == "true",
+            [pin for pin, pins in cell.pins.items() if pins.get("direction") == "input"],
+            {pin: pins["function"] for pin, pins in cell.pins.items() if "function" in pins})
+    return library
 
 
 def check_functions(library: dict[str, LibraryCell]) -> None:

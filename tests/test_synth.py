@@ -134,11 +134,12 @@ def test_function_of_an_internal_net_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: None, "cannot read the Liberty"),
-    (lambda text: text.replace("    area : 4.0;\n", "    area 4.0\n"), r"small.lib:3: cannot parse"),
-    (lambda text: text.rstrip().removesuffix("}"), "the group library is not closed"),
-    (lambda text: text + "}\n", "a brace closes no group"),
+    (lambda text: None, "small.lib: cannot read"),
+    (lambda text: text.replace("    area : 4.0;\n", "    area 4.0\n"), r"unexpected '4.0' after area"),
+    (lambda text: text.rstrip().removesuffix("}"), "ends inside a group"),
+    (lambda text: text + "}\n", "a '}' closes no group"),
     (lambda text: 'library ("empty") {\n}\n', "holds no cells"),
+    (lambda text: text.replace("area : 4.0;", "area : four;"), "cell BUF_X1 has the area 'four'"),
 ])
 def test_garbled_liberty_fails(tmp_path, change, message):
     path = tmp_path / "small.lib"
