@@ -1,6 +1,8 @@
 """Characterisation runs and tables"""
 
+import re
 from contextlib import contextmanager
+from itertools import product
 from pathlib import Path
 
 import pytest
@@ -8,15 +10,16 @@ import pytest
 from zone_knit import characterise
 from zone_knit.cell import BuildError
 from zone_knit.characterise import (FO4_LOAD, FO4_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS,
-                                    START_NS, Deck, Event, Group, Logic, characterise_cell,
+                                    START_NS, Arc, Deck, Event, Group, Logic, characterise_cell,
                                     drive_scale_pf, functions_of, input_scale_pf,
                                     load_corners, number, run_deck, table_point,
-                                    timing_groups, unit_tau_ns, cell_logic)
+                                    Table, timing_groups, unit_tau_ns, cell_logic)
+from zone_knit.liberty import LibertyCell, TimingGroup, read_liberty
 from zone_knit.netlist import read_netlist
 from zone_knit.rules import load_rules
 from zone_knit.spice import corner_lines, ports_of, run_ngspice
 
-from library import extract_cells
+from library import extract_cells, pending_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "rules" / "sky130.rules"
@@ -24,7 +27,7 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 CORNERS = {corner.name: corner
            for corner in load_corners(ROOT / "signoff" / "zone_knit.limits.toml")}
 TYPICAL = CORNERS["tt_025C_1v80"]
-EXTRACTED_CELLS = ("INV_X1", "AOI21_X1", "DCVSL_XOR2", "BUF_X4", "TIE")
+EXTRACTED_CELLS = ("INV_X1", "INV_X4", "AOI21_X1", "DCVSL_XOR2", "BUF_X4", "TIE")
 INVERTING = {(False,): {"Y": True}, (True,): {"Y": False}}
 PORTS = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
 
@@ -40,6 +43,14 @@ ENERGY_AGREEMENT = 0.10
 ENERGY_POINT = (FO4_SLEW, FO4_LOAD)
 # read the settled outputs just before the window ends, where a find at the last point fails
 SETTLED_BEFORE_NS = 0.01
+# whole committed tables against a fine step: the step, and the bound of each entry
+TABLE_STEP_PS = 1.0
+TABLE_BOUND_SHARE = 0.05
+TABLE_BOUND_PS = 2.0
+TABLE_CELLS = (("INV_X4", "ss_100C_1v60"),)
+TABLE_MISS_KEY = "plan:fine_step:"
+PENDING = ROOT / "signoff" / "pending"
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def small_deck(netlist: Path, name: str, kind=Deck) -> Deck:
@@ -478,3 +489,154 @@ def test_a_tie_cell_has_one_leakage_state_and_no_arc(extracted, tmp_path):
     (state, leakage), = data.leakage
     # both devices conduct and only gates hang on the outputs, so no channel leaks
     assert state == {} and abs(leakage) < 1e-3
+
+
+# every delay and transition entry of a committed Liberty cell against a fine step
+
+def fine_step_text(text: str) -> str:
+    """A deck's text with the largest step of every transient set to TABLE_STEP_PS."""
+    lines, changed = [], 0
+    for line in text.splitlines():
+        match = re.fullmatch(r"tran \S+ (\S+) 0 \S+", line.strip())
+        if match:
+            line = f"tran {TABLE_STEP_PS / 10:g}p {match.group(1)} 0 {TABLE_STEP_PS:g}p"
+            changed += 1
+        lines.append(line)
+    assert changed, "the deck holds no transient to refine"
+    return "\n".join(lines) + "\n"
+
+
+def table_misses(cell: LibertyCell, arcs) -> tuple[list[str], tuple[float, str]]:
+    """The delay and transition entries of a Liberty cell further than 5 % or 2 ps from the
+    arcs' tables, and the worst entry as a share of its bound. A timing group or an arc
+    without its partner, or indices that differ, raise."""
+    groups = {(pin, group.related_pin, group.sense): group
+              for pin, found in cell.timing.items() for group in found}
+    wanted = {(arc.output, arc.pin, "positive_unate" if arc.positive else "negative_unate"): arc
+              for arc in arcs}
+    if set(groups) != set(wanted):
+        raise BuildError(f"{cell.name}: timing groups {sorted(groups)} differ from the arcs "
+                         f"{sorted(wanted)}")
+    misses, worst = [], (-1.0, "")
+    for key, arc in sorted(wanted.items()):
+        for name in DELAY_TABLES:
+            if name not in groups[key].tables:
+                raise BuildError(f"{cell.name} {key[1]} to {key[0]}: no {name} table")
+            slews, loads, values = groups[key].tables[name]
+            table = getattr(arc, name)
+            if (slews != pytest.approx(list(table.slews), abs=1e-6)
+                    or loads != pytest.approx(list(table.loads), abs=1e-6)):
+                raise BuildError(f"{cell.name} {key[1]} to {key[0]} {name}: indices differ")
+            for slew_index, load_index in product(range(len(slews)), range(len(loads))):
+                kept = values[slew_index][load_index] * 1000
+                fine = table.at(slew_index, load_index) * 1000
+                bound = max(TABLE_BOUND_SHARE * abs(fine), TABLE_BOUND_PS)
+                text = (f"{cell.name} {key[1]} to {key[0]} {name} at {slew_index},{load_index}: "
+                        f"Liberty {kept:.2f} ps, fine step {fine:.2f} ps "
+                        f"({kept - fine:+.2f} ps against {bound:.2f} ps)")
+                share = abs(kept - fine) / bound
+                if share > worst[0]:
+                    worst = (share, text)
+                if share > 1:
+                    misses.append(text)
+    return misses, worst
+
+
+def one_arc_table(values, pin="A", output="Y", positive=False):
+    """An arc whose four delay tables hold the same values, in ns."""
+    slews, loads = (0.01, 0.02), (0.001, 0.002)
+    table = Table(slews, loads, values)
+    return Arc(pin, output, positive, table, table, table, table, table, table)
+
+
+def liberty_of(arc, change=None) -> LibertyCell:
+    """A Liberty cell holding the arc's tables, with one table changed where asked."""
+    group = TimingGroup(arc.pin, "positive_unate" if arc.positive else "negative_unate")
+    for name in DELAY_TABLES:
+        group.tables[name] = (list(arc.cell_rise.slews), list(arc.cell_rise.loads),
+                              [list(row) for row in arc.cell_rise.values])
+    if change:
+        change(group)
+    return LibertyCell("ZK_TEST", timing={arc.output: [group]})
+
+
+@pytest.mark.parametrize("fine_ps, kept_ps, within", [
+    (20.0, 21.99, True), (20.0, 22.01, False), (20.0, 18.01, True), (20.0, 17.99, False),
+    (200.0, 209.99, True), (200.0, 210.01, False), (200.0, 190.01, True), (200.0, 189.99, False)])
+def test_a_table_entry_just_past_its_bound_is_a_miss(fine_ps, kept_ps, within):
+    fine = one_arc_table([[fine_ps / 1000] * 2] * 2)
+    kept = one_arc_table([[fine_ps / 1000, fine_ps / 1000], [fine_ps / 1000, kept_ps / 1000]])
+    misses, (share, text) = table_misses(liberty_of(kept), [fine])
+    print(f"fine {fine_ps} ps, Liberty {kept_ps} ps: {len(misses)} misses, worst {text}")
+    assert (misses == []) == within
+    assert "at 1,1" in text
+    assert len(misses) == (0 if within else 4)  # one in each of the four tables
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_table_entry_is_the_larger_share_in_either_order(order):
+    # 3 ps over 100 ps (0.6 of its bound) and 1.8 ps over 20 ps (0.9 of its bound)
+    fine = [[0.100, 0.020][::order]] * 2
+    kept = [[0.103, 0.0218][::order]] * 2
+    misses, (share, text) = table_misses(liberty_of(one_arc_table(kept)), [one_arc_table(fine)])
+    print(f"worst {share:.3f}: {text}")
+    assert misses == [] and share == pytest.approx(0.9)
+    assert "fine step 20.00 ps" in text
+
+
+@pytest.mark.parametrize("change", ["no group", "no table", "other indices", "other sense"])
+def test_a_liberty_cell_that_does_not_match_its_arcs_fails(change):
+    arc = one_arc_table([[0.02, 0.03], [0.04, 0.05]])
+    if change == "no group":
+        cell = LibertyCell("ZK_TEST")
+    elif change == "no table":
+        cell = liberty_of(arc, lambda group: group.tables.pop("rise_transition"))
+    elif change == "other indices":
+        cell = liberty_of(arc, lambda group: group.tables.update(
+            cell_fall=([0.01, 0.03], [0.001, 0.002], [[0.02, 0.03], [0.04, 0.05]])))
+    else:
+        cell = liberty_of(arc, lambda group: setattr(group, "sense", "positive_unate"))
+    print(f"comparing a Liberty cell with {change}")
+    failure(lambda: table_misses(cell, [arc]))
+
+
+def test_a_garbled_liberty_fails_before_any_comparison(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text('library ("zk") {\n  cell ("INV_X4") {\n    pin ("Y") {\n')
+    print(f"reading {path}")
+    failure(lambda: read_liberty(path))
+    failure(lambda: read_liberty(tmp_path / "missing.lib"))
+
+
+def test_every_transient_of_a_deck_takes_the_fine_step():
+    text = "* deck\n.control\ntran 0.4p 1.2n 0 4p\ntran $&print_step 3.5n 0 $&largest\n.endc\n"
+    fine = fine_step_text(text)
+    print(fine)
+    assert fine.count(f"0 {TABLE_STEP_PS:g}p") == 2 and "largest" not in fine
+    with pytest.raises(AssertionError):
+        fine_step_text("* deck\n.control\nop\n.endc\n")
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("cell, corner", TABLE_CELLS)
+def test_every_committed_delay_and_transition_lies_near_a_fine_step(extracted, tmp_path, cell,
+                                                                   corner):
+    with pytest.MonkeyPatch.context() as patch:
+        text = Deck.text
+        patch.setattr(Deck, "text", lambda deck: fine_step_text(text(deck)))
+        data, deck, _ = characterised(extracted, cell, CORNERS[corner], tmp_path / "fine")
+    liberty = read_liberty(ROOT / "liberty" / f"zk_{corner}.lib", {cell})
+    assert cell in liberty, f"the committed {corner} Liberty holds no {cell}"
+    misses, (share, text) = table_misses(liberty[cell], data.arcs)
+    print(f"{cell} at {corner}: {len(misses)} entries past 5 % or 2 ps of a "
+          f"{TABLE_STEP_PS:g} ps step; worst at {share:.2f} of its bound: {text}")
+    for line in misses:
+        print(f"  miss: {line}")
+
+    # a miss stands only under its pending row, and a row stands only over a miss
+    listed = pending_rows(PENDING.read_text(), TABLE_MISS_KEY)
+    key = f"{cell}/{corner}"
+    if misses:
+        assert key in listed, f"misses without a {TABLE_MISS_KEY}{key} row in signoff/pending"
+    else:
+        assert key not in listed, f"{TABLE_MISS_KEY}{key} stands over a cell that passes"
