@@ -273,9 +273,14 @@ Row 35 comes from the third review's mapping of a real netlist onto the library.
      - BUF_X4's falling transition into 16 times its input load at ss was 12 % above a fine-step simulation, because the transient's largest step was sized from the buffer's input, a quarter of its output stage.
      - wrong result
      - The loads of the tables and the expected transition that sizes each step scale with the larger of the widest input's gate and the widest gate of an output's own stage, so BUF_X4's tables also reach the loads that its output stage drives (to 311 fF, as INV_X4's do, where they had stopped at 78 fF).
-     - ``tests/test_characterise.py::test_a_buffer_edge_into_a_heavy_load_agrees_with_a_fine_step`` (within 3 %; 12.5 % with loads and step scaled from the input) and ``test_a_buffer_is_stepped_for_its_output_stage``; the sign-off's arcs check on BUF_X4 at both corners.
+     - ``tests/test_characterise.py::test_a_buffer_edge_into_a_heavy_load_agrees_with_a_fine_step`` (within 3 %; 12.5 % with loads and step scaled from the input) and ``test_a_buffer_is_scaled_by_its_output_stage``; the sign-off's arcs check on BUF_X4 at both corners.
    * - 38
      - A tie cell could not be built, because its outputs have a network to one rail only and the Verilog writer found no stage for them.
      - blocks the release
      - A net that an output or a gate reads, with a network to one rail only, whose gates are rails or other such nets, is a constant at its rail's level; the build stops if its network is then off, or if an output is held only by a device gated by itself, a threshold from its rail. A diode-held node inside the cell may still bias a gate. The size stage writes TIE from ``kind = "tie"``, and characterisation gives a cell with no input its one leakage state and no timing group.
      - ``tests/test_verilog.py`` (TIE, a node held by a tie pair inside a NAND2, a diode-held tie-high, an output gated by itself, a tie net that nothing turns on, an open-drain output); ``tests/test_sizing.py`` (TIE's devices, three bad tie descriptions); ``tests/test_characterise.py::test_a_tie_cell_has_one_leakage_state_and_no_arc``; ``tests/test_liberty.py::test_a_tie_cell_reads_back_with_constant_outputs_and_one_leakage``; TIEHI_DIODE, TIE_RAIL and TIE_X2 in ``signoff/gates.toml``.
+   * - 39
+     - INV_X4's slow rise_transition lay 2.08 ps from a 1 ps step, each step being a fifth of a rough estimate.
+     - wrong result
+     - Each step is a fifth of the transition that earlier runs predict, and ``trtol`` is 1.
+     - ``tests/test_characterise.py::test_every_committed_delay_and_transition_lies_near_a_fine_step``

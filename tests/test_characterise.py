@@ -13,7 +13,8 @@ from zone_knit.characterise import (FO4_LOAD, FO4_SLEW, SLEW_HIGH, SLEW_LOW, SLE
                                     START_NS, Arc, Deck, Event, Group, Logic, characterise_cell,
                                     drive_scale_pf, functions_of, input_scale_pf,
                                     load_corners, number, run_deck, table_point,
-                                    Table, timing_groups, unit_tau_ns, cell_logic)
+                                    Table, step_sources, timing_groups, unit_tau_ns,
+                                    cell_logic)
 from zone_knit.liberty import LibertyCell, TimingGroup, read_liberty
 from zone_knit.netlist import read_netlist
 from zone_knit.rules import load_rules
@@ -174,7 +175,7 @@ def test_an_error_line_names_its_run(tmp_path):
 
 
 @pytest.mark.tools
-@pytest.mark.parametrize("change", ["dropped", "nan"])
+@pytest.mark.parametrize("change", ["dropped", "nan", "step nan", "step dropped"])
 def test_a_missing_or_garbled_result_raises(tmp_path, monkeypatch, change):
     # run the real deck of INV_X1 on its schematic, then spoil one run's result
     def spoiled(deck, folder):
@@ -182,8 +183,12 @@ def test_a_missing_or_garbled_result_raises(tmp_path, monkeypatch, change):
         assert "e0_3_3" in printed
         if change == "dropped":
             del printed["e0_3_3"]
-        else:
+        elif change == "nan":
             printed["e0_3_3"][1] = "nan"
+        elif change == "step nan":
+            printed["e0_3_3"][-1] = "nan"
+        else:
+            printed["e0_3_3"] = printed["e0_3_3"][:-2]
         print(f"  result of e0_3_3 {change}")
         return printed
 
@@ -194,8 +199,45 @@ def test_a_missing_or_garbled_result_raises(tmp_path, monkeypatch, change):
                                                 tmp_path, RULES))
     if change == "dropped":
         assert "run e0_3_3 printed no result" in message
+    elif change == "step dropped":
+        assert "point 3,3" in message and "the step" in message
     else:
         assert "point 3,3" in message and "not a finite number" in message
+
+
+# the largest step of each run, from the runs before it
+
+def test_each_point_follows_its_lighter_or_faster_neighbour():
+    expected = {
+        (0, 0): (None, None),
+        (0, 1): ("e1_0_0", None),
+        (0, 2): ("e1_0_1", ("e1_0_1", "e1_0_0")),
+        (0, 6): ("e1_0_5", ("e1_0_5", "e1_0_4")),
+        (1, 0): ("e1_0_0", None),
+        (1, 1): ("e1_1_0", ("e1_0_1", "e1_0_0")),
+        (2, 0): ("e1_1_0", ("e1_1_0", "e1_0_0")),
+        (6, 0): ("e1_5_0", ("e1_5_0", "e1_4_0")),
+        (6, 1): ("e1_6_0", ("e1_5_1", "e1_5_0"))}
+    for (slew_index, load_index), sources in expected.items():
+        found = step_sources("e1", slew_index, load_index)
+        print(f"e1 point {slew_index},{load_index}: follows {found[0]}, grown by {found[1]}")
+        assert found == sources
+
+
+def test_every_step_follows_runs_already_in_the_deck(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt INV_X1 A Y VPWR VGND VPB VNB\n.ends\n")
+    deck = small_deck(netlist, "INV_X1")
+    event = Event("A", False, ())
+    deck.add_timing("e0_0_0", event, SLEWS_NS[0], 0.001)
+    deck.add_timing("e0_0_1", event, SLEWS_NS[0], 0.002, "e0_0_0")
+    text = deck.text()
+    print("\n".join(line for line in text.splitlines() if "edge" in line or "largest" in line))
+    assert "let largest = 4e-12" in text and "let edge = $edge_e0_0_0" in text
+    assert 'set edge_e0_0_1 = "$&edge"' in text
+    message = failure(lambda: deck.add_timing("e0_0_3", event, SLEWS_NS[0], 0.008, "e0_0_2",
+                                              ("e0_0_2", "e0_0_1")))
+    assert "e0_0_2" in message
 
 
 # the library cells, drawn and extracted
@@ -231,6 +273,12 @@ def characterised(extracted, name, corner, folder, groups=None):
                                  folder, RULES)
     (deck, printed), = seen
     return data, deck, printed
+
+
+def step_of(printed, run) -> float:
+    """The largest step that a run printed, in ps."""
+    fields = printed[run.key]
+    return number(fields[fields.index("step") + 1], run.key) * 1e12
 
 
 def run_of(deck, event, slew_index, load_index):
@@ -347,11 +395,11 @@ def agrees(table_ps: float, fine_ps: float) -> bool:
 
 @pytest.mark.tools
 def test_the_fastest_entry_agrees_with_a_fine_step(extracted, tmp_path):
-    data, deck, _ = characterised(extracted, "INV_X1", TYPICAL, tmp_path / "table")
+    data, deck, printed = characterised(extracted, "INV_X1", TYPICAL, tmp_path / "table")
     arc, = data.arcs
     run = run_of(deck, Event("A", False, ()), 0, 0)
     print(f"table run {run.key}: slew {run.slew_ns} ns, load {run.load_pf} pF, "
-          f"largest step {run.step_ps:g} ps, stop {run.stop_ns:.6g} ns")
+          f"largest step {step_of(printed, run):g} ps, stop {run.stop_ns:.6g} ns")
 
     deck_text = edge_deck(extracted["INV_X1"], "INV_X1", TYPICAL, run.slew_ns, run.load_pf,
                           run.stop_ns, output_rises=True)
@@ -443,7 +491,7 @@ def test_the_dcvsl_event_energy_is_counted_once(extracted, tmp_path):
 
 # a buffer's output stage and a tie cell
 
-def test_a_buffer_is_stepped_for_its_output_stage():
+def test_a_buffer_is_scaled_by_its_output_stage():
     rules = load_rules(RULES)
     buffer = read_netlist(ROOT / "cells" / "BUF_X4.spice", rules)
     inverter = read_netlist(ROOT / "cells" / "INV_X1.spice", rules)
@@ -464,11 +512,11 @@ def test_a_buffer_edge_into_a_heavy_load_agrees_with_a_fine_step(extracted, tmp_
     # 16 times the load scale; with loads and steps scaled from the buffer's input, this
     # point (then 38.9 fF) missed the slew by 12 %
     slow = CORNERS["ss_100C_1v60"]
-    data, deck, _ = characterised(extracted, "BUF_X4", slow, tmp_path / "table")
+    data, deck, printed = characterised(extracted, "BUF_X4", slow, tmp_path / "table")
     arc, = data.arcs
     run = run_of(deck, Event("A", False, ()), 2, 5)
     print(f"table run {run.key}: slew {run.slew_ns} ns, load {run.load_pf} pF, "
-          f"largest step {run.step_ps:g} ps, stop {run.stop_ns:.6g} ns")
+          f"largest step {step_of(printed, run):g} ps, stop {run.stop_ns:.6g} ns")
     fine = run_ngspice(edge_deck(extracted["BUF_X4"], "BUF_X4", slow, run.slew_ns, run.load_pf,
                                  run.stop_ns, output_rises=False), tmp_path / "fine")
     for name, table_ns, fine_s in (("cell_fall", arc.cell_fall.at(2, 5), fine["delay"]),

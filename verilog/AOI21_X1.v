@@ -20,9 +20,9 @@ module AOI21_X1 (A1, A2, B, Y
   assign Y = ~((A1 & A2) | B);
   // delays in ns from zk_tt_025C_1v80.lib at input transition 0.053133 ns and load 0.01944 pF (index_1[2], index_2[3])
   specify
-    (A1 => Y) = (0.1513, 0.1289);
-    (A2 => Y) = (0.1634, 0.1335);
-    (B => Y) = (0.1849, 0.2085);
+    (A1 => Y) = (0.1516, 0.1290);
+    (A2 => Y) = (0.1635, 0.1346);
+    (B => Y) = (0.1839, 0.2081);
   endspecify
 endmodule
 `endcelldefine

@@ -21,10 +21,10 @@ module AOI22_X1 (A1, A2, B1, B2, Y
   assign Y = ~((A1 & A2) | (B1 & B2));
   // delays in ns from zk_tt_025C_1v80.lib at input transition 0.053133 ns and load 0.01944 pF (index_1[2], index_2[3])
   specify
-    (A1 => Y) = (0.1697, 0.1315);
-    (A2 => Y) = (0.1789, 0.1364);
-    (B1 => Y) = (0.1946, 0.1694);
-    (B2 => Y) = (0.2061, 0.1737);
+    (A1 => Y) = (0.1699, 0.1319);
+    (A2 => Y) = (0.1788, 0.1380);
+    (B1 => Y) = (0.1939, 0.1690);
+    (B2 => Y) = (0.2057, 0.1736);
   endspecify
 endmodule
 `endcelldefine

@@ -23,14 +23,14 @@ module DCVSL_XOR2 (A, A_N, B, B_N, Y, Y_N
   assign Y_N = ((~A & A_N & ~B & B_N) | (~A & A_N & B & ~B_N) | (A & ~A_N & ~B & B_N) | (A & ~A_N & B & ~B_N)) ? ((~A & ~B) | (~A_N & ~B_N)) : 1'bx;
   // delays in ns from zk_tt_025C_1v80.lib at input transition 0.053133 ns and load 0.01224 pF (index_1[2], index_2[3])
   specify
-    (A => Y) = (0.1717, 0.3613);
-    (A => Y_N) = (0.1714, 0.3651);
-    (A_N => Y) = (0.1717, 0.3613);
-    (A_N => Y_N) = (0.1714, 0.3651);
+    (A => Y) = (0.1717, 0.3607);
+    (A => Y_N) = (0.1715, 0.3650);
+    (A_N => Y) = (0.1717, 0.3607);
+    (A_N => Y_N) = (0.1715, 0.3650);
     (B => Y) = (0.1842, 0.4027);
-    (B => Y_N) = (0.1838, 0.4028);
+    (B => Y_N) = (0.1835, 0.4031);
     (B_N => Y) = (0.1842, 0.4027);
-    (B_N => Y_N) = (0.1838, 0.4028);
+    (B_N => Y_N) = (0.1835, 0.4031);
   endspecify
 endmodule
 `endcelldefine

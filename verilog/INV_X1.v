@@ -18,7 +18,7 @@ module INV_X1 (A, Y
   assign Y = ~(A);
   // delays in ns from zk_tt_025C_1v80.lib at input transition 0.053133 ns and load 0.00972 pF (index_1[2], index_2[3])
   specify
-    (A => Y) = (0.0828, 0.0883);
+    (A => Y) = (0.0827, 0.0886);
   endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module INV_X4 (A, Y
   assign Y = ~(A);
   // delays in ns from zk_tt_025C_1v80.lib at input transition 0.053133 ns and load 0.03888 pF (index_1[2], index_2[3])
   specify
-    (A => Y) = (0.0851, 0.0836);
+    (A => Y) = (0.0852, 0.0838);
   endspecify
 endmodule
 `endcelldefine

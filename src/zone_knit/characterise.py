@@ -36,6 +36,9 @@ GATE_FF_PER_UM = 1.5
 # the time constant of a unit device at each process of the corners, for the time windows only
 UNIT_TAU_PS = {"tt": 8.0, "ss": 16.0}
 START_NS = 0.05
+# the largest step of a transient, as a share of the output transition that its neighbours
+# predict, and never under the least step
+STEPS_PER_TRANSITION = 5
 LEAST_STEP_PS = 4.0
 WINDOW_TRANSITIONS = 6
 WINDOW_FLOOR_NS = 0.5
@@ -189,7 +192,8 @@ class Run:
     slew_ns: float
     load_pf: float
     stop_ns: float
-    step_ps: float
+    follows: str | None = None
+    growth: tuple[str, str] | None = None
 
 
 def gate_widths(circuit: Circuit) -> dict[str, float]:
@@ -211,9 +215,8 @@ def input_scale_pf(circuit: Circuit) -> float:
 
 def drive_scale_pf(circuit: Circuit) -> float:
     """Gate capacitance of the widest net that gates an output's own stage, or of the widest
-    input where that is larger, which scales the loads and the steps. A buffer's output stage
-    is several times its input, so its tables reach the loads that it drives, and its edges
-    are timed with a step that the faster output stage needs."""
+    input where that is larger, which scales the loads and the time windows. A buffer's output
+    stage is several times its input, so its tables reach the loads that it drives."""
     widths = gate_widths(circuit)
     outputs = {port.name for port in circuit.signal_ports if port.direction == "output"}
     stage = [device.gate for device in circuit.devices
@@ -231,9 +234,32 @@ def unit_tau_ns(corner: Corner) -> float:
 
 
 def expected_transition_ns(corner: Corner, load_pf: float, scale_pf: float) -> float:
-    """An estimate of the output transition that the load sets, for sizing each transient."""
+    """A rough estimate of the output transition that the load sets, for each time window."""
     tau = unit_tau_ns(corner)
     return tau * (1 + load_pf / max(scale_pf, 1e-4)) * 2.5
+
+
+def step_sources(name: str, slew_index: int,
+                 load_index: int) -> tuple[str | None, tuple[str, str] | None]:
+    """The run of the same event whose output transition sets a table point's step, and the
+    two runs whose ratio grows it. A point follows the next lighter load on its row, grown as
+    the two lighter loads grew, and the lightest load follows the next faster input, grown as
+    the row above grew. The fastest, lightest point takes the least step, so that no event's
+    tables depend on the events before it."""
+    def key(slew: int, load: int) -> str:
+        return f"{name}_{slew}_{load}"
+
+    if load_index > 1:
+        return key(slew_index, load_index - 1), (key(slew_index, load_index - 1),
+                                                 key(slew_index, load_index - 2))
+    if load_index == 1:
+        growth = (key(slew_index - 1, 1), key(slew_index - 1, 0)) if slew_index else None
+        return key(slew_index, 0), growth
+    if slew_index > 1:
+        return key(slew_index - 1, 0), (key(slew_index - 1, 0), key(slew_index - 2, 0))
+    if slew_index == 1:
+        return key(0, 0), None
+    return None, None
 
 
 class Deck:
@@ -246,6 +272,7 @@ class Deck:
         self.scale_pf = scale_pf
         self.runs: list[Run] = []
         self.commands: list[str] = []
+        self.edges: set[str] = set()
         vdd = corner.vdd
         self.lines = [f"* {logic.name} at {corner.name}", *corner_lines(corner.process),
                       f".temp {corner.temp:g}", f'.include "{netlist.resolve()}"',
@@ -288,25 +315,50 @@ class Deck:
         for name in self.logic.outputs:
             self.commands.append(f"alter cload_{self.node(name)} = {load_pf * 1e-12:.6e}")
 
-    def add_timing(self, key: str, event: Event, slew_ns: float, load_pf: float):
-        """One transient: delay and transition of every output that switches, and supply charge."""
+    def add_step(self, follows: str | None, growth: tuple[str, str] | None):
+        """Set the largest step to a share of the output transition that earlier runs predict:
+        the transition of the run it follows, times the ratio of two others' where growth names
+        them. The ratio is held to 2, each load's ratio to the last, which can only shorten the
+        step. A run that follows none takes the least step."""
+        least = LEAST_STEP_PS * 1e-12
+        if follows is None:
+            self.commands.append(f"let largest = {least:g}")
+            return
+        named = [follows, *(growth or ())]
+        if any(key not in self.edges for key in named):
+            raise BuildError(f"{self.logic.name}: a run's step follows a run that is not "
+                             f"before it in the deck ({', '.join(named)})")
+        self.commands.append(f"let edge = $edge_{follows}")
+        if growth:
+            self.commands += [f"let growth = $edge_{growth[0]} / $edge_{growth[1]}",
+                              "if growth > 2", "let growth = 2", "end",
+                              "let edge = edge * growth"]
+        self.commands += [f"let largest = edge / {STEPS_PER_TRANSITION}",
+                          f"if largest < {least:g}", f"let largest = {least:g}", "end"]
+
+    def add_timing(self, key: str, event: Event, slew_ns: float, load_pf: float,
+                   follows: str | None = None, growth: tuple[str, str] | None = None):
+        """One transient: delay and transition of every output that switches, and supply
+        charge, with its largest step from the runs that it follows (add_step)."""
         logic, vdd = self.logic, self.corner.vdd
         before, after = event.before(logic), event.after(logic)
         ramp_ns = slew_ns / (SLEW_HIGH - SLEW_LOW)
         expected = expected_transition_ns(self.corner, load_pf, self.scale_pf)
         stop = START_NS + ramp_ns + WINDOW_TRANSITIONS * expected + WINDOW_FLOOR_NS
-        step = max(LEAST_STEP_PS, expected * 1000 / 5)
-        self.runs.append(Run(key, event, slew_ns, load_pf, stop, step))
+        self.runs.append(Run(key, event, slew_ns, load_pf, stop, follows, growth))
         self.commands.append(f"echo \"R {key}\"")
         self.set_state(before, after, ramp_ns)
         self.set_loads(load_pf)
-        self.commands.append(f"tran {step / 10:.4g}p {stop:.6g}n 0 {step:.4g}p")
+        self.add_step(follows, growth)
+        self.commands += ["let print_step = largest / 10",
+                          f"tran $&print_step {stop:.6g}n 0 $&largest"]
 
         # measure each output that switches, from the switching input's half level
         pin = self.node(event.pin)
         edge = "rise" if event.rising else "fall"
         echo = [f"T {key}"]
         before_out, after_out = logic.out(before), logic.out(after)
+        switching = []
         for name in logic.outputs:
             if before_out[name] == after_out[name]:
                 continue
@@ -320,9 +372,18 @@ class Deck:
                 f"meas tran t_{out} trig v({out}) val={vdd * first:g} {sense}=last "
                 f"targ v({out}) val={vdd * second:g} {sense}=last"]
             echo += [f"{name} $&d_{out} $&t_{out}"]
+            switching.append(out)
         self.commands += [f"meas tran q_vpwr integ i(vvpwr) from=0 to={stop:.6g}n",
                           f"meas tran q_vpb integ i(vvpb) from=0 to={stop:.6g}n"]
-        echo.append("supply $&q_vpwr $&q_vpb")
+        echo.append("supply $&q_vpwr $&q_vpb step $&largest")
+
+        # keep the fastest output edge for the runs that follow
+        if switching:
+            self.commands.append(f"let edge = t_{switching[0]}")
+            for out in switching[1:]:
+                self.commands += [f"if t_{out} < edge", f"let edge = t_{out}", "end"]
+            self.commands.append(f"set edge_{key} = \"$&edge\"")
+            self.edges.add(key)
         self.commands += ["echo \"" + " ".join(echo) + "\"", "destroy all"]
 
     def add_leakage(self, key: str, state: dict[str, bool]):
@@ -344,8 +405,10 @@ class Deck:
                           f"echo \"C {key} $&q_in\"", "destroy all"]
 
     def text(self) -> str:
-        # noinit keeps each transient from printing its starting solution
-        return "\n".join(self.lines + ["", ".option noinit", ".control", "set num_threads=1",
+        # noinit keeps each transient from printing its starting solution; trtol=1 in place of
+        # ngspice's 7 keeps the steps short enough for the supply charge into a heavy load
+        return "\n".join(self.lines + ["", ".option noinit trtol=1", ".control",
+                                       "set num_threads=1",
                                        *self.commands, ".endc", ".end"]) + "\n"
 
 
@@ -440,7 +503,8 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
     for event, name in events.items():
         for slew_index, slew in enumerate(SLEWS_NS):
             for load_index, load in enumerate(loads):
-                deck.add_timing(f"{name}_{slew_index}_{load_index}", event, slew, load)
+                deck.add_timing(f"{name}_{slew_index}_{load_index}", event, slew, load,
+                                *step_sources(name, slew_index, load_index))
     for state in logic.legal():
         deck.add_leakage(state_key(state, logic), state)
     for pin in logic.inputs:
@@ -488,9 +552,11 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
             outputs[values[index]] = (number(values[index + 1], label) * 1e9,
                                       number(values[index + 2], label) * 1e9)
             index += 3
-        if len(values) != index + 3:
-            raise BuildError(f"{label}: expected the supply charges in {' '.join(values)}")
+        if len(values) != index + 5 or values[index + 3] != "step":
+            raise BuildError(f"{label}: expected the supply charges and the step in "
+                             f"{' '.join(values)}")
         charge = number(values[index + 1], label) + number(values[index + 2], label)
+        number(values[index + 4], label)
         run = next(run for run in deck.runs if run.key == key)
         slew, load = SLEWS_NS[slew_index], loads[load_index]
         middle = START_NS + slew / (SLEW_HIGH - SLEW_LOW) / 2
