@@ -63,7 +63,7 @@ First review
    * - 10
      - Five hundred print points give a 20 ps largest step and a 26 % error on the fastest transition.
      - wrong result
-     - ``zone_knit.characterise`` sizes each transient to its own table entry and gives ``tran`` a largest step of 4 ps or a fifth of the expected output transition, whichever is larger.
+     - ``zone_knit.characterise`` sizes each transient to its own table entry and gives ``tran`` an explicit largest step (row 39).
      - ``tests/test_characterise.py::test_the_fastest_entry_agrees_with_a_fine_step`` (INV_X1's fastest entry against a 0.1 ps step, within 1 ps or 2 %); ``signoff run`` arcs on every delay and slew table at both corners.
    * - 11
      - The brute-force oracle takes hours at 10 fingers.

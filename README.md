@@ -168,7 +168,7 @@ Every input comes with its complement, written X_N. The `true` tree pulls the in
 | Energy | internal energy from the supplies, less leakage and the C vdd² of an output that rises; an event that switches two outputs shares it between them, and a pin's internal_power group holds the larger energy of its senses |
 | Leakage | every input state, or every legal one of a DCVSL cell |
 
-One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient's window is sized to its table point from a rough expected output transition, scaled by the same gate as the loads, because BUF_X4's output stage is four times its input. Its largest step is a fifth of the output transition that the runs before it predict, and never under 4 ps. A point takes the transition at the next lighter load on its row, grown by the ratio of the two lighter loads' transitions (at most doubled), and the lightest load of a row takes the transition at the next faster input, grown as the row above grew. The fastest, lightest point of an event follows the same point of the event before, and the first event's runs at 4 ps. ngspice's truncation-error tolerance (`trtol`) is 1 in place of its default of 7, because the supply charge into a heavy load needs the shorter steps that it gives. `make test-tools` characterises INV_X4 at ss_100C_1v60 with every largest step at 1 ps and requires each delay and transition entry of the committed Liberty within 5 % or 2 ps of it. A cell with no input (TIE) gets its leakage in its one state and no timing group. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
+One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient's window is sized to its table point from a rough expected output transition, scaled by the same gate as the loads, because BUF_X4's output stage is four times its input. Its largest step is a fifth of the output transition that the runs before it predict, and never under 4 ps. A point takes the transition at the next lighter load on its row, grown by the ratio of the two lighter loads' transitions (at most doubled), and the lightest load of a row takes the transition at the next faster input, grown as the row above grew. The fastest, lightest point of each event runs at 4 ps, so that no event's tables depend on the events before it. ngspice's truncation-error tolerance (`trtol`) is 1 in place of its default of 7, because the supply charge into a heavy load needs the shorter steps that it gives. `make test-tools` characterises INV_X4 at ss_100C_1v60 with every largest step at 1 ps and requires each delay and transition entry of the committed Liberty within 5 % or 2 ps of it. A cell with no input (TIE) gets its leakage in its one state and no timing group. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
 
 The Verilog models carry a specify block whose delays are read from the tt Liberty at one table point, the input transition nearest an FO4 edge (index 3 of 7) and four times the table's load scale (index 4 of 7), which is the load of four of the widest input of a single-stage cell, of four inputs of BUF_X4's second stage for BUF_X4, and for DCVSL_XOR2 four times the gate on its internal node (2.04 um against 1.68 um at A), so the Verilog holds no number of its own. A cell that the typical Liberty does not hold yet, such as a netlist of your own before it is characterised, gets a Verilog model with a comment in place of the specify block, and the build log warns of it.
 
@@ -244,6 +244,6 @@ A netlist past the first two limits is refused when it is read, with the limit a
 
 `.venv/bin/python benchmarks/order_speed.py` prints the processor time of `zone-knit build` on AOI21_X1 and on the 10-column test netlist NAND5, and of the exhaustive break search on the largest row, against the goal of 1 s a cell on one core. At commit fb57085, five runs pinned to one core of a shared machine gave NAND5 0.548 s, 0.596 s, 0.874 s, 0.901 s and 1.238 s, so the goal is not met in every run, and the row `plan:speed:build_nand5` in signoff/pending stays open.
 
-`.venv/bin/python benchmarks/characterise_speed.py` draws and extracts the logic cells in a temporary copy of the project, characterises each at both corners with one worker, and prints the processor seconds a cell and a corner, the ratio to one FO4 transient of INV_X1 in the same run, and each cell's total against the goal of 20 s of one core. In three runs on 2026-12-20 at commit 5f76174, each pinned to one core (the first while CI ran on two others), DCVSL_XOR2 took 28.1 s, 27.7 s and 23.9 s, over the goal; INV_X1, NAND2_X1 and AOI21_X1 took at most 1.6 s, 3.5 s and 17.0 s. The unmet goal is the row `plan:speed:characterise_dcvsl_xor2` in signoff/pending.
+`.venv/bin/python benchmarks/characterise_speed.py` draws and extracts the logic cells in a temporary copy of the project, characterises each at both corners with one worker, and prints the processor seconds a cell and a corner, the ratio to one FO4 transient of INV_X1 in the same run, and each cell's total against the goal of 20 s of one core. In six runs on 2026-12-21 at commit e4185c2, each pinned to one core of a shared machine, DCVSL_XOR2 took 34.9 to 43.8 s and AOI22_X1 58.5 to 67.8 s, over the goal, and INV_X1, NAND2_X1 and AOI21_X1 took at most 2.2 s, 6.4 s and 20.4 s. The unmet goals are the rows `plan:speed:characterise_dcvsl_xor2` and `plan:speed:characterise_aoi22_x1` in signoff/pending.
 
 `benchmarks/logical_effort.md`, which the study writes, gives the seconds of each ngspice process, one cell at one corner on one thread, and the study's wall time. In the run at commit 8c5cd48 on two workers pinned to two cores (while other tests ran on the machine's other cores), DCVSL_XOR2 took 410 s at ss and 244 s at tt, and the whole study 802 s.

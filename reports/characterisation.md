@@ -2,7 +2,7 @@
 
 # Characterisation against the kit cells
 
-The characterised zone-knit gates (INV_X1, INV_X4, BUF_X4, NAND2_X1, AOI21_X1, AOI22_X1, DCVSL_XOR2) and the tie cell TIE are set beside the sky130_fd_sc_hd cells of the same function (inv_1, inv_4, buf_4, nand2_1, a21oi_1, a22oi_1, xor2_1, and the tie cell conb_1). Both sets are measured by the same benches on netlists extracted the same way, at tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C). Every bench figure in this report comes from run a366f49 (uncommitted changes), made with `python studies/compare_kit.py` from the repository root after `make cells`.
+The characterised zone-knit gates (INV_X1, INV_X4, BUF_X4, NAND2_X1, AOI21_X1, AOI22_X1, DCVSL_XOR2) and the tie cell TIE are set beside the sky130_fd_sc_hd cells of the same function (inv_1, inv_4, buf_4, nand2_1, a21oi_1, a22oi_1, xor2_1, and the tie cell conb_1). Both sets are measured by the same benches on netlists extracted the same way, at tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C). Every bench figure in this report comes from run e4185c2, made with `python studies/compare_kit.py` from the repository root after `make cells`.
 
 ## Netlists
 
@@ -89,38 +89,38 @@ The zone-knit Liberty (liberty/zk_CORNER.lib) was written by the project's chara
 | Cells | Output edge | zone-knit bench (ps) | zone-knit Liberty (ps) | Table point | Kit bench (ps) | Kit Liberty (ps) | Kit table point |
 |---|---|---|---|---|---|---|---|
 | INV_X1 / inv_1 | rise | 104.6 | 110.0 | 122 ps, 9.7 fF | 124.9 | 90.3 | 53 ps, 9.5 fF |
-| INV_X1 / inv_1 | fall | 108.0 | 114.3 | 122 ps, 9.7 fF | 90.6 | 87.3 | 122 ps, 9.5 fF |
-| INV_X4 / inv_4 | rise | 96.6 | 85.1 | 53 ps, 38.9 fF | 134.0 | 138.1 | 53 ps, 54.1 fF |
-| INV_X4 / inv_4 | fall | 94.6 | 109.6 | 122 ps, 38.9 fF | 95.1 | 100.2 | 122 ps, 54.1 fF |
+| INV_X1 / inv_1 | fall | 108.0 | 114.4 | 122 ps, 9.7 fF | 90.6 | 87.3 | 122 ps, 9.5 fF |
+| INV_X4 / inv_4 | rise | 96.6 | 85.2 | 53 ps, 38.9 fF | 134.0 | 138.1 | 53 ps, 54.1 fF |
+| INV_X4 / inv_4 | fall | 94.6 | 109.7 | 122 ps, 38.9 fF | 95.1 | 100.2 | 122 ps, 54.1 fF |
 | BUF_X4 / buf_4 | rise | 131.3 | 129.4 | 53 ps, 9.7 fF | 122.8 | 125.8 | 53 ps, 16.8 fF |
 | BUF_X4 / buf_4 | fall | 127.8 | 132.0 | 53 ps, 9.7 fF | 157.7 | 152.7 | 53 ps, 16.8 fF |
 | NAND2_X1 / nand2_1 | rise | 121.0 | 127.2 | 122 ps, 12.2 fF | 155.7 | 128.0 | 122 ps, 9.1 fF |
-| NAND2_X1 / nand2_1 | fall | 115.0 | 110.0 | 122 ps, 12.2 fF | 119.6 | 103.9 | 122 ps, 9.1 fF |
-| AOI21_X1 / a21oi_1 | rise | 187.7 | 173.9 | 122 ps, 19.4 fF | 285.3 | 305.9 | 122 ps, 14.0 fF |
-| AOI21_X1 / a21oi_1 | fall | 180.9 | 207.4 | 282 ps, 19.4 fF | 183.8 | 191.7 | 282 ps, 14.0 fF |
-| AOI22_X1 / a22oi_1 | rise | 212.0 | 192.2 | 122 ps, 19.4 fF | 364.4 | 245.7 | 122 ps, 6.7 fF |
+| NAND2_X1 / nand2_1 | fall | 115.0 | 110.1 | 122 ps, 12.2 fF | 119.6 | 103.9 | 122 ps, 9.1 fF |
+| AOI21_X1 / a21oi_1 | rise | 187.7 | 174.0 | 122 ps, 19.4 fF | 285.3 | 305.9 | 122 ps, 14.0 fF |
+| AOI21_X1 / a21oi_1 | fall | 180.9 | 207.2 | 282 ps, 19.4 fF | 183.8 | 191.7 | 282 ps, 14.0 fF |
+| AOI22_X1 / a22oi_1 | rise | 212.0 | 192.1 | 122 ps, 19.4 fF | 364.4 | 245.7 | 122 ps, 6.7 fF |
 | AOI22_X1 / a22oi_1 | fall | 187.8 | 210.6 | 282 ps, 19.4 fF | 205.6 | 168.3 | 282 ps, 6.7 fF |
-| DCVSL_XOR2 / xor2_1 | rise | 227.6 | 199.8 | 122 ps, 12.2 fF | 503.2 | 353.6 | 651 ps, 14.4 fF |
+| DCVSL_XOR2 / xor2_1 | rise | 227.6 | 200.0 | 122 ps, 12.2 fF | 503.2 | 353.6 | 651 ps, 14.4 fF |
 | DCVSL_XOR2 / xor2_1 | fall | 261.9 | 388.5 | 122 ps, 12.2 fF | 258.1 | 232.6 | 122 ps, 14.4 fF |
 
 ### ss_100C_1v60
 
 | Cells | Output edge | zone-knit bench (ps) | zone-knit Liberty (ps) | Table point | Kit bench (ps) | Kit Liberty (ps) | Kit table point |
 |---|---|---|---|---|---|---|---|
-| INV_X1 / inv_1 | rise | 147.5 | 127.7 | 122 ps, 9.7 fF | 176.5 | 180.6 | 79 ps, 14.3 fF |
-| INV_X1 / inv_1 | fall | 169.9 | 164.3 | 122 ps, 9.7 fF | 140.5 | 214.9 | 224 ps, 14.3 fF |
-| INV_X4 / inv_4 | rise | 128.6 | 129.3 | 122 ps, 38.9 fF | 182.9 | 134.8 | 79 ps, 24.7 fF |
-| INV_X4 / inv_4 | fall | 136.6 | 144.9 | 122 ps, 38.9 fF | 145.3 | 153.5 | 224 ps, 24.7 fF |
-| BUF_X4 / buf_4 | rise | 202.3 | 191.2 | 53 ps, 9.7 fF | 183.1 | 194.3 | 79 ps, 6.7 fF |
-| BUF_X4 / buf_4 | fall | 177.7 | 175.0 | 53 ps, 9.7 fF | 229.9 | 247.6 | 79 ps, 6.7 fF |
-| NAND2_X1 / nand2_1 | rise | 167.5 | 150.3 | 122 ps, 12.2 fF | 232.5 | 260.4 | 224 ps, 12.6 fF |
-| NAND2_X1 / nand2_1 | fall | 175.4 | 155.1 | 122 ps, 12.2 fF | 188.6 | 277.1 | 224 ps, 12.6 fF |
-| AOI21_X1 / a21oi_1 | rise | 256.3 | 269.1 | 282 ps, 19.4 fF | 418.9 | 408.5 | 224 ps, 8.8 fF |
+| INV_X1 / inv_1 | rise | 147.5 | 128.4 | 122 ps, 9.7 fF | 176.5 | 180.6 | 79 ps, 14.3 fF |
+| INV_X1 / inv_1 | fall | 169.9 | 165.0 | 122 ps, 9.7 fF | 140.5 | 214.9 | 224 ps, 14.3 fF |
+| INV_X4 / inv_4 | rise | 128.6 | 130.1 | 122 ps, 38.9 fF | 182.9 | 134.8 | 79 ps, 24.7 fF |
+| INV_X4 / inv_4 | fall | 136.6 | 145.5 | 122 ps, 38.9 fF | 145.3 | 153.5 | 224 ps, 24.7 fF |
+| BUF_X4 / buf_4 | rise | 202.3 | 191.3 | 53 ps, 9.7 fF | 183.1 | 194.3 | 79 ps, 6.7 fF |
+| BUF_X4 / buf_4 | fall | 177.7 | 175.1 | 53 ps, 9.7 fF | 229.9 | 247.6 | 79 ps, 6.7 fF |
+| NAND2_X1 / nand2_1 | rise | 167.5 | 150.7 | 122 ps, 12.2 fF | 232.5 | 260.4 | 224 ps, 12.6 fF |
+| NAND2_X1 / nand2_1 | fall | 175.4 | 155.7 | 122 ps, 12.2 fF | 188.6 | 277.1 | 224 ps, 12.6 fF |
+| AOI21_X1 / a21oi_1 | rise | 256.3 | 269.0 | 282 ps, 19.4 fF | 418.9 | 408.5 | 224 ps, 8.8 fF |
 | AOI21_X1 / a21oi_1 | fall | 280.4 | 287.4 | 282 ps, 19.4 fF | 297.4 | 417.0 | 630 ps, 8.8 fF |
-| AOI22_X1 / a22oi_1 | rise | 289.8 | 291.5 | 282 ps, 19.4 fF | 529.1 | 495.9 | 224 ps, 9.9 fF |
-| AOI22_X1 / a22oi_1 | fall | 291.1 | 291.9 | 282 ps, 19.4 fF | 333.6 | 487.8 | 630 ps, 9.9 fF |
-| DCVSL_XOR2 / xor2_1 | rise | 329.4 | 340.7 | 282 ps, 12.2 fF | 751.6 | 866.5 | 630 ps, 23.6 fF |
-| DCVSL_XOR2 / xor2_1 | fall | 387.1 | 652.5 | 282 ps, 12.2 fF | 392.8 | 501.2 | 224 ps, 23.6 fF |
+| AOI22_X1 / a22oi_1 | rise | 289.8 | 291.6 | 282 ps, 19.4 fF | 529.1 | 495.9 | 224 ps, 9.9 fF |
+| AOI22_X1 / a22oi_1 | fall | 291.1 | 292.0 | 282 ps, 19.4 fF | 333.6 | 487.8 | 630 ps, 9.9 fF |
+| DCVSL_XOR2 / xor2_1 | rise | 329.4 | 340.4 | 282 ps, 12.2 fF | 751.6 | 866.5 | 630 ps, 23.6 fF |
+| DCVSL_XOR2 / xor2_1 | fall | 387.1 | 652.2 | 282 ps, 12.2 fF | 392.8 | 501.2 | 224 ps, 23.6 fF |
 
 At the nearest table point the zone-knit Liberty of INV_X1, INV_X4, BUF_X4, NAND2_X1, AOI21_X1 and AOI22_X1 lies -13 % to +16 % from the bench, mostly because the table point can be far from the run. Interpolated bilinearly to the bench's own input transition and load, it lies -9 % to +1 % from the bench. Interpolated the same way, the kit's Liberty lies -28 % to +9 % from the bench for a rising output and -14 % to +30 % for a falling one. At ss_100C_1v60 the kit's Liberty gives 294 to 778 times the leakage that the bench finds for the same extracted kit cells.
 

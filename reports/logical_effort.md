@@ -16,7 +16,7 @@ TIE and conb_1 have no input, so they have no g and p and are not swept.
 
 ## Units
 
-From run a366f49 (uncommitted changes).
+From run e4185c2 (uncommitted changes).
 
 | Corner | Library | Inverter | tau (ps) | p_inv (tau) |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ From run a366f49 (uncommitted changes).
 
 Two five-stage rings of INV_X1 check the fit edge by edge. In the loaded ring each stage also drives 3 dummies, which drive copies in turn, so each stage is the chain at h = 4; the plain ring is the chain at h = 1. Every figure must agree within 3 %, and the study fails otherwise.
 
-From run a366f49 (uncommitted changes).
+From run e4185c2 (uncommitted changes).
 
 | Corner | Check | Edge | Ring (ps) | Fit (ps) | Difference |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ From run a366f49 (uncommitted changes).
 
 ## Cells at tt_025C_1v80
 
-From run a366f49 (uncommitted changes). g and p are in units of tau, each with its standard error, p/p_inv is in units of the inverter's own p, and the residual is that of the point farthest from its line for its own delay, in ps and as a share of that delay.
+From run e4185c2 (uncommitted changes). g and p are in units of tau, each with its standard error, p/p_inv is in units of the inverter's own p, and the residual is that of the point farthest from its line for its own delay, in ps and as a share of that delay.
 
 | Cell | Pin | Output | Edge | Side inputs | Estimate g | Estimate p/p_inv | g | p | p/p_inv | Residual | Kit cell | Kit g | Kit p | Kit p/p_inv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ From run a366f49 (uncommitted changes). g and p are in units of tau, each with i
 
 ## Cells at ss_100C_1v60
 
-From run a366f49 (uncommitted changes). g and p are in units of tau, each with its standard error, p/p_inv is in units of the inverter's own p, and the residual is that of the point farthest from its line for its own delay, in ps and as a share of that delay.
+From run e4185c2 (uncommitted changes). g and p are in units of tau, each with its standard error, p/p_inv is in units of the inverter's own p, and the residual is that of the point farthest from its line for its own delay, in ps and as a share of that delay.
 
 | Cell | Pin | Output | Edge | Side inputs | Estimate g | Estimate p/p_inv | g | p | p/p_inv | Residual | Kit cell | Kit g | Kit p | Kit p/p_inv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -128,31 +128,31 @@ From run a366f49 (uncommitted changes). g and p are in units of tau, each with i
 
 Liberty times a DCVSL arc with both inputs of the pair ramping together, as the sign-off simulates it. In a chain of DCVSL cells the two inputs arrive apart, so the chain's delay from the causing input is printed beside the arc from the same input, at the chain's own input transition and a load of four copies of the driven pin.
 
-From run a366f49 (uncommitted changes), at tt_025C_1v80.
+From run e4185c2 (uncommitted changes), at tt_025C_1v80.
 
 | Cell | Pin | Output | Edge | Side inputs | Timed from | Chain at h = 4 (ps) | Input transition (ps) | Load (fF) | Liberty arc (ps) | Difference |
 |---|---|---|---|---|---|---|---|---|---|---|
-| DCVSL_XOR2 | A | Y | rise | B=0 | A | 234.74 (measured; the fit missed) | 168.34 | 12.24 | 216.24 | +8.6% |
-| DCVSL_XOR2 | A | Y | fall | B=1 | A_N | 252.10 (measured; the fit missed) | 127.50 | 12.24 | 390.26 | -35.4% |
-| DCVSL_XOR2 | A | Y_N | rise | B=1 | A | 226.57 (measured; the fit missed) | 169.45 | 11.43 | 210.87 | +7.4% |
-| DCVSL_XOR2 | A | Y_N | fall | B=0 | A_N | 253.96 | 127.07 | 11.43 | 387.59 | -34.5% |
-| DCVSL_XOR2 | B | Y | rise | A=1 | B_N | 228.83 (measured; the fit missed) | 185.05 | 15.02 | 242.28 | -5.5% |
-| DCVSL_XOR2 | B | Y | fall | A=1 | B_N | 277.30 | 140.43 | 15.02 | 446.70 | -37.9% |
-| DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 235.31 (measured; the fit missed) | 187.82 | 15.99 | 249.36 | -5.6% |
-| DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 280.03 | 134.58 | 15.99 | 451.85 | -38.0% |
+| DCVSL_XOR2 | A | Y | rise | B=0 | A | 234.74 (measured; the fit missed) | 168.34 | 12.24 | 216.33 | +8.5% |
+| DCVSL_XOR2 | A | Y | fall | B=1 | A_N | 252.10 (measured; the fit missed) | 127.50 | 12.24 | 390.15 | -35.4% |
+| DCVSL_XOR2 | A | Y_N | rise | B=1 | A | 226.57 (measured; the fit missed) | 169.45 | 11.43 | 210.76 | +7.5% |
+| DCVSL_XOR2 | A | Y_N | fall | B=0 | A_N | 253.96 | 127.07 | 11.43 | 387.69 | -34.5% |
+| DCVSL_XOR2 | B | Y | rise | A=1 | B_N | 228.83 (measured; the fit missed) | 185.05 | 15.02 | 242.33 | -5.6% |
+| DCVSL_XOR2 | B | Y | fall | A=1 | B_N | 277.30 | 140.43 | 15.02 | 446.99 | -38.0% |
+| DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 235.31 (measured; the fit missed) | 187.82 | 15.99 | 249.53 | -5.7% |
+| DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 280.03 | 134.58 | 15.99 | 452.27 | -38.1% |
 
-From run a366f49 (uncommitted changes), at ss_100C_1v60.
+From run e4185c2 (uncommitted changes), at ss_100C_1v60.
 
 | Cell | Pin | Output | Edge | Side inputs | Timed from | Chain at h = 4 (ps) | Input transition (ps) | Load (fF) | Liberty arc (ps) | Difference |
 |---|---|---|---|---|---|---|---|---|---|---|
-| DCVSL_XOR2 | A | Y | rise | B=0 | A | 342.17 (measured; the fit missed) | 208.14 | 12.06 | 304.88 | +12.2% |
-| DCVSL_XOR2 | A | Y | fall | B=1 | A_N | 371.80 | 193.19 | 12.06 | 608.93 | -38.9% |
-| DCVSL_XOR2 | A | Y_N | rise | B=1 | A | 333.36 (measured; the fit missed) | 209.94 | 11.25 | 299.72 | +11.2% |
-| DCVSL_XOR2 | A | Y_N | fall | B=0 | A_N | 371.62 | 194.18 | 11.25 | 604.30 | -38.5% |
-| DCVSL_XOR2 | B | Y | rise | A=1 | B_N | 329.04 (measured; the fit missed) | 228.47 | 14.70 | 345.83 | -4.9% |
-| DCVSL_XOR2 | B | Y | fall | A=1 | B_N | 403.64 | 217.77 | 14.70 | 700.22 | -42.4% |
-| DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 340.79 (measured; the fit missed) | 230.96 | 15.68 | 356.99 | -4.5% |
-| DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 409.57 | 210.11 | 15.68 | 706.89 | -42.1% |
+| DCVSL_XOR2 | A | Y | rise | B=0 | A | 342.17 (measured; the fit missed) | 208.14 | 12.06 | 304.53 | +12.4% |
+| DCVSL_XOR2 | A | Y | fall | B=1 | A_N | 371.80 | 193.19 | 12.06 | 608.48 | -38.9% |
+| DCVSL_XOR2 | A | Y_N | rise | B=1 | A | 333.36 (measured; the fit missed) | 209.94 | 11.25 | 299.41 | +11.3% |
+| DCVSL_XOR2 | A | Y_N | fall | B=0 | A_N | 371.62 | 194.18 | 11.25 | 603.90 | -38.5% |
+| DCVSL_XOR2 | B | Y | rise | A=1 | B_N | 329.04 (measured; the fit missed) | 228.47 | 14.70 | 345.48 | -4.8% |
+| DCVSL_XOR2 | B | Y | fall | A=1 | B_N | 403.64 | 217.77 | 14.70 | 699.82 | -42.3% |
+| DCVSL_XOR2 | B | Y_N | rise | A=1 | B | 340.79 (measured; the fit missed) | 230.96 | 15.68 | 356.52 | -4.4% |
+| DCVSL_XOR2 | B | Y_N | fall | A=1 | B | 409.57 | 210.11 | 15.68 | 706.63 | -42.0% |
 
 ## Fits that missed
 
