@@ -284,3 +284,8 @@ Row 35 comes from the third review's mapping of a real netlist onto the library.
      - wrong result
      - Each step is a fifth of the transition that earlier runs predict, and ``trtol`` is 1.
      - ``tests/test_characterise.py::test_every_committed_delay_and_transition_lies_near_a_fine_step``
+   * - 40
+     - The README gave the Liberty corners without saying that cells at 1.60 V are slower cold, so zk_ss_100C_1v60 bounds no colder die.
+     - misleading documentation
+     - The Characterisation section's Corners row says so.
+     - None, a change to the README alone.

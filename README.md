@@ -161,7 +161,7 @@ Every input comes with its complement, written X_N. The `true` tree pulls the in
 
 | Item | Value |
 |---|---|
-| Corners | tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C) |
+| Corners | tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C). Each Liberty file holds at its own corner only. At 1.60 V the cells switch more slowly at low temperature than at 100 C, so zk_ss_100C_1v60 is not a bound for a die that runs colder. |
 | Tables | 7 x 7: input transition from 10 ps to 1.5 ns, geometric, by load from 0.5 to 32 times the gate capacitance of the cell's widest input or, where it is wider, of the widest gate of an output's own stage (BUF_X4's second stage), geometric |
 | Thresholds | delay from 50 % to 50 %, transition from 20 % to 80 %, a straight input ramp |
 | Side states | each table point holds the delay of the slowest side state of its timing group, and the largest transition and the largest energy over the same side states; a pin whose output follows it in some states and opposes it in others gets a timing group for each sense |
