@@ -243,9 +243,10 @@ def step_sources(name: str, slew_index: int,
                  load_index: int) -> tuple[str | None, tuple[str, str] | None]:
     """The run of the same event whose output transition sets a table point's step, and the
     two runs whose ratio grows it. A point follows the next lighter load on its row, grown as
-    the two lighter loads grew, and the lightest load follows the next faster input, grown as
-    the row above grew. The fastest, lightest point takes the least step, so that no event's
-    tables depend on the events before it."""
+    the two lighter loads grew, or at the second load as the row above grew. The lightest
+    load follows the next faster input, grown as the two faster inputs grew. The fastest,
+    lightest point takes the least step, so that no event's tables depend on the events
+    before it."""
     def key(slew: int, load: int) -> str:
         return f"{name}_{slew}_{load}"
 

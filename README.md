@@ -168,7 +168,7 @@ Every input comes with its complement, written X_N. The `true` tree pulls the in
 | Energy | internal energy from the supplies, less leakage and the C vdd² of an output that rises; an event that switches two outputs shares it between them, and a pin's internal_power group holds the larger energy of its senses |
 | Leakage | every input state, or every legal one of a DCVSL cell |
 
-One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient's window is sized to its table point from a rough expected output transition, scaled by the same gate as the loads, because BUF_X4's output stage is four times its input. Its largest step is a fifth of the output transition that the runs before it predict, and never under 4 ps. A point takes the transition at the next lighter load on its row, grown by the ratio of the two lighter loads' transitions (at most doubled), and the lightest load of a row takes the transition at the next faster input, grown as the row above grew. The fastest, lightest point of each event runs at 4 ps, so that no event's tables depend on the events before it. ngspice's truncation-error tolerance (`trtol`) is 1 in place of its default of 7, because the supply charge into a heavy load needs the shorter steps that it gives. `make test-tools` characterises INV_X4 at ss_100C_1v60 with every largest step at 1 ps and requires each delay and transition entry of the committed Liberty within 5 % or 2 ps of it. A cell with no input (TIE) gets its leakage in its one state and no timing group. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
+One ngspice process characterises one cell at one corner, stepping its tables with `alter` inside one control block, and `-j N` (or `make liberty JOBS=N`) sets how many run at once. Each transient's window is sized to its table point from a rough expected output transition, scaled by the same gate as the loads, because BUF_X4's output stage is four times its input. Its largest step is a fifth of the output transition that the runs before it predict, and never under 4 ps. A point takes the transition at the next lighter load on its row, grown by the ratio of the two lighter loads' transitions, or at the second load by the same ratio on the row above. The lightest load takes the transition at the next faster input, grown by the ratio of the two faster inputs' transitions, and each ratio is held to 2. The fastest, lightest point of each event runs at 4 ps, so that no event's tables depend on the events before it. ngspice's truncation-error tolerance (`trtol`) is 1 in place of its default of 7, because the supply charge into a heavy load needs the shorter steps that it gives. `make test-tools` characterises INV_X4 at ss_100C_1v60 with every largest step at 1 ps and requires each delay and transition entry of the committed Liberty within 5 % or 2 ps of it. A cell with no input (TIE) gets its leakage in its one state and no timing group. ngspice's exit status and every measure are checked, and a failure names the cell, the corner and the run.
 
 The Verilog models carry a specify block whose delays are read from the tt Liberty at one table point, the input transition nearest an FO4 edge (index 3 of 7) and four times the table's load scale (index 4 of 7), which is the load of four of the widest input of a single-stage cell, of four inputs of BUF_X4's second stage for BUF_X4, and for DCVSL_XOR2 four times the gate on its internal node (2.04 um against 1.68 um at A), so the Verilog holds no number of its own. A cell that the typical Liberty does not hold yet, such as a netlist of your own before it is characterised, gets a Verilog model with a comment in place of the specify block, and the build log warns of it.
 
