@@ -240,6 +240,30 @@ def test_every_step_follows_runs_already_in_the_deck(tmp_path):
     assert "e0_0_2" in message
 
 
+@pytest.mark.tools
+@pytest.mark.parametrize("first_ps, second_ps, step_ps", [
+    (100.0, 51.0, 39.2157), (100.0, 49.0, 40.0),   # a growth just under 2, and just past it
+    (100.0, 200.0, 10.0),                          # a falling transition shrinks the step
+    (21.0, None, 4.2), (19.0, None, 4.0)])         # just over the least step, and just under
+def test_ngspice_sets_each_step_from_the_edges_before_it(tmp_path, first_ps, second_ps,
+                                                         step_ps):
+    # give two earlier runs made-up edges, then run INV_X1's schematic once after them
+    netlist = ROOT / "cells" / "INV_X1.spice"
+    deck = Deck(Logic("INV_X1", ["A"], ["Y"], {}, INVERTING), netlist, ports_of(netlist),
+                TYPICAL, 0.001)
+    for key, edge_ps in (("first", first_ps), ("second", second_ps)):
+        if edge_ps is not None:
+            deck.commands.append(f'set edge_{key} = "{edge_ps * 1e-12:g}"')
+            deck.edges.add(key)
+    growth = ("first", "second") if second_ps is not None else None
+    deck.add_timing("e0_0_0", Event("A", False, ()), SLEWS_NS[0], 0.001, "first", growth)
+    printed = run_deck(deck, tmp_path)
+    fields = printed["e0_0_0"]
+    found = number(fields[fields.index("step") + 1], "e0_0_0") * 1e12
+    print(f"edges {first_ps} and {second_ps} ps: step {found:.3f} ps, expected {step_ps} ps")
+    assert found == pytest.approx(step_ps, rel=1e-4)
+
+
 # the library cells, drawn and extracted
 
 @pytest.fixture(scope="module")
