@@ -207,6 +207,12 @@ def test_a_missing_or_garbled_result_raises(tmp_path, monkeypatch, change):
 
 # the largest step of each run, from the runs before it
 
+def step_of(printed, key: str) -> float:
+    """The largest step that a run printed, in ps."""
+    fields = printed[key]
+    return number(fields[fields.index("step") + 1], key) * 1e12
+
+
 def test_each_point_follows_its_lighter_or_faster_neighbour():
     expected = {
         (0, 0): (None, None),
@@ -258,8 +264,7 @@ def test_ngspice_sets_each_step_from_the_edges_before_it(tmp_path, first_ps, sec
     growth = ("first", "second") if second_ps is not None else None
     deck.add_timing("e0_0_0", Event("A", False, ()), SLEWS_NS[0], 0.001, "first", growth)
     printed = run_deck(deck, tmp_path)
-    fields = printed["e0_0_0"]
-    found = number(fields[fields.index("step") + 1], "e0_0_0") * 1e12
+    found = step_of(printed, "e0_0_0")
     print(f"edges {first_ps} and {second_ps} ps: step {found:.3f} ps, expected {step_ps} ps")
     assert found == pytest.approx(step_ps, rel=1e-4)
 
@@ -297,12 +302,6 @@ def characterised(extracted, name, corner, folder, groups=None):
                                  folder, RULES)
     (deck, printed), = seen
     return data, deck, printed
-
-
-def step_of(printed, run) -> float:
-    """The largest step that a run printed, in ps."""
-    fields = printed[run.key]
-    return number(fields[fields.index("step") + 1], run.key) * 1e12
 
 
 def run_of(deck, event, slew_index, load_index):
@@ -423,7 +422,7 @@ def test_the_fastest_entry_agrees_with_a_fine_step(extracted, tmp_path):
     arc, = data.arcs
     run = run_of(deck, Event("A", False, ()), 0, 0)
     print(f"table run {run.key}: slew {run.slew_ns} ns, load {run.load_pf} pF, "
-          f"largest step {step_of(printed, run):g} ps, stop {run.stop_ns:.6g} ns")
+          f"largest step {step_of(printed, run.key):g} ps, stop {run.stop_ns:.6g} ns")
 
     deck_text = edge_deck(extracted["INV_X1"], "INV_X1", TYPICAL, run.slew_ns, run.load_pf,
                           run.stop_ns, output_rises=True)
@@ -540,7 +539,7 @@ def test_a_buffer_edge_into_a_heavy_load_agrees_with_a_fine_step(extracted, tmp_
     arc, = data.arcs
     run = run_of(deck, Event("A", False, ()), 2, 5)
     print(f"table run {run.key}: slew {run.slew_ns} ns, load {run.load_pf} pF, "
-          f"largest step {step_of(printed, run):g} ps, stop {run.stop_ns:.6g} ns")
+          f"largest step {step_of(printed, run.key):g} ps, stop {run.stop_ns:.6g} ns")
     fine = run_ngspice(edge_deck(extracted["BUF_X4"], "BUF_X4", slow, run.slew_ns, run.load_pf,
                                  run.stop_ns, output_rises=False), tmp_path / "fine")
     for name, table_ns, fine_s in (("cell_fall", arc.cell_fall.at(2, 5), fine["delay"]),

@@ -192,8 +192,6 @@ class Run:
     slew_ns: float
     load_pf: float
     stop_ns: float
-    follows: str | None = None
-    growth: tuple[str, str] | None = None
 
 
 def gate_widths(circuit: Circuit) -> dict[str, float]:
@@ -346,7 +344,7 @@ class Deck:
         ramp_ns = slew_ns / (SLEW_HIGH - SLEW_LOW)
         expected = expected_transition_ns(self.corner, load_pf, self.scale_pf)
         stop = START_NS + ramp_ns + WINDOW_TRANSITIONS * expected + WINDOW_FLOOR_NS
-        self.runs.append(Run(key, event, slew_ns, load_pf, stop, follows, growth))
+        self.runs.append(Run(key, event, slew_ns, load_pf, stop))
         self.commands.append(f"echo \"R {key}\"")
         self.set_state(before, after, ramp_ns)
         self.set_loads(load_pf)
@@ -557,6 +555,7 @@ def characterise_cell(schematic: str | Path, netlist: str | Path, corner: Corner
             raise BuildError(f"{label}: expected the supply charges and the step in "
                              f"{' '.join(values)}")
         charge = number(values[index + 1], label) + number(values[index + 2], label)
+        # refuse a garbled step, although the tables do not use it
         number(values[index + 4], label)
         run = next(run for run in deck.runs if run.key == key)
         slew, load = SLEWS_NS[slew_index], loads[load_index]
